@@ -1,0 +1,33 @@
+# folsa_inv_1
+cell folsa_inv_1
+schematic folsa_inv_1.cdl
+sites 3
+port A input
+port Y output
+
+# pull-down, source on the left
+diff n (3 - L(MN1)/2 - licon.gate_space - licon.w - licon.diff_enc, bot + poly.space/2 + poly.endcap) (3 + L(MN1)/2 + licon.gate_space + licon.w + licon.diff_enc, bot + poly.space/2 + poly.endcap + W(MN1))
+gate MN1 (3, bot + poly.space/2 + poly.endcap)
+contact diff (3 - L(MN1)/2 - licon.gate_space - licon.w/2, bot + poly.space/2 + poly.endcap + W(MN1)/2)
+contact diff (3 + L(MN1)/2 + licon.gate_space + licon.w/2, bot + poly.space/2 + poly.endcap + W(MN1)/2)
+rect li1 (3 - L(MN1)/2 - licon.gate_space - licon.w, bot) (3 - L(MN1)/2 - licon.gate_space, bot + poly.space/2 + poly.endcap + W(MN1)/2)
+
+# pull-up, hung from the top rail
+diff p (3 - L(MP1)/2 - licon.gate_space - licon.w - licon.diff_enc, top - poly.space/2 - poly.endcap - W(MP1)) (3 + L(MP1)/2 + licon.gate_space + licon.w + licon.diff_enc, top - poly.space/2 - poly.endcap)
+gate MP1 (3, top - poly.space/2 - poly.endcap - W(MP1))
+contact diff (3 - L(MP1)/2 - licon.gate_space - licon.w/2, top - poly.space/2 - poly.endcap - licon.diff_enc_end - licon.w/2)
+contact diff (3 - L(MP1)/2 - licon.gate_space - licon.w/2, top - poly.space/2 - poly.endcap - licon.diff_enc_end - licon.w/2 - licon.w - licon.space)
+contact diff (3 + L(MP1)/2 + licon.gate_space + licon.w/2, top - poly.space/2 - poly.endcap - licon.diff_enc_end - licon.w/2) h
+contact diff (3 + L(MP1)/2 + licon.gate_space + licon.w/2, top - poly.space/2 - poly.endcap - licon.diff_enc_end - licon.w/2 - licon.w - licon.space) h
+rect li1 (3 - L(MP1)/2 - licon.gate_space - licon.w, top - poly.space/2 - poly.endcap - licon.diff_enc_end - licon.w - licon.w - licon.space) (3 - L(MP1)/2 - licon.gate_space, top)
+
+# input A: the poly contact keeps poly and NPC half a spacing from the side
+contact poly (left + npc.space/2 + npc.enc_licon + licon.w/2, bot + poly.space/2 + poly.endcap + W(MN1) + licon.poly_diff_space + licon.w/2)
+wire poly width licon.w + 2*licon.poly_enc_end (left + npc.space/2 + npc.enc_licon + licon.w/2, bot + poly.space/2 + poly.endcap + W(MN1) + licon.poly_diff_space + licon.w/2) (3, bot + poly.space/2 + poly.endcap + W(MN1) + licon.poly_diff_space + licon.w/2)
+wire poly (3, bot + poly.space/2 + poly.endcap + W(MN1)) (3, top - poly.space/2 - poly.endcap - W(MP1))
+rect li1 (1 - li.w/2, bot + poly.space/2 + poly.endcap + W(MN1) + licon.poly_diff_space - li.enc_licon_end) (left + npc.space/2 + npc.enc_licon + licon.w, 7 + li.w/2)
+pin A (1, 7)
+
+# output Y joins both drains
+rect li1 (3 + L(MN1)/2 + licon.gate_space, bot + poly.space/2 + poly.endcap + W(MN1)/2 - licon.w/2) (5 + li.w/2, top - poly.space/2 - poly.endcap - licon.diff_enc_end)
+pin Y (5, 7)

@@ -1,0 +1,84 @@
+Design review
+=============
+
+Three reviewers read the requirements and the first plan, each looking for one kind of failure: ordinary operation, limits and errors, and budgets. Findings 1 to 12 come from that review, and findings 13 and 14 from a second review. Each row gives the case that would have failed, the change made to the design and the test or run that must show the case is gone. Where that test is not built yet, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Characterisation did not fit CI. By the first plan's own rules one flip-flop at one corner needed 800 to 1,000 transients (about 860 s of CPU), and CI would have taken 84 to 122 minutes on 2 cores.
+     - blocker
+     - One ngspice process per cell and corner. 7 x 7 tables only for combinational and CLK-to-Q arcs, 5 x 5 for the asynchronous arcs at their slowest side state. Constraint searches start from the neighbouring point and stop after a fixed count of steps. Trials are short windows from a stored state. Budget about 200 s of CPU per flip-flop and corner.
+     - A timed characterisation of ``folsa_dfbbp_tg_1`` at both corners on two cores, and the stage durations printed by ``.ci/run``. Not built yet.
+   * - 2
+     - The byte-identity test built every view twice, Liberty included, which doubled the longest stage. Leaving Liberty out instead would never test the view most exposed to formatting and pool-size differences.
+     - major
+     - GDS, .mag, LEF and Verilog are built twice and compared. The fresh Liberty is compared with the committed copy in ``lib/``.
+     - The Liberty and Verilog comparisons of the regeneration test in ``make test``. Not built yet.
+   * - 3
+     - One Liberty file per corner depended on every cell's netlist, so each fault and each edit of one cell re-characterised the whole library.
+     - major
+     - One Liberty file per cell and corner, read by a glob. A merged file is made only for Yosys and OpenROAD. A fault's build runs ``folsa gen`` and ``signoff extract`` for the patched cell alone.
+     - signoff's ``faults`` check and its duration in the CI log. Not built yet.
+   * - 4
+     - Two row heights, three corners and scan flip-flops multiply the characterisation about six to eleven times, which misses one 60-minute CI run on 2 cores at 200 s per flip-flop and corner.
+     - major (second release)
+     - The characteriser must reach about 80 s per flip-flop and corner before the second release, or the conflict is written in ``signoff/pending`` for the specification's owner.
+     - The characterisation time recorded at each release. Not built yet.
+   * - 5
+     - The first routed block could not be synthesised. Clear over preset needs a 2-input gate in every bit, and ABC aborted (status 6) on inv_1, buf_2, conb_1 and dfbbp_1 alone.
+     - major
+     - ``tests/cases/shift16_noload`` instantiates the central cells structurally, with SET_B from set_n and RESET_B from clear_n on every register.
+     - signoff's ``routed`` check on that block. Not built yet.
+   * - 6
+     - ``dfflibmap`` maps every register to one cell, and ABC picked no inv_4, so the full block would hold one kind of flip-flop and no inv_4, and fail ``routed`` with "has no instance of it".
+     - major
+     - Three ``dfflibmap`` passes on three register groups, each with the other two flip-flops marked dont_use. Cells that synthesis would not pick are instantiated with keep.
+     - A test that counts every row cell in the final netlist, and signoff's ``routed`` check. Not built yet.
+   * - 7
+     - Magic's stream-out of the .mag could not match the GDS. The sky130A ``gdsii`` style drops a hinted NWELL, writes areaid.sc only in cells with transistors (so tap_1 and fill_1 lose it), writes FIXED_BBOX as prBoundary (235/4) and derives NPC itself, merging gaps under 0.27 um.
+     - major
+     - Paint nwell. Hint NSDM, PSDM, HVTP and STDCELL, with STDCELL equal to the boundary. Compute NPC the way Magic derives it. Write 235/4 in the GDS.
+     - ctest ``xor_folsa_inv_1`` and ``xor_folsa_tap_1`` (``tests/layout/xor_check.py``).
+   * - 8
+     - With the clock stopped high the master latch is bistable, so an unseeded ``.op`` lands in one state whatever ``when`` says, and one of two Liberty leakage states misses the factor of 1.35 in signoff's seeded recheck.
+     - major
+     - Write each state by a transient, seed it with ``.nodeset``, solve a DC operating point at gmin 1e-15 S, and check Q and Q_N before writing the figure.
+     - signoff's ``arcs`` leakage items, and an own test that plants a wrong seed and expects the state check to stop the run. Not built yet.
+   * - 9
+     - The plan put row-height rows in the locked limits file, whose lock copy holds only kind, kit and corners, so ``lock`` would fail on every run. signoff's CELL.height_um and area_um2 are the GDS bounding box (3.2 um for the kit's 2.72 um inv_1) and could not hold 2.38 um anyway.
+     - major
+     - The locked file holds kind, kit and corners only. The row height is held by signoff's ``lef`` check against the site and by an own test of each LEF's SIZE. The study takes area from the LEF.
+     - signoff's ``lock`` and ``lef`` checks, and ctest ``cell_facts`` (LEF SIZE against the template).
+   * - 10
+     - ``sky130_fd_pr__special_nfet_01v8``, which Magic extracts for an nfet under 0.42 um, has bins only for L from 0.15 to under 0.18 um. A keeper of W 0.36 um and L 0.25 um, or even L 0.18 um, stops ngspice with "could not find a valid modelname", which DRC and LVS never show.
+     - major
+     - An nfet under 0.42 um wide must have L of 0.175 um or less. A longer one is at least 0.42 um wide or a stack. The compiler refuses any other size and names the device.
+     - ctest ``compiler_narrow_nfet_long`` (W 0.415 um, L 0.18 um refused) and ``compiler_narrow_nfet_short`` (L 0.175 um accepted).
+   * - 11
+     - A planted topology with states of 1, 1, 1 and 100 pA against rivals at 10 and 20 pA is worst by its mean too, so the ``rank_by_mean`` patch would pass the ranking test and the ``faults`` check would fail.
+     - minor
+     - The planted topology's mean is lower than a rival's, and the test asserts that premise before the verdict.
+     - The ranking unit test and the ``rank_by_mean`` fault. Not built yet.
+   * - 12
+     - Taking the kit's flip-flop figures from its Liberty is wrong, because that Liberty fails 86 of 115 ``arcs`` items on its own netlist, and characterising the kit's dfbbp_1 fully costs about 14 minutes on 2 cores.
+     - minor
+     - One study bench measures clock-to-Q, setup, hold and CLK capacitance at a stated point on all four flip-flops. Our flip-flops' figures are compared with our Liberty at that point.
+     - The study's own tests and its comparison with the Liberty. Not built yet.
+   * - 13
+     - The study measured only D = Q. With the clock stopped at CLK = 0, Q = 0 and D = 1, as in a shift register whose D is the neighbouring bit, the off transmission gate between master and slave has the full supply across it. A topology could be lowest in all four D = Q states, leak most with D different from Q and still be ranked best, and the recheck over the same four states would agree.
+     - major
+     - Measure all eight D, Q and CLK states with SET_B = RESET_B = 1, and take the worst and the mean over the eight. The leakage recheck and the ranking test change to match.
+     - The study's leakage recheck and ranking test over the eight states. Not built yet, and listed in ``signoff/pending``.
+   * - 14
+     - Cell sources indexed from the bottom rail could not regenerate on the 2.72 um row. A pull-up or supply wire drawn at index 14 stays at 2.38 um while the rail moves to 2.72 um, and the fault would show only after every cell had been drawn.
+     - major
+     - Y coordinates count from the named template anchors ``bot``, ``well`` and ``top``.
+     - ctest ``row8t_folsa_inv_1``, which checks ``folsa_inv_1`` as generated from ``tech/row8t.template``, and the ``signoff run signoff/folsa.toml --only drc,lvs,abutment,lef`` on those views in ``make test``.

@@ -1,0 +1,120 @@
+// LEF writer
+
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+
+#include "geometry/region.h"
+#include "layout/writers.h"
+#include "util/error.h"
+
+namespace folsa {
+
+namespace {
+
+std::string um(long long nm) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.3f", static_cast<double>(nm) / 1000.0);
+    return text;
+}
+
+std::string rect_line(const Rect& r, const char* indent) {
+    return std::string(indent) + "RECT " + um(r.x0) + " " + um(r.y0) + " " + um(r.x1) + " " + um(r.y1) + " ;\n";
+}
+
+void write_or_fail(const std::string& path, const std::string& text) {
+    std::ofstream out(path);
+    if (!out) throw Error(path + ": cannot write");
+    out << text;
+    out.close();
+    if (!out) throw Error(path + ": write failed");
+}
+
+}  // namespace
+
+void write_lef(const CellLayout& cell, const std::string& template_path, const std::string& path) {
+    std::ostringstream lef;
+    lef << "# Written by folsa gen from " << cell.source << " and " << template_path << "; do not edit.\n";
+    lef << "VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
+    lef << "MACRO " << cell.name << "\n";
+    lef << "  CLASS CORE" << (cell.tap ? " WELLTAP" : "") << " ;\n";
+    lef << "  FOREIGN " << cell.name << " ;\n";
+    lef << "  ORIGIN 0.000 0.000 ;\n";
+    lef << "  SIZE " << um(cell.width) << " BY " << um(cell.height) << " ;\n";
+    lef << "  SYMMETRY X Y ;\n";
+    lef << "  SITE " << cell.site << " ;\n";
+
+    // signal pins are the li1 pieces under their labels
+    Region li1(cell.rects(Layer::li1));
+    auto pieces = li1.components();
+    std::vector<bool> pinned(pieces.size(), false);
+    for (const auto& label : cell.labels) {
+        lef << "  PIN " << label.text << "\n";
+        std::string direction = label.direction == "input" ? "INPUT" : label.direction == "output" ? "OUTPUT" : "INOUT";
+        lef << "    DIRECTION " << direction << " ;\n";
+        lef << "    USE " << (label.use == PortUse::power ? "POWER" : label.use == PortUse::ground ? "GROUND" : "SIGNAL")
+            << " ;\n";
+        if (label.layer == LabelLayer::met1) lef << "    SHAPE ABUTMENT ;\n";
+        lef << "    PORT\n";
+        switch (label.layer) {
+            case LabelLayer::li1: {
+                lef << "      LAYER li1 ;\n";
+                bool found = false;
+                for (size_t i = 0; i < pieces.size(); ++i) {
+                    if (!Region(pieces[i]).contains(label.rect)) continue;
+                    for (const auto& r : pieces[i]) lef << rect_line(r, "        ");
+                    pinned[i] = found = true;
+                }
+                if (!found) throw Error(cell.name + ": pin " + label.text + " is not on li1");
+                break;
+            }
+            case LabelLayer::met1:
+                lef << "      LAYER met1 ;\n" << rect_line(label.rect, "        ");
+                break;
+            case LabelLayer::nwell:
+                lef << "      LAYER nwell ;\n";
+                for (const auto& r : cell.rects(Layer::nwell)) lef << rect_line(r, "        ");
+                break;
+            case LabelLayer::pwell:
+                lef << "      LAYER pwell ;\n" << rect_line(label.rect, "        ");
+                break;
+        }
+        lef << "    END\n  END " << label.text << "\n";
+    }
+
+    // every other piece of li1 and met1 is an obstruction
+    Region rails;
+    for (const auto& label : cell.labels)
+        if (label.layer == LabelLayer::met1) rails.add(label.rect);
+    Region other_met1 = Region(cell.rects(Layer::met1)).minus(rails);
+    std::vector<Rect> obstruction_li1;
+    for (size_t i = 0; i < pieces.size(); ++i)
+        if (!pinned[i]) obstruction_li1.insert(obstruction_li1.end(), pieces[i].begin(), pieces[i].end());
+    if (!obstruction_li1.empty() || !other_met1.empty()) {
+        lef << "  OBS\n";
+        if (!obstruction_li1.empty()) {
+            lef << "    LAYER li1 ;\n";
+            for (const auto& r : Region(obstruction_li1).rects()) lef << rect_line(r, "      ");
+        }
+        if (!other_met1.empty()) {
+            lef << "    LAYER met1 ;\n";
+            for (const auto& r : other_met1.rects()) lef << rect_line(r, "      ");
+        }
+        lef << "  END\n";
+    }
+    lef << "END " << cell.name << "\n\nEND LIBRARY\n";
+    write_or_fail(path, lef.str());
+}
+
+void write_site_lef(const RowTemplate& row, const std::string& path) {
+    std::ostringstream lef;
+    std::string site = row.text("site.name");
+    lef << "# Written by folsa gen from " << row.path() << "; do not edit.\n";
+    lef << "VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
+    lef << "SITE " << site << "\n  CLASS CORE ;\n  SYMMETRY Y ;\n";
+    lef << "  SIZE " << um(row.number("site.width")) << " BY " << um(row.number("height")) << " ;\n";
+    lef << "END " << site << "\n\nEND LIBRARY\n";
+    write_or_fail(path, lef.str());
+}
+
+}  // namespace folsa

@@ -1,0 +1,14 @@
+// Line and token helpers
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace folsa {
+
+std::vector<std::string> split_words(const std::string& line);
+std::string strip_comment(const std::string& line);
+bool parse_int(const std::string& text, long long& value);
+std::string read_file(const std::string& path);
+
+}  // namespace folsa

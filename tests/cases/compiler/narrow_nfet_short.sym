@@ -1,0 +1,5 @@
+# narrow_nfet_short
+cell narrow_nfet_short
+sites 3
+diff n (3 - L(MN1) - licon.gate_space - licon.w - licon.diff_enc, bot + poly.space/2 + poly.endcap) (3 + L(MN1) + licon.gate_space + licon.w + licon.diff_enc, bot + poly.space/2 + poly.endcap + W(MN1))
+gate MN1 (3, bot + poly.space/2 + poly.endcap)

@@ -1,0 +1,6 @@
+# off_grid
+cell off_grid
+sites 3
+diff n (3 - L(MN1)/2 - licon.gate_space - licon.w - licon.diff_enc, bot + poly.space/2 + poly.endcap) (3 + L(MN1)/2 + licon.gate_space + licon.w + licon.diff_enc, bot + poly.space/2 + poly.endcap + W(MN1))
+gate MN1 (3, bot + poly.space/2 + poly.endcap)
+contact diff (3 - L(MN1)/2 - licon.gate_space - licon.w/2, bot + poly.space/2 + poly.endcap + mfg.grid/2)

@@ -1,0 +1,5 @@
+# wrong_width
+cell wrong_width
+sites 3
+diff n (3 - L(MN1)/2 - licon.gate_space - licon.w - licon.diff_enc, bot + poly.space/2 + poly.endcap) (3 + L(MN1)/2 + licon.gate_space + licon.w + licon.diff_enc, bot + poly.space/2 + poly.endcap + W(MN1) + mfg.grid)
+gate MN1 (3, bot + poly.space/2 + poly.endcap)

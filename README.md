@@ -1,0 +1,103 @@
+# Folsa
+
+Folsa is a standard-cell library for SKY130 (kit sky130A) on a 2.38 um row, together with a study that ranks three static master-slave flip-flops with asynchronous set and reset by their leakage while the clock is stopped. The study compares them with the kit's `sky130_fd_sc_hd__dfbbp_1` at the tt_025C_1v80 and ss_100C_1v60 corners. It is not built yet, and its items stand in `signoff/pending`.
+
+Every cell is drawn by `folsa gen`, a symbolic cell compiler written in C++17. A cell source places its objects on a virtual routing grid, and every offset from the grid is arithmetic on named design rules and row values. A new rule table or row template therefore regenerates every cell. The method follows the symbolic layout and porting tool described by Taki and Kitamura in "Low Power Arithmetic Units in the Plastic Hard Macro Technology", section 4.
+
+## Row template
+
+The figure shows a cell two sites wide. An `o` marks a track crossing, and `:` the boundary between the two sites.
+
+```
+  y (um)
+   2.62  +-----------------------+
+   2.38  |  VPWR, met1           |   top edge of the cell
+   2.14  +-----------------------+
+   1.87  |     o     :     o     |
+   1.53  |     o     :     o     |
+   1.19  |     o     :     o     |
+   0.85  |     o     :     o     |
+   0.51  |     o     :     o     |
+   0.24  +-----------------------+
+   0.00  |  VGND, met1           |   bottom edge of the cell
+  -0.24  +-----------------------+
+         0    0.23  0.46  0.69  0.92   x (um)
+```
+
+A cell is 2.38 um tall, seven tracks of 0.34 um, and a whole number of 0.46 um sites (`folsa7t`) wide. The met1 supply rails are 0.48 um wide and centred on the bottom (VGND) and top (VPWR) edges, with li1 under them joined by mcon at every site. The five signal tracks run at y = 0.51, 0.85, 1.19, 1.53 and 1.87 um, and the vertical tracks at x = 0.23 + 0.46 k um. Every pin is drawn on li1 and contains a track crossing, never under a rail.
+
+These values are stated only in `tech/row7t.template`. The 2.72 um row of a later release is `tech/row8t.template`, and the same cell sources must regenerate on it.
+
+## Cells
+
+Every cell has the supply and body ports VPWR, VGND, VPB and VNB. A drawn cell is built by `make` and judged by `make test`. Every other cell stands in `signoff/pending` until its layout exists.
+
+| cell | inputs | outputs | function | status |
+|---|---|---|---|---|
+| folsa_inv_1 | A | Y | Y = !A | drawn |
+| folsa_inv_4 | A | Y | Y = !A | pending |
+| folsa_buf_2 | A | X | X = A | pending |
+| folsa_nand2_1 | A, B | Y | Y = !(A & B) | pending |
+| folsa_nor2_1 | A, B | Y | Y = !(A \| B) | pending |
+| folsa_mux2_1 | A0, A1, S | X | X = S ? A1 : A0 | pending |
+| folsa_conb_1 | | HI, LO | HI = 1, LO = 0 | pending |
+| folsa_tap_1 | | | ties VPB to VPWR and VNB to VGND | drawn |
+| folsa_fill_1 | | | filler | pending |
+| folsa_dfbbp_tg_1 | D, CLK, SET_B, RESET_B | Q, Q_N | rising-edge D flip-flop with active-low asynchronous set and reset, transmission-gate latches | pending |
+| folsa_dfbbp_c2_1 | D, CLK, SET_B, RESET_B | Q, Q_N | as folsa_dfbbp_tg_1, clocked-inverter (C2MOS) feedback | pending |
+| folsa_dfbbp_ob_1 | D, CLK, SET_B, RESET_B | Q, Q_N | as folsa_dfbbp_tg_1, small internal devices behind a larger output inverter | pending |
+
+The cells are tapless. `folsa_tap_1` is placed in the rows to tie the wells.
+
+## Sources
+
+| path | holds |
+|---|---|
+| `tech/sky130A.rules` | rule table, one rule a line with its Magic tag, in integer nanometres |
+| `tech/row7t.template` | row template |
+| `cells/CELL.sym` | symbolic cell source |
+| `cells/CELL.cdl` | hand-written schematic |
+| `cells/CELL.v` | functional Verilog |
+| `lef/CELL.lef` | committed copy of the built LEF |
+
+## Tools
+
+You need these on the PATH:
+
+- `signoff`, the machine's sign-off command, which judges the library
+- Magic, Netgen, KLayout and ngspice
+- CMake and g++ 12 or later
+- gdstk from PyPI (`python3 -m pip install gdstk`)
+
+`$PYTHON_EXE` must name a Python that imports the klayout module, and `$PDK_ROOT` must hold the sky130A kit. `.ci/run` installs the Debian and PyPI packages and checks that the other tools are present before it runs `make test`.
+
+## Building and testing
+
+```
+make
+make test
+```
+
+`make` configures and builds the compiler with CMake, then runs `folsa gen` for each drawn cell.
+
+| output | contents |
+|---|---|
+| `build/cmake/folsa` | the compiler |
+| `build/gds/CELL.gds` | GDS |
+| `build/mag/CELL.mag` | Magic view |
+| `build/lef/CELL.lef` | LEF |
+| `build/dump/CELL.txt` | geometry dump, read by the gdstk test |
+| `build/lef/folsa7t.lef` | site LEF |
+| `build/row8t/` | the same views generated from `tech/row8t.template` by `make test` |
+
+`make test` builds the same and runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size and cell facts, and `folsa_inv_1` generated from `tech/row8t.template`. It then runs `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`. Before that run, `make test` runs signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row.
+
+The last line of `signoff run signoff/folsa.toml` is the verdict. Only SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and it is the best verdict while that list holds rows. The run on the 2.72 um row ends with SIGNOFF PARTIAL, because `--only` leaves the other checks out. SIGNOFF FAIL or SIGNOFF ERROR makes `make test` fail.
+
+`signoff/pending` is the one list of what is not met or not built yet, and `.ci/run` prints it at the end.
+
+The review findings and the tests that cover them are listed in `doc/design_review.rst`.
+
+## Symbolic cell language
+
+See doc/symbolic.md.

@@ -1,0 +1,77 @@
+# Symbolic cell language
+
+You describe a cell as objects on the virtual grid of the row template. Every object sits on a grid point and moves off it only by arithmetic on names from the rule table (`tech/sky130A.rules`), the row template (`tech/row7t.template`) and the device sizes of the cell's schematic. A new rule table or row template therefore regenerates every cell without a change to its source. The method follows the symbolic layout tool of Taki and Kitamura, "Low Power Arithmetic Units in the Plastic Hard Macro Technology", section 4.
+
+`folsa gen` compiles `cells/CELL.sym` with its schematic `cells/CELL.cdl` into one geometry in integer nanometres, and writes the GDS, the Magic .mag and the LEF from it.
+
+## The grid
+
+| axis | step | origin | pins |
+|---|---|---|---|
+| x | half a site (0.23 um) | the cell's left side | odd indices, the x tracks at 0.23 + 0.46 k um |
+| y | half a track (0.17 um) | an anchor | odd indices, the five y tracks from 0.51 to 1.87 um |
+
+A y coordinate counts from one of three anchors, so that a cell keeps its shape on a row of another height.
+
+| anchor | where |
+|---|---|
+| `bot` | the VGND edge, y = 0 |
+| `well` | the nwell and implant edge of the template |
+| `top` | the VPWR edge, the row height |
+
+A coordinate with no anchor counts from `bot` on y and from the left side on x (`left`; `right` is the cell's right side). Draw pull-downs from `bot` and pull-ups from `top`: on the 2.72 um row of `tech/row8t.template` the pull-ups then move up with the top rail and the pull-downs stay.
+
+## Coordinates and expressions
+
+A coordinate is an anchor or a grid index, or both, followed by offsets:
+
+```
+3                                   x index 3, 0.69 um
+bot + poly.space/2 + poly.endcap    an offset from the bottom rail
+top - 2 - licon.w/2                 index 2 below the top rail, less half a contact
+left + npc.space/2 + npc.enc_licon  an offset from the left side
+```
+
+An offset is built from rule names, template names, `W(DEVICE)` and `L(DEVICE)` of the schematic, `max(a, b)`, `min(a, b)`, parentheses, `+`, `-`, an integer multiplier (`2*licon.w`) and halving (`/2`). A number written as an offset, such as `+ 50`, is refused, because the same number would be wrong under another rule table. Halving is exact until the coordinate is placed; a coordinate that is off the 5 nm manufacturing grid is an error, never a rounding.
+
+## Statements
+
+One statement a line; `#` starts a comment.
+
+| statement | draws |
+|---|---|
+| `cell NAME` | names the cell; it must equal the file's name |
+| `schematic FILE` | the CDL beside the source (default `NAME.cdl`) |
+| `sites N` | the width in sites |
+| `port NAME input\|output\|inout` | a signal port; VPWR, VGND, VPB and VNB are implied |
+| `diff n\|p (x, y) (x, y)` | a transistor diffusion rectangle |
+| `tap n\|p (x, y) (x, y)` | a well or substrate tap rectangle |
+| `gate DEVICE (x, y)` | the gate of a schematic device: poly L(DEVICE) wide, centred on x, over a channel from y to y + W(DEVICE), with `poly.endcap` beyond both ends |
+| `contact diff\|tap\|poly\|mcon (x, y) [v\|h]` | a cut centred on the point with its landing: li1 (licon), poly pad and li1 (poly), li1 and met1 pad (mcon). The end enclosures run along `v` (the default) or `h` |
+| `wire poly\|li1\|met1 [width EXPR] (x, y) (x, y) ...` | a path of x and y segments, the layer's least width by default, with square ends |
+| `rect poly\|li1\|met1 (x, y) (x, y)` | a rectangle |
+| `pin PORT (x, y)` | the port's label on li1; the point must be a track crossing, with a square of li1 width under it |
+
+A gate whose half-length is off the grid, such as L = 0.175 um, puts the odd 5 nm step on its right.
+
+## What the compiler adds
+
+Every cell gets the parts of the row from the template: the met1 rails over li1 rails with an mcon at every site, the nwell from the well edge to above the top rail, the implants, the high-Vt implant over the pull-ups, NPC around poly contacts, `areaid.sc` and the boundary. The implants fill the bottom band (nsdm) and the top band (psdm) of the cell. A tap cell reverses them, with their edge one implant spacing below the well edge, so that no implant corner of the tap meets a neighbour's corner.
+
+## What the compiler refuses
+
+Each error names the file, the line and the reason, and `folsa gen` exits 1.
+
+| fault | example message |
+|---|---|
+| a number as an offset | `literal offset 50: an offset is written with rule, template or device names` |
+| a coordinate off the 5 nm grid | `coordinate 237.5 nm is off the 5 nm grid` |
+| an unknown rule or template name | `unknown rule or template name 'licon.gate_gap'` |
+| a device missing from the schematic | `device MN9 is not in the schematic` |
+| a line that can't be read | `a coordinate starts with a grid index or an anchor` |
+| a diffusion that is not W across its gate | `the n diffusion under gate MN1 is not exactly W(MN1) = 520 nm across it` |
+| a size with no device model | `the narrow nfet model has no bin for this length (L must be 0.175 um or less)` |
+| a diffusion too near its implant edge or the cell side | `ndiff must stay sdm.enc_diff inside its implant band and the cell's sides` |
+| a pin off the tracks or off li1 | `pin A is not on a track crossing` |
+
+The device models bound the schematic's sizes. A pull-up is `sky130_fd_pr__pfet_01v8_hvt`, at least 0.42 um wide. A pull-down is `sky130_fd_pr__nfet_01v8`, at least 0.42 um wide, or `sky130_fd_pr__special_nfet_01v8` from 0.36 um up to under 0.42 um wide with L of 0.175 um or less, because that model has no bin at 0.18 um or longer.
