@@ -3,12 +3,14 @@
 `default_nettype none
 
 module folsa_inv_1 (
-    input  wire A,
-    output wire Y,
+`ifdef USE_POWER_PINS
     inout  wire VPWR,
     inout  wire VGND,
     inout  wire VPB,
-    inout  wire VNB
+    inout  wire VNB,
+`endif
+    input  wire A,
+    output wire Y
 );
     assign Y = ~A;
 endmodule

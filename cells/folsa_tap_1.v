@@ -4,10 +4,12 @@
 
 // Ties the wells to the rails; it has no logic.
 module folsa_tap_1 (
+`ifdef USE_POWER_PINS
     inout wire VPWR,
     inout wire VGND,
     inout wire VPB,
     inout wire VNB
+`endif
 );
 endmodule
 

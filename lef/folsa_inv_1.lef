@@ -13,6 +13,7 @@ MACRO folsa_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.196500 ;
     PORT
       LAYER li1 ;
         RECT 0.145 0.865 0.405 1.275 ;
@@ -55,6 +56,7 @@ MACRO folsa_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.347150 ;
     PORT
       LAYER li1 ;
         RECT 0.820 0.330 0.990 0.410 ;

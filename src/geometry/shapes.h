@@ -73,6 +73,7 @@ struct Label {
 
 struct Transistor {
     std::string name;
+    std::string gate;  // the gate's net in the schematic
     bool pfet = false;
     Rect channel;
 };

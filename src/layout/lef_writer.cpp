@@ -22,6 +22,33 @@ std::string rect_line(const Rect& r, const char* indent) {
     return std::string(indent) + "RECT " + um(r.x0) + " " + um(r.y0) + " " + um(r.x1) + " " + um(r.y1) + " ;\n";
 }
 
+std::string um2(long long nm2) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6f", static_cast<double>(nm2) / 1e6);
+    return text;
+}
+
+// gate area on the pin's net, from the drawn channels
+long long gate_area(const CellLayout& cell, const std::string& net) {
+    long long area = 0;
+    for (const auto& t : cell.transistors)
+        if (t.gate == net) area += t.channel.width() * t.channel.height();
+    return area;
+}
+
+// source and drain diffusion reached from the pin's li1 through contacts
+long long diffusion_area(const CellLayout& cell, const Region& pin) {
+    Region diffusion = Region(cell.rects(Layer::ndiff)).united(Region(cell.rects(Layer::pdiff)));
+    Region terminals = diffusion.minus(Region(cell.rects(Layer::poly)));
+    Region contacts = Region(cell.rects(Layer::licon)).intersected(pin);
+    long long area = 0;
+    for (const auto& piece : terminals.components()) {
+        Region part(piece);
+        if (!part.intersected(contacts).empty()) area += part.area();
+    }
+    return area;
+}
+
 void write_or_fail(const std::string& path, const std::string& text) {
     std::ofstream out(path);
     if (!out) throw Error(path + ": cannot write");
@@ -55,6 +82,15 @@ void write_lef(const CellLayout& cell, const std::string& template_path, const s
         lef << "    USE " << (label.use == PortUse::power ? "POWER" : label.use == PortUse::ground ? "GROUND" : "SIGNAL")
             << " ;\n";
         if (label.layer == LabelLayer::met1) lef << "    SHAPE ABUTMENT ;\n";
+        if (label.layer == LabelLayer::li1) {
+            Region pin;
+            for (const auto& piece : pieces)
+                if (Region(piece).contains(label.rect)) pin = Region(piece);
+            long long gates = gate_area(cell, label.text);
+            long long terminals = diffusion_area(cell, pin);
+            if (gates) lef << "    ANTENNAGATEAREA " << um2(gates) << " ;\n";
+            if (terminals) lef << "    ANTENNADIFFAREA " << um2(terminals) << " ;\n";
+        }
         lef << "    PORT\n";
         switch (label.layer) {
             case LabelLayer::li1: {

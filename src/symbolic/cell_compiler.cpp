@@ -334,7 +334,7 @@ void Compiler::check_and_mark_devices() {
                               "the " + std::string(device->is_pfet() ? "p" : "n") + " diffusion under gate " +
                                   gate.device + " is not exactly W(" + gate.device + ") = " +
                                   std::to_string(device->width_nm) + " nm across it");
-        cell_.transistors.push_back({gate.device, device->is_pfet(), gate.channel});
+        cell_.transistors.push_back({gate.device, device->gate, device->is_pfet(), gate.channel});
     }
     for (const auto& device : schematic_.devices)
         if (!drawn.count(device.name))

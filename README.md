@@ -65,7 +65,7 @@ The cells are tapless. `folsa_tap_1` is placed in the rows to tie the wells.
 You need these on the PATH:
 
 - `signoff`, the machine's sign-off command, which judges the library
-- Magic, Netgen, KLayout and ngspice
+- Magic, Netgen, KLayout, ngspice and Icarus Verilog
 - CMake and g++ 12 or later
 - gdstk from PyPI (`python3 -m pip install gdstk`)
 
