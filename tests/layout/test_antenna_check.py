@@ -4,7 +4,8 @@
 import os
 import subprocess
 import sys
-import tempfile
+
+from selftest import run_cases
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 LEF = """MACRO c
@@ -19,7 +20,9 @@ END c
 """
 
 
-def run(folder, facts, gate="0.100000", lef=True):
+def run(folder, facts, options):
+    gate = options.get("gate", "0.100000")
+    lef = options.get("lef", True)
     with open(os.path.join(folder, "facts.txt"), "w") as table:
         table.write(facts)
     if lef:
@@ -33,28 +36,17 @@ def run(folder, facts, gate="0.100000", lef=True):
 def main():
     good = "c A gate 0.1\nc Y diff 0.2\n"
     cases = [
-        ("equal areas", good, {}, True),
-        ("the LEF 1e-5 over", good, {"gate": "0.100010"}, False),
-        ("the LEF 1e-5 under", good, {"gate": "0.099990"}, False),
-        ("a pin with no such keyword", "c A diff 0.1\n", {}, False),
-        ("a missing pin", "c B gate 0.1\n", {}, False),
-        ("a garbled row", "c A gate\n", {}, False),
-        ("a non-number in the LEF", good, {"gate": "x"}, False),
-        ("an empty table", "# nothing\n", {}, False),
-        ("a missing LEF", good, {"lef": False}, False),
+        ("equal areas", True, (good, {})),
+        ("the LEF 1e-5 over", False, (good, {"gate": "0.100010"})),
+        ("the LEF 1e-5 under", False, (good, {"gate": "0.099990"})),
+        ("a pin with no such keyword", False, ("c A diff 0.1\n", {})),
+        ("a missing pin", False, ("c B gate 0.1\n", {})),
+        ("a garbled row", False, ("c A gate\n", {})),
+        ("a non-number in the LEF", False, (good, {"gate": "x"})),
+        ("an empty table", False, ("# nothing\n", {})),
+        ("a missing LEF", False, (good, {"lef": False})),
     ]
-    passed = failed = 0
-    for name, facts, options, want in cases:
-        with tempfile.TemporaryDirectory() as folder:
-            got = run(folder, facts, **options)
-        if got == want:
-            passed += 1
-            print(f"ok: {name}")
-        else:
-            failed += 1
-            print(f"WRONG: {name}: {'passed' if got else 'failed'}")
-    print(f"test_antenna_check: {passed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
+    run_cases("test_antenna_check", cases, run)
 
 
 if __name__ == "__main__":

@@ -4,14 +4,16 @@
 import os
 import subprocess
 import sys
-import tempfile
+
+from selftest import run_cases
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 SHORT = ["units 1e-06 1e-09", "rect 65 20 350 235 1030 755", "rect 65 20 350 1355 1030 2145",
          "rect 66 44 145 945 315 1115", "label 67 5 230 1190 A"]
 
 
-def run(folder, short, tall, rise):
+def run(folder, tall, rise):
+    short = SHORT
     paths = []
     for name, lines in (("short.txt", short), ("tall.txt", tall)):
         path = os.path.join(folder, name)
@@ -38,26 +40,15 @@ def shifted(by_upper, by_lower=0):
 
 def main():
     cases = [
-        ("pull-ups rise by the row's growth", shifted(340), 340, True),
-        ("pull-ups rise 5 nm short", shifted(335), 340, False),
-        ("pull-ups rise 5 nm too far", shifted(345), 340, False),
-        ("pull-downs move too", shifted(340, 5), 340, False),
-        ("a shape is missing", shifted(340)[:-2], 340, False),
-        ("a garbled line", shifted(340) + ["rect 65 20 x"], 340, False),
-        ("the tall dump is missing", None, 340, False),
+        ("pull-ups rise by the row's growth", True, (shifted(340), 340)),
+        ("pull-ups rise 5 nm short", False, (shifted(335), 340)),
+        ("pull-ups rise 5 nm too far", False, (shifted(345), 340)),
+        ("pull-downs move too", False, (shifted(340, 5), 340)),
+        ("a shape is missing", False, (shifted(340)[:-2], 340)),
+        ("a garbled line", False, (shifted(340) + ["rect 65 20 x"], 340)),
+        ("the tall dump is missing", False, (None, 340)),
     ]
-    passed = failed = 0
-    for name, tall, rise, want in cases:
-        with tempfile.TemporaryDirectory() as folder:
-            got = run(folder, SHORT, tall, rise)
-        if got == want:
-            passed += 1
-            print(f"ok: {name}")
-        else:
-            failed += 1
-            print(f"WRONG: {name}: {'passed' if got else 'failed'}")
-    print(f"test_row_shift: {passed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
+    run_cases("test_row_shift", cases, run)
 
 
 if __name__ == "__main__":
