@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three reviewers read the requirements and the first plan, each looking for one kind of failure: ordinary operation, limits and errors, and budgets. Findings 1 to 12 come from that review, and findings 13 and 14 from a second review. Each row gives the case that would have failed, the change made to the design and the test or run that must show the case is gone. Where that test is not built yet, the row says so.
+Three reviewers read the requirements and the first plan, each looking for one kind of failure: ordinary operation, limits and errors, and budgets. Findings 1 to 12 come from that review, findings 13 and 14 from a second review, and finding 15 from a probe of the first cells. Each row gives the case that would have failed, the change made to the design and the test or run that must show the case is gone. Where that test is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,9 @@ Three reviewers read the requirements and the first plan, each looking for one k
      - major
      - Y coordinates count from the named template anchors ``bot``, ``well`` and ``top``.
      - ctest ``row8t_folsa_inv_1``, which checks ``folsa_inv_1`` as generated from ``tech/row8t.template``, and the ``signoff run signoff/folsa.toml --only drc,lvs,abutment,lef`` on those views in ``make test``.
+   * - 15
+     - Implant corners met across rows. The first taps reversed the implants up to the row's edges, and the logic cells' bands ended there too, so two taps one tap width apart diagonally in neighbouring rows, and the logic cells beside them, met at single NSDM and PSDM corner points. The kit's KLayout deck found 8 nsdm.1, nsdm.2, psdm.1 and psdm.2 errors in a probe of that arrangement, and signoff's abutment sample did not place it. HVTP had the same hazard at the top edge.
+     - major
+     - Logic cells' implants and HVTP reach ``overhang`` past the row's edges, and taps stop their implants that far short of them, with their implant edge one implant spacing above the well edge. The same probe then gave no error.
+     - signoff's ``abutment`` check for the cells side by side. The diagonal arrangement is judged only by signoff's ``routed`` check on a real block, not built yet.
+

@@ -313,7 +313,7 @@ void Compiler::draw_row() {
     }
 
     // one well edge for every cell
-    long long overhang = row_.number("nwell.overhang");
+    long long overhang = row_.number("overhang");
     cell_.shapes.push_back({Layer::nwell, {-overhang, row_.number("well.edge"), w + overhang, h + overhang}});
 }
 
@@ -344,12 +344,19 @@ void Compiler::check_and_mark_devices() {
 void Compiler::draw_implants() {
     long long w = cell_.width, h = cell_.height, well = row_.number("well.edge");
     long long margin = rule("sdm.enc_diff");
+    long long overhang = row_.number("overhang");
 
-    // Taps reverse the implants. Their edge sits one implant spacing below
-    // the well edge, so that no corner of theirs meets a neighbour's corner.
+    // Logic cells fill a band below the well edge with nsdm and one above
+    // with psdm, past the row's edges. Taps reverse them, stop short of the
+    // row's edges and move their edge one implant spacing up, so that no
+    // implant corner of theirs meets a neighbour's.
     bool reversed = !cell_.rects(Layer::ptap).empty();
-    long long edge = reversed ? well - rule("sdm.space") : well;
-    Rect bands[2] = {{0, 0, w, edge}, {0, edge, w, h}};
+    long long edge = reversed ? well + rule("sdm.space") : well;
+    Rect bands[2] = {{0, -overhang, w, edge}, {0, edge, w, h + overhang}};
+    if (reversed) {
+        bands[0].y0 = overhang;
+        bands[1].y1 = h - overhang;
+    }
     int kinds[2] = {0, 0};  // 1: nsdm, 2: psdm
 
     for (size_t i = 0; i < cell_.shapes.size(); ++i) {
@@ -380,10 +387,10 @@ void Compiler::draw_implants() {
     for (const auto& t : cell_.transistors) {
         if (!t.pfet) continue;
         any_pfet = true;
-        if (!Rect{0, well, w, h}.contains(t.channel.grown(enclosure, enclosure)))
+        if (!Rect{0, well, w, h + overhang}.contains(t.channel.grown(enclosure, enclosure)))
             throw Error(path_ + ": pfet " + t.name + " must stay hvtp.enc_pfet inside the upper band and the cell");
     }
-    if (any_pfet) cell_.shapes.push_back({Layer::hvtp, {0, well, w, h}});
+    if (any_pfet) cell_.shapes.push_back({Layer::hvtp, {0, well, w, h + overhang}});
 }
 
 void Compiler::draw_npc() {

@@ -32,7 +32,7 @@ RowTemplate RowTemplate::load(const std::string& path) {
 
     // every template names these
     for (const char* name : {"height", "site.width", "grid.x", "grid.y", "rail.width", "rail.li1.width",
-                             "rail.mcon.pitch", "rail.mcon.offset", "well.edge", "nwell.overhang",
+                             "rail.mcon.pitch", "rail.mcon.offset", "well.edge", "overhang",
                              "track.x.offset", "track.x.pitch", "track.y.offset", "track.y.pitch",
                              "track.y.count"})
         if (!row.numbers_.count(name)) throw Error(path + ": the template has no value for " + std::string(name));
