@@ -45,8 +45,8 @@ Three reviewers read the requirements and the first plan, each looking for one k
    * - 7
      - Magic's stream-out of the .mag could not match the GDS. The sky130A ``gdsii`` style drops a hinted NWELL, writes areaid.sc only in cells with transistors (so tap_1 and fill_1 lose it), writes FIXED_BBOX as prBoundary (235/4) and derives NPC itself, merging gaps under 0.27 um.
      - major
-     - Paint nwell. Hint NSDM, PSDM, HVTP and STDCELL, with STDCELL equal to the boundary. Compute NPC the way Magic derives it. Write 235/4 in the GDS.
-     - ctest ``xor_folsa_inv_1`` and ``xor_folsa_tap_1`` (``tests/layout/xor_check.py``).
+     - Paint nwell. Hint NSDM, PSDM, HVTP and STDCELL, with STDCELL equal to the boundary. Write 235/4 in the GDS. Derive NPC from the poly contacts and hint it. Magic's own derivation closes gaps only under 0.26 um, because its ``bridge`` step mends corners, while the kit's npc.2 wants every gap under 0.27 um merged, so the compiler merges under 0.27 um and the hint carries that into Magic's output.
+     - ctest ``xor_folsa_inv_1`` and ``xor_folsa_tap_1`` (``tests/layout/xor_check.py``), ``npc_derivation`` (Magic's NPC without the hint, at gaps of 0.255 and 0.275 um) and ``npc_count_265`` (merged at 0.265 um).
    * - 8
      - With the clock stopped high the master latch is bistable, so an unseeded ``.op`` lands in one state whatever ``when`` says, and one of two Liberty leakage states misses the factor of 1.35 in signoff's seeded recheck.
      - major

@@ -1,0 +1,5 @@
+# npc_gap_255
+cell npc_gap_255
+sites 4
+contact poly (left + npc.space/2 + npc.enc_licon + licon.w/2, 5)
+contact poly (left + npc.space/2 + npc.enc_licon + licon.w/2 + licon.w + 2*npc.enc_licon + npc.space - 3*mfg.grid, 5)

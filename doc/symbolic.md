@@ -56,7 +56,7 @@ A gate whose half-length is off the grid, such as L = 0.175 um, puts the odd 5 n
 
 ## What the compiler adds
 
-Every cell gets the parts of the row from the template: the met1 rails over li1 rails with an mcon at every site, the nwell from the well edge to past the top rail, the implants, the high-Vt implant over the pull-ups, NPC around poly contacts, `areaid.sc` and the boundary. A logic cell's implants fill a band below the well edge (nsdm) and one above it (psdm), and reach `overhang` past the row's edges, as do the nwell and the high-Vt implant. A tap cell reverses the implants, stops them `overhang` short of the row's edges and moves their edge one implant spacing above the well edge. Cells of neighbouring rows then never meet at an implant corner, whatever their order.
+Every cell gets the parts of the row from the template: the met1 rails over li1 rails with an mcon at every site, the nwell from the well edge to past the top rail, the implants, the high-Vt implant over the pull-ups, NPC around poly contacts (grown by `npc.enc_licon`, with gaps under `npc.space` merged), `areaid.sc` and the boundary. A logic cell's implants fill a band below the well edge (nsdm) and one above it (psdm), and reach `overhang` past the row's edges, as do the nwell and the high-Vt implant. A tap cell reverses the implants, stops them `overhang` short of the row's edges and moves their edge one implant spacing above the well edge. Cells of neighbouring rows then never meet at an implant corner, whatever their order.
 
 ## What the compiler refuses
 
