@@ -43,7 +43,8 @@ signoff: views
 	signoff run $(SIGNOFF)
 
 # each stage prints its duration
-test: $(FOLSA)
+test:
+	@scripts/stage "compiler" $(MAKE) --no-print-directory compiler
 	@scripts/stage "views" $(MAKE) --no-print-directory views views8t
 	@scripts/stage "unit and layout tests" $(MAKE) --no-print-directory ctest
 	@scripts/stage "signoff extract" $(MAKE) --no-print-directory signoff-extract
