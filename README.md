@@ -90,7 +90,7 @@ make test
 | `build/lef/folsa7t.lef` | site LEF |
 | `build/row8t/` | the same views generated from `tech/row8t.template` by `make test` |
 
-`make test` builds the same and runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size and cell facts, and `folsa_inv_1` generated from `tech/row8t.template`. It then runs `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`. Before that run, `make test` runs signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row.
+`make test` builds the same and runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size, antenna areas and cell facts, the NPC derivation, the tap's body ties (until a routed block judges them), the Verilog models, and `folsa_inv_1` generated from `tech/row8t.template`. It then runs `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`. Before that run, `make test` runs signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row.
 
 The last line of `signoff run signoff/folsa.toml` is the verdict. Only SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and it is the best verdict while that list holds rows. The run on the 2.72 um row ends with SIGNOFF PARTIAL, because `--only` leaves the other checks out. SIGNOFF FAIL or SIGNOFF ERROR makes `make test` fail.
 
