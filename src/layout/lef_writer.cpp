@@ -82,28 +82,26 @@ void write_lef(const CellLayout& cell, const std::string& template_path, const s
         lef << "    USE " << (label.use == PortUse::power ? "POWER" : label.use == PortUse::ground ? "GROUND" : "SIGNAL")
             << " ;\n";
         if (label.layer == LabelLayer::met1) lef << "    SHAPE ABUTMENT ;\n";
+
+        // the li1 piece under a signal label, and its antenna areas
+        size_t piece = pieces.size();
         if (label.layer == LabelLayer::li1) {
-            Region pin;
-            for (const auto& piece : pieces)
-                if (Region(piece).contains(label.rect)) pin = Region(piece);
+            for (size_t i = 0; i < pieces.size() && piece == pieces.size(); ++i)
+                if (Region(pieces[i]).contains(label.rect)) piece = i;
+            if (piece == pieces.size()) throw Error(cell.name + ": pin " + label.text + " is not on li1");
+            pinned[piece] = true;
             long long gates = gate_area(cell, label.text);
-            long long terminals = diffusion_area(cell, pin);
+            long long terminals = diffusion_area(cell, Region(pieces[piece]));
             if (gates) lef << "    ANTENNAGATEAREA " << um2(gates) << " ;\n";
             if (terminals) lef << "    ANTENNADIFFAREA " << um2(terminals) << " ;\n";
         }
+
         lef << "    PORT\n";
         switch (label.layer) {
-            case LabelLayer::li1: {
+            case LabelLayer::li1:
                 lef << "      LAYER li1 ;\n";
-                bool found = false;
-                for (size_t i = 0; i < pieces.size(); ++i) {
-                    if (!Region(pieces[i]).contains(label.rect)) continue;
-                    for (const auto& r : pieces[i]) lef << rect_line(r, "        ");
-                    pinned[i] = found = true;
-                }
-                if (!found) throw Error(cell.name + ": pin " + label.text + " is not on li1");
+                for (const auto& r : pieces[piece]) lef << rect_line(r, "        ");
                 break;
-            }
             case LabelLayer::met1:
                 lef << "      LAYER met1 ;\n" << rect_line(label.rect, "        ");
                 break;
