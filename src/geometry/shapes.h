@@ -30,6 +30,12 @@ struct Rect {
     }
 };
 
+// a square cut centred on a point; an odd grid step goes to the right and top
+inline Rect centred_square(long long x, long long y, long long size, long long grid) {
+    long long low = size / 2 / grid * grid;
+    return {x - low, y - low, x - low + size, y - low + size};
+}
+
 // drawn layers of a cell
 enum class Layer {
     nwell,

@@ -3,6 +3,7 @@
 #include "symbolic/cell_compiler.h"
 
 #include <algorithm>
+#include <cctype>
 #include <map>
 #include <set>
 #include <sstream>
@@ -68,6 +69,7 @@ private:
     void place_labels();
 
     TokenStream stream_for(const Statement& statement);
+    void define_local(const Statement& statement);
     void add(Layer layer, const Rect& rect, int line);
     long long rule(const std::string& name) const { return rules_.value(name); }
 
@@ -145,7 +147,7 @@ void Compiler::read_header() {
                 if (p.name == s.words[0]) throw SourceError(path_, s.line, "port " + p.name + " is given twice");
             ports_.push_back({s.words[0], direction, s.line, false});
         } else if (s.keyword != "diff" && s.keyword != "tap" && s.keyword != "gate" && s.keyword != "contact" &&
-                   s.keyword != "wire" && s.keyword != "rect" && s.keyword != "pin") {
+                   s.keyword != "wire" && s.keyword != "rect" && s.keyword != "pin" && s.keyword != "let") {
             throw SourceError(path_, s.line, "unknown statement '" + s.keyword + "'");
         }
     }
@@ -176,12 +178,37 @@ void Compiler::read_header() {
     context_.schematic = &schematic_;
     context_.cell_width = cell_.width;
     context_.grid_step = rule("mfg.grid");
+    if (context_.grid_step <= 0) throw Error(rules_.path() + ": mfg.grid must be a positive step");
     context_.file = path_;
 }
 
 TokenStream Compiler::stream_for(const Statement& statement) {
     context_.line = statement.line;
     return TokenStream(tokenize(statement.rest, path_, statement.line), context_);
+}
+
+void Compiler::define_local(const Statement& s) {
+    // let NAME = EXPRESSION
+    auto equals = s.rest.find('=');
+    if (s.words.size() < 3 || s.words[1] != "=" || equals == std::string::npos)
+        throw SourceError(path_, s.line, "a local name is written 'let NAME = EXPRESSION'");
+    const std::string& name = s.words[0];
+    bool well_formed = std::isalpha(static_cast<unsigned char>(name[0])) &&
+                       std::all_of(name.begin(), name.end(), [](char c) {
+                           return std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '.';
+                       });
+    if (!well_formed) throw SourceError(path_, s.line, "'" + name + "' is not a name");
+    long long anchor = 0;
+    bool taken = rules_.has(name) || row_.has(name) || row_.anchor(name, anchor) || context_.lets.count(name) ||
+                 name == "W" || name == "L" || name == "max" || name == "min" || name == "span" || name == "left" ||
+                 name == "right";
+    if (taken) throw SourceError(path_, s.line, "the name '" + name + "' is taken");
+
+    context_.line = s.line;
+    TokenStream in(tokenize(s.rest.substr(equals + 1), path_, s.line), context_);
+    long long value = in.expression();
+    if (!in.at_end()) in.fail("unexpected text after the expression");
+    context_.lets[name] = value;
 }
 
 void Compiler::add(Layer layer, const Rect& rect, int line) {
@@ -193,6 +220,10 @@ void Compiler::add(Layer layer, const Rect& rect, int line) {
 void Compiler::draw_objects() {
     for (const auto& s : statements_) {
         if (s.keyword == "cell" || s.keyword == "schematic" || s.keyword == "sites" || s.keyword == "port") continue;
+        if (s.keyword == "let") {
+            define_local(s);
+            continue;
+        }
         TokenStream in = stream_for(s);
         auto word = [&](const char* what) {
             Token token = in.next();
@@ -238,8 +269,8 @@ void Compiler::draw_objects() {
             auto along = [&](long long side, long long end) {
                 return horizontal ? std::make_pair(end, side) : std::make_pair(side, end);
             };
-            long long half = (kind == "mcon" ? rule("mcon.w") : rule("licon.w")) / 2;
-            Rect cut{at.first - half, at.second - half, at.first + half, at.second + half};
+            long long size = kind == "mcon" ? rule("mcon.w") : rule("licon.w");
+            Rect cut = centred_square(at.first, at.second, size, context_.grid_step);
             if (kind == "diff" || kind == "tap") {
                 auto li = along(0, rule("li.enc_licon_end"));
                 add(Layer::licon, cut, s.line);
@@ -298,7 +329,8 @@ void Compiler::draw_row() {
     long long w = cell_.width, h = cell_.height;
     long long rail = row_.number("rail.width") / 2;
     long long li = row_.number("rail.li1.width") / 2;
-    long long mcon = rule("mcon.w") / 2;
+    long long mcon = rule("mcon.w");
+    long long grid = rule("mfg.grid");
 
     // boundary and standard-cell marker
     cell_.shapes.push_back({Layer::boundary, {0, 0, w, h}});
@@ -309,7 +341,7 @@ void Compiler::draw_row() {
         cell_.shapes.push_back({Layer::met1, {0, edge - rail, w, edge + rail}});
         cell_.shapes.push_back({Layer::li1, {0, edge - li, w, edge + li}});
         for (long long x = row_.number("rail.mcon.offset"); x < w; x += row_.number("rail.mcon.pitch"))
-            cell_.shapes.push_back({Layer::mcon, {x - mcon, edge - mcon, x + mcon, edge + mcon}});
+            cell_.shapes.push_back({Layer::mcon, centred_square(x, edge, mcon, grid)});
     }
 
     // one well edge for every cell
@@ -410,7 +442,8 @@ void Compiler::draw_npc() {
 void Compiler::place_labels() {
     long long w = cell_.width, h = cell_.height;
     long long rail = row_.number("rail.width") / 2;
-    long long half = rule("li.w") / 2;
+    long long mark_size = rule("li.w");
+    long long grid = rule("mfg.grid");
     long long x = row_.number("rail.mcon.offset");
 
     std::map<std::string, int> index;
@@ -428,7 +461,7 @@ void Compiler::place_labels() {
         bool on_x = pin.x >= tx0 && (pin.x - tx0) % tpx == 0 && pin.x < w;
         bool on_y = pin.y >= ty0 && (pin.y - ty0) % tpy == 0 && (pin.y - ty0) / tpy < tracks;
         if (!on_x || !on_y) throw SourceError(path_, pin.line, "pin " + pin.port + " is not on a track crossing");
-        Rect mark{pin.x - half, pin.y - half, pin.x + half, pin.y + half};
+        Rect mark = centred_square(pin.x, pin.y, mark_size, grid);
         if (!li1.contains(mark)) throw SourceError(path_, pin.line, "pin " + pin.port + " is not on li1");
         port->pinned = true;
         cell_.labels.push_back({LabelLayer::li1, mark, pin.port, index[pin.port], port->direction, PortUse::signal});
@@ -439,8 +472,8 @@ void Compiler::place_labels() {
     // supplies: rails on met1, bodies on the wells
     cell_.labels.push_back({LabelLayer::met1, {0, h - rail, w, h + rail}, "VPWR", index["VPWR"], "inout", PortUse::power});
     cell_.labels.push_back({LabelLayer::met1, {0, -rail, w, rail}, "VGND", index["VGND"], "inout", PortUse::ground});
-    cell_.labels.push_back({LabelLayer::nwell, {x - half, h - half, x + half, h + half}, "VPB", index["VPB"], "inout", PortUse::power});
-    cell_.labels.push_back({LabelLayer::pwell, {x - half, -half, x + half, half}, "VNB", index["VNB"], "inout", PortUse::ground});
+    cell_.labels.push_back({LabelLayer::nwell, centred_square(x, h, mark_size, grid), "VPB", index["VPB"], "inout", PortUse::power});
+    cell_.labels.push_back({LabelLayer::pwell, centred_square(x, 0, mark_size, grid), "VNB", index["VNB"], "inout", PortUse::ground});
     std::sort(cell_.labels.begin(), cell_.labels.end(),
               [](const Label& a, const Label& b) { return a.port_index < b.port_index; });
 }

@@ -177,9 +177,29 @@ long long TokenStream::factor() {
         expect(")");
         return token.text == "max" ? std::max(a, b) : std::min(a, b);
     }
+    if (token.text == "span") {
+        expect("(");
+        long long area = expression();
+        expect(",");
+        long long width = expression();
+        expect(")");
+        return span(area, width);
+    }
+    auto local = context_.lets.find(token.text);
+    if (local != context_.lets.end()) return local->second;
     if (context_.rules->has(token.text)) return context_.rules->value(token.text) * kFixedOne;
     if (context_.row->has(token.text)) return context_.row->number(token.text) * kFixedOne;
     fail("unknown rule or template name '" + token.text + "'");
+}
+
+long long TokenStream::span(long long area, long long width) {
+    // the least length on the grid at which a piece this wide reaches the area
+    if (area % kFixedOne != 0 || width % kFixedOne != 0) fail("span takes a whole area and width");
+    long long square_nm = area / kFixedOne, nm = width / kFixedOne;
+    if (nm <= 0 || square_nm <= 0) fail("span takes a positive area and width");
+    long long length = (square_nm + nm - 1) / nm;
+    long long step = context_.grid_step;
+    return (length + step - 1) / step * step * kFixedOne;
 }
 
 std::pair<long long, long long> TokenStream::point() {

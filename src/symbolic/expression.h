@@ -1,6 +1,7 @@
 // Offset expressions of the cell language
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -28,6 +29,7 @@ struct Context {
     const Schematic* schematic = nullptr;
     long long cell_width = 0;
     long long grid_step = 5;
+    std::map<std::string, long long> lets;  // local names, in fixed point
     std::string file;
     int line = 0;
 };
@@ -54,6 +56,7 @@ private:
     long long term();
     long long factor();
     long long on_grid(long long fixed);
+    long long span(long long area, long long width);
 
     std::vector<Token> tokens_;
     size_t at_ = 0;

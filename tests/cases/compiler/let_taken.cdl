@@ -1,0 +1,3 @@
+* let_taken: compiler test case
+.subckt let_taken VGND VNB VPB VPWR
+.ends

@@ -1,0 +1,303 @@
+#!/usr/bin/env python3
+# Magic DRC test of each rule table entry
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+MAGIC_TIMEOUT = 600
+
+
+class RuleTestError(Exception):
+    pass
+
+
+def read_rules(path):
+    rules = {}
+    with open(path) as table:
+        for number, line in enumerate(table, 1):
+            words = line.split("#", 1)[0].split()
+            if not words:
+                continue
+            if len(words) < 4 or not re.fullmatch(r"\d+", words[1]):
+                raise RuleTestError(f"{path}:{number}: cannot read the rule line '{line.rstrip()}'")
+            if words[0] in rules:
+                raise RuleTestError(f"{path}:{number}: rule {words[0]} is given twice")
+            rules[words[0]] = {"value": int(words[1]), "tag": words[2], "line": number}
+    if not rules:
+        raise RuleTestError(f"{path}: no rules")
+    return rules
+
+
+def read_tighter(path, rules):
+    """Tighter values that are not one grid step under the rule's."""
+    tighter = {}
+    if not os.path.exists(path):
+        raise RuleTestError(f"{path}: missing")
+    with open(path) as listing:
+        for number, line in enumerate(listing, 1):
+            words = line.split("#", 1)[0].split()
+            if not words:
+                continue
+            if len(words) != 2 or not re.fullmatch(r"\d+", words[1]):
+                raise RuleTestError(f"{path}:{number}: expected 'rule value', got '{line.rstrip()}'")
+            if words[0] not in rules:
+                raise RuleTestError(f"{path}:{number}: {words[0]} is not in the rule table")
+            if int(words[1]) >= rules[words[0]]["value"]:
+                raise RuleTestError(f"{path}:{number}: {words[0]} {words[1]} is not tighter than the table's value")
+            tighter[words[0]] = int(words[1])
+    return tighter
+
+
+def read_misses(path, rules):
+    """Rules whose tighter structure Magic is known not to flag, from the
+    pending list, with their reasons."""
+    misses = {}
+    if not os.path.exists(path):
+        raise RuleTestError(f"{path}: missing")
+    with open(path) as pending:
+        for number, line in enumerate(pending, 1):
+            text = line.split("#", 1)[0].strip()
+            if not text.startswith("release1:rule:"):
+                continue
+            parts = text.split(None, 1)
+            rule = parts[0][len("release1:rule:"):]
+            if rule not in rules:
+                raise RuleTestError(f"{path}:{number}: pending row for {rule}, which is not in the rule table")
+            if len(parts) < 2:
+                raise RuleTestError(f"{path}:{number}: pending row for {rule} gives no reason")
+            misses[rule] = parts[1]
+    return misses
+
+
+def case_name(rule):
+    return "rule_" + re.sub(r"[^A-Za-z0-9]", "_", rule)
+
+
+def write_table(source, rule, value, path):
+    """A copy of the rule table with one value changed."""
+    done = False
+    with open(source) as table, open(path, "w") as out:
+        for line in table:
+            words = line.split("#", 1)[0].split()
+            if words and words[0] == rule:
+                line = re.sub(r"^(\s*\S+\s+)\d+", lambda m: m.group(1) + str(value), line, count=1)
+                done = True
+            out.write(line)
+    if not done:
+        raise RuleTestError(f"{rule} was not found in {source}")
+
+
+def generate(folsa, table, template, out, sources):
+    result = subprocess.run([folsa, "gen", "--rules", table, "--template", template, "--out", out] + sources,
+                            capture_output=True, text=True)
+    return result.returncode == 0, (result.stdout + result.stderr).strip()
+
+
+def top_mag(cell, tap_width, cell_width, height):
+    # the tap on the left ties the wells, as it does in a row
+    return (
+        "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n"
+        f"use folsa_tap_1 tap_0\ntimestamp 0\ntransform 1 0 {-tap_width} 0 1 0\nbox 0 0 {tap_width} {height}\n"
+        f"use {cell} dut_0\ntimestamp 0\ntransform 1 0 0 0 1 0\nbox 0 0 {cell_width} {height}\n"
+        "<< end >>\n"
+    )
+
+
+def mag_box(path):
+    with open(path) as mag:
+        for line in mag:
+            if line.startswith("string FIXED_BBOX "):
+                x0, y0, x1, y1 = (int(v) for v in line.split()[2:6])
+                return x1 - x0, y1 - y0
+    raise RuleTestError(f"{path} has no FIXED_BBOX")
+
+
+MAGIC_SCRIPT = """\
+if {[catch {
+    drc style drc(full)
+    drc off
+    foreach cell {%s} {
+        load top_$cell
+        flatten flat_$cell
+        load flat_$cell
+        select top cell
+        drc check
+        drc catchup
+        foreach {message boxes} [drc listall why] {
+            puts "ERROR $cell [llength $boxes] $message"
+        }
+        puts "DONE $cell"
+    }
+} message]} {
+    puts "MAGIC FAILED: $message"
+}
+quit -noprompt
+"""
+
+
+def magic_drc(folder, cells):
+    """Magic's full DRC of each cell placed beside the tap; returns the
+    messages of each cell."""
+    mag = os.path.join(folder, "mag")
+    tap_width, height = mag_box(os.path.join(mag, "folsa_tap_1.mag"))
+    for cell in cells:
+        width, _ = mag_box(os.path.join(mag, cell + ".mag"))
+        with open(os.path.join(mag, f"top_{cell}.mag"), "w") as out:
+            out.write(top_mag(cell, tap_width, width, height))
+    with open(os.path.join(mag, "drc.tcl"), "w") as out:
+        out.write(MAGIC_SCRIPT % " ".join(cells))
+
+    rcfile = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    if not os.path.exists(rcfile):
+        raise RuleTestError(f"no Magic start-up file at {rcfile} (is PDK_ROOT set?)")
+    if not shutil.which("magic"):
+        raise RuleTestError("magic is not on PATH")
+    try:
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, "drc.tcl"], cwd=mag,
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=MAGIC_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise RuleTestError(f"Magic did not finish within {MAGIC_TIMEOUT} s in {mag}")
+    with open(os.path.join(mag, "drc.log"), "w") as log:
+        log.write(result.stdout + result.stderr)
+
+    found = {cell: [] for cell in cells}
+    done = set()
+    for line in result.stdout.splitlines():
+        if line.startswith("MAGIC FAILED"):
+            raise RuleTestError(f"{line} (log: {mag}/drc.log)")
+        match = re.match(r"ERROR (\S+) (\d+) (.*)$", line)
+        if match and match.group(1) in found:
+            found[match.group(1)].append(match.group(3).strip())
+        match = re.match(r"DONE (\S+)$", line)
+        if match:
+            done.add(match.group(1))
+    missing = [cell for cell in cells if cell not in done]
+    if missing:
+        raise RuleTestError(f"Magic gave no result for {', '.join(missing)} (log: {mag}/drc.log)")
+    return found
+
+
+def tags_of(message):
+    """The rule tags that a Magic message ends with: '(licon.9 + psdm.5a)'
+    gives licon.9 and psdm.5a."""
+    match = re.search(r"\(([^()]*)\)\s*$", message)
+    if not match:
+        return []
+    return [part.strip() for part in match.group(1).split("+")]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folsa", required=True)
+    parser.add_argument("--rules", required=True)
+    parser.add_argument("--template", required=True)
+    parser.add_argument("--cases", required=True, help="folder of the rule structures")
+    parser.add_argument("--tap", required=True, help="the tap cell's source")
+    parser.add_argument("--pending", required=True)
+    parser.add_argument("--work", required=True)
+    parser.add_argument("only", nargs="*", help="test only these rules")
+    args = parser.parse_args()
+
+    try:
+        return run(args)
+    except RuleTestError as error:
+        print(f"FAIL: {error}")
+        return 1
+
+
+def run(args):
+    rules = read_rules(args.rules)
+    tighter = read_tighter(os.path.join(args.cases, "tighter.txt"), rules)
+    misses = read_misses(args.pending, rules)
+    step = rules.get("mfg.grid", {}).get("value")
+    if not step:
+        raise RuleTestError(f"{args.rules} has no mfg.grid")
+    names = args.only or list(rules)
+    for name in names:
+        if name not in rules:
+            raise RuleTestError(f"{name} is not in {args.rules}")
+
+    if os.path.exists(args.work):
+        shutil.rmtree(args.work)
+    at_folder = os.path.join(args.work, "at")
+    tight_folder = os.path.join(args.work, "tight")
+    failures = []
+    results = {}
+
+    # the tap beside every structure keeps the table's values
+    for folder in (at_folder, tight_folder):
+        ok, text = generate(args.folsa, args.rules, args.template, folder, [args.tap])
+        if not ok:
+            raise RuleTestError(f"the tap does not compile: {text}")
+
+    # each structure at the table's value, and one step tighter
+    compiled = []
+    for name in names:
+        cell = case_name(name)
+        source = os.path.join(args.cases, cell + ".sym")
+        if not os.path.exists(source):
+            failures.append(name)
+            results[name] = f"FAIL  {name}: no test structure {source}"
+            continue
+        ok, text = generate(args.folsa, args.rules, args.template, at_folder, [source])
+        if not ok:
+            failures.append(name)
+            results[name] = f"FAIL  {name}: the structure does not compile at the table's value: {text}"
+            continue
+
+        value = tighter.get(name, rules[name]["value"] - step)
+        case_copy = os.path.join(args.work, "cases", cell)
+        os.makedirs(case_copy)
+        for entry in os.listdir(args.cases):
+            if entry.startswith(cell + "."):
+                shutil.copy(os.path.join(args.cases, entry), case_copy)
+        tight_schematic = os.path.join(case_copy, cell + ".tight.cdl")
+        if os.path.exists(tight_schematic):
+            os.replace(tight_schematic, os.path.join(case_copy, cell + ".cdl"))
+        table = os.path.join(args.work, "cases", cell + ".rules")
+        write_table(args.rules, name, value, table)
+        ok, text = generate(args.folsa, table, args.template, tight_folder, [os.path.join(case_copy, cell + ".sym")])
+        if not ok:
+            failures.append(name)
+            results[name] = f"FAIL  {name}: the structure does not compile at {value}: {text}"
+            continue
+        compiled.append((name, cell, value))
+
+    at_errors = magic_drc(at_folder, [cell for _, cell, _ in compiled]) if compiled else {}
+    tight_errors = magic_drc(tight_folder, [cell for _, cell, _ in compiled]) if compiled else {}
+
+    flagged = listed = 0
+    for name, cell, value in compiled:
+        rule = rules[name]
+        head = f"{name:<24} {rule['value']:>6} {rule['tag']:<12}"
+        if at_errors[cell]:
+            failures.append(name)
+            results[name] = f"FAIL  {head} not clean at {rule['value']}: " + "; ".join(at_errors[cell])
+            continue
+        caught = any(rule["tag"] in tags_of(message) for message in tight_errors[cell])
+        if caught and name in misses:
+            failures.append(name)
+            results[name] = f"FAIL  {head} flagged at {value}, but listed as a miss in the pending list"
+        elif caught:
+            flagged += 1
+            results[name] = f"ok    {head} clean at {rule['value']}, flagged at {value}"
+        elif name in misses:
+            listed += 1
+            results[name] = f"miss  {head} clean at {rule['value']}, not flagged at {value}: {misses[name]}"
+        else:
+            failures.append(name)
+            seen = "; ".join(tight_errors[cell]) or "nothing"
+            results[name] = f"FAIL  {head} not flagged at {value} (Magic found {seen})"
+
+    for name in names:
+        print(results[name])
+    print(f"rule tests: {len(names)} rules, {flagged} flagged, {listed} listed misses, {len(failures)} failed")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -32,7 +32,7 @@ top - 2 - licon.w/2                 index 2 below the top rail, less half a cont
 left + npc.space/2 + npc.enc_licon  an offset from the left side
 ```
 
-An offset is built from rule names, template names, `W(DEVICE)` and `L(DEVICE)` of the schematic, `max(a, b)`, `min(a, b)`, parentheses, `+`, `-`, an integer multiplier (`2*licon.w`) and halving (`/2`). A number written as an offset, such as `+ 50`, is refused, because the same number would be wrong under another rule table. Halving is exact until the coordinate is placed; a coordinate that is off the 5 nm manufacturing grid is an error, never a rounding.
+An offset is built from rule names, template names, local names, `W(DEVICE)` and `L(DEVICE)` of the schematic, `max(a, b)`, `min(a, b)`, `span(area, width)`, parentheses, `+`, `-`, an integer multiplier (`2*licon.w`) and halving (`/2`). `span(li.area, li.w)` is the least length on the manufacturing grid at which a piece `li.w` wide reaches `li.area` (330 nm here). A number written as an offset, such as `+ 50`, is refused, because the same number would be wrong under another rule table. Halving is exact until the coordinate is placed; a coordinate that is off the 5 nm manufacturing grid is an error, never a rounding.
 
 ## Statements
 
@@ -41,6 +41,7 @@ One statement a line; `#` starts a comment.
 | statement | draws |
 |---|---|
 | `cell NAME` | names the cell; it must equal the file's name |
+| `let NAME = EXPR` | a local name for an offset that several objects share, such as a gate's contact column; usable in every later line |
 | `schematic FILE` | the CDL beside the source (default `NAME.cdl`) |
 | `sites N` | the width in sites |
 | `port NAME input\|output\|inout` | a signal port; VPWR, VGND, VPB and VNB are implied |
@@ -52,7 +53,15 @@ One statement a line; `#` starts a comment.
 | `rect poly\|li1\|met1 (x, y) (x, y)` | a rectangle |
 | `pin PORT (x, y)` | the port's label on li1; the point must be a track crossing, with a square of li1 width under it |
 
-A gate whose half-length is off the grid, such as L = 0.175 um, puts the odd 5 nm step on its right.
+A gate whose half-length is off the grid, such as L = 0.175 um, puts the odd 5 nm step on its right. A contact cut of an odd number of grid steps does the same on its right and top.
+
+A local name can't reuse a rule, template, anchor or function name, nor an earlier local name:
+
+```
+let base = poly.space/2 + poly.endcap
+let source = L(MN1)/2 + licon.gate_space + licon.w/2
+contact diff (3 - source, bot + base + W(MN1)/2)
+```
 
 ## What the compiler adds
 
@@ -69,6 +78,7 @@ Each error names the file, the line and the reason, and `folsa gen` exits 1.
 | an unknown rule or template name | `unknown rule or template name 'licon.gate_gap'` |
 | a device missing from the schematic | `device MN9 is not in the schematic` |
 | a line that can't be read | `a coordinate starts with a grid index or an anchor` |
+| a local name that is taken | `the name 'poly.space' is taken` |
 | a diffusion that is not W across its gate | `the n diffusion under gate MN1 is not exactly W(MN1) = 520 nm across it` |
 | a size with no device model | `the narrow nfet model has no bin for this length (L must be 0.175 um or less)` |
 | a diffusion too near its implant edge or the cell side | `ndiff must stay sdm.enc_diff inside its implant band and the cell's sides` |
