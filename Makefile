@@ -10,7 +10,7 @@ SIGNOFF   := signoff/folsa.toml
 
 VIEWS     := $(foreach c,$(CELLS),build/gds/$(c).gds build/mag/$(c).mag build/lef/$(c).lef build/dump/$(c).txt)
 
-.PHONY: all views views8t compiler check-cells ctest signoff-extract signoff signoff8t test clean
+.PHONY: all views views8t compiler check-cells ctest rules-test signoff-extract signoff signoff8t test clean
 
 all: views
 
@@ -33,6 +33,11 @@ views8t: $(FOLSA)
 ctest: views views8t
 	ctest --test-dir build/cmake --output-on-failure -j $(JOBS)
 
+# each rule table entry against Magic's DRC, one line a rule
+rules-test: $(FOLSA)
+	python3 tests/rules/rule_drc.py --folsa $(FOLSA) --rules $(RULES) --template $(ROW) \
+		--cases tests/cases/rules --tap cells/folsa_tap_1.sym --pending signoff/pending --work build/rules
+
 signoff-extract: views
 	signoff extract $(SIGNOFF)
 
@@ -47,6 +52,7 @@ test:
 	@scripts/stage "compiler" $(MAKE) --no-print-directory compiler
 	@scripts/stage "views" $(MAKE) --no-print-directory views views8t
 	@scripts/stage "unit and layout tests" $(MAKE) --no-print-directory ctest
+	@scripts/stage "rule tests" $(MAKE) --no-print-directory rules-test
 	@scripts/stage "signoff extract" $(MAKE) --no-print-directory signoff-extract
 	@scripts/stage "signoff, 2.72 um row" $(MAKE) --no-print-directory signoff8t
 	@scripts/stage "signoff run" $(MAKE) --no-print-directory signoff

@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+# Widened rule: every cell regenerates and moves by exactly the widening
+
+import argparse
+import os
+import re
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "rules"))
+
+from rule_drc import RuleTestError, generate, magic_drc, read_rules, write_table  # noqa: E402
+
+
+def read_dump(path):
+    """Rectangles by GDS layer, and labels, from a geometry dump."""
+    if not os.path.isfile(path):
+        raise RuleTestError(f"no dump at {path}")
+    layers, labels = {}, []
+    with open(path) as dump:
+        for number, line in enumerate(dump, 1):
+            words = line.split()
+            if not words or words[0].startswith("#") or words[0] == "units":
+                continue
+            if words[0] == "rect" and len(words) == 7 and all(re.fullmatch(r"-?\d+", w) for w in words[1:]):
+                layer = (int(words[1]), int(words[2]))
+                layers.setdefault(layer, []).append(tuple(int(w) for w in words[3:]))
+            elif words[0] == "label" and len(words) == 6:
+                labels.append(tuple(words[1:]))
+            else:
+                raise RuleTestError(f"{path}:{number}: cannot read '{line.rstrip()}'")
+    if not layers:
+        raise RuleTestError(f"{path} has no shapes")
+    return layers, sorted(labels)
+
+
+def xor_runs(first, second):
+    """Lengths of the maximal runs along x of the XOR of two sets of
+    rectangles."""
+    xs = sorted({r[0] for r in first + second} | {r[2] for r in first + second})
+    ys = sorted({r[1] for r in first + second} | {r[3] for r in first + second})
+
+    def covered(rects, x, y):
+        return any(r[0] <= x < r[2] and r[1] <= y < r[3] for r in rects)
+
+    runs = []
+    for low, high in zip(ys, ys[1:]):
+        run = 0
+        for left, right in zip(xs, xs[1:]):
+            if covered(first, left, low) != covered(second, left, low):
+                run += right - left
+            elif run:
+                runs.append(run)
+                run = 0
+        if run:
+            runs.append(run)
+    return runs
+
+
+def compare(cell, base, wide, widening, names_rule):
+    """Problems with the move of one cell; none when every changed edge
+    moved by exactly the widening along x, and only in a cell that names
+    the rule."""
+    base_layers, base_labels = base
+    wide_layers, wide_labels = wide
+    problems = []
+    if base_labels != wide_labels:
+        problems.append("labels moved")
+    moved = False
+    for layer in sorted(set(base_layers) | set(wide_layers)):
+        runs = xor_runs(base_layers.get(layer, []), wide_layers.get(layer, []))
+        wrong = sorted({run for run in runs if run != widening})
+        if wrong:
+            problems.append(f"layer {layer[0]}/{layer[1]} moved by {', '.join(map(str, wrong))} nm")
+        moved = moved or bool(runs)
+    if names_rule and not moved:
+        problems.append("names the rule but nothing moved")
+    if not names_rule and moved:
+        problems.append("does not name the rule but moved")
+    return [f"{cell}: {problem}" for problem in problems]
+
+
+def names(source, rule):
+    with open(source) as text:
+        return any(re.search(rf"(?<![\w.]){re.escape(rule)}(?![\w.])", line.split("#", 1)[0]) for line in text)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--folsa", required=True)
+    parser.add_argument("--rules", required=True)
+    parser.add_argument("--template", required=True)
+    parser.add_argument("--rule", required=True)
+    parser.add_argument("--by", type=int, required=True, help="nm")
+    parser.add_argument("--work", required=True)
+    parser.add_argument("--no-drc", action="store_true", help="compare the geometry only")
+    parser.add_argument("sources", nargs="+")
+    args = parser.parse_args()
+    try:
+        problems = run(args)
+    except RuleTestError as error:
+        problems = [str(error)]
+    for problem in problems:
+        print(f"FAIL: {problem}")
+    if not problems:
+        print(f"{args.rule} widened by {args.by} nm: every cell moved by exactly that and is clean")
+    return 1 if problems else 0
+
+
+def run(args):
+    rules = read_rules(args.rules)
+    if args.rule not in rules:
+        raise RuleTestError(f"{args.rule} is not in {args.rules}")
+    if args.by <= 0:
+        raise RuleTestError("the widening must be positive")
+    value = rules[args.rule]["value"] + args.by
+    os.makedirs(args.work, exist_ok=True)
+    table = os.path.join(args.work, "widened.rules")
+    write_table(args.rules, args.rule, value, table)
+    print(f"{args.rule}: {rules[args.rule]['value']} nm widened to {value} nm")
+
+    # every cell, at the table's value and widened
+    base_folder = os.path.join(args.work, "base")
+    wide_folder = os.path.join(args.work, "wide")
+    for folder, rule_table in ((base_folder, args.rules), (wide_folder, table)):
+        ok, text = generate(args.folsa, rule_table, args.template, folder, args.sources)
+        if not ok:
+            raise RuleTestError(f"the cells do not regenerate with {rule_table}: {text}")
+
+    problems = []
+    cells = []
+    for source in args.sources:
+        cell = os.path.splitext(os.path.basename(source))[0]
+        cells.append(cell)
+        base = read_dump(os.path.join(base_folder, "dump", cell + ".txt"))
+        wide = read_dump(os.path.join(wide_folder, "dump", cell + ".txt"))
+        found = compare(cell, base, wide, args.by, names(source, args.rule))
+        print(f"{cell}: {'moved as expected' if not found else 'WRONG'}")
+        problems += found
+
+    # the widened cells stay clean beside the tap
+    if not args.no_drc:
+        if "folsa_tap_1" not in cells:
+            raise RuleTestError("the tap cell must be among the sources")
+        checked = [cell for cell in cells if cell != "folsa_tap_1"]
+        for cell, messages in magic_drc(wide_folder, checked).items():
+            print(f"{cell}: Magic DRC {'clean' if not messages else 'NOT clean'} when widened")
+            problems += [f"{cell} widened: {message}" for message in messages]
+    return problems
+
+
+if __name__ == "__main__":
+    sys.exit(main())
