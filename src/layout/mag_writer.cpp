@@ -12,8 +12,11 @@ namespace folsa {
 
 namespace {
 
-// magscale 1 2: one unit is 5 nm
-long long unit(long long nm) { return nm / 5; }
+// magscale 1 2: one unit is 5 nm, and a finer coordinate has no unit
+long long unit(long long nm) {
+    if (nm % 5 != 0) throw Error("coordinate " + std::to_string(nm) + " nm is off the 5 nm unit of the .mag view");
+    return nm / 5;
+}
 
 std::string rect_line(const Rect& r) {
     std::ostringstream line;

@@ -59,6 +59,8 @@ The cells are tapless. `folsa_tap_1` is placed in the rows to tie the wells.
 | `cells/CELL.cdl` | hand-written schematic |
 | `cells/CELL.v` | functional Verilog |
 | `lef/CELL.lef` | committed copy of the built LEF |
+| `tests/cases/rules/` | rule test structures |
+| `tests/faults/` | planted faults, each a patch |
 
 ## Tools
 
@@ -90,13 +92,33 @@ make test
 | `build/lef/folsa7t.lef` | site LEF |
 | `build/row8t/` | the same views generated from `tech/row8t.template` by `make test` |
 
-`make test` builds the same and runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size, antenna areas and cell facts, the NPC derivation, the tap's body ties (until a routed block judges them), the Verilog models, and `folsa_inv_1` generated from `tech/row8t.template`. It then runs `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`. Before that run, `make test` runs signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row.
+`make test` builds the same and runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size, antenna areas and cell facts, the NPC derivation, the tap's body ties (until a routed block judges them), the Verilog models, `folsa_inv_1` generated from `tech/row8t.template`, and every cell regenerated with `licon.gate_space` widened by 10 nm, which must move each changed edge by exactly 10 nm along x and stay clean in Magic's DRC. It then runs the rule tests, `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`. Before that run, `make test` runs signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row.
+
+## Rule tests
+
+Every entry of `tech/sky130A.rules` has a test structure, `tests/cases/rules/rule_NAME.sym` with the dots of the name written as underscores. `make rules-test` compiles each structure twice, once with the table and once with that one entry a grid step (5 nm) tighter, places it beside `folsa_tap_1` and runs Magic's full DRC (sky130A tech, `drc(full)`). The structure must be clean at the table's value, and the tighter one must be flagged with the entry's tag. It prints one line a rule.
+
+| word | meaning |
+|---|---|
+| ok | clean at the value, flagged one step tighter |
+| miss | clean at the value, not flagged one step tighter, and listed in `signoff/pending` as `release1:rule:NAME` with the reason |
+| FAIL | no structure, a structure that does not compile or is not clean, a tighter one that Magic does not flag and that is not listed, or a listed one that Magic does flag |
+
+An area rule is tightened by the value in `tests/cases/rules/tighter.txt`, which shortens its structure by one grid step. A structure whose rule bounds a transistor width has a second schematic, `rule_NAME.tight.cdl`, for the tighter run.
 
 The last line of `signoff run signoff/folsa.toml` is the verdict. Only SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and it is the best verdict while that list holds rows. The run on the 2.72 um row ends with SIGNOFF PARTIAL, because `--only` leaves the other checks out. SIGNOFF FAIL or SIGNOFF ERROR makes `make test` fail.
 
 `signoff/pending` is the one list of what is not met or not built yet, and `.ci/run` prints it at the end.
 
 The review findings and the tests that cover them are listed in `doc/design_review.rst`.
+
+## Faults
+
+Each `[[fault]]` of `signoff/folsa.toml` is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, runs its build, which regenerates only the patched cell, and expects the named check to fail.
+
+| fault | patch | must fail |
+|---|---|---|
+| lone_rail_contact | the only contact from `folsa_inv_1`'s nfet source diffusion to VGND removed | lvs |
 
 ## Symbolic cell language
 
