@@ -1,0 +1,3 @@
+* rule_diff_width: diffusion only
+.subckt rule_diff_width VGND VNB VPB VPWR
+.ends

@@ -1,0 +1,3 @@
+* rule_nwell_enc_pdiff: diffusion only
+.subckt rule_nwell_enc_pdiff VGND VNB VPB VPWR
+.ends

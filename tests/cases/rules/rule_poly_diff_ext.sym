@@ -1,0 +1,6 @@
+# poly.diff_ext: an nfet whose diffusion runs the rule past the gate
+cell rule_poly_diff_ext
+sites 3
+let reach = L(MN1)/2 + poly.diff_ext
+diff n (3 - reach, bot + 2) (3 + reach, bot + 2 + W(MN1))
+gate MN1 (3, bot + 2)

@@ -1,0 +1,3 @@
+* rule_poly_space: poly only
+.subckt rule_poly_space VGND VNB VPB VPWR
+.ends

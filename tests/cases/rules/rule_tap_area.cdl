@@ -1,0 +1,3 @@
+* rule_tap_area: taps only
+.subckt rule_tap_area VGND VNB VPB VPWR
+.ends
