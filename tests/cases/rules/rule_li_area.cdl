@@ -1,0 +1,3 @@
+* rule_li_area: li1 only
+.subckt rule_li_area VGND VNB VPB VPWR
+.ends

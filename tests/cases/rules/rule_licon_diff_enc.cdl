@@ -1,0 +1,3 @@
+* rule_licon_diff_enc: one diffusion contact
+.subckt rule_licon_diff_enc VGND VNB VPB VPWR
+.ends

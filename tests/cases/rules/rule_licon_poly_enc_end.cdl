@@ -1,0 +1,3 @@
+* rule_licon_poly_enc_end: one poly contact
+.subckt rule_licon_poly_enc_end VGND VNB VPB VPWR
+.ends

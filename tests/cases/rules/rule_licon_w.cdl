@@ -1,0 +1,3 @@
+* rule_licon_w: one diffusion contact
+.subckt rule_licon_w VGND VNB VPB VPWR
+.ends

@@ -1,0 +1,3 @@
+* rule_mcon_w: one mcon
+.subckt rule_mcon_w VGND VNB VPB VPWR
+.ends
