@@ -1,0 +1,3 @@
+* rule_nwell_enc_ntap: taps only
+.subckt rule_nwell_enc_ntap VGND VNB VPB VPWR
+.ends

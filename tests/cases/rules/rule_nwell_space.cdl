@@ -1,0 +1,3 @@
+* rule_nwell_space: diffusion only
+.subckt rule_nwell_space VGND VNB VPB VPWR
+.ends

@@ -1,0 +1,3 @@
+* rule_nwell_width: diffusion only
+.subckt rule_nwell_width VGND VNB VPB VPWR
+.ends
