@@ -56,21 +56,21 @@ MACRO folsa_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.347150 ;
+    ANTENNADIFFAREA 0.340600 ;
     PORT
       LAYER li1 ;
-        RECT 0.820 0.330 0.990 0.410 ;
-        RECT 0.820 0.410 1.235 1.575 ;
-        RECT 0.740 1.575 1.235 1.745 ;
-        RECT 0.820 1.745 1.235 1.915 ;
-        RECT 0.740 1.915 1.235 2.085 ;
+        RECT 0.815 0.330 0.985 0.410 ;
+        RECT 0.815 0.410 1.235 1.575 ;
+        RECT 0.735 1.575 1.235 1.745 ;
+        RECT 0.815 1.745 1.235 1.915 ;
+        RECT 0.735 1.915 1.235 2.085 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 1.380 0.085 ;
-      RECT 0.390 0.085 0.560 0.660 ;
-      RECT 0.390 1.495 0.560 2.295 ;
+      RECT 0.395 0.085 0.565 0.660 ;
+      RECT 0.395 1.495 0.565 2.295 ;
       RECT 0.000 2.295 1.380 2.465 ;
   END
 END folsa_inv_1

@@ -236,6 +236,7 @@ def run(args):
 
     # each structure at the table's value, and one step tighter
     compiled = []
+    refused = []
     for name in names:
         cell = case_name(name)
         source = os.path.join(args.cases, cell + ".sym")
@@ -261,6 +262,11 @@ def run(args):
         table = os.path.join(args.work, "cases", cell + ".rules")
         write_table(args.rules, name, value, table)
         ok, text = generate(args.folsa, table, args.template, tight_folder, [os.path.join(case_copy, cell + ".sym")])
+        if not ok and name in misses:
+            # refused before Magic could see it
+            results[name] = f"miss  {name}: refused at {value} ({text}): {misses[name]}"
+            refused.append(name)
+            continue
         if not ok:
             failures.append(name)
             results[name] = f"FAIL  {name}: the structure does not compile at {value}: {text}"
@@ -270,7 +276,7 @@ def run(args):
     at_errors = magic_drc(at_folder, [cell for _, cell, _ in compiled]) if compiled else {}
     tight_errors = magic_drc(tight_folder, [cell for _, cell, _ in compiled]) if compiled else {}
 
-    flagged = listed = 0
+    flagged, listed = 0, len(refused)
     for name, cell, value in compiled:
         rule = rules[name]
         head = f"{name:<24} {rule['value']:>6} {rule['tag']:<12}"

@@ -99,6 +99,25 @@ def pending_row_of_unknown_rule(folder):
     return expect(*drive(folder, table, cases, ["diff.space"]), 1, "not in the rule table")
 
 
+def grid_case():
+    folder = os.path.join(ROOT, "tests", "cases", "rules")
+    return {name: open(os.path.join(folder, name)).read() for name in ("rule_mfg_grid.sym", "rule_mfg_grid.cdl")}
+
+
+def refused_when_tighter(folder, pending=""):
+    # a 1 nm grid puts an edge off the .mag view's 5 nm unit
+    table, cases = setup(folder, pending=pending, cases=grid_case(), tighter="mfg.grid 1\n")
+    return drive(folder, table, cases, ["mfg.grid"])
+
+
+def refused_and_listed(folder):
+    return expect(*refused_when_tighter(folder, "release1:rule:mfg.grid  probe\n"), 0, "miss  mfg.grid: refused at 1")
+
+
+def refused_and_not_listed(folder):
+    return expect(*refused_when_tighter(folder), 1, "does not compile at 1")
+
+
 def garbled_table(folder):
     table, cases = setup(folder, lambda line: line.replace("diff.space            270", "diff.space  wide"),
                          cases=diff_space_case())
@@ -136,6 +155,8 @@ CASES = [
     ("a tighter structure that Magic does not flag fails", True, not_flagged_when_tighter),
     ("a listed miss that Magic flags fails", True, listed_but_flagged),
     ("a listed miss that Magic does not flag passes as a miss", True, listed_miss_passes),
+    ("a listed tighter structure that the compiler refuses passes as a miss", True, refused_and_listed),
+    ("an unlisted tighter structure that the compiler refuses fails", True, refused_and_not_listed),
     ("a pending row with no reason fails", True, pending_row_without_reason),
     ("a pending row for a rule not in the table fails", True, pending_row_of_unknown_rule),
     ("a garbled table line fails", True, garbled_table),
