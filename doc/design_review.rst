@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three reviewers read the requirements and the first plan, each looking for one kind of failure: ordinary operation, limits and errors, and budgets. Findings 1 to 12 come from that review, findings 13 and 14 from a second review, and finding 15 from a probe of the first cells. Each row gives the case that would have failed, the change made to the design and the test or run that must show the case is gone. Where that test is not built yet, the row says so.
+Three reviewers read the requirements and the first plan, each looking for one kind of failure: ordinary operation, limits and errors, and budgets. Findings 1 to 12 come from that review, findings 13 and 14 from a second review, finding 15 from a probe of the first cells, and findings 16 to 18 from the rule tests, which prove each rule table entry against Magic's DRC. Each row gives the case that would have failed, the change made to the design and the test or run that must show the case is gone. Where that test is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -87,4 +87,18 @@ Three reviewers read the requirements and the first plan, each looking for one k
      - major
      - Logic cells' implants and HVTP reach ``overhang`` past the row's edges, and taps stop their implants that far short of them, with their implant edge one implant spacing above the well edge. The same probe then gave no error.
      - signoff's ``abutment`` check for the cells side by side. The diagonal arrangement is judged only by signoff's ``routed`` check on a real block, not built yet.
-
+   * - 16
+     - Cuts of an odd number of grid steps landed off the grid. The compiler halved a contact's cut size, a rail mcon's and a pin mark's by integer division, so a rule table with a 165 nm cut placed 164 nm cuts off the 5 nm grid without a word, and the .mag writer truncated such coordinates to its 5 nm unit, so the GDS and the .mag disagreed. A new rule table would not have regenerated every cell as the design claims.
+     - major
+     - Cuts and pin marks put the odd step on their right and top, as gates do. The .mag writer refuses a coordinate off its 5 nm unit, and the compiler refuses a grid step that is not positive.
+     - The rule tests of ``licon.w`` and ``mcon.w``, whose tighter structures have 165 nm cuts on the grid and are flagged licon.1 and mcon.1, and that of ``mfg.grid``, refused at a 1 nm grid.
+   * - 17
+     - Two entries were transcribed from the wrong statement. ``licon.gate_space`` held 55 nm from the periphery statement, while every transistor of a cell is a standard-cell device (scnfet, scpfethvt), which the 50 nm statement binds, so Magic passed the tighter structure. ``hvtp.enc_pfet`` carried hvtp.4, which is the spacing of a pfet gate to HVTP. The enclosure is hvtp.3 in the kit's ``sky130A.lydrc``.
+     - minor
+     - ``licon.gate_space`` is 50 nm from the standard-cell statement, and ``folsa_inv_1`` was regenerated, its Y antenna diffusion area now 0.3406 um^2. ``hvtp.enc_pfet`` carries hvtp.3.
+     - The rule test of ``licon.gate_space`` (clean at 50 nm, flagged at 45 nm) and ctest ``antenna_areas``.
+   * - 18
+     - Ten entries can't be proved by Magic's DRC. NPC, the implants and HVTP are derived in Magic's cifoutput and never checked by its drc section (npc.enc_licon, npc.space, sdm.enc_diff, sdm.space, hvtp.enc_pfet). A finer grid never reaches the .mag view (mfg.grid). Under areaid.sc Magic's least transistor width is 360 nm, while 420 nm is the bound of the nfet_01v8 and pfet_01v8_hvt models (diff.fet_width). No cell source can draw a well or bring an n tap near the well edge (nwell.width, nwell.space, nwell.enc_ntap).
+     - minor
+     - Each stays a structure, run in every ``make rules-test``, and a ``release1:rule`` row in ``signoff/pending`` with its reason, so that a row whose rule Magic starts to flag fails the run.
+     - signoff's ``drc`` check judges every cell with the kit's KLayout deck, which has the NPC, implant and HVTP rules. No own test proves these ten entries, and the rows stay listed.
