@@ -101,4 +101,4 @@ Three reviewers read the requirements and the first plan, each looking for one k
      - Ten entries can't be proved by Magic's DRC. NPC, the implants and HVTP are derived in Magic's cifoutput and never checked by its drc section (npc.enc_licon, npc.space, sdm.enc_diff, sdm.space, hvtp.enc_pfet). A finer grid never reaches the .mag view (mfg.grid). Under areaid.sc Magic's least transistor width is 360 nm, while 420 nm is the bound of the nfet_01v8 and pfet_01v8_hvt models (diff.fet_width). No cell source can draw a well or bring an n tap near the well edge (nwell.width, nwell.space, nwell.enc_ntap).
      - minor
      - Each stays a structure, run in every ``make rules-test``, and a ``release1:rule`` row in ``signoff/pending`` with its reason, so that a row whose rule Magic starts to flag fails the run.
-     - signoff's ``drc`` check judges every cell with the kit's KLayout deck, which has the NPC, implant and HVTP rules. No own test proves these ten entries, and the rows stay listed.
+     - Not proved. signoff's ``drc`` check runs the kit's ``sky130A_mr.drc`` on every cell, which holds the NPC and implant spacing (npc.2, nsdm.1, psdm.1) and off-grid vertices (x.1b), but no NPC, implant or HVTP enclosure. The rows stay listed.
