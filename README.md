@@ -40,7 +40,7 @@ Every cell has the supply and body ports VPWR, VGND, VPB and VNB. A drawn cell i
 | folsa_nand2_1 | A, B | Y | Y = !(A & B) | pending |
 | folsa_nor2_1 | A, B | Y | Y = !(A \| B) | pending |
 | folsa_mux2_1 | A0, A1, S | X | X = S ? A1 : A0 | pending |
-| folsa_conb_1 | | HI, LO | HI = 1, LO = 0 | pending |
+| folsa_conb_1 | | HI, LO | HI = 1, LO = 0 | drawn |
 | folsa_tap_1 | | | ties VPB to VPWR and VNB to VGND | drawn |
 | folsa_fill_1 | | | filler | drawn |
 | folsa_dfbbp_tg_1 | D, CLK, SET_B, RESET_B | Q, Q_N | rising-edge D flip-flop with active-low asynchronous set and reset, transmission-gate latches | pending |
