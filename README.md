@@ -36,7 +36,7 @@ Every cell has the supply and body ports VPWR, VGND, VPB and VNB. A drawn cell i
 |---|---|---|---|---|
 | folsa_inv_1 | A | Y | Y = !A | drawn |
 | folsa_inv_4 | A | Y | Y = !A | pending |
-| folsa_buf_2 | A | X | X = A | pending |
+| folsa_buf_2 | A | X | X = A | drawn |
 | folsa_nand2_1 | A, B | Y | Y = !(A & B) | pending |
 | folsa_nor2_1 | A, B | Y | Y = !(A \| B) | pending |
 | folsa_mux2_1 | A0, A1, S | X | X = S ? A1 : A0 | pending |
