@@ -4,7 +4,7 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO folsa_fill_1
-  CLASS CORE ;
+  CLASS CORE SPACER ;
   FOREIGN folsa_fill_1 ;
   ORIGIN 0.000 0.000 ;
   SIZE 0.460 BY 2.380 ;

@@ -64,7 +64,9 @@ void write_lef(const CellLayout& cell, const std::string& template_path, const s
     lef << "# Written by folsa gen from " << cell.source << " and " << template_path << "; do not edit.\n";
     lef << "VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
     lef << "MACRO " << cell.name << "\n";
-    lef << "  CLASS CORE" << (cell.tap ? " WELLTAP" : "") << " ;\n";
+    // a cell with no device and no tap is a filler
+    const char* subclass = cell.tap ? " WELLTAP" : cell.transistors.empty() ? " SPACER" : "";
+    lef << "  CLASS CORE" << subclass << " ;\n";
     lef << "  FOREIGN " << cell.name << " ;\n";
     lef << "  ORIGIN 0.000 0.000 ;\n";
     lef << "  SIZE " << um(cell.width) << " BY " << um(cell.height) << " ;\n";

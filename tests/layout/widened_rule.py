@@ -34,33 +34,37 @@ def read_dump(path):
     return layers, sorted(labels)
 
 
-def xor_runs(first, second):
-    """Lengths of the maximal runs along x of the XOR of two sets of
-    rectangles."""
+def xor_moves(first, second):
+    """The widths of the XOR of two sets of rectangles: for each piece of
+    the XOR, the length of its run along x or, where that is not the
+    widening, along y. A shape moved by d along either axis leaves slivers
+    d wide."""
     xs = sorted({r[0] for r in first + second} | {r[2] for r in first + second})
     ys = sorted({r[1] for r in first + second} | {r[3] for r in first + second})
 
     def covered(rects, x, y):
         return any(r[0] <= x < r[2] and r[1] <= y < r[3] for r in rects)
 
-    runs = []
-    for low, high in zip(ys, ys[1:]):
-        run = 0
-        for left, right in zip(xs, xs[1:]):
-            if covered(first, left, low) != covered(second, left, low):
-                run += right - left
-            elif run:
-                runs.append(run)
-                run = 0
-        if run:
-            runs.append(run)
-    return runs
+    differs = [[covered(first, x, y) != covered(second, x, y) for x in xs[:-1]] for y in ys[:-1]]
+
+    def run(i, j, along_x):
+        cells, step = ([(i, k) for k in range(len(xs) - 1)], xs) if along_x else ([(k, j) for k in range(len(ys) - 1)], ys)
+        at = j if along_x else i
+        low = high = at
+        while low > 0 and differs[cells[low - 1][0]][cells[low - 1][1]]:
+            low -= 1
+        while high < len(cells) - 1 and differs[cells[high + 1][0]][cells[high + 1][1]]:
+            high += 1
+        return step[high + 1] - step[low]
+
+    return [(run(i, j, True), run(i, j, False))
+            for i in range(len(ys) - 1) for j in range(len(xs) - 1) if differs[i][j]]
 
 
 def compare(cell, base, wide, widening, names_rule):
     """Problems with the move of one cell; none when every changed edge
-    moved by exactly the widening along x, and only in a cell that names
-    the rule."""
+    moved by exactly the widening, and only in a cell that names the
+    rule."""
     base_layers, base_labels = base
     wide_layers, wide_labels = wide
     problems = []
@@ -68,11 +72,11 @@ def compare(cell, base, wide, widening, names_rule):
         problems.append("labels moved")
     moved = False
     for layer in sorted(set(base_layers) | set(wide_layers)):
-        runs = xor_runs(base_layers.get(layer, []), wide_layers.get(layer, []))
-        wrong = sorted({run for run in runs if run != widening})
+        moves = xor_moves(base_layers.get(layer, []), wide_layers.get(layer, []))
+        wrong = sorted({min(along_x, along_y) for along_x, along_y in moves if widening not in (along_x, along_y)})
         if wrong:
             problems.append(f"layer {layer[0]}/{layer[1]} moved by {', '.join(map(str, wrong))} nm")
-        moved = moved or bool(runs)
+        moved = moved or bool(moves)
     if names_rule and not moved:
         problems.append("names the rule but nothing moved")
     if not names_rule and moved:

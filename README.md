@@ -32,22 +32,24 @@ These values are stated only in `tech/row7t.template`. The 2.72 um row of a late
 
 Every cell has the supply and body ports VPWR, VGND, VPB and VNB. A drawn cell is built by `make` and judged by `make test`. Every other cell stands in `signoff/pending` until its layout exists.
 
-| cell | inputs | outputs | function | status |
-|---|---|---|---|---|
-| folsa_inv_1 | A | Y | Y = !A | drawn |
-| folsa_inv_4 | A | Y | Y = !A | pending |
-| folsa_buf_2 | A | X | X = A | drawn |
-| folsa_nand2_1 | A, B | Y | Y = !(A & B) | pending |
-| folsa_nor2_1 | A, B | Y | Y = !(A \| B) | pending |
-| folsa_mux2_1 | A0, A1, S | X | X = S ? A1 : A0 | pending |
-| folsa_conb_1 | | HI, LO | HI = 1, LO = 0 | drawn |
-| folsa_tap_1 | | | ties VPB to VPWR and VNB to VGND | drawn |
-| folsa_fill_1 | | | filler | drawn |
-| folsa_dfbbp_tg_1 | D, CLK, SET_B, RESET_B | Q, Q_N | rising-edge D flip-flop with active-low asynchronous set and reset, transmission-gate latches | pending |
-| folsa_dfbbp_c2_1 | D, CLK, SET_B, RESET_B | Q, Q_N | as folsa_dfbbp_tg_1, clocked-inverter (C2MOS) feedback | pending |
-| folsa_dfbbp_ob_1 | D, CLK, SET_B, RESET_B | Q, Q_N | as folsa_dfbbp_tg_1, small internal devices behind a larger output inverter | pending |
+| cell | inputs | outputs | function | sites | status |
+|---|---|---|---|---|---|
+| folsa_inv_1 | A | Y | Y = !A | 3 | drawn |
+| folsa_inv_4 | A | Y | Y = !A |  | pending |
+| folsa_buf_2 | A | X | X = A | 5 | drawn |
+| folsa_nand2_1 | A, B | Y | Y = !(A & B) |  | pending |
+| folsa_nor2_1 | A, B | Y | Y = !(A \| B) |  | pending |
+| folsa_mux2_1 | A0, A1, S | X | X = S ? A1 : A0 |  | pending |
+| folsa_conb_1 | | HI, LO | HI = 1, LO = 0 | 4 | drawn |
+| folsa_tap_1 | | | ties VPB to VPWR and VNB to VGND | 1 | drawn |
+| folsa_fill_1 | | | filler | 1 | drawn |
+| folsa_dfbbp_tg_1 | D, CLK, SET_B, RESET_B | Q, Q_N | rising-edge D flip-flop with active-low asynchronous set and reset, transmission-gate latches |  | pending |
+| folsa_dfbbp_c2_1 | D, CLK, SET_B, RESET_B | Q, Q_N | as folsa_dfbbp_tg_1, clocked-inverter (C2MOS) feedback |  | pending |
+| folsa_dfbbp_ob_1 | D, CLK, SET_B, RESET_B | Q, Q_N | as folsa_dfbbp_tg_1, small internal devices behind a larger output inverter |  | pending |
 
-The cells are tapless. `folsa_tap_1` is placed in the rows to tie the wells.
+The cells are tapless. `folsa_tap_1` is placed in the rows to tie the wells, and its LEF class is CORE WELLTAP. `folsa_fill_1` has no device, and its class is CORE SPACER.
+
+`folsa_buf_2` drives like two `folsa_inv_1` in parallel. Its first stage has `folsa_inv_1`'s widths too, because it shares their diffusion, so A loads its driver as an inverter input does. `folsa_conb_1` takes HI and LO from transistors, not resistors. A diode-tied nfet holds the gate of the pull-up that drives HI at VGND, and a diode-tied pfet holds the gate of the pull-down that drives LO at VPWR, so no gate is wired to a rail and the circuit has one DC solution.
 
 ## Sources
 
