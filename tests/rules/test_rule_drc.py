@@ -2,16 +2,16 @@
 # Self-test of rule_drc.py
 
 import os
-import shutil
 import subprocess
 import sys
-import tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(HERE, "..", "layout"))
 
 from rule_drc import tags_of  # noqa: E402
+from selftest import run_cases  # noqa: E402
 
 FOLSA = os.path.join(ROOT, "build", "cmake", "folsa")
 DIFF_SPACE = open(os.path.join(ROOT, "tests", "cases", "rules", "rule_diff_space.sym")).read()
@@ -171,21 +171,8 @@ def main():
     if not os.access(FOLSA, os.X_OK):
         print(f"FAIL: no compiler at {FOLSA}")
         return 1
-    passed = failed = 0
-    for name, want, case in CASES:
-        folder = tempfile.mkdtemp()
-        try:
-            got = case(folder)
-        finally:
-            shutil.rmtree(folder)
-        if got == want:
-            passed += 1
-            print(f"ok: {name}")
-        else:
-            failed += 1
-            print(f"WRONG: {name}")
-    print(f"rule_drc self-test: {passed} passed, {failed} failed")
-    return 1 if failed else 0
+    run_cases("rule_drc self-test", [(name, want, (case,)) for name, want, case in CASES],
+              lambda folder, case: case(folder))
 
 
 if __name__ == "__main__":
