@@ -200,8 +200,7 @@ void Compiler::define_local(const Statement& s) {
     if (!well_formed) throw SourceError(path_, s.line, "'" + name + "' is not a name");
     long long anchor = 0;
     bool taken = rules_.has(name) || row_.has(name) || row_.anchor(name, anchor) || context_.lets.count(name) ||
-                 name == "W" || name == "L" || name == "max" || name == "min" || name == "span" || name == "left" ||
-                 name == "right";
+                 is_function_name(name) || name == "left" || name == "right";
     if (taken) throw SourceError(path_, s.line, "the name '" + name + "' is taken");
 
     context_.line = s.line;
@@ -330,7 +329,7 @@ void Compiler::draw_row() {
     long long rail = row_.number("rail.width") / 2;
     long long li = row_.number("rail.li1.width") / 2;
     long long mcon = rule("mcon.w");
-    long long grid = rule("mfg.grid");
+    long long grid = context_.grid_step;
 
     // boundary and standard-cell marker
     cell_.shapes.push_back({Layer::boundary, {0, 0, w, h}});
@@ -443,7 +442,7 @@ void Compiler::place_labels() {
     long long w = cell_.width, h = cell_.height;
     long long rail = row_.number("rail.width") / 2;
     long long mark_size = rule("li.w");
-    long long grid = rule("mfg.grid");
+    long long grid = context_.grid_step;
     long long x = row_.number("rail.mcon.offset");
 
     std::map<std::string, int> index;

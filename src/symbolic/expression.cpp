@@ -40,6 +40,10 @@ std::vector<Token> tokenize(const std::string& text, const std::string& file, in
     return tokens;
 }
 
+bool is_function_name(const std::string& name) {
+    return name == "W" || name == "L" || name == "max" || name == "min" || name == "span";
+}
+
 const Token& TokenStream::peek(size_t ahead) const { return tokens_[std::min(at_ + ahead, tokens_.size() - 1)]; }
 
 Token TokenStream::next() {

@@ -19,6 +19,9 @@ struct Token {
 
 std::vector<Token> tokenize(const std::string& text, const std::string& file, int line);
 
+// the names that expressions give a meaning of their own
+bool is_function_name(const std::string& name);
+
 // Values are fixed point, in 1/1024 nm, so that halving stays exact
 // until a coordinate is finally placed on the grid.
 constexpr long long kFixedOne = 1024;

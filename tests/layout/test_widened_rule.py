@@ -79,4 +79,4 @@ def run(folder, check, *arguments):
 
 
 if __name__ == "__main__":
-    run_cases("widened_rule", [(name, want, (case[0],) + tuple(case[1:])) for name, want, case in CASES], run)
+    run_cases("widened_rule", CASES, run)
