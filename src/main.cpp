@@ -6,7 +6,9 @@
 #include <string>
 #include <vector>
 
+#include "characterise/char_command.h"
 #include "layout/writers.h"
+#include "liberty/liberty_commands.h"
 #include "symbolic/cell_compiler.h"
 #include "tech/row_template.h"
 #include "tech/rule_table.h"
@@ -14,7 +16,10 @@
 namespace {
 
 int usage() {
-    std::cerr << "usage: folsa gen --rules FILE --template FILE --out DIR CELL.sym...\n";
+    std::cerr << "usage: folsa gen --rules FILE --template FILE --out DIR CELL.sym...\n"
+                 "       folsa char --corners FILE --tables FILE --cells DIR --extracted DIR --lef DIR --out DIR [--jobs N] CELL...\n"
+                 "       folsa verilog --lib FILE... --out DIR\n"
+                 "       folsa merge --out FILE CELL.lib...\n";
     return 2;
 }
 
@@ -58,6 +63,9 @@ int main(int argc, char** argv) {
     std::vector<std::string> args(argv + 2, argv + argc);
     try {
         if (std::strcmp(argv[1], "gen") == 0) return generate(args);
+        if (std::strcmp(argv[1], "char") == 0) return folsa::characterise_command(args);
+        if (std::strcmp(argv[1], "verilog") == 0) return folsa::verilog_command(args);
+        if (std::strcmp(argv[1], "merge") == 0) return folsa::merge_command(args);
         return usage();
     } catch (const std::exception& error) {
         std::cerr << "folsa: error: " << error.what() << "\n";
