@@ -7,12 +7,20 @@ SITE      := folsa7t
 FOLSA     := build/cmake/folsa
 JOBS      ?= $(shell nproc)
 SIGNOFF   := signoff/folsa.toml
+CORNERS   := $(shell awk '!/^\#/ && NF {print $$1}' tech/corners)
+TYPICAL   := $(firstword $(CORNERS))
 
 VIEWS     := $(foreach c,$(CELLS),build/gds/$(c).gds build/mag/$(c).mag build/lef/$(c).lef build/dump/$(c).txt)
+EXTRACTED := $(foreach c,$(CELLS),build/extracted/$(c).spice)
+LIBS      := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),build/lib/$(k)/$(c).lib))
+MERGED    := $(foreach k,$(CORNERS),build/lib/folsa_$(k).lib)
+MODELS    := $(foreach c,$(CELLS),build/verilog/$(c).v)
 
-.PHONY: all views views8t compiler check-cells ctest rules-test signoff-extract signoff signoff8t test clean
+.PHONY: all views views8t compiler check-cells ctest rules-test extract lib verilog char copies \
+	signoff-extract signoff signoff8t test clean
+.DELETE_ON_ERROR:
 
-all: views
+all: views char
 
 # compiler
 compiler: $(FOLSA)
@@ -30,7 +38,7 @@ build/lef/$(SITE).lef: $(ROW) $(FOLSA) | $(VIEWS)
 views8t: $(FOLSA)
 	$(FOLSA) gen --rules $(RULES) --template tech/row8t.template --out build/row8t $(addprefix cells/,$(addsuffix .sym,$(CELLS)))
 
-ctest: views views8t
+ctest: views views8t char
 	ctest --test-dir build/cmake --output-on-failure -j $(JOBS)
 
 # each rule table entry against Magic's DRC, one line a rule
@@ -38,22 +46,53 @@ rules-test: $(FOLSA)
 	python3 tests/rules/rule_drc.py --folsa $(FOLSA) --rules $(RULES) --template $(ROW) \
 		--cases tests/cases/rules --tap cells/folsa_tap_1.sym --pending signoff/pending --work build/rules
 
-signoff-extract: views
-	signoff extract $(SIGNOFF)
+# netlists that signoff simulates, one cell at a time
+extract: $(EXTRACTED)
+signoff-extract: extract
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl
+	signoff extract $(SIGNOFF) $*
+
+# Liberty per cell and corner. A change to a cell's netlist or .char
+# recharacterises that cell alone; a change to the corners, index tables
+# or the compiler recharacterises every cell.
+stale = $(if $(filter-out build/extracted/% cells/%,$(1)),$(CELLS),$(sort $(basename $(notdir $(1)))))
+lib: $(LIBS) $(MERGED)
+$(LIBS) &: $(EXTRACTED) $(foreach c,$(CELLS),cells/$(c).char) tech/corners tech/char.tables $(FOLSA)
+	$(FOLSA) char --jobs $(JOBS) $(call stale,$?)
+	touch $(LIBS)
+
+# one merged library a corner for Yosys and OpenROAD
+build/lib/folsa_%.lib: $(foreach c,$(CELLS),build/lib/%/$(c).lib) $(FOLSA)
+	$(FOLSA) merge --out $@ $(filter %.lib,$^)
+
+# Verilog models with specify from the typical Liberty
+verilog: $(MODELS)
+build/verilog/%.v: build/lib/$(TYPICAL)/%.lib $(FOLSA)
+	$(FOLSA) verilog --lib $< --out build/verilog
+
+char: lib verilog
+
+# committed copies of the small views
+copies: views char
+	mkdir -p lef verilog $(addprefix lib/,$(CORNERS))
+	cp build/lef/*.lef lef/
+	cp build/verilog/*.v verilog/
+	$(foreach k,$(CORNERS),cp build/lib/$(k)/*.lib lib/$(k)/;)
 
 signoff8t: views8t
 	signoff run $(SIGNOFF) -D layout=build/row8t -D lef=build/row8t/lef -D site=folsa8t --only drc,lvs,abutment,lef
 
-signoff: views
+signoff: views char
 	signoff run $(SIGNOFF)
 
 # each stage prints its duration
 test:
 	@scripts/stage "compiler" $(MAKE) --no-print-directory compiler
 	@scripts/stage "views" $(MAKE) --no-print-directory views views8t
-	@scripts/stage "unit and layout tests" $(MAKE) --no-print-directory ctest
+	@scripts/stage "signoff extract" $(MAKE) --no-print-directory extract
+	@scripts/stage "characterisation" $(MAKE) --no-print-directory char
+	@scripts/stage "unit, layout and model tests" $(MAKE) --no-print-directory ctest
 	@scripts/stage "rule tests" $(MAKE) --no-print-directory rules-test
-	@scripts/stage "signoff extract" $(MAKE) --no-print-directory signoff-extract
 	@scripts/stage "signoff, 2.72 um row" $(MAKE) --no-print-directory signoff8t
 	@scripts/stage "signoff run" $(MAKE) --no-print-directory signoff
 

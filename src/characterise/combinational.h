@@ -1,0 +1,64 @@
+// Combinational cell characterisation
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterise/cell_spec.h"
+#include "spice/results.h"
+
+namespace folsa {
+
+// one input-to-output arc at one side state
+struct Arc {
+    std::string input, output;
+    std::map<std::string, bool> side;  // levels of the other inputs
+    bool positive = true;              // output follows the input
+    std::string key() const { return input + ":" + output; }
+};
+
+struct Table {
+    std::vector<double> index_1, index_2;
+    std::vector<std::vector<double>> values;
+};
+
+struct ArcModel {
+    Arc arc;
+    Table cell_rise, cell_fall, rise_transition, fall_transition;
+    Table rise_power, fall_power;  // internal energy, pJ
+};
+
+struct PinCapacitance {
+    double rise_pf = 0, fall_pf = 0;
+};
+
+struct LeakageState {
+    std::map<std::string, bool> inputs;
+    std::string when;  // empty for a cell with no inputs
+    double power_nw = 0;
+};
+
+struct CellModel {
+    CellSpec cell;
+    Corner corner;
+    std::vector<double> slews_ns, loads_pf;
+    std::vector<ArcModel> arcs;
+    std::map<std::string, PinCapacitance> capacitance;
+    std::vector<LeakageState> leakage;
+    double cell_leakage_nw = 0;
+};
+
+// the arcs of a cell: each input to each output it can toggle, at the
+// first side state that lets it through
+std::vector<Arc> find_arcs(const CellSpec& cell);
+
+// the ngspice deck for one cell at one corner
+std::string combinational_deck(const CellSpec& cell, const Corner& corner, const IndexTables& tables,
+                               const std::string& models_path);
+
+// the model from the values that the deck echoed
+CellModel read_combinational(const CellSpec& cell, const Corner& corner, const IndexTables& tables,
+                             const SpiceValues& values);
+
+}  // namespace folsa

@@ -1,0 +1,31 @@
+// Boolean functions in Liberty syntax
+#pragma once
+
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+namespace folsa {
+
+// a parsed function such as !(A&B); operators ! & ^ |, constants 0 and 1
+class Function {
+public:
+    static Function parse(const std::string& text);
+
+    bool evaluate(const std::map<std::string, bool>& inputs) const;
+    const std::vector<std::string>& variables() const { return variables_; }
+    const std::string& text() const { return text_; }
+
+    struct Node;
+
+private:
+    std::string text_;
+    std::shared_ptr<const Node> root_;
+    std::vector<std::string> variables_;
+};
+
+// a when condition for one input vector, such as "!A&B"
+std::string when_text(const std::vector<std::string>& pins, const std::map<std::string, bool>& vector);
+
+}  // namespace folsa

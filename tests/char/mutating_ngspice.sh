@@ -1,0 +1,18 @@
+#!/usr/bin/env bash
+# mutating_ngspice: runs ngspice, then damages its output as FOLSA_MUTATION asks
+set -uo pipefail
+ngspice "$@" > real.out 2>&1
+status=$?
+case "${FOLSA_MUTATION:-none}" in
+    none)    cat real.out ;;
+    # garble the number of one measurement
+    garble)  sed '0,/^folsa value A:Y:1:0:slew2 /s/\(folsa value A:Y:1:0:slew2 \).*/\11.2.3e-10/' real.out ;;
+    # drop one measurement, as if its line were never printed
+    missing) sed '/^folsa value A:Y:1:1:delay1 /d' real.out ;;
+    # an ngspice error inside one point
+    error)   sed '/^folsa point A:Y:0:1$/a Error: measure  delay2  trig(TRIG) : out of interval' real.out ;;
+    # the run stops early
+    cut)     sed '/^folsa point leakage:1$/,$d' real.out ;;
+    *)       echo "unknown mutation ${FOLSA_MUTATION}" >&2; exit 2 ;;
+esac
+exit $status
