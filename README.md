@@ -51,6 +51,19 @@ The cells are tapless. `folsa_tap_1` is placed in the rows to tie the wells, and
 
 `folsa_buf_2` drives like two `folsa_inv_1` in parallel. Its first stage has `folsa_inv_1`'s widths too, because it shares their diffusion, so A loads its driver as an inverter input does. `folsa_conb_1` takes HI and LO from transistors, not resistors. A diode-tied nfet holds the gate of the pull-up that drives HI at VGND, and a diode-tied pfet holds the gate of the pull-down that drives LO at VPWR, so no gate is wired to a rail and the circuit has one DC solution.
 
+## Benches
+
+The tap and the fill have no logic, so signoff judges each of them by an ngspice bench in `benches/` and the `[[spec]]` rows of `signoff/folsa.toml`. signoff runs every bench on the extracted netlist at each corner. You can run one alone with `signoff sim signoff/folsa.toml tap_tie --corner tt_025C_1v80`.
+
+| bench | measures | limit |
+|---|---|---|
+| `tap_tie` | resistance from VPB to VPWR and from VNB to VGND through `folsa_tap_1`, with each well held 10 mV off its rail | 1.3 kohm each |
+| `fill_current` | current from VPWR to VGND through `folsa_fill_1`, as a share of the off current of the library's least transistor (nfet_01v8 or pfet_01v8_hvt, 0.42/0.15 um) in the same run | 1% |
+
+The tie limit is a tenth of the n well's own resistance over the 15 um from a tap that the kit's latch-up rule LU.3 allows. The fill limit makes a fill that grew a device or a short fail. Both limits are worked out beside their rows in `signoff/folsa.toml`.
+
+The netlist that `signoff extract` writes for `folsa_tap_1` has no element between a well and its rail, because Magic takes the tap diffusion as a wire. `tap_tie` therefore reads an open, and its rows stand in `signoff/pending`. Until that is mended, ctest `tap_resistance` stands in for them. It checks in Magic's extraction of the GDS that each well and its rail are one net, and it bounds each tie by its licon, li1 strip and mcon at the kit's highest resistances (`libs.tech/combined/rescap`) and at the hottest corner.
+
 ## Sources
 
 | path | holds |
@@ -60,6 +73,7 @@ The cells are tapless. `folsa_tap_1` is placed in the rows to tie the wells, and
 | `cells/CELL.sym` | symbolic cell source |
 | `cells/CELL.cdl` | hand-written schematic |
 | `cells/CELL.v` | functional Verilog |
+| `benches/` | ngspice benches of the cells with no logic |
 | `lef/CELL.lef` | committed copy of the built LEF |
 | `tests/cases/rules/` | rule test structures |
 | `tests/faults/` | planted faults, each a patch |
@@ -94,7 +108,7 @@ make test
 | `build/lef/folsa7t.lef` | site LEF |
 | `build/row8t/` | the same views generated from `tech/row8t.template` by `make test` |
 
-`make test` builds the same and runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size, antenna areas and cell facts, the NPC derivation, the tap's body ties (until a routed block judges them), the Verilog models, `folsa_inv_1` generated from `tech/row8t.template`, and every cell regenerated with `licon.gate_space` widened by 10 nm, which must move each changed edge by exactly 10 nm along x and stay clean in Magic's DRC. It then runs the rule tests, `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`. Before that run, `make test` runs signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row.
+`make test` builds the same and runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size, antenna areas and cell facts, the NPC derivation, the tap's body ties (until a routed block judges them) and the bound of its tie resistance, the Verilog models, `folsa_inv_1` generated from `tech/row8t.template`, and every cell regenerated with `licon.gate_space` widened by 10 nm, which must move each changed edge by exactly 10 nm along x and stay clean in Magic's DRC. It then runs the rule tests, `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`. Before that run, `make test` runs signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row.
 
 ## Rule tests
 
