@@ -107,8 +107,41 @@ make test
 | `build/dump/CELL.txt` | geometry dump, read by the gdstk test |
 | `build/lef/folsa7t.lef` | site LEF |
 | `build/row8t/` | the same views generated from `tech/row8t.template` by `make test` |
+| `build/extracted/CELL.spice` | the netlist that `signoff extract` writes, which is characterised |
+| `build/lib/CORNER/CELL.lib` | Liberty, one whole library for each cell and corner |
+| `build/lib/folsa_CORNER.lib` | the cells of one corner merged, for Yosys and OpenROAD |
+| `build/verilog/CELL.v` | Verilog model with a `specify` block from the typical Liberty |
 
 `make test` builds the same and runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size, antenna areas and cell facts, the NPC derivation, the tap's body ties (until a routed block judges them) and the bound of its tie resistance, the Verilog models, `folsa_inv_1` generated from `tech/row8t.template`, and every cell regenerated with `licon.gate_space` widened by 10 nm, which must move each changed edge by exactly 10 nm along x and stay clean in Magic's DRC. It then runs the rule tests, `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`. Before that run, `make test` runs signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row.
+
+## Characterisation
+
+`make char` characterises every cell with ngspice and writes its Liberty and Verilog. It runs `folsa char`, which reads the extracted netlist of each cell, never another extraction, and simulates it with the kit's combined models (`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`). One ngspice process characterises one cell at one corner, looping over the table points with `alterparam` and `reset`. Each process runs one thread (`set num_threads=1`) in its own folder under `build/char/CORNER/CELL/`, and a pool runs as many at once as `--jobs` allows (the core count by default). A change to one cell's netlist or `.char` file recharacterises that cell alone.
+
+The corners are listed in `tech/corners` and must match the locked `signoff/folsa.limits.toml`.
+
+| corner | models | VDD | temperature |
+|---|---|---|---|
+| tt_025C_1v80 | tt | 1.80 V | 25 C |
+| ss_100C_1v60 | ss | 1.60 V | 100 C |
+
+Each cell has a file `cells/CELL.char` that gives the function of each output in Liberty syntax and the drive, which selects the load index in `tech/char.tables`. A cell with no output, such as the tap and the fill, gets a Liberty entry with its area and supply pins only.
+
+| figure | method |
+|---|---|
+| delay | 50 % of the input to 50 % of the output |
+| slew | 20 to 80 %, written without derating |
+| input driver | a straight ramp whose 20 to 80 % time is the index value |
+| tables | 7 x 7, input slew 0.01 to 1.2 ns by load (0.5 to 150 fF for drive x1, 1 to 300 fF for x2) |
+| pin capacitance | charge from the input source over the swing, rising and falling, at the middle table point |
+| internal energy | energy from VPWR over each edge's window, less leakage and, where VPWR charges it, the load's C V^2 |
+| leakage | a DC operating point for every input vector, at gmin 1e-15 S, with each output checked against its function |
+
+Every transient window ends with the output checked to lie within 2 % of its rail, so a window too short for its load stops the run. A leakage whose magnitude is below gmin V^2 (3.2 fW at 1.8 V) is below what the operating point resolves and is written as 0. folsa_conb_1 is the only cell where this happens, because no device of it has a voltage across it.
+
+An ngspice error or warning line, a measurement line that does not parse, a missing measurement and a run that ends early each stop `folsa char`. The message names the cell, the corner and the arc and table point, and no Liberty is written for that cell and corner. The one warning that is let through is BSIM4's "Eta0 is negative", which the kit's ss models print for some bins.
+
+`folsa merge` joins the per-cell files of one corner into `build/lib/folsa_CORNER.lib`. `folsa verilog` writes each cell's model from the typical Liberty, and each delay of its `specify` block is the middle entry of a named table, which a comment beside it names.
 
 ## Rule tests
 
