@@ -102,3 +102,13 @@ Three reviewers read the requirements and the first plan, each looking for one k
      - minor
      - Each stays a structure, run in every ``make rules-test``, and a ``release1:rule`` row in ``signoff/pending`` with its reason, so that a row whose rule Magic starts to flag fails the run.
      - Not proved. signoff's ``drc`` check runs the kit's ``sky130A_mr.drc`` on every cell, which holds the NPC and implant spacing (npc.2, nsdm.1, psdm.1) and off-grid vertices (x.1b), but no NPC, implant or HVTP enclosure. The rows stay listed.
+   * - 19
+     - Leakage ran at the default gmin. The first leakage deck set ``option gmin=1e-15`` once and then ran ``reset`` before each operating point, and ``reset`` restores the options of the netlist, so every state was solved at 1e-12 S. folsa_inv_1 at tt read 3.36 pW with A low, where 1e-15 S gives 0.122 pW. signoff's ``arcs`` check passed that Liberty, whose figure matched its ngspice run at the configured gmin.
+     - major
+     - The deck sets gmin 1e-15 S and abstol 1e-18 A after each ``reset``, just before its ``op``.
+     - signoff's ``arcs`` leakage items, whose ngspice figure at 1e-15 S now equals the Liberty's to four digits (0.1216 against 0.1217 pW).
+   * - 20
+     - The tap's ties can't be simulated. ``signoff extract`` writes folsa_tap_1 with VPB and VPWR, and VNB and VGND, as separate ports with nothing between them, because Magic takes the tap diffusion as a wire and the flat extraction holds each pair as one net. The ``tap_tie`` bench therefore reads an open at both corners.
+     - major
+     - The bench and its two rows stay, listed in ``signoff/pending`` with a reason that starts with 'tool:'.
+     - ctest ``tap_resistance``, which checks that each pair is one net in Magic's extraction and bounds each tie from its contact count and the kit's contact and li1 resistances at 100 C (427 ohm n tie, 996 ohm p tie, limit 1300 ohm).
