@@ -167,7 +167,7 @@ int characterise_command(const std::vector<std::string>& args) {
                 model.corner = corner;
                 model.slews_ns = tables.slews_ns;
             }
-            write_text(lib, liberty_text(model, "written by folsa char from " + cell.netlist_path + "; do not edit"));
+            write_text(lib, liberty_text(model, tables, "written by folsa char from " + cell.netlist_path + "; do not edit"));
         } catch (const std::exception& error) {
             std::cerr << "folsa char: error: " << error.what() << "\n";
             ++failures;

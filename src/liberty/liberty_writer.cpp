@@ -33,7 +33,7 @@ void write_table(std::ostream& out, const std::string& name, const std::string& 
     out << indent << "}\n";
 }
 
-void write_header(std::ostream& out, const CellModel& model) {
+void write_header(std::ostream& out, const CellModel& model, const IndexTables& tables) {
     const Corner& corner = model.corner;
     out << "library (\"folsa_" << corner.name << "\") {\n";
     out << "    technology (\"cmos\");\n";
@@ -51,7 +51,7 @@ void write_header(std::ostream& out, const CellModel& model) {
         out << "    slew_upper_threshold_pct_" << edge << " : 80;\n";
     }
     out << "    slew_derate_from_library : 1;\n";
-    out << "    default_max_transition : " << number(model.slews_ns.back()) << ";\n";
+    out << "    default_max_transition : " << number(tables.slews_ns.back()) << ";\n";
     out << "    nom_process : 1;\n";
     out << "    nom_voltage : " << number(corner.vdd) << ";\n";
     out << "    nom_temperature : " << number(corner.temperature) << ";\n";
@@ -69,30 +69,32 @@ void write_header(std::ostream& out, const CellModel& model) {
 
 }  // namespace
 
-std::string liberty_text(const CellModel& model, const std::string& source_comment) {
+std::string liberty_text(const CellModel& model, const IndexTables& tables, const std::string& source_comment) {
     const CellSpec& cell = model.cell;
     std::ostringstream out;
     out << "/* " << cell.name << " at " << model.corner.name << ", " << source_comment << " */\n";
-    write_header(out, model);
+    write_header(out, model, tables);
 
-    // templates of the cell's drive
-    std::string size = std::to_string(model.slews_ns.size()) + "x" + std::to_string(model.loads_pf.size());
-    std::string delay_template = "delay_" + cell.drive + "_" + size;
-    std::string energy_template = "energy_" + cell.drive + "_" + size;
-    if (!model.arcs.empty()) {
-        out << "    lu_table_template (\"" << delay_template << "\") {\n";
+    // templates of every drive, so that every file of a corner has one header
+    std::string size = std::to_string(tables.slews_ns.size()) + "x";
+    for (const auto& [drive, loads] : tables.loads_pf) {
+        std::string suffix = drive + "_" + size + std::to_string(loads.size());
+        out << "    lu_table_template (\"delay_" << suffix << "\") {\n";
         out << "        variable_1 : \"input_net_transition\";\n";
         out << "        variable_2 : \"total_output_net_capacitance\";\n";
-        out << "        index_1 (\"" << index_text(model.slews_ns) << "\");\n";
-        out << "        index_2 (\"" << index_text(model.loads_pf) << "\");\n";
+        out << "        index_1 (\"" << index_text(tables.slews_ns) << "\");\n";
+        out << "        index_2 (\"" << index_text(loads) << "\");\n";
         out << "    }\n";
-        out << "    power_lut_template (\"" << energy_template << "\") {\n";
+        out << "    power_lut_template (\"energy_" << suffix << "\") {\n";
         out << "        variable_1 : \"input_transition_time\";\n";
         out << "        variable_2 : \"total_output_net_capacitance\";\n";
-        out << "        index_1 (\"" << index_text(model.slews_ns) << "\");\n";
-        out << "        index_2 (\"" << index_text(model.loads_pf) << "\");\n";
+        out << "        index_1 (\"" << index_text(tables.slews_ns) << "\");\n";
+        out << "        index_2 (\"" << index_text(loads) << "\");\n";
         out << "    }\n";
     }
+    std::string suffix = cell.drive + "_" + size + std::to_string(model.loads_pf.size());
+    std::string delay_template = "delay_" + suffix;
+    std::string energy_template = "energy_" + suffix;
 
     out << "    cell (\"" << cell.name << "\") {\n";
     out << "        area : " << number(cell.area_um2) << ";\n";

@@ -7,7 +7,7 @@
 
 namespace folsa {
 
-// one whole library holding one cell, at the model's corner
-std::string liberty_text(const CellModel& model, const std::string& source_comment);
+// one whole library holding one cell, with the templates of every drive
+std::string liberty_text(const CellModel& model, const IndexTables& tables, const std::string& source_comment);
 
 }  // namespace folsa

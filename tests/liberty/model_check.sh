@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# model_check: models written by folsa verilog compile, match cells/*.v and delay as the Liberty says
+# model_check: models written by folsa verilog compile and delay as the Liberty says
 #   model_check.sh FOLSA CELL.lib...
 set -uo pipefail
 folsa=$1
@@ -44,29 +44,6 @@ for model in "$out"/verilog/*.v; do
     done
     if grep -qi warning "$out/yosys.log" && grep -q 'specify' "$model"; then
         echo "  note: Yosys -specify keeps $cell's delays as strings"
-    fi
-
-    # ports and function against the hand-written model
-    written="$root/cells/$cell.v"
-    if [ ! -f "$written" ]; then
-        echo "skip: $cell has no model in cells/ to compare with"
-    else
-        if diff <(sed -n '/^module /,/^);/p' "$written") <(sed -n '/^module /,/^);/p' "$model") >"$out/ports.diff"; then
-            echo "ok: $cell declares the ports of cells/$cell.v in its order"
-        else
-            cat "$out/ports.diff"
-            fail "$cell declares other ports than cells/$cell.v"
-        fi
-        if grep -q '^    output ' "$model"; then
-            if yosys -q -p "read_verilog $written; rename $cell gold; read_verilog $model; rename $cell gate;
-                    proc; miter -equiv -flatten -make_assert gold gate miter; sat -verify -prove-asserts miter" \
-                    >"$out/equiv.log" 2>&1; then
-                echo "ok: $cell computes the function of cells/$cell.v"
-            else
-                tail -20 "$out/equiv.log"
-                fail "$cell differs in function from cells/$cell.v"
-            fi
-        fi
     fi
 
     # time each path of a one-input cell in Icarus

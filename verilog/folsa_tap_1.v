@@ -1,9 +1,9 @@
-// folsa_fill_1
+// folsa_tap_1
+// Written by folsa verilog from build/lib/tt_025C_1v80/folsa_tap_1.lib (library folsa_tt_025C_1v80); do not edit.
 `timescale 1ns / 1ps
 `default_nettype none
 
-// Fills a site; it has no logic.
-module folsa_fill_1 (
+module folsa_tap_1 (
 `ifdef USE_POWER_PINS
     inout wire VPWR,
     inout wire VGND,

@@ -1,4 +1,5 @@
 // folsa_conb_1
+// Written by folsa verilog from build/lib/tt_025C_1v80/folsa_conb_1.lib (library folsa_tt_025C_1v80); do not edit.
 `timescale 1ns / 1ps
 `default_nettype none
 

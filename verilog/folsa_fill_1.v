@@ -1,9 +1,9 @@
-// folsa_tap_1
+// folsa_fill_1
+// Written by folsa verilog from build/lib/tt_025C_1v80/folsa_fill_1.lib (library folsa_tt_025C_1v80); do not edit.
 `timescale 1ns / 1ps
 `default_nettype none
 
-// Ties the wells to the rails; it has no logic.
-module folsa_tap_1 (
+module folsa_fill_1 (
 `ifdef USE_POWER_PINS
     inout wire VPWR,
     inout wire VGND,

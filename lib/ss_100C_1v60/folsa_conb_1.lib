@@ -1,0 +1,95 @@
+/* folsa_conb_1 at ss_100C_1v60, written by folsa char from build/extracted/folsa_conb_1.spice; do not edit */
+library ("folsa_ss_100C_1v60") {
+    technology ("cmos");
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit (1, "pf");
+    input_threshold_pct_rise : 50;
+    output_threshold_pct_rise : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_upper_threshold_pct_rise : 80;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_fall : 80;
+    slew_derate_from_library : 1;
+    default_max_transition : 1.2;
+    nom_process : 1;
+    nom_voltage : 1.6;
+    nom_temperature : 100;
+    operating_conditions ("ss_100C_1v60") {
+        process : 1;
+        voltage : 1.6;
+        temperature : 100;
+    }
+    default_operating_conditions : "ss_100C_1v60";
+    voltage_map ("VPWR", 1.6);
+    voltage_map ("VGND", 0);
+    voltage_map ("VPB", 1.6);
+    voltage_map ("VNB", 0);
+    lu_table_template ("delay_x1_7x7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
+        index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+    }
+    power_lut_template ("energy_x1_7x7") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
+        index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+    }
+    lu_table_template ("delay_x2_7x7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
+        index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12, 0.3");
+    }
+    power_lut_template ("energy_x2_7x7") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
+        index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12, 0.3");
+    }
+    cell ("folsa_conb_1") {
+        area : 4.3792;
+        cell_leakage_power : 0;
+        leakage_power () {
+            value : 0;
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pin ("HI") {
+            direction : "output";
+            function : "1";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("LO") {
+            direction : "output";
+            function : "0";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+    }
+}

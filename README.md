@@ -72,9 +72,13 @@ The netlist that `signoff extract` writes for `folsa_tap_1` has no element betwe
 | `tech/row7t.template` | row template |
 | `cells/CELL.sym` | symbolic cell source |
 | `cells/CELL.cdl` | hand-written schematic |
-| `cells/CELL.v` | functional Verilog |
+| `cells/CELL.char` | each output's function and the cell's drive, for `folsa char` |
+| `tech/corners`, `tech/char.tables` | characterisation corners and index ranges |
 | `benches/` | ngspice benches of the cells with no logic |
 | `lef/CELL.lef` | committed copy of the built LEF |
+| `lib/CORNER/CELL.lib` | committed copy of the built Liberty |
+| `verilog/CELL.v` | committed copy of the built Verilog model |
+| `benches/` | benches of the cells that have no logic |
 | `tests/cases/rules/` | rule test structures |
 | `tests/faults/` | planted faults, each a patch |
 
@@ -83,7 +87,7 @@ The netlist that `signoff extract` writes for `folsa_tap_1` has no element betwe
 You need these on the PATH:
 
 - `signoff`, the machine's sign-off command, which judges the library
-- Magic, Netgen, KLayout, ngspice and Icarus Verilog
+- Magic, Netgen, KLayout, ngspice, Icarus Verilog, Yosys and OpenSTA (`sta`)
 - CMake and g++ 12 or later
 - gdstk from PyPI (`python3 -m pip install gdstk`)
 
@@ -112,7 +116,7 @@ make test
 | `build/lib/folsa_CORNER.lib` | the cells of one corner merged, for Yosys and OpenROAD |
 | `build/verilog/CELL.v` | Verilog model with a `specify` block from the typical Liberty |
 
-`make test` builds the same and runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size, antenna areas and cell facts, the NPC derivation, the tap's body ties (until a routed block judges them) and the bound of its tie resistance, the Verilog models, `folsa_inv_1` generated from `tech/row8t.template`, and every cell regenerated with `licon.gate_space` widened by 10 nm, which must move each changed edge by exactly 10 nm along x and stay clean in Magic's DRC. It then runs the rule tests, `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`. Before that run, `make test` runs signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row.
+`make test` builds the same, runs `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and characterises the cells (`make char`). It then runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size, antenna areas and cell facts, the NPC derivation, the tap's body ties (until a routed block judges them) and the bound of its tie resistance, `folsa_inv_1` generated from `tech/row8t.template`, and every cell regenerated with `licon.gate_space` widened by 10 nm, which must move each changed edge by exactly 10 nm along x and stay clean in Magic's DRC. The characterisation tests are in ctest too: the stops of `folsa char` on damaged ngspice output, the Liberty reader, merge and models, each specify delay against its Liberty entry, `folsa_inv_1`'s delay against a hand calculation, and the committed `lib/` and `verilog/` against the fresh build byte for byte. It then runs the rule tests, signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`.
 
 ## Characterisation
 

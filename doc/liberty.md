@@ -27,7 +27,7 @@ You can merge the files of one corner only, because the headers of two corners d
 folsa verilog --lib build/lib/tt_025C_1v80/*.lib --out build/verilog
 ```
 
-`--lib` takes every file up to the next option, and the files are usually those of the typical corner. Every cell of every file gets `DIR/CELL.v`, in the form of `cells/CELL.v`. Its second line names `folsa verilog`, the Liberty file and the library name. The power pins come first and only under `USE_POWER_PINS`, then the inputs and then the outputs, each in the order of the Liberty. A cell without signal pins, such as `folsa_tap_1` or `folsa_fill_1`, gets a module with the power ports alone.
+`--lib` takes every file up to the next option, and the files are usually those of the typical corner. Every cell of every file gets `DIR/CELL.v`. Its second line names `folsa verilog`, the Liberty file and the library name. The power pins come first and only under `USE_POWER_PINS`, then the inputs and then the outputs, each in the order of the Liberty. A cell without signal pins, such as `folsa_tap_1` or `folsa_fill_1`, gets a module with the power ports alone.
 
 Each output is assigned its Liberty function, written as a Verilog expression.
 
@@ -74,7 +74,9 @@ The ctest cases use the hand-made files in `tests/cases/liberty/`, so they run w
 | `liberty_even_rows`, `liberty_missing_row`, `liberty_bad_function` | the models refuse a table without a middle entry, a missing row and an unknown character |
 | `liberty_merge_samples`, `liberty_merge_tools` | the samples merge, and OpenSTA and Yosys read the result without a warning |
 | `liberty_functions` | mixed operators get the expected parentheses |
-| `liberty_models` | each model compiles in Icarus with and without power pins, reads in Yosys, has the ports of `cells/CELL.v` and its function, and switches after exactly the specified delay in Icarus |
+| `liberty_models` | each model compiles in Icarus with and without power pins, reads in Yosys, and switches after exactly the specified delay in Icarus |
 | `specify_check_self`, `specify_check` | the delay check, against planted faults and on the sample models |
 
-`liberty_merge_tools_refuse_warning` and `liberty_models_refuse_wrong_function` pass only when the checks fail on a timing sense that OpenSTA does not know and on an inverter with the function of a buffer.
+`liberty_merge_tools_refuse_warning` passes only when the check fails on a timing sense that OpenSTA does not know.
+
+Three more tests run on the library that `make char` builds: `library_merge_CORNER` merges each corner and reads it in OpenSTA and Yosys, `library_models` compiles and times the models of the typical corner, and `library_specify` checks every delay of `build/verilog` against its entry.
