@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three reviewers read the requirements and the first plan, each looking for one kind of failure: ordinary operation, limits and errors, and budgets. Findings 1 to 12 come from that review, findings 13 and 14 from a second review, finding 15 from a probe of the first cells, and findings 16 to 18 from the rule tests, which prove each rule table entry against Magic's DRC. Each row gives the case that would have failed, the change made to the design and the test or run that must show the case is gone. Where that test is not built yet, the row says so.
+The requirements and the first plan were read three times, each time for one kind of failure: ordinary operation, limits and errors, and budgets. Findings 1 to 12 come from those readings, findings 13 and 14 from a second review, finding 15 from a probe of the first cells, findings 16 to 18 from the rule tests, which prove each rule table entry against Magic's DRC, and findings 19 and 20 from the first characterisation. Each row gives the case that would have failed, the change made to the design and the test or run that must show the case is gone. Where that test is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ Three reviewers read the requirements and the first plan, each looking for one k
      - The byte-identity test built every view twice, Liberty included, which doubled the longest stage. Leaving Liberty out instead would never test the view most exposed to formatting and pool-size differences.
      - major
      - GDS, .mag, LEF and Verilog are built twice and compared. The fresh Liberty is compared with the committed copy in ``lib/``.
-     - The Liberty and Verilog comparisons of the regeneration test in ``make test``. Not built yet.
+     - ctests ``committed_lib_tt_025C_1v80``, ``committed_lib_ss_100C_1v60`` and ``committed_verilog``, which compare the fresh Liberty and Verilog with ``lib/`` and ``verilog/`` byte for byte. Verilog is not yet built twice in one run; ctest ``regen_row7t`` does that for GDS, .mag and LEF only.
    * - 3
      - One Liberty file per corner depended on every cell's netlist, so each fault and each edit of one cell re-characterised the whole library.
      - major
      - One Liberty file per cell and corner, read by a glob. A merged file is made only for Yosys and OpenROAD. A fault's build runs ``folsa gen`` and ``signoff extract`` for the patched cell alone.
-     - signoff's ``faults`` check and its duration in the CI log. Not built yet.
+     - signoff's ``faults`` check, whose one fault rebuilds one cell, and ``make lib``, which recharacterises only the cells whose netlist or ``.char`` file changed (a touched ``cells/folsa_inv_1.char`` gave two ngspice runs, not six). The Liberty is read by the glob ``build/lib/CORNER/*.lib``.
    * - 4
      - Two row heights, three corners and scan flip-flops multiply the characterisation about six to eleven times, which misses one 60-minute CI run on 2 cores at 200 s per flip-flop and corner.
      - major (second release)

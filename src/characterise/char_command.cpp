@@ -2,6 +2,8 @@
 
 #include "characterise/char_command.h"
 
+#include <sched.h>
+
 #include <chrono>
 #include <cstdio>
 #include <cstdlib>
@@ -38,6 +40,13 @@ struct Options {
     std::vector<std::string> names;
 };
 
+// the cores this process may run on, as nproc counts them
+int usable_cores() {
+    cpu_set_t set;
+    if (sched_getaffinity(0, sizeof set, &set) == 0) return std::max(1, CPU_COUNT(&set));
+    return std::max(1u, std::thread::hardware_concurrency());
+}
+
 Options parse_options(const std::vector<std::string>& args) {
     Options options;
     for (size_t i = 0; i < args.size(); ++i) {
@@ -63,7 +72,7 @@ Options parse_options(const std::vector<std::string>& args) {
         else options.names.push_back(args[i]);
     }
     if (options.names.empty()) throw Error("folsa char needs at least one cell");
-    if (options.jobs == 0) options.jobs = std::max(1u, std::thread::hardware_concurrency());
+    if (options.jobs == 0) options.jobs = usable_cores();
     if (options.models.empty()) {
         const char* root = std::getenv("PDK_ROOT");
         if (!root || !*root) throw Error("PDK_ROOT is not set and --models is not given");
@@ -174,7 +183,7 @@ int characterise_command(const std::vector<std::string>& args) {
         }
     }
     std::cout << "folsa char: total " << seconds(wall_total) << " wall, " << seconds(cpu_total) << " CPU, "
-              << options.jobs << " processes at once on " << std::thread::hardware_concurrency() << " cores\n";
+              << options.jobs << " processes at once on " << usable_cores() << " cores\n";
     if (failures) {
         std::cerr << "folsa char: " << failures << " of " << work.size() << " libraries not written\n";
         return 1;
