@@ -21,7 +21,7 @@ The requirements and the first plan were read three times, each time for one kin
      - The byte-identity test built every view twice, Liberty included, which doubled the longest stage. Leaving Liberty out instead would never test the view most exposed to formatting and pool-size differences.
      - major
      - GDS, .mag, LEF and Verilog are built twice and compared. The fresh Liberty is compared with the committed copy in ``lib/``.
-     - ctests ``committed_lib_tt_025C_1v80``, ``committed_lib_ss_100C_1v60`` and ``committed_verilog``, which compare the fresh Liberty and Verilog with ``lib/`` and ``verilog/`` byte for byte. Verilog is not yet built twice in one run; ctest ``regen_row7t`` does that for GDS, .mag and LEF only.
+     - ctests ``committed_lib_tt_025C_1v80``, ``committed_lib_ss_100C_1v60`` and ``committed_verilog``, which compare the fresh Liberty and Verilog with ``lib/`` and ``verilog/`` byte for byte. ctests ``regen_row7t`` (GDS, .mag and LEF) and ``regen_verilog`` build the other views twice and compare them.
    * - 3
      - One Liberty file per corner depended on every cell's netlist, so each fault and each edit of one cell re-characterised the whole library.
      - major
