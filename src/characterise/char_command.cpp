@@ -8,7 +8,6 @@
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <thread>
 
@@ -82,12 +81,6 @@ Options parse_options(const std::vector<std::string>& args) {
     return options;
 }
 
-void write_text(const std::string& path, const std::string& text) {
-    fs::create_directories(fs::path(path).parent_path());
-    std::ofstream out(path, std::ios::binary);
-    out << text;
-    if (!out) throw Error(path + ": cannot write");
-}
 
 std::string seconds(double value) {
     char text[32];
@@ -132,7 +125,7 @@ int characterise_command(const std::vector<std::string>& args) {
                 fs::create_directories(folder);
                 CellSpec simulated = cell;
                 simulated.netlist_path = fs::absolute(cell.netlist_path).string();
-                write_text(folder + "/deck.sp", combinational_deck(simulated, corner, tables, options.models));
+                write_file(folder + "/deck.sp", combinational_deck(simulated, corner, tables, options.models));
                 item.job = static_cast<int>(jobs.size());
                 jobs.push_back({cell.name + " at " + corner.name, folder});
             }
@@ -176,7 +169,7 @@ int characterise_command(const std::vector<std::string>& args) {
                 model.corner = corner;
                 model.slews_ns = tables.slews_ns;
             }
-            write_text(lib, liberty_text(model, tables, "written by folsa char from " + cell.netlist_path + "; do not edit"));
+            write_file(lib, liberty_text(model, tables, "written by folsa char from " + cell.netlist_path + "; do not edit"));
         } catch (const std::exception& error) {
             std::cerr << "folsa char: error: " << error.what() << "\n";
             ++failures;

@@ -9,13 +9,6 @@
 
 namespace folsa {
 
-struct Function::Node {
-    char op = 0;  // '!', '&', '^', '|', 'v' for a variable, 'c' for a constant
-    bool constant = false;
-    std::string name;
-    std::shared_ptr<const Node> left, right;
-};
-
 namespace {
 
 using NodePtr = std::shared_ptr<const Function::Node>;
@@ -63,20 +56,20 @@ private:
     }
 
     NodePtr parse_or() {
-        NodePtr node = parse_xor();
-        while (take('|') || take('+')) node = binary('|', node, parse_xor());
-        return node;
-    }
-
-    NodePtr parse_xor() {
         NodePtr node = parse_and();
-        while (take('^')) node = binary('^', node, parse_and());
+        while (take('|')) node = binary('|', node, parse_and());
         return node;
     }
 
     NodePtr parse_and() {
+        NodePtr node = parse_xor();
+        while (take('&')) node = binary('&', node, parse_xor());
+        return node;
+    }
+
+    NodePtr parse_xor() {
         NodePtr node = parse_not();
-        while (take('&') || take('*')) node = binary('&', node, parse_not());
+        while (take('^')) node = binary('^', node, parse_not());
         return node;
     }
 

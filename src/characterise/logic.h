@@ -8,16 +8,23 @@
 
 namespace folsa {
 
-// a parsed function such as !(A&B); operators ! & ^ |, constants 0 and 1
+// A parsed function such as !(A&B), with the operators ! ^ & | bound in
+// that order, as in Liberty, and the constants 0 and 1.
 class Function {
 public:
+    struct Node {
+        char op = 0;  // '!', '^', '&', '|', 'v' for a variable, 'c' for a constant
+        bool constant = false;
+        std::string name;
+        std::shared_ptr<const Node> left, right;
+    };
+
     static Function parse(const std::string& text);
 
     bool evaluate(const std::map<std::string, bool>& inputs) const;
+    const Node& root() const { return *root_; }
     const std::vector<std::string>& variables() const { return variables_; }
     const std::string& text() const { return text_; }
-
-    struct Node;
 
 private:
     std::string text_;

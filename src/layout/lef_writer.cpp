@@ -1,12 +1,12 @@
 // LEF writer
 
 #include <cstdio>
-#include <fstream>
 #include <sstream>
 
 #include "geometry/region.h"
 #include "layout/writers.h"
 #include "util/error.h"
+#include "util/text.h"
 
 namespace folsa {
 
@@ -47,14 +47,6 @@ long long diffusion_area(const CellLayout& cell, const Region& pin) {
         if (!part.intersected(contacts).empty()) area += part.area();
     }
     return area;
-}
-
-void write_or_fail(const std::string& path, const std::string& text) {
-    std::ofstream out(path);
-    if (!out) throw Error(path + ": cannot write");
-    out << text;
-    out.close();
-    if (!out) throw Error(path + ": write failed");
 }
 
 }  // namespace
@@ -139,7 +131,7 @@ void write_lef(const CellLayout& cell, const std::string& template_path, const s
         lef << "  END\n";
     }
     lef << "END " << cell.name << "\n\nEND LIBRARY\n";
-    write_or_fail(path, lef.str());
+    write_file(path, lef.str());
 }
 
 void write_site_lef(const RowTemplate& row, const std::string& path) {
@@ -150,7 +142,7 @@ void write_site_lef(const RowTemplate& row, const std::string& path) {
     lef << "SITE " << site << "\n  CLASS CORE ;\n  SYMMETRY Y ;\n";
     lef << "  SIZE " << um(row.number("site.width")) << " BY " << um(row.number("height")) << " ;\n";
     lef << "END " << site << "\n\nEND LIBRARY\n";
-    write_or_fail(path, lef.str());
+    write_file(path, lef.str());
 }
 
 }  // namespace folsa

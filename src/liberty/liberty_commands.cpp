@@ -3,7 +3,6 @@
 #include "liberty/liberty_commands.h"
 
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <map>
 
@@ -11,25 +10,9 @@
 #include "liberty/liberty_reader.h"
 #include "liberty/verilog_model.h"
 #include "util/error.h"
+#include "util/text.h"
 
 namespace folsa {
-
-namespace {
-
-void write_or_fail(const std::string& path, const std::string& text) {
-    std::ofstream out(path);
-    if (!out) throw Error(path + ": cannot write");
-    out << text;
-    out.close();
-    if (!out) throw Error(path + ": write failed");
-}
-
-void make_parent(const std::string& path) {
-    std::filesystem::path parent = std::filesystem::path(path).parent_path();
-    if (!parent.empty()) std::filesystem::create_directories(parent);
-}
-
-}  // namespace
 
 int verilog_command(const std::vector<std::string>& args) {
     std::vector<std::string> libraries;
@@ -67,7 +50,7 @@ int verilog_command(const std::vector<std::string>& args) {
     std::filesystem::create_directories(out);
     for (const auto& [name, model] : models) {
         std::string path = out + "/" + name + ".v";
-        write_or_fail(path, model.text);
+        write_file(path, model.text);
         std::cout << "folsa verilog: " << name << ", " << model.arcs << (model.arcs == 1 ? " timing arc, " : " timing arcs, ")
                   << path << "\n";
     }
@@ -92,8 +75,7 @@ int merge_command(const std::vector<std::string>& args) {
     std::vector<LibertyFile> files;
     for (const auto& path : sources) files.push_back(LibertyFile::read(path));
     std::string merged = merge_liberty(files);
-    make_parent(out);
-    write_or_fail(out, merged);
+    write_file(out, merged);
 
     size_t cells = 0;
     for (const auto& file : files) cells += file.cells().size();

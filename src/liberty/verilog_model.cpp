@@ -8,6 +8,7 @@
 #include <set>
 #include <sstream>
 
+#include "characterise/logic.h"
 #include "util/error.h"
 
 namespace folsa {
@@ -21,122 +22,26 @@ bool is_identifier(const std::string& name) {
     return true;
 }
 
-struct Term {
-    enum Kind { name, constant, inverse, both, either, exclusive } kind = name;
-    std::string text;
-    std::vector<Term> operands;
-};
-
-// Liberty binds ! first, then ^, then &, then |, while Verilog binds & ahead of ^,
-// so the expression is parsed and written again with its own parentheses.
-class FunctionParser {
-public:
-    FunctionParser(const std::string& text, const std::vector<std::string>& inputs, const std::string& where)
-        : text_(text), inputs_(inputs), where_(where) {}
-
-    Term parse() {
-        Term term = disjunction();
-        if (peek() != '\0') fail_at_operator();
-        return term;
-    }
-
-private:
-    char peek() {
-        while (at_ < text_.size() && (text_[at_] == ' ' || text_[at_] == '\t')) ++at_;
-        return at_ < text_.size() ? text_[at_] : '\0';
-    }
-
-    [[noreturn]] void fail(const std::string& message) const {
-        throw Error(where_ + ": function \"" + text_ + "\": " + message);
-    }
-
-    [[noreturn]] void fail_at_operator() {
-        char c = peek();
-        if (std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '!' || c == '(')
-            fail("two operands stand without an operator between them at column " + std::to_string(at_ + 1) +
-                 " (folsa verilog reads ! & | ^ and parentheses)");
-        fail(std::string("character '") + c + "' at column " + std::to_string(at_ + 1) +
-             " is not read (folsa verilog reads ! & | ^ and parentheses)");
-    }
-
-    Term chain(Term::Kind kind, char symbol, Term (FunctionParser::*operand)()) {
-        Term first = (this->*operand)();
-        if (peek() != symbol) return first;
-        Term joined{kind, "", {first}};
-        while (peek() == symbol) {
-            ++at_;
-            joined.operands.push_back((this->*operand)());
-        }
-        return joined;
-    }
-
-    Term disjunction() { return chain(Term::either, '|', &FunctionParser::conjunction); }
-    Term conjunction() { return chain(Term::both, '&', &FunctionParser::exclusive_or); }
-    Term exclusive_or() { return chain(Term::exclusive, '^', &FunctionParser::operand); }
-
-    Term operand() {
-        char c = peek();
-        if (c == '!') {
-            ++at_;
-            return Term{Term::inverse, "", {operand()}};
-        }
-        if (c == '(') {
-            ++at_;
-            Term inner = disjunction();
-            if (peek() != ')') {
-                if (peek() == '\0') fail("a parenthesis is not closed");
-                fail_at_operator();
-            }
-            ++at_;
-            return inner;
-        }
-        size_t start = at_;
-        if (std::isdigit(static_cast<unsigned char>(c))) {
-            while (at_ < text_.size() && std::isalnum(static_cast<unsigned char>(text_[at_]))) ++at_;
-            std::string digits = text_.substr(start, at_ - start);
-            if (digits != "0" && digits != "1") fail("'" + digits + "' is neither the constant 0 nor 1");
-            return Term{Term::constant, digits, {}};
-        }
-        if (std::isalpha(static_cast<unsigned char>(c)) || c == '_') {
-            while (at_ < text_.size() && (std::isalnum(static_cast<unsigned char>(text_[at_])) || text_[at_] == '_'))
-                ++at_;
-            std::string name = text_.substr(start, at_ - start);
-            if (std::find(inputs_.begin(), inputs_.end(), name) == inputs_.end())
-                fail("'" + name + "' is not an input pin of the cell");
-            return Term{Term::name, name, {}};
-        }
-        if (c == '\0') fail("it ends where an operand is expected");
-        fail(std::string("character '") + c + "' at column " + std::to_string(at_ + 1) +
-             " is not read (folsa verilog reads ! & | ^ and parentheses)");
-    }
-
-    std::string text_;
-    std::vector<std::string> inputs_;
-    std::string where_;
-    size_t at_ = 0;
-};
-
-std::string write_term(const Term& term) {
-    switch (term.kind) {
-        case Term::name:
-            return term.text;
-        case Term::constant:
-            return term.text == "1" ? "1'b1" : "1'b0";
-        case Term::inverse: {
+// Verilog binds & ahead of ^, unlike Liberty, so an operand gets parentheses
+// unless it is a name, a constant, an inversion or the same operator.
+std::string write_node(const Function::Node& node) {
+    switch (node.op) {
+        case 'v':
+            return node.name;
+        case 'c':
+            return node.constant ? "1'b1" : "1'b0";
+        case '!': {
             // Icarus cannot read ~~A, so a double inversion keeps its parentheses
-            const Term& inner = term.operands[0];
-            bool simple = inner.kind == Term::name || inner.kind == Term::constant;
-            return "~" + (simple ? write_term(inner) : "(" + write_term(inner) + ")");
+            const Function::Node& inner = *node.left;
+            bool simple = inner.op == 'v' || inner.op == 'c';
+            return "~" + (simple ? write_node(inner) : "(" + write_node(inner) + ")");
         }
         default: {
-            const char* symbol = term.kind == Term::both ? " & " : term.kind == Term::either ? " | " : " ^ ";
             std::string written;
-            for (size_t i = 0; i < term.operands.size(); ++i) {
-                const Term& operand = term.operands[i];
-                bool simple = operand.kind == Term::name || operand.kind == Term::constant ||
-                              operand.kind == Term::inverse || operand.kind == term.kind;
-                if (i) written += symbol;
-                written += simple ? write_term(operand) : "(" + write_term(operand) + ")";
+            for (const Function::Node* operand : {node.left.get(), node.right.get()}) {
+                bool simple = operand->op == 'v' || operand->op == 'c' || operand->op == '!' || operand->op == node.op;
+                if (!written.empty()) written += std::string(" ") + node.op + " ";
+                written += simple ? write_node(*operand) : "(" + write_node(*operand) + ")";
             }
             return written;
         }
@@ -264,7 +169,17 @@ std::string timescale(const LibertyFile& file, int decimals_needed) {
 
 std::string verilog_expression(const std::string& function, const std::vector<std::string>& inputs,
                                const std::string& where) {
-    return write_term(FunctionParser(function, inputs, where).parse());
+    Function parsed = [&] {
+        try {
+            return Function::parse(function);
+        } catch (const Error& error) {
+            throw Error(where + ": " + error.what());
+        }
+    }();
+    for (const auto& variable : parsed.variables())
+        if (std::find(inputs.begin(), inputs.end(), variable) == inputs.end())
+            throw Error(where + ": function '" + function + "': '" + variable + "' is not an input pin of the cell");
+    return write_node(parsed.root());
 }
 
 VerilogModel verilog_model(const LibertyFile& file, const LibertyGroup& cell) {

@@ -2,6 +2,7 @@
 
 #include "util/text.h"
 
+#include <filesystem>
 #include <fstream>
 #include <sstream>
 
@@ -42,6 +43,16 @@ std::string read_file(const std::string& path) {
     std::ostringstream buffer;
     buffer << in.rdbuf();
     return buffer.str();
+}
+
+void write_file(const std::string& path, const std::string& text) {
+    auto parent = std::filesystem::path(path).parent_path();
+    if (!parent.empty()) std::filesystem::create_directories(parent);
+    std::ofstream out(path, std::ios::binary);
+    if (!out) throw Error(path + ": cannot write");
+    out << text;
+    out.close();
+    if (!out) throw Error(path + ": write failed");
 }
 
 }  // namespace folsa

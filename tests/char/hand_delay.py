@@ -14,6 +14,10 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "liberty"))
+
+import liberty_read  # noqa: E402
+
 # The hand figure is within 0.5 % of a transient at tt and at ss, so 5 %
 # leaves room for the characteriser's time step and crossing interpolation.
 # At this point the rise is 2.2 times the fall, so swapped tables fail too.
@@ -120,69 +124,22 @@ def read_netlist(path, input_pin, output_pin):
 
 # Liberty
 
-def liberty_tokens(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
-    for match in re.finditer(r'"[^"]*"|[(){};:,]|[^\s(){};:,"]+', text):
-        yield match.group(0), text.count("\n", 0, match.start()) + 1
-
-
-def liberty_group(tokens, path, position, name, args):
-    group = {"name": name, "args": args, "attributes": {}, "complex": {}, "groups": []}
-    while True:
-        if position >= len(tokens):
-            if name is None:
-                return group, position
-            fail(f"{path}: group {name} is not closed")
-        word, line = tokens[position]
-        if word == "}" and name is not None:
-            return group, position + 1
-        following = tokens[position + 1][0] if position + 1 < len(tokens) else None
-        if following == ":":
-            values = []
-            position += 2
-            while position < len(tokens) and tokens[position][0] != ";":
-                values.append(tokens[position][0].strip('"'))
-                position += 1
-            group["attributes"][word] = " ".join(values)
-            position += 1
-        elif following == "(":
-            inner = []
-            position += 2
-            while position < len(tokens) and tokens[position][0] != ")":
-                if tokens[position][0] != ",":
-                    inner.append(tokens[position][0].strip('"'))
-                position += 1
-            position += 1
-            closing = tokens[position][0] if position < len(tokens) else None
-            if closing == "{":
-                child, position = liberty_group(tokens, path, position + 1, word, inner)
-                group["groups"].append(child)
-            elif closing == ";":
-                group["complex"].setdefault(word, []).append(inner)
-                position += 1
-            else:
-                fail(f"{path}:{line}: '{word} (...)' is followed by neither a group nor ';'")
-        else:
-            fail(f"{path}:{line}: cannot read '{word}'")
-
-
 def read_liberty(path):
     if not os.path.isfile(path):
         fail(f"no Liberty at {path}")
-    with open(path) as source:
-        tokens = list(liberty_tokens(source.read()))
-    if len(tokens) < 4 or tokens[0][0] != "library" or tokens[1][0] != "(":
-        fail(f"{path} does not start with a library group")
-    top, _ = liberty_group(tokens, path, 0, None, [])
-    libraries = [group for group in top["groups"] if group["name"] == "library"]
-    if len(libraries) != 1:
-        fail(f"{path} holds {len(libraries)} library groups")
-    return libraries[0]
+    try:
+        return liberty_read.read_liberty(path)
+    except liberty_read.CheckError as error:
+        fail(str(error))
 
 
-def children(group, name, first=None):
-    return [child for child in group["groups"]
-            if child["name"] == name and (first is None or child["args"][:1] == [first])]
+def children(group, kind, name=None):
+    return [child for child in group.children(kind) if name is None or child.name() == name]
+
+
+def complex_values(group, name):
+    found = group.attributes.get(name)
+    return found[1] if found and found[0] else None
 
 
 def numbers(text, path, what):
@@ -199,7 +156,7 @@ def delay_table(library, path, cell, input_pin, output_pin, table_name):
     pins = children(cells[0], "pin", output_pin)
     if len(pins) != 1:
         fail(f"{path}: {cell} has no pin {output_pin}")
-    arcs = [timing for timing in children(pins[0], "timing") if timing["attributes"].get("related_pin") == input_pin]
+    arcs = [timing for timing in children(pins[0], "timing") if timing.simple("related_pin") == input_pin]
     if len(arcs) != 1:
         fail(f"{path}: {cell} pin {output_pin} has {len(arcs)} timing groups from {input_pin}")
     tables = children(arcs[0], table_name)
@@ -208,34 +165,32 @@ def delay_table(library, path, cell, input_pin, output_pin, table_name):
     table = tables[0]
 
     # take the indices from the table, else from its template
-    templates = children(library, "lu_table_template", table["args"][0] if table["args"] else "")
+    templates = children(library, "lu_table_template", table.name())
     indices = []
     for name in ("index_1", "index_2"):
-        source = table["complex"].get(name) or (templates[0]["complex"].get(name) if templates else None)
+        source = complex_values(table, name) or (complex_values(templates[0], name) if templates else None)
         if not source:
             fail(f"{path}: {table_name} has no {name}, nor a template that gives one")
-        indices.append(numbers(" ".join(source[0]), path, f"{table_name} {name}"))
-    if not table["complex"].get("values"):
+        indices.append(numbers(" ".join(source), path, f"{table_name} {name}"))
+    if not complex_values(table, "values"):
         fail(f"{path}: {table_name} has no values")
-    rows = [numbers(row, path, f"{table_name} values") for row in table["complex"]["values"][0]]
+    rows = [numbers(row, path, f"{table_name} values") for row in complex_values(table, "values")]
     if len(rows) != len(indices[0]) or any(len(row) != len(indices[1]) for row in rows):
         fail(f"{path}: {table_name} is not {len(indices[0])} by {len(indices[1])}")
     return indices[0], indices[1], rows
 
 
 def liberty_units(library, path, vdd, temp):
-    attributes = library["attributes"]
-
     def number(name, default):
         try:
-            return float(attributes.get(name, default))
+            return float(library.simple(name) or default)
         except ValueError:
             fail(f"{path}: {name} is not a number")
 
-    time_unit = attributes.get("time_unit", "").lower()
+    time_unit = library.simple("time_unit").lower()
     if time_unit not in TIME_UNITS:
         fail(f"{path}: time_unit '{time_unit}' is not one of {', '.join(TIME_UNITS)}")
-    load_unit = library["complex"].get("capacitive_load_unit", [[]])[0]
+    load_unit = complex_values(library, "capacitive_load_unit") or []
     if len(load_unit) != 2 or load_unit[1].lower() not in LOAD_UNITS or not re.fullmatch(r"[\d.]+", load_unit[0]):
         fail(f"{path}: capacitive_load_unit is not (number, pf or ff)")
 
@@ -243,14 +198,14 @@ def liberty_units(library, path, vdd, temp):
     for name in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
                  "output_threshold_pct_fall"):
         if number(name, "50") != 50:
-            fail(f"{path}: {name} is {attributes[name]}, the hand calculation measures at 50 %")
+            fail(f"{path}: {name} is {library.simple(name)}, the hand calculation measures at 50 %")
     lower = number("slew_lower_threshold_pct_rise", "20")
     upper = number("slew_upper_threshold_pct_rise", "80")
     if number("slew_lower_threshold_pct_fall", "20") != lower or number("slew_upper_threshold_pct_fall", "80") != upper:
         fail(f"{path}: the slew thresholds differ between rise and fall")
     for name, value in (("nom_voltage", vdd), ("nom_temperature", temp)):
-        if name in attributes and abs(number(name, "0") - value) > 1e-6:
-            fail(f"{path}: {name} is {attributes[name]}, the corner asked for is {value}")
+        if library.simple(name) and abs(number(name, "0") - value) > 1e-6:
+            fail(f"{path}: {name} is {library.simple(name)}, the corner asked for is {value}")
     return TIME_UNITS[time_unit], float(load_unit[0]) * LOAD_UNITS[load_unit[1].lower()], (upper - lower) / 100
 
 
