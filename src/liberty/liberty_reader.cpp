@@ -2,10 +2,13 @@
 
 #include "liberty/liberty_reader.h"
 
+#include <algorithm>
 #include <cctype>
 #include <cstdlib>
 #include <map>
+#include <set>
 
+#include "characterise/logic.h"
 #include "util/error.h"
 #include "util/text.h"
 
@@ -98,12 +101,15 @@ const std::map<std::string, std::vector<std::string>>& parent_types() {
         {"pin", {"cell", "bus", "bundle"}},
         {"pg_pin", {"cell"}},
         {"leakage_power", {"cell"}},
+        {"ff", {"cell"}},
         {"timing", {"pin", "bus", "bundle"}},
         {"internal_power", {"pin", "bus", "bundle"}},
         {"cell_rise", {"timing"}},
         {"cell_fall", {"timing"}},
         {"rise_transition", {"timing"}},
         {"fall_transition", {"timing"}},
+        {"rise_constraint", {"timing"}},
+        {"fall_constraint", {"timing"}},
         {"rise_power", {"internal_power"}},
         {"fall_power", {"internal_power"}},
     };
@@ -302,6 +308,7 @@ LibertyFile LibertyFile::parse(const std::string& text, const std::string& path)
     file.path_ = path;
     file.text_ = text;
     file.library_ = Parser(tokenize(text, path), path).library();
+    for (const LibertyGroup* cell : file.cells()) file.check_cell(*cell);
     return file;
 }
 
@@ -332,9 +339,9 @@ LibertyTable LibertyFile::table(const LibertyGroup& table_group) const {
     if (!found) fail(table.line, title + ": no table template named '" + table.template_name + "' in the library");
     table.variable_1 = found->text("variable_1");
     table.variable_2 = found->text("variable_2");
-    if (table.variable_1.empty() || table.variable_2.empty())
+    if (table.variable_1.empty())
         fail(table.line, title + ": template " + table.template_name + " on line " + std::to_string(found->line) +
-                             " is not two-dimensional");
+                             " has no variable_1");
 
     // read the indices, the table's own or else the template's
     auto read_index = [&](const char* index_name, std::vector<double>& numbers, std::vector<std::string>& texts) {
@@ -352,20 +359,30 @@ LibertyTable LibertyFile::table(const LibertyGroup& table_group) const {
         }
     };
     read_index("index_1", table.index_1, table.index_1_text);
-    read_index("index_2", table.index_2, table.index_2_text);
+    if (!table.one_dimensional()) {
+        read_index("index_2", table.index_2, table.index_2_text);
+    } else if (const LibertyAttribute* index = table_group.attribute("index_2")) {
+        fail(index->line, title + ": template " + table.template_name + " has one variable, so the table has no index_2");
+    } else if (found->attribute("index_2")) {
+        fail(found->line, "template " + table.template_name + " has index_2 but no variable_2");
+    }
 
-    // read the values, one quoted row for each point of index_1
+    // read the values, one quoted row for each point of index_1, or one row along it
     const LibertyAttribute* values = table_group.attribute("values");
     if (!values || !values->complex) fail(table.line, title + " has no values");
-    if (values->values.size() != table.index_1.size())
-        fail(values->line, title + ": values has " + std::to_string(values->values.size()) + " rows but index_1 has " +
-                               std::to_string(table.index_1.size()) + " points");
+    size_t rows = table.one_dimensional() ? 1 : table.index_1.size();
+    size_t columns = table.one_dimensional() ? table.index_1.size() : table.index_2.size();
+    const char* along = table.one_dimensional() ? "index_1" : "index_2";
+    if (values->values.size() != rows)
+        fail(values->line, title + ": values has " + std::to_string(values->values.size()) + " rows but " +
+                               (table.one_dimensional() ? std::string("a table of one index has 1")
+                                                        : "index_1 has " + std::to_string(rows) + " points"));
     for (const auto& row : values->values) {
         if (!row.quoted) fail(row.line, title + ": a row of values is not a quoted list");
         std::vector<std::string> texts = split_row(row);
-        if (texts.size() != table.index_2.size())
-            fail(row.line, title + ": a row of values has " + std::to_string(texts.size()) +
-                               " entries but index_2 has " + std::to_string(table.index_2.size()) + " points");
+        if (texts.size() != columns)
+            fail(row.line, title + ": a row of values has " + std::to_string(texts.size()) + " entries but " + along +
+                               " has " + std::to_string(columns) + " points");
         std::vector<double> numbers;
         for (const auto& entry : texts) {
             double number;
@@ -373,10 +390,186 @@ LibertyTable LibertyFile::table(const LibertyGroup& table_group) const {
                 fail(row.line, title + ": '" + entry + "' in values is not a number");
             numbers.push_back(number);
         }
-        table.values.push_back(numbers);
-        table.values_text.push_back(texts);
+        if (table.one_dimensional()) {
+            for (size_t i = 0; i < texts.size(); ++i) {
+                table.values.push_back({numbers[i]});
+                table.values_text.push_back({texts[i]});
+            }
+        } else {
+            table.values.push_back(numbers);
+            table.values_text.push_back(texts);
+        }
     }
     return table;
+}
+
+namespace {
+
+const std::map<std::string, TimingKind>& timing_kinds() {
+    static const std::map<std::string, TimingKind> kinds = {
+        {"combinational", TimingKind::delay},       {"rising_edge", TimingKind::delay},
+        {"preset", TimingKind::delay},              {"clear", TimingKind::delay},
+        {"setup_rising", TimingKind::constraint},   {"hold_rising", TimingKind::constraint},
+        {"recovery_rising", TimingKind::constraint}, {"removal_rising", TimingKind::constraint},
+        {"min_pulse_width", TimingKind::width},
+    };
+    return kinds;
+}
+
+bool is_constraint_table(const std::string& type) { return type == "rise_constraint" || type == "fall_constraint"; }
+
+bool is_delay_table(const std::string& type) {
+    return type == "cell_rise" || type == "cell_fall" || type == "rise_transition" || type == "fall_transition";
+}
+
+}  // namespace
+
+TimingKind LibertyFile::timing_kind(const LibertyGroup& timing) const {
+    const LibertyAttribute* type = timing.attribute("timing_type");
+    if (!type) return TimingKind::delay;
+    std::string text = timing.text("timing_type");
+    auto found = timing_kinds().find(text);
+    if (found == timing_kinds().end()) {
+        std::string known;
+        for (const auto& [name, kind] : timing_kinds()) known += (known.empty() ? "" : ", ") + name;
+        fail(type->line, "timing_type '" + text + "' is not one that folsa reads (" + known + ")");
+    }
+    return found->second;
+}
+
+std::optional<LibertyFlipFlop> LibertyFile::flip_flop(const LibertyGroup& cell) const {
+    auto groups = cell.children("ff");
+    if (groups.empty()) return std::nullopt;
+    if (groups.size() > 1)
+        fail(groups[1]->line, "cell " + cell.name() + " has a second ff group, after line " +
+                                  std::to_string(groups[0]->line));
+    const LibertyGroup& group = *groups[0];
+    std::string title = "cell " + cell.name() + ": ff";
+
+    // name the two state variables
+    auto is_name = [](const std::string& name) {
+        if (name.empty() || !(std::isalpha(static_cast<unsigned char>(name[0])) || name[0] == '_')) return false;
+        return std::all_of(name.begin(), name.end(),
+                           [](char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; });
+    };
+    if (group.args.size() != 2 || !is_name(group.args[0].text) || !is_name(group.args[1].text) ||
+        group.args[0].text == group.args[1].text)
+        fail(group.line, title + " must name two different state variables, such as ff (\"IQ\", \"IQ_N\")");
+    LibertyFlipFlop ff;
+    ff.state = group.args[0].text;
+    ff.state_inverted = group.args[1].text;
+    ff.group = &group;
+    title += " (" + ff.state + ", " + ff.state_inverted + ")";
+    if (!group.groups.empty())
+        fail(group.groups[0].line, title + " holds a " + group.groups[0].type + " group, which is not read");
+
+    // take each attribute once; anything else is not read
+    std::set<std::string> pin_names, inputs;
+    for (const auto* pin : pins(cell)) {
+        pin_names.insert(pin->name());
+        if (pin->text("direction") == "input") inputs.insert(pin->name());
+    }
+    if (pin_names.count(ff.state) || pin_names.count(ff.state_inverted))
+        fail(group.line, title + ": a state variable has the name of a pin");
+    std::map<std::string, std::string*> fields = {
+        {"clocked_on", &ff.clocked_on}, {"next_state", &ff.next_state},
+        {"clear", &ff.clear},           {"preset", &ff.preset},
+        {"clear_preset_var1", &ff.clear_preset_var1}, {"clear_preset_var2", &ff.clear_preset_var2},
+    };
+    std::set<std::string> seen;
+    for (const auto& attribute : group.attributes) {
+        auto field = fields.find(attribute.name);
+        if (field == fields.end())
+            fail(attribute.line, title + ": attribute " + attribute.name + " is not read");
+        if (!seen.insert(attribute.name).second) fail(attribute.line, title + ": " + attribute.name + " is given twice");
+        if (attribute.complex || attribute.values[0].text.empty())
+            fail(attribute.line, title + ": " + attribute.name + " must be a simple attribute with a value");
+        *field->second = attribute.values[0].text;
+    }
+    for (const char* required : {"clocked_on", "next_state"})
+        if (!seen.count(required)) fail(group.line, title + " has no " + required);
+
+    // check that every function parses and names pins the cell has
+    for (const char* name : {"clocked_on", "next_state", "clear", "preset"}) {
+        const LibertyAttribute* attribute = group.attribute(name);
+        if (!attribute) continue;
+        try {
+            Function function = Function::parse(attribute->values[0].text);
+            for (const auto& variable : function.variables()) {
+                bool state = variable == ff.state || variable == ff.state_inverted;
+                if (!inputs.count(variable) && !(state && std::string(name) == "next_state"))
+                    fail(attribute->line, title + ": " + name + " names '" + variable + "', which is not an input pin");
+            }
+        } catch (const Error& error) {
+            fail(attribute->line, title + ": " + name + ": " + error.what());
+        }
+    }
+
+    // say what both clear and preset give, and only then
+    for (const char* name : {"clear_preset_var1", "clear_preset_var2"}) {
+        const LibertyAttribute* attribute = group.attribute(name);
+        bool both = !ff.clear.empty() && !ff.preset.empty();
+        if (both && !attribute)
+            fail(group.line, title + " has clear and preset but no " + name + ", so it leaves both asserted unsaid");
+        if (!attribute) continue;
+        if (!both) fail(attribute->line, title + ": " + name + " is given without both clear and preset");
+        const std::string& value = attribute->values[0].text;
+        if (value != "L" && value != "H" && value != "N" && value != "T" && value != "X")
+            fail(attribute->line, title + ": " + name + " is '" + value + "', not one of L, H, N, T and X");
+    }
+    return ff;
+}
+
+void LibertyFile::check_cell(const LibertyGroup& cell) const {
+    // refuse the sequential groups that are not read
+    for (const auto& group : cell.groups)
+        if (group.type == "latch" || group.type == "ff_bank" || group.type == "latch_bank" || group.type == "statetable")
+            fail(group.line, "cell " + cell.name() + ": a " + group.type + " group is not read");
+    auto ff = flip_flop(cell);
+
+    // each leakage state names pins or state variables of the cell
+    std::set<std::string> names;
+    for (const auto* pin : pins(cell)) names.insert(pin->name());
+    if (ff) names.insert({ff->state, ff->state_inverted});
+    for (const auto* leakage : cell.children("leakage_power")) {
+        const LibertyAttribute* when = leakage->attribute("when");
+        if (!when) continue;
+        if (when->complex) fail(when->line, "cell " + cell.name() + ": when must be a simple attribute");
+        try {
+            Function function = Function::parse(when->values[0].text);
+            for (const auto& variable : function.variables())
+                if (!names.count(variable))
+                    fail(when->line, "cell " + cell.name() + ": leakage_power when names '" + variable +
+                                         "', which is not a pin of the cell");
+        } catch (const Error& error) {
+            fail(when->line, "cell " + cell.name() + ": leakage_power when: " + error.what());
+        }
+    }
+
+    // each timing group has a known type and the tables of its kind
+    for (const auto* pin : pins(cell)) {
+        if (const LibertyAttribute* clock = pin->attribute("clock")) {
+            std::string value = pin->text("clock");
+            if (value != "true" && value != "false")
+                fail(clock->line, "cell " + cell.name() + " pin " + pin->name() + ": clock is '" + value +
+                                      "', not true or false");
+        }
+        for (const auto* timing : timings(*pin)) {
+            TimingKind kind = timing_kind(*timing);
+            std::string arc = "cell " + cell.name() + " pin " + pin->name() + ": timing (" +
+                              (timing->text("timing_type").empty() ? "combinational" : timing->text("timing_type")) + ")";
+            bool has_constraint = false;
+            for (const auto& table : timing->groups) {
+                if (kind == TimingKind::delay && is_constraint_table(table.type))
+                    fail(table.line, arc + " cannot hold a " + table.type + " table");
+                if (kind != TimingKind::delay && is_delay_table(table.type))
+                    fail(table.line, arc + " cannot hold a " + table.type + " table");
+                has_constraint = has_constraint || is_constraint_table(table.type);
+            }
+            if (kind != TimingKind::delay && !has_constraint)
+                fail(timing->line, arc + " has no rise_constraint or fall_constraint table");
+        }
+    }
 }
 
 }  // namespace folsa

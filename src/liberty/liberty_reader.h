@@ -1,6 +1,7 @@
 // Liberty reader
 #pragma once
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -39,6 +40,8 @@ struct LibertyGroup {
     const LibertyGroup* child(const std::string& group_type, const std::string& group_name) const;
 };
 
+// a table of one or two dimensions; one of one dimension has no variable_2
+// and no index_2, and its values[i][0] lie along index_1
 struct LibertyTable {
     std::string template_name;
     std::string variable_1, variable_2;
@@ -47,7 +50,21 @@ struct LibertyTable {
     std::vector<std::vector<double>> values;           // values[row][column], rows along index_1
     std::vector<std::vector<std::string>> values_text;  // each entry as written
     int line = 0;
+
+    bool one_dimensional() const { return variable_2.empty(); }
 };
+
+// the ff group of a cell, such as ff ("IQ", "IQ_N")
+struct LibertyFlipFlop {
+    std::string state, state_inverted;
+    std::string clocked_on, next_state;
+    std::string clear, preset;                            // "" when absent
+    std::string clear_preset_var1, clear_preset_var2;     // "" when absent
+    const LibertyGroup* group = nullptr;
+};
+
+// how a timing group of a given timing_type is read
+enum class TimingKind { delay, constraint, width };
 
 class LibertyFile {
 public:
@@ -62,13 +79,21 @@ public:
     static std::vector<const LibertyGroup*> pins(const LibertyGroup& cell);
     static std::vector<const LibertyGroup*> timings(const LibertyGroup& pin);
 
-    // a two-dimensional table with the indices of its template unless it gives its own
+    // a table with the indices of its template unless it gives its own
     LibertyTable table(const LibertyGroup& table_group) const;
+
+    // the cell's ff group, checked, or nothing for a cell without one
+    std::optional<LibertyFlipFlop> flip_flop(const LibertyGroup& cell) const;
+
+    // the kind of a timing group; an unknown timing_type stops with its line
+    TimingKind timing_kind(const LibertyGroup& timing) const;
 
     // file:line: message
     [[noreturn]] void fail(int line, const std::string& message) const;
 
 private:
+    void check_cell(const LibertyGroup& cell) const;
+
     std::string path_;
     std::string text_;
     LibertyGroup library_;

@@ -5,8 +5,10 @@
 #include <algorithm>
 #include <cctype>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include "characterise/logic.h"
 #include "util/error.h"
@@ -48,17 +50,21 @@ std::string write_node(const Function::Node& node) {
     }
 }
 
-// one table entry that a delay copies
+// one table entry that a delay or limit copies
 struct Entry {
     std::string table;
     std::string value;
     size_t row = 0, column = 0;
-    std::string where;  // variables, index values and units
+    bool one_dimensional = false;
+    std::string where;        // variables, index values and units
+    std::string description;  // the timing_type, where it is not the line's
 };
 
-struct Arc {
-    std::string related, pin, sense;
-    Entry rise, fall;
+// one line of the specify block with the entries it copies
+struct SpecifyLine {
+    std::string related, pin, description;
+    std::vector<Entry> entries;
+    std::string text;
 };
 
 // a unit as the comment writes it: the name alone for a scale of 1
@@ -90,6 +96,7 @@ std::string variable_unit(const LibertyFile& file, const std::string& variable, 
 // digits after the point that a delay needs, or -1 when Verilog cannot take it as written
 int decimals(const std::string& number) {
     size_t i = 0, whole = 0, fraction = 0;
+    if (number.size() > 1 && number[0] == '-' && number[1] != '-') return decimals(number.substr(1));
     while (i < number.size() && std::isdigit(static_cast<unsigned char>(number[i]))) ++i, ++whole;
     if (i < number.size() && number[i] == '.') {
         ++i;
@@ -110,8 +117,9 @@ int decimals(const std::string& number) {
     return static_cast<int>(std::max(0L, static_cast<long>(fraction) - exponent));
 }
 
+// the middle entry of a table; a limit may be negative, a delay or width may not
 Entry middle_entry(const LibertyFile& file, const LibertyGroup& timing, const std::string& table_type,
-                   const std::string& arc_title) {
+                   const std::string& arc_title, bool signed_value = false) {
     const LibertyGroup* group = nullptr;
     for (const auto* candidate : timing.children(table_type)) {
         if (group) file.fail(candidate->line, arc_title + " has a second " + table_type + " table");
@@ -129,16 +137,21 @@ Entry middle_entry(const LibertyFile& file, const LibertyGroup& timing, const st
     };
     Entry entry;
     entry.table = table_type;
+    entry.one_dimensional = table.one_dimensional();
     entry.row = middle(table.index_1.size(), "index_1");
-    entry.column = middle(table.index_2.size(), "index_2");
+    entry.column = entry.one_dimensional ? 0 : middle(table.index_2.size(), "index_2");
     entry.value = table.values_text[entry.row][entry.column];
-    if (decimals(entry.value) < 0)
-        file.fail(group->line, table_type + " of " + arc_title + ": entry [" + std::to_string(entry.row) + "][" +
-                                   std::to_string(entry.column) + "] = " + entry.value +
-                                   " is not a delay that Verilog reads as written");
+    std::string position = "[" + std::to_string(entry.row) + "]" +
+                           (entry.one_dimensional ? "" : "[" + std::to_string(entry.column) + "]");
+    bool negative = !entry.value.empty() && entry.value[0] == '-';
+    if (decimals(entry.value) < 0 || (negative && !signed_value))
+        file.fail(group->line, table_type + " of " + arc_title + ": entry " + position + " = " + entry.value +
+                                   " is not a " + (signed_value ? "limit" : "delay") + " that Verilog reads as written");
     entry.where = table.variable_1 + " " + table.index_1_text[entry.row] + " " +
-                  variable_unit(file, table.variable_1, group->line) + ", " + table.variable_2 + " " +
-                  table.index_2_text[entry.column] + " " + variable_unit(file, table.variable_2, group->line);
+                  variable_unit(file, table.variable_1, group->line);
+    if (!entry.one_dimensional)
+        entry.where += ", " + table.variable_2 + " " + table.index_2_text[entry.column] + " " +
+                       variable_unit(file, table.variable_2, group->line);
     return entry;
 }
 
@@ -189,12 +202,13 @@ VerilogModel verilog_model(const LibertyFile& file, const LibertyGroup& cell) {
 
     // refuse groups whose behaviour a model would leave out
     for (const auto& group : cell.groups)
-        if (group.type != "pg_pin" && group.type != "pin" && group.type != "leakage_power")
+        if (group.type != "pg_pin" && group.type != "pin" && group.type != "leakage_power" && group.type != "ff")
             file.fail(group.line, "cell " + cell_name + ": folsa verilog does not model a " + group.type + " group");
+    std::optional<LibertyFlipFlop> ff = file.flip_flop(cell);
 
     // sort the ports: power, inputs, outputs, each in the Liberty's order
     std::vector<std::string> power, inputs, outputs;
-    std::vector<const LibertyGroup*> output_pins;
+    std::vector<const LibertyGroup*> input_pins, output_pins;
     std::set<std::string> taken;
     auto take = [&](const LibertyGroup& group) {
         if (group.args.size() != 1 || !is_identifier(group.name()))
@@ -208,6 +222,7 @@ VerilogModel verilog_model(const LibertyFile& file, const LibertyGroup& cell) {
         std::string direction = pin->text("direction");
         if (direction == "input") {
             inputs.push_back(take(*pin));
+            input_pins.push_back(pin);
         } else if (direction == "output") {
             outputs.push_back(take(*pin));
             output_pins.push_back(pin);
@@ -217,7 +232,104 @@ VerilogModel verilog_model(const LibertyFile& file, const LibertyGroup& cell) {
         }
     }
 
-    // write each output's function as an expression of the inputs
+    // write the flip-flop, whose states the outputs may name
+    std::vector<std::string> names = inputs;
+    std::string sequential, clock, next_state;
+    std::map<std::string, std::string> assert_edges;  // pin -> the edge that asserts its clear or preset
+    std::map<std::string, bool> asserted_state;     // pin -> the state IQ that its clear or preset gives
+    if (ff) {
+        std::string title = "cell " + cell_name + ": ff (" + ff->state + ", " + ff->state_inverted + ")";
+        int ff_line = ff->group->line;
+        for (const auto& state : {ff->state, ff->state_inverted}) {
+            if (!is_identifier(state)) file.fail(ff_line, title + ": " + state + " is not a Verilog identifier");
+            if (!taken.insert(state).second) file.fail(ff_line, title + ": " + state + " is also a port");
+            names.push_back(state);
+        }
+        for (const char* net : {"clear", "preset", "clear_alone", "preset_alone", "next_state"})
+            if (!taken.insert(net).second)
+                file.fail(ff_line, title + ": the model's own net " + net + " has the name of a port or state");
+
+        // take the clock as one input pin, marked as a clock
+        Function clocked_on = Function::parse(ff->clocked_on);
+        clock = ff->clocked_on;
+        auto clock_pin = std::find_if(input_pins.begin(), input_pins.end(),
+                                      [&](const LibertyGroup* pin) { return pin->name() == clock; });
+        if (clocked_on.root().op != 'v' || clock_pin == input_pins.end())
+            file.fail(ff->group->attribute("clocked_on")->line,
+                      title + ": clocked_on \"" + ff->clocked_on +
+                          "\" is not one input pin, and folsa verilog models flip-flops clocked on a rising pin");
+        if ((*clock_pin)->text("clock") != "true")
+            file.fail((*clock_pin)->line, title + ": the clock pin " + clock + " has no clock : \"true\"");
+        std::string where = file.path() + ":" + std::to_string(ff->group->attribute("next_state")->line) + ": " + title;
+        next_state = verilog_expression(ff->next_state, names, where + " next_state");
+
+        // find the edge of each pin that asserts clear or preset
+        std::string clear, preset;
+        for (const auto& [control, text, state] :
+             {std::tuple<std::string, std::string, bool>{"clear", ff->clear, false}, {"preset", ff->preset, true}}) {
+            if (text.empty()) continue;
+            const LibertyAttribute* attribute = ff->group->attribute(control);
+            std::string written = verilog_expression(text, inputs, file.path() + ":" + std::to_string(attribute->line) +
+                                                                       ": " + title + " " + control);
+            (control == "clear" ? clear : preset) = written;
+            Function function = Function::parse(text);
+            const Function::Node& root = function.root();
+            if (root.op == 'v' || (root.op == '!' && root.left->op == 'v')) {
+                std::string pin = root.op == 'v' ? root.name : root.left->name;
+                assert_edges[pin] = root.op == 'v' ? "posedge" : "negedge";
+                asserted_state[pin] = state;
+            }
+        }
+
+        // Each state follows clear or preset alone, so releasing one of the
+        // two leaves the state of the other, as in the cell. Both asserted
+        // give clear_preset_var; a control at x makes the state x.
+        std::ostringstream block;
+        if (!clear.empty()) block << "    wire clear = " << clear << ";\n";
+        if (!preset.empty()) block << "    wire preset = " << preset << ";\n";
+        bool both = !clear.empty() && !preset.empty();
+        if (both) block << "    wire clear_alone = clear & ~preset;\n    wire preset_alone = preset & ~clear;\n";
+        block << "    wire next_state = " << next_state << ";\n";
+        block << "    reg " << ff->state << ", " << ff->state_inverted << ";\n";
+        std::string released = both ? "~clear & ~preset" : !clear.empty() ? "~clear" : !preset.empty() ? "~preset" : "";
+        for (const auto& [state, var, clear_value, variable] :
+             {std::tuple<std::string, std::string, char, const char*>{ff->state, ff->clear_preset_var1, '0',
+                                                                      "clear_preset_var1"},
+              {ff->state_inverted, ff->clear_preset_var2, '1', "clear_preset_var2"}}) {
+            char preset_value = clear_value == '0' ? '1' : '0';
+            std::string next = state == ff->state ? "next_state" : "~next_state";
+            std::vector<std::pair<std::string, char>> controls;  // in priority order
+            if (both) {
+                if (var != "L" && var != "H")
+                    file.fail(ff->group->attribute(variable)->line,
+                              title + ": " + variable + " " + var + " is not modelled; folsa verilog models L and H");
+                char both_value = var == "L" ? '0' : '1';
+                if (both_value == clear_value)
+                    controls = {{"clear", clear_value}, {"preset_alone", preset_value}};
+                else
+                    controls = {{"preset", preset_value}, {"clear_alone", clear_value}};
+            } else if (!clear.empty()) {
+                controls = {{"clear", clear_value}};
+            } else if (!preset.empty()) {
+                controls = {{"preset", preset_value}};
+            }
+            block << "\n    always @(posedge " << clock;
+            for (const auto& control : controls) block << " or posedge " << control.first;
+            block << ")\n";
+            for (size_t i = 0; i < controls.size(); ++i)
+                block << (i == 0 ? "        if (" : "        else if (") << controls[i].first << ") " << state
+                      << " <= 1'b" << controls[i].second << ";\n";
+            if (controls.empty()) {
+                block << "        " << state << " <= " << next << ";\n";
+            } else {
+                block << "        else if (" << released << ") " << state << " <= " << next << ";\n";
+                block << "        else " << state << " <= 1'bx;\n";
+            }
+        }
+        sequential = block.str();
+    }
+
+    // write each output's function as an expression of the inputs, or of the states
     std::vector<std::string> assignments;
     for (const auto* pin : output_pins) {
         std::string where = file.path() + ":" + std::to_string(pin->line) + ": cell " + cell_name + " pin " + pin->name();
@@ -225,35 +337,154 @@ VerilogModel verilog_model(const LibertyFile& file, const LibertyGroup& cell) {
         const LibertyAttribute* function = pin->attribute("function");
         if (!function || function->complex) throw Error(where + ": the output has no function");
         assignments.push_back("    assign " + pin->name() + " = " +
-                              verilog_expression(function->values[0].text, inputs, where) + ";\n");
+                              verilog_expression(function->values[0].text, names, where) + ";\n");
     }
 
-    // take each arc's delays from the middle of its tables
-    std::vector<Arc> arcs;
-    int decimals_needed = 0;
+    // take each figure from the middle of its table
+    std::vector<SpecifyLine> paths, checks, widths;
+    size_t arcs = 0;
+    std::set<std::pair<std::string, std::string>> seen;
+    auto comment_of = [&](const SpecifyLine& line, const Entry& entry) {
+        std::string position = "[" + std::to_string(entry.row) + "]" +
+                               (entry.one_dimensional ? "" : "[" + std::to_string(entry.column) + "]");
+        return "        // " + entry.table + position + " of " + cell_name + " " + line.related + " -> " + line.pin +
+               " (" + (entry.description.empty() ? line.description : entry.description) + ") at " + entry.where + " in library " + library_name + "\n";
+    };
     for (const auto* pin : output_pins) {
         for (const auto* timing : LibertyFile::timings(*pin)) {
             std::string related = timing->text("related_pin");
+            std::string type = timing->text("timing_type");
             std::string arc_title = "cell " + cell_name + " arc " + related + " -> " + pin->name();
             if (std::find(inputs.begin(), inputs.end(), related) == inputs.end())
                 file.fail(timing->line, "cell " + cell_name + " pin " + pin->name() + ": related_pin '" + related +
                                             "' is not one input pin of the cell");
-            std::string type = timing->text("timing_type");
-            if (!type.empty() && type != "combinational")
-                file.fail(timing->line, arc_title + ": timing_type " + type + " is not modelled");
+            if (file.timing_kind(*timing) != TimingKind::delay)
+                file.fail(timing->line, arc_title + ": timing_type " + type + " belongs on an input pin");
             for (const char* condition : {"when", "sdf_cond"})
                 if (timing->attribute(condition))
                     file.fail(timing->line, arc_title + ": a conditional arc (" + condition + ") is not modelled");
-            for (const auto& arc : arcs)
-                if (arc.related == related && arc.pin == pin->name())
-                    file.fail(timing->line, arc_title + " is given twice");
-            Arc arc{related, pin->name(), timing->text("timing_sense"),
-                    middle_entry(file, *timing, "cell_rise", arc_title),
-                    middle_entry(file, *timing, "cell_fall", arc_title)};
-            decimals_needed = std::max({decimals_needed, decimals(arc.rise.value), decimals(arc.fall.value)});
-            arcs.push_back(arc);
+            if (!seen.insert({related, pin->name()}).second) file.fail(timing->line, arc_title + " is given twice");
+            std::string sense = timing->text("timing_sense");
+            ++arcs;
+
+            // a combinational path, as before flip-flops
+            if (type.empty() || type == "combinational") {
+                SpecifyLine line{related, pin->name(), sense.empty() ? "no timing_sense" : sense, {}, ""};
+                line.entries = {middle_entry(file, *timing, "cell_rise", arc_title),
+                                middle_entry(file, *timing, "cell_fall", arc_title)};
+                line.text = "(" + related + " => " + pin->name() + ") = (" + line.entries[0].value + ", " +
+                            line.entries[1].value + ");";
+                paths.push_back(line);
+                continue;
+            }
+            if (!ff) file.fail(timing->line, arc_title + ": timing_type " + type + " needs an ff group in the cell");
+            SpecifyLine line{related, pin->name(), type + ", " + (sense.empty() ? "no timing_sense" : sense), {}, ""};
+
+            // the clock edge, with both delays
+            if (type == "rising_edge") {
+                if (related != clock)
+                    file.fail(timing->line, arc_title + ": rising_edge from " + related + ", which is not clocked_on");
+                line.entries = {middle_entry(file, *timing, "cell_rise", arc_title),
+                                middle_entry(file, *timing, "cell_fall", arc_title)};
+                line.text = "(posedge " + related + " => (" + pin->name() + " : " + next_state + ")) = (" +
+                            line.entries[0].value + ", " + line.entries[1].value + ");";
+                paths.push_back(line);
+                continue;
+            }
+
+            // clear or preset, with the one delay of the edge it causes
+            auto edge = assert_edges.find(related);
+            if (edge == assert_edges.end())
+                file.fail(timing->line, arc_title + ": timing_type " + type + ", but " + related +
+                                            " is not the one pin of the ff's clear or preset");
+            std::map<std::string, bool> state_values = {{ff->state, asserted_state[related]},
+                                                        {ff->state_inverted, !asserted_state[related]}};
+            Function output = Function::parse(pin->text("function"));
+            for (const auto& variable : output.variables())
+                if (!state_values.count(variable))
+                    file.fail(pin->line, arc_title + ": the function of " + pin->name() +
+                                             " names an input, so the edge that " + related + " causes is not known");
+            bool rises = output.evaluate(state_values);
+            if (rises != (type == "preset"))
+                file.fail(timing->line, arc_title + ": timing_type " + type + ", but " + related + " takes " +
+                                            pin->name() + (rises ? " high" : " low"));
+            line.entries = {middle_entry(file, *timing, rises ? "cell_rise" : "cell_fall", arc_title)};
+            line.text = "(" + edge->second + " " + related + " => (" + pin->name() + " : " + related + ")) = " +
+                        line.entries[0].value + ";";
+            paths.push_back(line);
         }
     }
+
+    // pair setup with hold and recovery with removal, for each edge of the constrained pin
+    for (const auto* pin : input_pins) {
+        std::map<std::string, const LibertyGroup*> by_type;
+        for (const auto* timing : LibertyFile::timings(*pin)) {
+            std::string type = timing->text("timing_type");
+            std::string related = timing->text("related_pin");
+            std::string arc_title = "cell " + cell_name + " arc " + related + " -> " + pin->name();
+            if (file.timing_kind(*timing) == TimingKind::delay)
+                file.fail(timing->line, arc_title + ": an input pin holds only constraints, not timing_type " +
+                                            (type.empty() ? "combinational" : type));
+            if (!ff) file.fail(timing->line, arc_title + ": timing_type " + type + " needs an ff group in the cell");
+            for (const char* condition : {"when", "sdf_cond"})
+                if (timing->attribute(condition))
+                    file.fail(timing->line, arc_title + ": a conditional check (" + condition + ") is not modelled");
+            if (!by_type.emplace(type, timing).second) file.fail(timing->line, arc_title + ": " + type + " is given twice");
+            ++arcs;
+
+            // the width of a pulse of the pin itself
+            if (type == "min_pulse_width") {
+                if (related != pin->name())
+                    file.fail(timing->line, arc_title + ": min_pulse_width must relate the pin to itself");
+                for (const char* table : {"rise_constraint", "fall_constraint"}) {
+                    if (timing->children(table).empty()) continue;
+                    SpecifyLine line{related, pin->name(), type, {middle_entry(file, *timing, table, arc_title)}, ""};
+                    line.text = std::string("$width(") + (table[0] == 'r' ? "posedge " : "negedge ") + pin->name() +
+                                ", " + line.entries[0].value + ");";
+                    widths.push_back(line);
+                }
+                continue;
+            }
+            if (related != clock)
+                file.fail(timing->line, arc_title + ": " + type + " against " + related + ", which is not clocked_on");
+        }
+        for (const auto& [first, second, task] : {std::tuple<std::string, std::string, std::string>{
+                                                      "setup_rising", "hold_rising", "$setuphold"},
+                                                  {"recovery_rising", "removal_rising", "$recrem"}}) {
+            auto one = by_type.find(first), other = by_type.find(second);
+            if (one == by_type.end() && other == by_type.end()) continue;
+            if (one == by_type.end() || other == by_type.end()) {
+                const LibertyGroup* given = one == by_type.end() ? other->second : one->second;
+                file.fail(given->line, "cell " + cell_name + " pin " + pin->name() + ": " + first + " and " + second +
+                                           " are modelled only together, as " + task);
+            }
+            for (const char* table : {"rise_constraint", "fall_constraint"}) {
+                bool in_one = !one->second->children(table).empty(), in_other = !other->second->children(table).empty();
+                if (!in_one && !in_other) continue;
+                if (in_one != in_other)
+                    file.fail((in_one ? other : one)->second->line,
+                              "cell " + cell_name + " pin " + pin->name() + ": " + table + " is in only one of " +
+                                  first + " and " + second);
+                std::string arc_title = "cell " + cell_name + " arc " + clock + " -> " + pin->name();
+                SpecifyLine line{clock, pin->name(), "",
+                                 {middle_entry(file, *one->second, table, arc_title + " (" + first + ")", true),
+                                  middle_entry(file, *other->second, table, arc_title + " (" + second + ")", true)},
+                                 ""};
+                line.entries[0].description = first;
+                line.entries[1].description = second;
+                std::string data = std::string(table[0] == 'r' ? "posedge " : "negedge ") + pin->name();
+                line.text = task + "(" + (task == "$setuphold" ? "posedge " + clock + ", " + data
+                                                                : data + ", posedge " + clock) +
+                            ", " + line.entries[0].value + ", " + line.entries[1].value + ");";
+                checks.push_back(line);
+            }
+        }
+    }
+
+    int decimals_needed = 0;
+    for (const auto* group : {&paths, &checks, &widths})
+        for (const auto& line : *group)
+            for (const auto& entry : line.entries) decimals_needed = std::max(decimals_needed, decimals(entry.value));
 
     // write the header
     std::ostringstream verilog;
@@ -279,26 +510,30 @@ VerilogModel verilog_model(const LibertyFile& file, const LibertyGroup& cell) {
     for (size_t i = 0; i < ports.size(); ++i) verilog << ports[i] << (i + 1 < ports.size() ? ",\n" : "\n");
     verilog << ");\n";
 
-    // assign the outputs
+    // write the flip-flop, then assign the outputs
+    if (!sequential.empty()) verilog << sequential << "\n";
     for (const auto& line : assignments) verilog << line;
 
     // Path delays use the plain => for every arc, because Yosys reads +=>
     // and -=> only with read_verilog -specify; the sense is in the comment.
-    if (!arcs.empty()) {
+    // Yosys reads no $width at all, so the widths stand outside its view.
+    if (!paths.empty() || !checks.empty() || !widths.empty()) {
         verilog << "\n    specify\n";
-        for (const auto& arc : arcs) {
-            for (const Entry* entry : {&arc.rise, &arc.fall})
-                verilog << "        // " << entry->table << "[" << entry->row << "][" << entry->column << "] of "
-                        << cell_name << " " << arc.related << " -> " << arc.pin << " ("
-                        << (arc.sense.empty() ? "no timing_sense" : arc.sense) << ") at " << entry->where
-                        << " in library " << library_name << "\n";
-            verilog << "        (" << arc.related << " => " << arc.pin << ") = (" << arc.rise.value << ", "
-                    << arc.fall.value << ");\n";
+        for (const auto* group : {&paths, &checks}) {
+            for (const auto& line : *group) {
+                for (const auto& entry : line.entries) verilog << comment_of(line, entry);
+                verilog << "        " << line.text << "\n";
+            }
+        }
+        if (!widths.empty()) {
+            verilog << "`ifndef YOSYS\n";
+            for (const auto& line : widths) verilog << comment_of(line, line.entries[0]) << "        " << line.text << "\n";
+            verilog << "`endif\n";
         }
         verilog << "    endspecify\n";
     }
     verilog << "endmodule\n\n`default_nettype wire\n";
-    return {verilog.str(), arcs.size()};
+    return {verilog.str(), arcs};
 }
 
 }  // namespace folsa
