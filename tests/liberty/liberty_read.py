@@ -95,3 +95,63 @@ def read_liberty(path):
     if len(libraries) != 1 or tokens[position[0]][0] != "end":
         raise CheckError(f"{path}: expected one library group")
     return libraries[0]
+
+
+def row_entries(text):
+    return [entry.strip() for entry in text.split(",")]
+
+
+class Table:
+    """A table with its template's variables and indices; a table of one index has one column."""
+
+    def __init__(self, library, group):
+        templates = [g for g in library.groups if g.kind.endswith("_template") and g.name() == group.name()]
+        if len(templates) != 1:
+            raise CheckError(f"table template {group.name()} is not given exactly once")
+        template = templates[0]
+        self.kind, self.line = group.kind, group.line
+        self.variables = [v for v in (template.simple("variable_1"), template.simple("variable_2")) if v]
+        if not self.variables:
+            raise CheckError(f"template {template.name()} has no variable_1")
+        self.indices = []
+        for index in ("index_1", "index_2")[:len(self.variables)]:
+            found = group.attributes.get(index) or template.attributes.get(index)
+            if not found:
+                raise CheckError(f"{group.kind} on line {group.line} has no {index}")
+            self.indices.append(row_entries(found[1][0]))
+        rows = [row_entries(r) for r in group.attributes.get("values", (True, []))[1]]
+        if len(self.variables) == 1:
+            if len(rows) != 1 or len(rows[0]) != len(self.indices[0]):
+                raise CheckError(f"{group.kind} on line {group.line} does not match its index")
+            self.values = [[entry] for entry in rows[0]]
+        else:
+            if len(rows) != len(self.indices[0]) or any(len(r) != len(self.indices[1]) for r in rows):
+                raise CheckError(f"{group.kind} on line {group.line} does not match its indices")
+            self.values = rows
+
+    def middle(self):
+        """The middle position, one number for each index."""
+        if any(len(index) % 2 == 0 for index in self.indices):
+            raise CheckError(f"{self.kind} on line {self.line} has no middle entry")
+        return tuple(len(index) // 2 for index in self.indices)
+
+    def entry(self, position):
+        if len(position) != len(self.indices) or any(p >= len(i) for p, i in zip(position, self.indices)):
+            raise CheckError(f"{self.kind}{''.join(f'[{p}]' for p in position)} is outside the table")
+        return self.values[position[0]][position[1] if len(position) > 1 else 0]
+
+    def point(self, position):
+        return tuple(self.indices[k][p] for k, p in enumerate(position))
+
+
+def flip_flop(cell):
+    """The ff group's state names and attributes, or None."""
+    groups = cell.children("ff")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise CheckError(f"cell {cell.name()} has {len(groups)} ff groups")
+    group = groups[0]
+    if len(group.args) != 2:
+        raise CheckError(f"cell {cell.name()}: ff on line {group.line} does not name two states")
+    return {"states": tuple(group.args), **{name: group.simple(name) for name in group.attributes}}

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Specify delays against their Liberty entries
+# Specify figures against their Liberty entries
 
 import argparse
 import os
@@ -9,17 +9,22 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from liberty_read import CheckError, read_liberty  # noqa: E402
+from liberty_read import CheckError, Table, read_liberty  # noqa: E402
 
 WRITTEN_BY = re.compile(r'^// Written by folsa verilog from (.+) \(library (\S+)\); do not edit\.$')
 MODULE = re.compile(r'^module (\w+) \($')
+ENTRY = re.compile(r'^// (\w+)((?:\[\d+\])+) of (\S+) (\S+) -> (\S+) \(([^)]*)\) at (.+) in library (\S+)$')
+POINT = re.compile(r'^(\S+) (\S+) (.+)$')
+FIGURE = r'(-?[^,\s();]+)'
 PATH = re.compile(r'^\((\w+) ([+-]?=>) (\w+)\) = \(([^,\s]+), ([^,\s]+)\);$')
-ENTRY = re.compile(r'^// (cell_rise|cell_fall)\[(\d+)\]\[(\d+)\] of (\S+) (\S+) -> (\S+) \(([^)]*)\) '
-                   r'at (\S+) (\S+) (.+?), (\S+) (\S+) (.+?) in library (\S+)$')
-
-
-def row_entries(text):
-    return [entry.strip() for entry in text.split(",")]
+EDGE_PATH = re.compile(r'^\((posedge|negedge) (\w+) => \((\w+) : [^()]+\)\) = (?:\(' + FIGURE + ', ' + FIGURE +
+                       r'\)|' + FIGURE + r');$')
+CHECK = re.compile(r'^\$(setuphold|recrem)\((posedge|negedge) (\w+), (posedge|negedge) (\w+), ' + FIGURE + ', ' +
+                   FIGURE + r'\);$')
+WIDTH = re.compile(r'^\$width\((posedge|negedge) (\w+), ' + FIGURE + r'\);$')
+DIRECTIVES = ("`ifndef YOSYS", "`endif")
+COMBINATIONAL = ("", "combinational")
+CONSTRAINT_TABLE = {"posedge": "rise_constraint", "negedge": "fall_constraint"}
 
 
 def unit(library, variable):
@@ -38,29 +43,43 @@ def unit(library, variable):
     return name if scale == "1" else f"x {scale}{name}"
 
 
-def table_entry(library, table, row, column):
-    templates = [g for g in library.groups if g.kind.endswith("_template") and g.name() == table.name()]
-    if len(templates) != 1:
-        raise CheckError(f"table template {table.name()} is not given exactly once")
-    template = templates[0]
-    indices = []
-    for index in ("index_1", "index_2"):
-        found = table.attributes.get(index) or template.attributes.get(index)
-        if not found:
-            raise CheckError(f"{table.kind} has no {index}")
-        indices.append(row_entries(found[1][0]))
-    rows = table.attributes.get("values", (True, []))[1]
-    if len(rows) != len(indices[0]) or any(len(row_entries(r)) != len(indices[1]) for r in rows):
-        raise CheckError(f"{table.kind} on line {table.line} does not match its indices")
-    if row >= len(indices[0]) or column >= len(indices[1]):
-        raise CheckError(f"{table.kind}[{row}][{column}] is outside the table")
-    if len(indices[0]) % 2 == 0 or len(indices[1]) % 2 == 0:
-        raise CheckError(f"{table.kind} on line {table.line} has no middle entry")
-    if (row, column) != (len(indices[0]) // 2, len(indices[1]) // 2):
-        raise CheckError(f"{table.kind}[{row}][{column}] is not the middle entry of the table")
-    variables = (template.simple("variable_1"), template.simple("variable_2"))
-    return (row_entries(rows[row])[column], variables, (indices[0][row], indices[1][column]),
-            tuple(unit(library, v) for v in variables))
+def preset_or_clear_edge(timing_type, sense):
+    """The edge of the related pin that makes a preset arc rise or a clear arc fall."""
+    rises = timing_type == "preset"
+    if sense not in ("positive_unate", "negative_unate"):
+        raise CheckError(f"a {timing_type} arc needs a positive or negative timing_sense, not '{sense}'")
+    return "posedge" if rises == (sense == "positive_unate") else "negedge"
+
+
+def figures(line):
+    """What one specify line states: (label, value, related, pin, timing_type, table) for each figure."""
+    match = PATH.match(line)
+    if match:
+        related, operator, output, rise, fall = match.groups()
+        return "path", (related, output, operator), [("rise", rise, related, output, None, "cell_rise"),
+                                                      ("fall", fall, related, output, None, "cell_fall")]
+    match = EDGE_PATH.match(line)
+    if match:
+        edge, related, output, rise, fall, single = match.groups()
+        if single is None:
+            return "edge", (related, output, edge), [("rise", rise, related, output, "rising_edge", "cell_rise"),
+                                                      ("fall", fall, related, output, "rising_edge", "cell_fall")]
+        return "edge", (related, output, edge), [("delay", single, related, output, "preset or clear", None)]
+    match = CHECK.match(line)
+    if match:
+        task, first_edge, first, second_edge, second, one, other = match.groups()
+        if task == "setuphold":
+            clock, clock_edge, pin, pin_edge, kinds = first, first_edge, second, second_edge, ("setup", "hold")
+        else:
+            clock, clock_edge, pin, pin_edge, kinds = second, second_edge, first, first_edge, ("recovery", "removal")
+        table = CONSTRAINT_TABLE[pin_edge]
+        return "check", (clock, pin, clock_edge), [(kinds[0], one, clock, pin, kinds[0] + "_rising", table),
+                                                   (kinds[1], other, clock, pin, kinds[1] + "_rising", table)]
+    match = WIDTH.match(line)
+    if match:
+        edge, pin, value = match.groups()
+        return "width", (pin, pin, edge), [("width", value, pin, pin, "min_pulse_width", CONSTRAINT_TABLE[edge])]
+    return None
 
 
 def read_model(path):
@@ -75,8 +94,8 @@ def read_model(path):
     if not module:
         raise CheckError(f"{path}: no module")
 
-    # each path with the comments above it
-    paths, comments, inside = [], [], False
+    # each statement with the comments above it
+    statements, comments, inside = [], [], False
     for number, line in enumerate(lines, 1):
         if line == "specify":
             inside = True
@@ -84,18 +103,86 @@ def read_model(path):
             inside = False
         elif inside and ENTRY.match(line):
             comments.append(ENTRY.match(line).groups())
-        elif inside and PATH.match(line):
-            paths.append((number, PATH.match(line).groups(), comments))
+        elif inside and figures(line):
+            statements.append((number, figures(line), comments))
             comments = []
-        elif inside:
+        elif inside and line not in DIRECTIVES:
             raise CheckError(f"{path}:{number}: cannot read '{line}'")
     if comments:
-        raise CheckError(f"{path}: a comment in the specify block names no path")
-    return header.group(1), header.group(2), module.group(1), paths
+        raise CheckError(f"{path}: a comment in the specify block names no statement")
+    return header.group(1), header.group(2), module.group(1), statements
+
+
+def check_figure(library, liberty_path, cell_name, timings, statement, figure, comment):
+    """Compare one figure with the entry its comment names; return the table it covers."""
+    kind, (related, pin, edge) = statement[0], statement[1]
+    label, value, _, _, timing_type, table_name = figure
+    (named_table, position, named_cell, named_related, named_pin, description, point,
+     named_library) = comment
+
+    # the arc, its timing group and the table this figure takes
+    if (named_cell, named_related, named_pin) != (cell_name, related, pin):
+        raise CheckError(f"the comment names {named_cell} {named_related} -> {named_pin}")
+    if named_library != library.name():
+        raise CheckError(f"the comment names library {named_library}, not {library.name()}")
+    if kind == "path":
+        groups = [t for t in timings.get((related, pin), []) if t.simple("timing_type") in COMBINATIONAL]
+    elif timing_type == "preset or clear":
+        groups = [t for t in timings.get((related, pin), []) if t.simple("timing_type") in ("preset", "clear")]
+    else:
+        groups = [t for t in timings.get((related, pin), []) if t.simple("timing_type") == timing_type]
+    if len(groups) != 1:
+        raise CheckError(f"{liberty_path} has {len(groups)} {timing_type or 'combinational'} timing groups "
+                         f"for {related} -> {pin}")
+    timing = groups[0]
+    timing_type = timing.simple("timing_type")
+    sense = timing.simple("timing_sense") or "no timing_sense"
+    if timing_type in ("preset", "clear"):
+        table_name = "cell_rise" if timing_type == "preset" else "cell_fall"
+    if named_table != table_name:
+        raise CheckError(f"the {label} {'delay' if kind in ('path', 'edge') else 'limit'}'s comment names "
+                         f"{named_table}, not {table_name}")
+
+    # the edge and the description suit the Liberty
+    if kind == "path":
+        expected = sense
+        operator = edge
+        if operator != "=>" and operator != {"positive_unate": "+=>", "negative_unate": "-=>"}.get(sense):
+            raise CheckError(f"the path polarity {operator} does not suit {sense}")
+    elif kind == "edge":
+        expected = f"{timing_type}, {sense}"
+        want = "posedge" if timing_type == "rising_edge" else preset_or_clear_edge(timing_type, sense)
+        if edge != want:
+            raise CheckError(f"the path starts at {edge} {related}, but {timing_type} ({sense}) needs {want}")
+    else:
+        expected = timing_type
+        if kind == "check" and edge != "posedge":
+            raise CheckError(f"the check takes {edge} {related}, but {timing_type} needs posedge")
+    if description != expected:
+        raise CheckError(f"the comment says ({description}), the Liberty ({expected})")
+
+    # the named entry is the middle one, at the point the comment gives
+    tables = timing.children(table_name)
+    if len(tables) != 1:
+        raise CheckError(f"{liberty_path} has {len(tables)} {table_name} tables for this arc")
+    table = Table(library, tables[0])
+    position = tuple(int(p) for p in re.findall(r"\[(\d+)\]", position))
+    entry = table.entry(position)
+    if position != table.middle():
+        raise CheckError(f"{table_name}{''.join(f'[{p}]' for p in position)} is not the middle entry of the table")
+    points = [POINT.match(p) for p in point.split(", ")]
+    if any(p is None for p in points):
+        raise CheckError(f"cannot read the comment's point {point}")
+    want = [f"{v} {i} {unit(library, v)}" for v, i in zip(table.variables, table.point(position))]
+    if [" ".join(p.groups()) for p in points] != want:
+        raise CheckError(f"the comment's point {point} is not {', '.join(want)}")
+    if value != entry:
+        raise CheckError(f"{table_name}{''.join(f'[{p}]' for p in position)} of {library.name()} is {entry}")
+    return timing, table_name, f"{table_name}{''.join(f'[{p}]' for p in position)}"
 
 
 def check_model(path):
-    liberty_path, library_name, cell_name, paths = read_model(path)
+    liberty_path, library_name, cell_name, statements = read_model(path)
     library = read_liberty(liberty_path)
     if library.name() != library_name:
         raise CheckError(f"{path}: names library {library_name}, but {liberty_path} holds {library.name()}")
@@ -103,71 +190,59 @@ def check_model(path):
     if len(cells) != 1:
         raise CheckError(f"{liberty_path} does not hold cell {cell_name} once")
     cell = cells[0]
-    arcs = {}
+
+    # every table that a model must state, by its timing group
+    timings, wanted = {}, []
     for pin in cell.children("pin"):
         for timing in pin.children("timing"):
-            arcs.setdefault((timing.simple("related_pin"), pin.name()), []).append(timing)
+            timings.setdefault((timing.simple("related_pin"), pin.name()), []).append(timing)
+            timing_type = timing.simple("timing_type")
+            if timing_type in COMBINATIONAL + ("rising_edge",):
+                names = ["cell_rise", "cell_fall"]
+            elif timing_type == "preset":
+                names = ["cell_rise"]
+            elif timing_type == "clear":
+                names = ["cell_fall"]
+            else:
+                names = [t for t in ("rise_constraint", "fall_constraint") if timing.children(t)]
+            wanted += [(timing, name, pin.name()) for name in names]
 
-    failures, seen = 0, set()
-    for number, (related, operator, output, rise, fall), comments in paths:
-        arc = f"{cell_name} {related} -> {output}"
-        if (related, output) in seen:
-            print(f"FAIL: {path}:{number}: {arc} is given twice")
+    failures, covered = 0, []
+    for number, statement, comments in statements:
+        related, pin = statement[1][0], statement[1][1]
+        arc = f"{cell_name} {related} -> {pin}"
+        if len(comments) != len(statement[2]):
+            print(f"FAIL: {path}:{number}: {arc} has {len(comments)} entry comments, expected {len(statement[2])}")
             failures += 1
             continue
-        seen.add((related, output))
-        if len(comments) != 2:
-            print(f"FAIL: {path}:{number}: {arc} has {len(comments)} entry comments, expected a rise and a fall")
-            failures += 1
-            continue
-        for side, value, table_name, comment in (("rise", rise, "cell_rise", comments[0]),
-                                                 ("fall", fall, "cell_fall", comments[1])):
-            (named_table, row, column, named_cell, named_related, named_pin, sense,
-             variable_1, index_1, unit_1, variable_2, index_2, unit_2, named_library) = comment
-            label = f"{arc} {side} {value}"
+        for figure, comment in zip(statement[2], comments):
+            label = f"{arc} {figure[0]} {figure[1]}"
             try:
-                if named_table != table_name:
-                    raise CheckError(f"the {side} delay's comment names {named_table}")
-                if (named_cell, named_related, named_pin) != (cell_name, related, output):
-                    raise CheckError(f"the comment names {named_cell} {named_related} -> {named_pin}")
-                if named_library != library.name():
-                    raise CheckError(f"the comment names library {named_library}, not {library.name()}")
-                timings = arcs.get((related, output), [])
-                if len(timings) != 1:
-                    raise CheckError(f"{liberty_path} has {len(timings)} timing groups for this arc")
-                timing = timings[0]
-                liberty_sense = timing.simple("timing_sense") or "no timing_sense"
-                if sense != liberty_sense:
-                    raise CheckError(f"the comment says {sense}, the Liberty {liberty_sense}")
-                if operator != "=>" and operator != {"positive_unate": "+=>", "negative_unate": "-=>"}.get(sense):
-                    raise CheckError(f"the path polarity {operator} does not suit {sense}")
-                tables = timing.children(table_name)
-                if len(tables) != 1:
-                    raise CheckError(f"{liberty_path} has {len(tables)} {table_name} tables for this arc")
-                entry, variables, indices, units = table_entry(library, tables[0], int(row), int(column))
-                if (variable_1, variable_2) != variables or (index_1, index_2) != indices or (unit_1, unit_2) != units:
-                    raise CheckError(f"the comment's point {variable_1} {index_1} {unit_1}, {variable_2} {index_2} "
-                                     f"{unit_2} is not {variables[0]} {indices[0]} {units[0]}, {variables[1]} "
-                                     f"{indices[1]} {units[1]}")
-                if value != entry:
-                    raise CheckError(f"{table_name}[{row}][{column}] of {library.name()} is {entry}")
-                print(f"ok: {label} = {table_name}[{row}][{column}] of {library.name()}")
+                timing, table_name, named = check_figure(library, liberty_path, cell_name, timings, statement,
+                                                         figure, comment)
+                if any(t is timing and n == table_name for t, n in covered):
+                    raise CheckError(f"{table_name} of this arc is stated twice")
+                covered.append((timing, table_name))
+                print(f"ok: {label} = {named} of {library.name()}")
             except CheckError as error:
                 print(f"FAIL: {path}:{number}: {label}: {error}")
                 failures += 1
 
-    # every arc of the Liberty has its path
-    for related, output in arcs:
-        if (related, output) not in seen:
-            print(f"FAIL: {path}: {cell_name} {related} -> {output} of {liberty_path} has no specify line")
+    # every table of the Liberty has its figure
+    for timing, table_name, pin in wanted:
+        if not any(t is timing and n == table_name for t, n in covered):
+            timing_type = timing.simple("timing_type")
+            detail = "" if timing_type in COMBINATIONAL else f" for its {timing_type} {table_name}"
+            print(f"FAIL: {path}: {cell_name} {timing.simple('related_pin')} -> {pin} of {liberty_path} "
+                  f"has no specify line{detail}")
             failures += 1
-    if not arcs and not paths:
+    if not wanted and not statements:
         print(f"ok: {cell_name} has no timing arc and no specify line")
     return failures
 
 
 def main():
-    parser = argparse.ArgumentParser(description="check each specify delay against the Liberty entry it names")
+    parser = argparse.ArgumentParser(description="check each specify figure against the Liberty entry it names")
     parser.add_argument("models", nargs="*", default=[os.path.join(ROOT, "build", "verilog")],
                         help="Verilog models or folders of them (default: build/verilog)")
     args = parser.parse_args()
@@ -190,7 +265,7 @@ def main():
             failures += 1
     if failures:
         sys.exit(f"FAIL: {failures} {'check' if failures == 1 else 'checks'} failed in {len(models)} models")
-    print(f"PASS: every delay of {len(models)} models equals its Liberty entry")
+    print(f"PASS: every figure of {len(models)} models equals its Liberty entry")
 
 
 if __name__ == "__main__":
