@@ -119,7 +119,7 @@ int decimals(const std::string& number) {
 
 // the middle entry of a table; a limit may be negative, a delay or width may not
 Entry middle_entry(const LibertyFile& file, const LibertyGroup& timing, const std::string& table_type,
-                   const std::string& arc_title, bool signed_value = false) {
+                   const std::string& arc_title, const std::string& noun = "delay") {
     const LibertyGroup* group = nullptr;
     for (const auto* candidate : timing.children(table_type)) {
         if (group) file.fail(candidate->line, arc_title + " has a second " + table_type + " table");
@@ -144,9 +144,9 @@ Entry middle_entry(const LibertyFile& file, const LibertyGroup& timing, const st
     std::string position = "[" + std::to_string(entry.row) + "]" +
                            (entry.one_dimensional ? "" : "[" + std::to_string(entry.column) + "]");
     bool negative = !entry.value.empty() && entry.value[0] == '-';
-    if (decimals(entry.value) < 0 || (negative && !signed_value))
+    if (decimals(entry.value) < 0 || (negative && noun != "limit"))
         file.fail(group->line, table_type + " of " + arc_title + ": entry " + position + " = " + entry.value +
-                                   " is not a " + (signed_value ? "limit" : "delay") + " that Verilog reads as written");
+                                   " is not a " + noun + " that Verilog reads as written");
     entry.where = table.variable_1 + " " + table.index_1_text[entry.row] + " " +
                   variable_unit(file, table.variable_1, group->line);
     if (!entry.one_dimensional)
@@ -347,8 +347,9 @@ VerilogModel verilog_model(const LibertyFile& file, const LibertyGroup& cell) {
     auto comment_of = [&](const SpecifyLine& line, const Entry& entry) {
         std::string position = "[" + std::to_string(entry.row) + "]" +
                                (entry.one_dimensional ? "" : "[" + std::to_string(entry.column) + "]");
+        std::string description = entry.description.empty() ? line.description : entry.description;
         return "        // " + entry.table + position + " of " + cell_name + " " + line.related + " -> " + line.pin +
-               " (" + (entry.description.empty() ? line.description : entry.description) + ") at " + entry.where + " in library " + library_name + "\n";
+               " (" + description + ") at " + entry.where + " in library " + library_name + "\n";
     };
     for (const auto* pin : output_pins) {
         for (const auto* timing : LibertyFile::timings(*pin)) {
@@ -438,7 +439,8 @@ VerilogModel verilog_model(const LibertyFile& file, const LibertyGroup& cell) {
                     file.fail(timing->line, arc_title + ": min_pulse_width must relate the pin to itself");
                 for (const char* table : {"rise_constraint", "fall_constraint"}) {
                     if (timing->children(table).empty()) continue;
-                    SpecifyLine line{related, pin->name(), type, {middle_entry(file, *timing, table, arc_title)}, ""};
+                    SpecifyLine line{related, pin->name(), type, {middle_entry(file, *timing, table, arc_title, "width")},
+                                     ""};
                     line.text = std::string("$width(") + (table[0] == 'r' ? "posedge " : "negedge ") + pin->name() +
                                 ", " + line.entries[0].value + ");";
                     widths.push_back(line);
@@ -467,8 +469,8 @@ VerilogModel verilog_model(const LibertyFile& file, const LibertyGroup& cell) {
                                   first + " and " + second);
                 std::string arc_title = "cell " + cell_name + " arc " + clock + " -> " + pin->name();
                 SpecifyLine line{clock, pin->name(), "",
-                                 {middle_entry(file, *one->second, table, arc_title + " (" + first + ")", true),
-                                  middle_entry(file, *other->second, table, arc_title + " (" + second + ")", true)},
+                                 {middle_entry(file, *one->second, table, arc_title + " (" + first + ")", "limit"),
+                                  middle_entry(file, *other->second, table, arc_title + " (" + second + ")", "limit")},
                                  ""};
                 line.entries[0].description = first;
                 line.entries[1].description = second;
