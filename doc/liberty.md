@@ -19,6 +19,8 @@ The merge stops with an error in these cases:
 | a cell given twice, in one file or in two | both places, as file and line |
 | anything but cell groups after the first cell | the file and line |
 
+Every file of a corner must therefore carry the same table templates, including the 5 x 5, 3 x 3 and width templates of the flip-flops, even when its own cell uses none of them.
+
 You can merge the files of one corner only, because the headers of two corners differ in the library name and the operating conditions.
 
 ## Verilog models
@@ -51,11 +53,65 @@ Every timing arc gets one path in a `specify` block. The rise delay is the middl
 
 The path is written with `=>` whatever the timing sense, because Yosys reads `+=>` and `-=>` only with `read_verilog -specify`, and the sense is given in the comment. The time unit of the `timescale` is the Liberty's `time_unit`. The precision is a thousandth of it, or finer when a delay has more decimals, so that Icarus keeps every delay exactly (`1ns / 100fs` for four decimals).
 
-`folsa verilog` stops with an error that names the file and line for a table whose number of points along an index is even, because it has no middle entry, for values whose rows or columns do not match the indices, and for a delay that Verilog cannot take as written (a negative number, or one without a digit before its point). It also refuses what a model would leave out: a `timing_type` other than `combinational`, an arc with `when` or `sdf_cond`, a three-state or inout pin, and any cell group other than `pg_pin`, `pin` and `leakage_power` (a flip-flop's `ff` group, for example).
+`folsa verilog` stops with an error that names the file and line for a table whose number of points along an index is even, because it has no middle entry, for values whose rows or columns do not match the indices, and for a delay that Verilog cannot take as written (a negative number, or one without a digit before its point). It also refuses what a model would leave out: a `timing_type` it does not know, an arc with `when` or `sdf_cond`, a three-state or inout pin, and any cell group other than `pg_pin`, `pin`, `leakage_power` and `ff`.
+
+## Flip-flops
+
+A cell with an `ff` group gets a sequential model. The flip-flops of the library are rising-edge D flip-flops with active-low set and reset, written in Liberty as
+
+```
+ff ("IQ", "IQ_N") {
+    clocked_on : "CLK";
+    next_state : "D";
+    clear : "!RESET_B";
+    preset : "!SET_B";
+    clear_preset_var1 : "L";
+    clear_preset_var2 : "L";
+}
+```
+
+and the outputs are `Q = IQ` and `Q_N = IQ_N`. The model follows this table:
+
+| SET_B | RESET_B | Q | Q_N |
+|---|---|---|---|
+| 1 | 1 | D at the rising edge of CLK | !Q |
+| 0 | 1 | 1 | 0 |
+| 1 | 0 | 0 | 1 |
+| 0 | 0 | 0 | 0 |
+
+While SET_B or RESET_B is low, CLK has no effect. When one of the two is released while the other stays low, the cell takes the state of the one still low, so releasing SET_B first leaves Q = 0 and Q_N = 1, and releasing RESET_B first leaves Q = 1 and Q_N = 0.
+
+Each state variable is a register of its own, set by `clear` or `preset` alone and clocked otherwise. With both asserted, the register takes its `clear_preset_var`, which must be `L` or `H`. A clear or preset at x makes the state x, except where the other one, asserted, decides it (Q_N stays 0 while SET_B is low, whatever RESET_B is). This is pessimistic when the state already holds the value that the control would give. Clocking an x on D makes Q and Q_N x. A change of CLK to or from x counts as a rising edge. Releasing SET_B and RESET_B in the same time step leaves the state that the simulator's order of events gives, whereas the cell leaves it undefined.
+
+The model is written from the Liberty alone, so `clocked_on` must be one input pin with `clock : "true"`, and `clear` and `preset` are timed only when each is one pin or its inverse.
+
+### Delays and timing checks
+
+Each figure of the `specify` block is the middle entry of its table, entry [3][3] of a 7 x 7 table, [2][2] of a 5 x 5 table, [1][1] of a 3 x 3 table and [1] of a width table of three slews. A comment above it names the entry, the arc, its `timing_type` and the index values.
+
+| Liberty | Verilog | figures |
+|---|---|---|
+| `rising_edge` from CLK | `(posedge CLK => (Q : D)) = (rise, fall);` | `cell_rise`, `cell_fall` |
+| `preset` from SET_B | `(negedge SET_B => (Q : SET_B)) = delay;` | `cell_rise` |
+| `clear` from RESET_B | `(negedge RESET_B => (Q : RESET_B)) = delay;` | `cell_fall` |
+| `setup_rising` and `hold_rising` on D | `$setuphold(posedge CLK, posedge D, setup, hold);` | `rise_constraint` of each, and `fall_constraint` with `negedge D` |
+| `recovery_rising` and `removal_rising` on RESET_B | `$recrem(posedge RESET_B, posedge CLK, recovery, removal);` | `rise_constraint` of each |
+| `min_pulse_width` of CLK | `$width(posedge CLK, high);` and `$width(negedge CLK, low);` | `rise_constraint`, `fall_constraint` |
+| `min_pulse_width` of RESET_B | `$width(negedge RESET_B, low);` | `fall_constraint` |
+
+Q_N and SET_B are written alike. A `preset` arc takes the output high and a `clear` arc takes it low, so Q_N has a `clear` arc from SET_B and a `preset` arc from RESET_B. The edge of SET_B or RESET_B is the one that asserts it in the `ff` group, and `folsa verilog` stops when the arc's type does not match the state the `ff` group gives. Setup and hold, and recovery and removal, must come in pairs with the same tables. Limits may be negative, and widths may not.
+
+The release of SET_B or RESET_B has no arc in the Liberty, so the output change it causes (Q rising when RESET_B is released under a low SET_B) is not delayed in the model.
+
+Icarus reads the timing checks and warns that it does not perform them. Yosys reads no `$width`, so the widths stand between `` `ifndef YOSYS `` and `` `endif ``.
+
+### Testing the model
+
+`tests/liberty/model_check.sh` lets the Icarus warning through on the lines of timing checks only. It runs every flip-flop model through a sequence of 44 steps, in zero delay and with the path delays, and compares Q and Q_N with the table after each step. The sequence clocks in a 1 and a 0, sets and resets, clocks under set, under reset and with both low, releases SET_B first and RESET_B first, clocks in an x on D and drives RESET_B to x. With the path delays it also checks that every clock, set and reset path is taken and that each output change comes exactly its specified delay after the input edge.
 
 ## Checking the delays
 
-`tests/liberty/specify_check.py` reads each model, opens the Liberty file named in its second line and looks up every entry that a comment names. It prints one line for each delay and fails when a delay differs from its entry in any character, when the named entry is not the middle one, when an index value, unit, timing sense or library name in the comment is wrong, when the Liberty file is missing, or when an arc of the Liberty has no path.
+`tests/liberty/specify_check.py` reads each model, opens the Liberty file named in its second line and looks up every entry that a comment names. It prints one line for each figure and fails when a figure differs from its entry in any character, when the named entry is not the middle one, when an index value, unit, timing type, timing sense or library name in the comment is wrong, when the Liberty file is missing, or when a table of the Liberty has no figure. For a flip-flop it also fails when a setup stands in the place of a hold, or a recovery in that of a removal, and when the edge of a path or check does not suit its table and timing type. The edge of a `preset` or `clear` path is worked out from the timing sense, independently of the `ff` group that `folsa verilog` uses.
 
 ```
 python3 tests/liberty/specify_check.py build/verilog
@@ -72,10 +128,14 @@ The ctest cases use the hand-made files in `tests/cases/liberty/`, so they run w
 | `liberty_missing_brace`, `liberty_extra_brace`, `liberty_unclosed_library`, `liberty_bad_attribute`, `liberty_missing_semicolon` | the reader stops at the named file and line |
 | `liberty_other_corner`, `liberty_duplicate_in_file`, `liberty_duplicate_across_files` | the merge refuses two corners and a cell given twice |
 | `liberty_even_rows`, `liberty_missing_row`, `liberty_bad_function` | the models refuse a table without a middle entry, a missing row and an unknown character |
+| `liberty_ff_missing_next_state`, `liberty_ff_unknown_attribute`, `liberty_ff_bad_clear_preset_var`, `liberty_ff_next_state_pin`, `liberty_ff_unknown_timing_type`, `liberty_ff_constraint_in_delay`, `liberty_ff_leakage_pin` | the reader, and so the merge, refuses a garbled `ff` group, timing type or leakage state at its line |
+| `liberty_ff_toggle_var`, `liberty_ff_clock_not_marked`, `liberty_ff_preset_swapped`, `liberty_ff_setup_unpaired`, `liberty_ff_width_even`, `liberty_ff_width_row`, `liberty_ff_negative_width` | the models refuse a flip-flop they cannot state |
 | `liberty_merge_samples`, `liberty_merge_tools` | the samples merge, and OpenSTA and Yosys read the result without a warning |
 | `liberty_functions` | mixed operators get the expected parentheses |
-| `liberty_models` | each model compiles in Icarus with and without power pins, reads in Yosys, and switches after exactly the specified delay in Icarus |
-| `specify_check_self`, `specify_check` | the delay check, against planted faults and on the sample models |
+| `liberty_models` | each model compiles in Icarus with and without power pins, reads in Yosys, and switches after exactly the specified delay in Icarus; the flip-flop goes through the behaviour table |
+| `model_check_self` | the model check, against planted faults in the flip-flop model |
+| `liberty_regen_models` | the sample models are written twice byte for byte alike |
+| `specify_check_self`, `specify_check` | the figure check, against planted faults and on the sample models |
 
 `liberty_merge_tools_refuse_warning` passes only when the check fails on a timing sense that OpenSTA does not know.
 
