@@ -9,7 +9,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from liberty_read import CheckError, Table, read_liberty  # noqa: E402
+from liberty_read import CheckError, Table, flip_flop, read_liberty  # noqa: E402
 
 WRITTEN_BY = re.compile(r'^// Written by folsa verilog from (.+) \(library (\S+)\); do not edit\.$')
 MODULE = re.compile(r'^module (\w+) \($')
@@ -113,10 +113,11 @@ def read_model(path):
     return header.group(1), header.group(2), module.group(1), statements
 
 
-def check_figure(library, liberty_path, cell_name, timings, statement, figure, comment):
+def check_figure(library, liberty_path, cell, timings, statement, figure, comment):
     """Compare one figure with the entry its comment names; return the table it covers."""
     kind, (related, pin, edge) = statement[0], statement[1]
     label, value, _, _, timing_type, table_name = figure
+    cell_name = cell.name()
     (named_table, position, named_cell, named_related, named_pin, description, point,
      named_library) = comment
 
@@ -142,6 +143,13 @@ def check_figure(library, liberty_path, cell_name, timings, statement, figure, c
     if named_table != table_name:
         raise CheckError(f"the {label} {'delay' if kind in ('path', 'edge') else 'limit'}'s comment names "
                          f"{named_table}, not {table_name}")
+
+    # a clock edge or check takes the pin the flip-flop is clocked on
+    if timing_type in ("rising_edge", "setup_rising", "hold_rising", "recovery_rising", "removal_rising"):
+        ff = flip_flop(cell)
+        if not ff or ff.get("clocked_on") != related:
+            raise CheckError(f"{timing_type} relates to {related}, but the cell is clocked on "
+                             f"{ff.get('clocked_on') if ff else 'nothing'}")
 
     # the edge and the description suit the Liberty
     if kind == "path":
@@ -218,7 +226,7 @@ def check_model(path):
         for figure, comment in zip(statement[2], comments):
             label = f"{arc} {figure[0]} {figure[1]}"
             try:
-                timing, table_name, named = check_figure(library, liberty_path, cell_name, timings, statement,
+                timing, table_name, named = check_figure(library, liberty_path, cell, timings, statement,
                                                          figure, comment)
                 if any(t is timing and n == table_name for t, n in covered):
                     raise CheckError(f"{table_name} of this arc is stated twice")

@@ -128,9 +128,20 @@ endmodule
 """
 
 
-def run(folder, text, reason, missing_model=False):
+def run(folder, text, reason, missing_model=False, liberty_edit=None):
     """A failure counts only with its own reason, never a crash."""
     path = os.path.join(folder, "folsa_dfbbp_tg_1.v" if "module folsa_dfbbp_tg_1" in text else "folsa_inv_1.v")
+
+    # point the model at a changed copy of its Liberty
+    if liberty_edit:
+        with open(os.path.join(LIBERTY, "folsa_dfbbp_tg_1.lib")) as source:
+            liberty = source.read()
+        if liberty_edit[0] not in liberty:
+            print(f"  the sample has no '{liberty_edit[0]}'")
+            return True
+        with open(os.path.join(folder, "folsa_dfbbp_tg_1.lib"), "w") as changed:
+            changed.write(liberty.replace(liberty_edit[0], liberty_edit[1]))
+        text = text.replace(os.path.join(LIBERTY, "folsa_dfbbp_tg_1.lib"), os.path.join(folder, "folsa_dfbbp_tg_1.lib"))
     if not missing_model:
         with open(path, "w") as model:
             model.write(text)
@@ -226,6 +237,13 @@ def main():
           "the comment's point related_pin_transition 0.6 ns")),
         ("a missing width", False, (drop_statement(FLIP_FLOP, "$width(negedge RESET_B"),
                                     "has no specify line for its min_pulse_width fall_constraint")),
+        ("a clock path from a pin the flip-flop is not clocked on", False,
+         (FLIP_FLOP, "rising_edge relates to CLK, but the cell is clocked on D", False,
+          ('clocked_on : "CLK";', 'clocked_on : "D";'))),
+        ("a preset whose sense asks for the other edge", False,
+         (FLIP_FLOP, "the path starts at negedge SET_B, but preset (positive_unate) needs posedge", False,
+          ('related_pin : "SET_B";\n                timing_sense : "negative_unate";',
+           'related_pin : "SET_B";\n                timing_sense : "positive_unate";'))),
         ("a missing clear path", False, (drop_statement(FLIP_FLOP, "(negedge RESET_B => (Q_N"),
                                          "RESET_B -> Q_N of " + LIBERTY)),
     ]
