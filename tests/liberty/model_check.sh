@@ -12,6 +12,19 @@ for tool in iverilog vvp yosys; do
 done
 
 "$folsa" verilog --lib "$@" --out "$out/verilog" || { echo "FAIL: folsa verilog refused the files"; exit 1; }
+
+# the cells with an ff group, which go through the behaviour bench
+sequential=$(LIBERTY_TESTS="$root/tests/liberty" python3 - "$@" <<'PYTHON'
+import os
+import sys
+sys.path.insert(0, os.environ["LIBERTY_TESTS"])
+from liberty_read import read_liberty
+for path in sys.argv[1:]:
+    for cell in read_liberty(path).children("cell"):
+        if cell.children("ff"):
+            print(cell.name())
+PYTHON
+) || { echo "FAIL: the Liberty files cannot be read for their flip-flops"; exit 1; }
 status=0
 fail() {
     echo "FAIL: $*"
@@ -217,7 +230,7 @@ for model in "$out"/verilog/*.v; do
     fi
 
     # run a flip-flop through its behaviour table, with and without delays
-    if grep -q '^    always @' "$model"; then
+    if echo "$sequential" | grep -qx "$cell"; then
         flip_flop "$model" "$cell" || status=1
         continue
     fi
