@@ -81,7 +81,7 @@ and the outputs are `Q = IQ` and `Q_N = IQ_N`. The model follows this table:
 
 While SET_B or RESET_B is low, CLK has no effect. When one of the two is released while the other stays low, the cell takes the state of the one still low, so releasing SET_B first leaves Q = 0 and Q_N = 1, and releasing RESET_B first leaves Q = 1 and Q_N = 0.
 
-Each state variable is a register of its own, set by `clear` or `preset` alone and clocked otherwise. With both asserted, the register takes its `clear_preset_var`, which must be `L` or `H`. A clear or preset at x makes the state x, except where the other one, asserted, decides it (Q_N stays 0 while SET_B is low, whatever RESET_B is). This is pessimistic when the state already holds the value that the control would give. Clocking an x on D makes Q and Q_N x. A change of CLK to or from x counts as a rising edge. Releasing SET_B and RESET_B in the same time step leaves the state that the simulator's order of events gives, whereas the cell leaves it undefined.
+Each state variable is a register of its own, set by `clear` or `preset` alone and clocked otherwise. With both asserted, the register takes its `clear_preset_var`, which must be `L` or `H`. A clear or preset at x makes the state x, except where the other one, asserted, decides it (Q_N stays 0 while SET_B is low, whatever RESET_B is). This is pessimistic when the state already holds the value that the control would give. Clocking an x on D makes Q and Q_N x. A change of CLK to or from x counts as a rising edge. The cell's state is undefined when SET_B and RESET_B are released in the same time step. The model then keeps Q = 0 and Q_N = 0 until the next clock edge, as the `ff` group states, or takes the state of the one released last when the simulator orders the two events.
 
 The model is written from the Liberty alone, so `clocked_on` must be one input pin with `clock : "true"`, and `clear` and `preset` are timed only when each is one pin or its inverse.
 
