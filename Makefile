@@ -1,6 +1,6 @@
 # Folsa build
 
-CELLS     := folsa_inv_1 folsa_buf_2 folsa_conb_1 folsa_tap_1 folsa_fill_1
+CELLS     := folsa_inv_1 folsa_buf_2 folsa_conb_1 folsa_tap_1 folsa_fill_1 folsa_dfbbp_tg_1
 RULES     := tech/sky130A.rules
 ROW       := tech/row7t.template
 SITE      := folsa7t
