@@ -9,7 +9,7 @@ port SET_B input
 port Q output
 port Q_N output
 
-# Blocks from left to right, with gate pads in the breaks between them:
+# Blocks from left to right; most gate pads sit in the breaks between them:
 #   A   D and CLK inverters          2..6
 #   XM  master gates MN4/MP9, MN9/MP4 9..13
 #   B   clkp inverter                17..19
@@ -98,13 +98,13 @@ wire met1 (2, top - 3) (13, top - 3)
 contact mcon (11, 3) h
 wire met1 (11, 3) (32, 3)
 
-# C2 high pad tied to the clkp strap, INV2 low pad
+# C2 high pad tied to B's clkp strap, INV2 low pad
 contact poly (15, top - low)
 rect li1 (15, top - low - li.w/2) (17, top - low + li.w/2)
 contact poly (15, bot + low)
 wire poly (15, bot + low) (18, bot + low)
 
-# clkn from its strap over INV2's pad to the slave gates
+# clkn from A's drains over INV2's pad to the slave gates
 contact mcon (6, 5) h
 contact mcon (15, 5) h
 wire met1 (6, 5) (63, 5)
@@ -153,7 +153,7 @@ rect li1 (26 - licon.w/2, top - 5 + under_pin) (26 + licon.w/2, top)
 contact diff (30, top - 5 + under_pin)
 rect li1 (30 - licon.w/2, top - 5 + under_pin) (30 + licon.w/2, top)
 
-# m3: n drain 24 and p drain 26 joined over the m2 gate
+# m3: n drain 22 and p drain 24 joined over the m2 gate
 contact diff (22, 5 - under_pin)
 contact diff (24, top - 5 + under_pin)
 rect li1 (22 - licon.w/2, 5 - under_pin) (22 + licon.w/2, 5 + li.w/2)
@@ -163,7 +163,7 @@ rect li1 (23 - li.w/2, top - 5 - li.w/2) (24 + licon.w/2, top - 5 + li.w/2)
 rect li1 (24 - licon.w/2, top - 5 - li.w/2) (24 + licon.w/2, top - 5 + under_pin)
 contact mcon (24, top - 3) h
 
-# s2: p drain 30 and n drain 32 joined over the s1 gate
+# s2: p drain 28 and n drain 30 joined over the s1 gate
 contact diff (28, top - 5 + under_pin)
 contact diff (30, 5 - under_pin)
 rect li1 (30 - licon.w/2, 5 - under_pin) (30 + licon.w/2, 5 + li.w/2)
@@ -223,7 +223,7 @@ rect li1 (40 - licon.w/2, top - 5 + under_pin) (40 + licon.w/2, top)
 contact diff (44, top - 5 + under_pin)
 rect li1 (44 - licon.w/2, top - 5 + under_pin) (44 + licon.w/2, top)
 
-# m2: n drain 38 and p drain 40 joined over the m1 gate
+# m2: n drain 36 and p drain 38 joined over the m1 gate
 contact diff (36, 5 - under_pin)
 contact diff (38, top - 5 + under_pin)
 rect li1 (36 - licon.w/2, 5 - under_pin) (36 + licon.w/2, 5 + li.w/2)
@@ -233,7 +233,7 @@ rect li1 (37 - li.w/2, top - 5 - li.w/2) (38 + licon.w/2, top - 5 + li.w/2)
 rect li1 (38 - licon.w/2, top - 5 - li.w/2) (38 + licon.w/2, top - 5 + under_pin)
 contact mcon (37, 7) h
 
-# s3: p drain 44 and n drain 46 joined over the s2 gate, then right under the s2 pad
+# s3: p drain 42 and n drain 44 joined over the s2 gate, then right under the s2 pad
 contact diff (42, top - 5 + under_pin)
 contact diff (44, 5 - under_pin)
 rect li1 (44 - licon.w/2, 5 - under_pin) (44 + licon.w/2, 5 + li.w/2)
