@@ -7,7 +7,7 @@ MACRO folsa_dfbbp_tg_1
   CLASS CORE ;
   FOREIGN folsa_dfbbp_tg_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 15.180 BY 2.380 ;
+  SIZE 14.720 BY 2.380 ;
   SYMMETRY X Y ;
   SITE folsa7t ;
   PIN CLK
@@ -16,7 +16,7 @@ MACRO folsa_dfbbp_tg_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 1.035 1.105 1.365 1.275 ;
+        RECT 0.835 1.105 1.235 1.275 ;
     END
   END CLK
   PIN D
@@ -25,7 +25,9 @@ MACRO folsa_dfbbp_tg_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.025 0.775 1.355 ;
+        RECT 0.405 1.025 0.575 1.105 ;
+        RECT 0.145 1.105 0.575 1.275 ;
+        RECT 0.405 1.275 0.575 1.355 ;
     END
   END D
   PIN RESET_B
@@ -34,7 +36,7 @@ MACRO folsa_dfbbp_tg_1
     ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
-        RECT 5.665 1.105 6.145 1.275 ;
+        RECT 5.615 1.105 5.945 1.275 ;
     END
   END RESET_B
   PIN SET_B
@@ -43,7 +45,7 @@ MACRO folsa_dfbbp_tg_1
     ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
-        RECT 8.885 1.105 9.365 1.275 ;
+        RECT 8.730 1.105 9.060 1.275 ;
     END
   END SET_B
   PIN VGND
@@ -52,7 +54,7 @@ MACRO folsa_dfbbp_tg_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 15.180 0.240 ;
+        RECT 0.000 -0.240 14.720 0.240 ;
     END
   END VGND
   PIN VNB
@@ -68,7 +70,7 @@ MACRO folsa_dfbbp_tg_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.140 15.370 2.570 ;
+        RECT -0.190 1.140 14.910 2.570 ;
     END
   END VPB
   PIN VPWR
@@ -77,7 +79,7 @@ MACRO folsa_dfbbp_tg_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.140 15.180 2.620 ;
+        RECT 0.000 2.140 14.720 2.620 ;
     END
   END VPWR
   PIN Q
@@ -86,7 +88,9 @@ MACRO folsa_dfbbp_tg_1
     ANTENNADIFFAREA 0.366800 ;
     PORT
       LAYER li1 ;
-        RECT 11.185 0.265 11.355 2.115 ;
+        RECT 10.840 0.265 11.010 1.105 ;
+        RECT 10.840 1.105 11.355 1.275 ;
+        RECT 10.840 1.275 11.010 2.115 ;
     END
   END Q
   PIN Q_N
@@ -95,150 +99,152 @@ MACRO folsa_dfbbp_tg_1
     ANTENNADIFFAREA 0.366800 ;
     PORT
       LAYER li1 ;
-        RECT 12.105 0.265 12.275 2.115 ;
+        RECT 11.760 0.265 11.930 1.105 ;
+        RECT 11.645 1.105 11.930 1.275 ;
+        RECT 11.760 1.275 11.930 2.115 ;
     END
   END Q_N
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 15.180 0.085 ;
-      RECT 0.835 0.085 1.005 0.595 ;
-      RECT 4.285 0.085 4.455 0.595 ;
-      RECT 5.895 0.085 6.065 0.595 ;
-      RECT 9.115 0.085 9.285 0.595 ;
-      RECT 11.645 0.085 11.815 0.595 ;
-      RECT 0.375 0.265 0.545 0.595 ;
-      RECT 1.295 0.265 1.465 0.765 ;
-      RECT 1.985 0.265 2.155 0.595 ;
-      RECT 2.445 0.265 2.615 2.115 ;
-      RECT 2.905 0.265 3.075 1.275 ;
-      RECT 3.825 0.265 3.995 1.490 ;
-      RECT 4.975 0.265 5.145 0.765 ;
-      RECT 6.815 0.265 6.985 0.765 ;
-      RECT 8.195 0.265 8.365 0.765 ;
-      RECT 10.035 0.265 10.205 0.765 ;
-      RECT 13.485 0.265 13.655 1.615 ;
-      RECT 13.945 0.265 14.115 2.115 ;
-      RECT 14.405 0.265 14.575 0.345 ;
-      RECT 14.405 0.345 15.005 0.515 ;
-      RECT 7.275 0.425 7.445 0.970 ;
-      RECT 7.735 0.425 7.905 1.740 ;
-      RECT 14.405 0.515 14.575 0.595 ;
-      RECT 14.835 0.515 15.005 0.595 ;
-      RECT 3.365 0.640 3.535 0.970 ;
-      RECT 1.295 0.765 1.805 0.935 ;
-      RECT 4.975 0.765 5.375 0.935 ;
-      RECT 6.585 0.765 6.985 0.935 ;
-      RECT 8.195 0.765 8.595 0.935 ;
-      RECT 9.805 0.765 10.975 0.935 ;
-      RECT 14.405 0.765 14.915 0.935 ;
-      RECT 1.635 0.935 1.805 1.445 ;
-      RECT 5.205 0.935 5.375 1.445 ;
-      RECT 6.585 0.935 6.755 1.445 ;
-      RECT 8.425 0.935 8.595 1.445 ;
-      RECT 9.805 0.935 9.975 1.445 ;
-      RECT 10.805 0.935 10.975 1.955 ;
-      RECT 14.745 0.935 14.915 1.355 ;
-      RECT 4.625 1.025 4.795 1.355 ;
-      RECT 12.550 1.025 12.720 1.785 ;
-      RECT 13.055 1.025 13.225 1.615 ;
-      RECT 1.985 1.105 2.155 2.115 ;
-      RECT 10.295 1.105 10.625 1.275 ;
-      RECT 10.375 1.275 10.545 1.955 ;
-      RECT 3.365 1.410 3.535 1.490 ;
-      RECT 1.295 1.445 1.805 1.615 ;
-      RECT 5.205 1.445 5.605 1.615 ;
-      RECT 6.355 1.445 6.755 1.615 ;
-      RECT 8.425 1.445 8.825 1.615 ;
-      RECT 9.575 1.445 9.975 1.615 ;
-      RECT 14.405 1.445 14.575 2.115 ;
-      RECT 3.365 1.490 3.995 1.660 ;
-      RECT 1.295 1.615 1.465 2.115 ;
-      RECT 5.435 1.615 5.605 2.115 ;
-      RECT 6.355 1.615 6.525 2.115 ;
-      RECT 8.655 1.615 8.825 2.115 ;
-      RECT 9.575 1.615 9.745 2.115 ;
-      RECT 3.365 1.660 3.535 1.740 ;
-      RECT 3.825 1.660 3.995 2.115 ;
-      RECT 0.375 1.785 0.545 2.115 ;
-      RECT 0.835 1.785 1.005 2.295 ;
-      RECT 2.905 1.785 3.075 2.115 ;
-      RECT 4.285 1.785 4.455 2.295 ;
-      RECT 4.975 1.785 5.145 2.295 ;
-      RECT 5.895 1.785 6.065 2.295 ;
-      RECT 6.815 1.785 6.985 2.295 ;
-      RECT 8.195 1.785 8.365 2.295 ;
-      RECT 9.115 1.785 9.285 2.295 ;
-      RECT 10.035 1.785 10.205 2.295 ;
-      RECT 11.645 1.785 11.815 2.295 ;
-      RECT 12.550 1.785 13.655 1.955 ;
-      RECT 13.485 1.955 13.655 2.115 ;
-      RECT 0.000 2.295 15.180 2.465 ;
+      RECT 0.000 -0.085 14.720 0.085 ;
+      RECT 0.635 0.085 0.805 0.595 ;
+      RECT 4.085 0.085 4.255 0.595 ;
+      RECT 5.695 0.085 5.865 0.595 ;
+      RECT 8.810 0.085 8.980 0.595 ;
+      RECT 11.300 0.085 11.470 0.595 ;
+      RECT 0.175 0.265 0.345 0.595 ;
+      RECT 1.095 0.265 1.265 0.765 ;
+      RECT 1.785 0.265 1.955 0.595 ;
+      RECT 2.245 0.265 2.415 2.115 ;
+      RECT 2.705 0.265 2.875 1.275 ;
+      RECT 3.625 0.265 3.795 1.490 ;
+      RECT 4.775 0.265 4.945 0.765 ;
+      RECT 6.615 0.265 6.785 0.765 ;
+      RECT 7.890 0.265 8.060 0.765 ;
+      RECT 9.730 0.265 9.900 0.765 ;
+      RECT 13.115 0.265 13.285 1.615 ;
+      RECT 13.575 0.265 13.745 2.115 ;
+      RECT 14.035 0.265 14.205 0.345 ;
+      RECT 14.035 0.345 14.605 0.515 ;
+      RECT 7.015 0.425 7.185 0.970 ;
+      RECT 7.445 0.425 7.615 1.740 ;
+      RECT 14.035 0.515 14.205 0.595 ;
+      RECT 14.435 0.515 14.605 0.610 ;
+      RECT 3.165 0.640 3.335 0.970 ;
+      RECT 1.095 0.765 1.605 0.935 ;
+      RECT 4.775 0.765 5.175 0.935 ;
+      RECT 6.385 0.765 6.785 0.935 ;
+      RECT 7.890 0.765 8.290 0.935 ;
+      RECT 9.500 0.765 10.670 0.935 ;
+      RECT 14.035 0.765 14.205 1.105 ;
+      RECT 1.435 0.935 1.605 1.445 ;
+      RECT 5.005 0.935 5.175 1.445 ;
+      RECT 6.385 0.935 6.555 1.445 ;
+      RECT 8.120 0.935 8.290 1.445 ;
+      RECT 9.500 0.935 9.670 1.445 ;
+      RECT 10.500 0.935 10.670 1.955 ;
+      RECT 4.425 1.025 4.595 1.355 ;
+      RECT 12.205 1.025 12.375 1.785 ;
+      RECT 12.685 1.025 12.855 1.615 ;
+      RECT 1.785 1.105 1.955 2.115 ;
+      RECT 9.990 1.105 10.320 1.275 ;
+      RECT 13.955 1.105 14.285 1.275 ;
+      RECT 10.070 1.275 10.240 1.955 ;
+      RECT 3.165 1.410 3.335 1.490 ;
+      RECT 1.095 1.445 1.605 1.615 ;
+      RECT 5.005 1.445 5.405 1.615 ;
+      RECT 6.155 1.445 6.555 1.615 ;
+      RECT 8.120 1.445 8.520 1.615 ;
+      RECT 9.270 1.445 9.670 1.615 ;
+      RECT 14.035 1.445 14.205 2.115 ;
+      RECT 3.165 1.490 3.795 1.660 ;
+      RECT 1.095 1.615 1.265 2.115 ;
+      RECT 5.235 1.615 5.405 2.115 ;
+      RECT 6.155 1.615 6.325 2.115 ;
+      RECT 8.350 1.615 8.520 2.115 ;
+      RECT 9.270 1.615 9.440 2.115 ;
+      RECT 3.165 1.660 3.335 1.740 ;
+      RECT 3.625 1.660 3.795 2.115 ;
+      RECT 0.175 1.785 0.345 2.115 ;
+      RECT 0.635 1.785 0.805 2.295 ;
+      RECT 2.705 1.785 2.875 2.115 ;
+      RECT 4.085 1.785 4.255 2.295 ;
+      RECT 4.775 1.785 4.945 2.295 ;
+      RECT 5.695 1.785 5.865 2.295 ;
+      RECT 6.615 1.785 6.785 2.295 ;
+      RECT 7.890 1.785 8.060 2.295 ;
+      RECT 8.810 1.785 8.980 2.295 ;
+      RECT 9.730 1.785 9.900 2.295 ;
+      RECT 11.300 1.785 11.470 2.295 ;
+      RECT 12.205 1.785 13.285 1.955 ;
+      RECT 13.115 1.955 13.285 2.115 ;
+      RECT 0.000 2.295 14.720 2.465 ;
     LAYER met1 ;
-      RECT 0.315 0.395 0.605 0.440 ;
-      RECT 1.925 0.395 2.215 0.440 ;
-      RECT 2.385 0.395 2.675 0.440 ;
-      RECT 7.215 0.395 7.505 0.440 ;
-      RECT 7.675 0.395 7.965 0.440 ;
-      RECT 13.885 0.395 14.175 0.440 ;
-      RECT 14.775 0.395 15.065 0.625 ;
-      RECT 0.315 0.440 2.215 0.580 ;
-      RECT 2.385 0.440 7.505 0.580 ;
-      RECT 7.675 0.440 14.175 0.580 ;
-      RECT 0.315 0.580 0.605 0.625 ;
-      RECT 1.925 0.580 2.215 0.625 ;
-      RECT 2.385 0.580 2.675 0.625 ;
-      RECT 7.215 0.580 7.505 0.625 ;
-      RECT 7.675 0.580 7.965 0.625 ;
-      RECT 13.885 0.580 14.175 0.625 ;
-      RECT 0.390 0.625 0.530 1.755 ;
-      RECT 14.850 0.625 14.990 1.800 ;
-      RECT 1.235 0.735 1.525 0.780 ;
-      RECT 3.305 0.735 3.595 0.780 ;
-      RECT 14.345 0.735 14.635 0.780 ;
-      RECT 1.235 0.780 14.635 0.920 ;
-      RECT 1.235 0.920 1.525 0.965 ;
-      RECT 3.305 0.920 3.595 0.965 ;
-      RECT 14.345 0.920 14.635 0.965 ;
-      RECT 1.925 1.075 2.215 1.120 ;
-      RECT 2.845 1.075 3.135 1.120 ;
-      RECT 4.565 1.075 4.855 1.120 ;
-      RECT 8.365 1.075 8.655 1.120 ;
-      RECT 1.925 1.120 3.415 1.260 ;
-      RECT 4.565 1.120 13.640 1.260 ;
-      RECT 1.925 1.260 2.215 1.305 ;
-      RECT 2.845 1.260 3.135 1.305 ;
-      RECT 3.275 1.260 3.415 1.800 ;
-      RECT 4.565 1.260 4.855 1.305 ;
-      RECT 8.365 1.260 8.655 1.305 ;
-      RECT 13.500 1.260 13.640 1.415 ;
-      RECT 3.765 1.415 4.055 1.460 ;
-      RECT 12.995 1.415 13.285 1.460 ;
-      RECT 13.425 1.415 13.715 1.460 ;
-      RECT 14.345 1.415 14.635 1.460 ;
-      RECT 3.765 1.460 13.285 1.600 ;
-      RECT 13.425 1.460 14.635 1.600 ;
-      RECT 3.765 1.600 4.055 1.645 ;
-      RECT 12.995 1.600 13.285 1.645 ;
-      RECT 13.425 1.600 13.715 1.645 ;
-      RECT 14.345 1.600 14.635 1.645 ;
-      RECT 0.315 1.755 0.605 1.800 ;
-      RECT 2.845 1.755 3.135 1.800 ;
-      RECT 5.375 1.755 5.665 1.800 ;
-      RECT 6.295 1.755 6.585 1.800 ;
-      RECT 10.315 1.755 10.605 1.800 ;
-      RECT 10.745 1.755 11.035 1.800 ;
-      RECT 12.490 1.755 12.780 1.800 ;
-      RECT 0.315 1.800 3.135 1.940 ;
-      RECT 3.275 1.800 5.665 1.940 ;
-      RECT 6.295 1.800 10.605 1.940 ;
-      RECT 10.745 1.800 14.990 1.940 ;
-      RECT 0.315 1.940 0.605 1.985 ;
-      RECT 2.845 1.940 3.135 1.985 ;
-      RECT 5.375 1.940 5.665 1.985 ;
-      RECT 6.295 1.940 6.585 1.985 ;
-      RECT 10.315 1.940 10.605 1.985 ;
-      RECT 10.745 1.940 11.035 1.985 ;
-      RECT 12.490 1.940 12.780 1.985 ;
+      RECT 14.405 0.380 14.635 0.670 ;
+      RECT 0.115 0.395 0.405 0.440 ;
+      RECT 1.725 0.395 2.015 0.440 ;
+      RECT 2.185 0.395 2.475 0.440 ;
+      RECT 6.955 0.395 7.245 0.440 ;
+      RECT 7.385 0.395 7.675 0.440 ;
+      RECT 13.515 0.395 13.805 0.440 ;
+      RECT 0.115 0.440 2.015 0.580 ;
+      RECT 2.185 0.440 7.245 0.580 ;
+      RECT 7.385 0.440 13.805 0.580 ;
+      RECT 0.115 0.580 0.405 0.625 ;
+      RECT 1.725 0.580 2.015 0.625 ;
+      RECT 2.185 0.580 2.475 0.625 ;
+      RECT 6.955 0.580 7.245 0.625 ;
+      RECT 7.385 0.580 7.675 0.625 ;
+      RECT 13.515 0.580 13.805 0.625 ;
+      RECT 0.190 0.625 0.330 1.755 ;
+      RECT 14.450 0.670 14.590 1.800 ;
+      RECT 1.035 0.735 1.325 0.780 ;
+      RECT 3.105 0.735 3.395 0.780 ;
+      RECT 13.975 0.735 14.265 0.780 ;
+      RECT 1.035 0.780 14.265 0.920 ;
+      RECT 1.035 0.920 1.325 0.965 ;
+      RECT 3.105 0.920 3.395 0.965 ;
+      RECT 13.975 0.920 14.265 0.965 ;
+      RECT 1.725 1.075 2.015 1.120 ;
+      RECT 2.645 1.075 2.935 1.120 ;
+      RECT 4.365 1.075 4.655 1.120 ;
+      RECT 8.060 1.075 8.350 1.120 ;
+      RECT 1.725 1.120 3.215 1.260 ;
+      RECT 4.365 1.120 13.270 1.260 ;
+      RECT 1.725 1.260 2.015 1.305 ;
+      RECT 2.645 1.260 2.935 1.305 ;
+      RECT 3.075 1.260 3.215 1.800 ;
+      RECT 4.365 1.260 4.655 1.305 ;
+      RECT 8.060 1.260 8.350 1.305 ;
+      RECT 13.130 1.260 13.270 1.415 ;
+      RECT 3.565 1.415 3.855 1.460 ;
+      RECT 12.625 1.415 12.915 1.460 ;
+      RECT 13.055 1.415 13.345 1.460 ;
+      RECT 13.975 1.415 14.265 1.460 ;
+      RECT 3.565 1.460 12.915 1.600 ;
+      RECT 13.055 1.460 14.265 1.600 ;
+      RECT 3.565 1.600 3.855 1.645 ;
+      RECT 12.625 1.600 12.915 1.645 ;
+      RECT 13.055 1.600 13.345 1.645 ;
+      RECT 13.975 1.600 14.265 1.645 ;
+      RECT 0.115 1.755 0.405 1.800 ;
+      RECT 2.645 1.755 2.935 1.800 ;
+      RECT 5.175 1.755 5.465 1.800 ;
+      RECT 6.095 1.755 6.385 1.800 ;
+      RECT 10.010 1.755 10.300 1.800 ;
+      RECT 10.440 1.755 10.730 1.800 ;
+      RECT 12.145 1.755 12.435 1.800 ;
+      RECT 0.115 1.800 2.935 1.940 ;
+      RECT 3.075 1.800 5.465 1.940 ;
+      RECT 6.095 1.800 10.300 1.940 ;
+      RECT 10.440 1.800 14.590 1.940 ;
+      RECT 0.115 1.940 0.405 1.985 ;
+      RECT 2.645 1.940 2.935 1.985 ;
+      RECT 5.175 1.940 5.465 1.985 ;
+      RECT 6.095 1.940 6.385 1.985 ;
+      RECT 10.010 1.940 10.300 1.985 ;
+      RECT 10.440 1.940 10.730 1.985 ;
+      RECT 12.145 1.940 12.435 1.985 ;
   END
 END folsa_dfbbp_tg_1
 
