@@ -21,7 +21,6 @@ port Q_N output
 let edge = poly.space/2 + poly.endcap
 let diff_end = licon.w/2 + licon.diff_enc
 let under_pin = li.w/2 + li.space + li.enc_licon_end + licon.w/2
-let low = edge + W(MN4) + poly.space_diff + poly.width/2
 let clear = li.w + li.space
 let step = mcon.w + 2*met1.enc_mcon_end + met1.space
 let jog = mcon.w/2 + met1.enc_mcon_end + met1.space + met1.w/2
