@@ -13,6 +13,7 @@
 
 #include "characterise/cell_spec.h"
 #include "characterise/combinational.h"
+#include "characterise/sequential.h"
 #include "liberty/liberty_writer.h"
 #include "spice/pool.h"
 #include "spice/results.h"
@@ -103,14 +104,20 @@ int characterise_command(const std::vector<std::string>& args) {
         if (cell.name != name) throw Error(name + ": the netlist holds " + cell.name);
         if (!cell.drive.empty() && !tables.loads_pf.count(cell.drive))
             throw Error(name + ": drive " + cell.drive + " has no load index in " + options.tables);
+        if (cell.sequential && (tables.async_slews_ns.empty() || !tables.async_loads_pf.count(cell.drive) ||
+                                tables.constraint_slews_ns.empty()))
+            throw Error(name + ": a flip-flop needs async_slew, async_load " + cell.drive + " and constraint_slew in " +
+                        options.tables);
         cells.push_back(cell);
     }
 
-    // one deck per cell and corner; a cell with no outputs needs none
+    // one deck per cell and corner, two for a flip-flop; a cell with no outputs needs none
     struct Work {
         const CellSpec* cell;
         const Corner* corner;
-        int job = -1;
+        std::string folder;
+        std::vector<int> jobs;
+        FlopFirstResult first;
     };
     std::vector<Work> work;
     std::vector<SpiceJob> jobs;
@@ -118,15 +125,17 @@ int characterise_command(const std::vector<std::string>& args) {
         for (const auto& corner : corners) {
             std::string lib = options.out + "/" + corner.name + "/" + cell.name + ".lib";
             fs::remove(lib);
-            Work item{&cell, &corner};
+            Work item{&cell, &corner, options.work + "/" + corner.name + "/" + cell.name, {}, {}};
             if (cell.has_logic()) {
-                std::string folder = options.work + "/" + corner.name + "/" + cell.name;
-                fs::remove_all(folder);
+                fs::remove_all(item.folder);
+                std::string folder = cell.sequential ? item.folder + "/states" : item.folder;
                 fs::create_directories(folder);
                 CellSpec simulated = cell;
                 simulated.netlist_path = fs::absolute(cell.netlist_path).string();
-                write_file(folder + "/deck.sp", combinational_deck(simulated, corner, tables, options.models));
-                item.job = static_cast<int>(jobs.size());
+                write_file(folder + "/deck.sp", cell.sequential
+                                                     ? flop_first_deck(simulated, corner, tables, options.models)
+                                                     : combinational_deck(simulated, corner, tables, options.models));
+                item.jobs.push_back(static_cast<int>(jobs.size()));
                 jobs.push_back({cell.name + " at " + corner.name, folder});
             }
             work.push_back(item);
@@ -138,27 +147,78 @@ int characterise_command(const std::vector<std::string>& args) {
               << " at once\n" << std::flush;
     auto started = std::chrono::steady_clock::now();
     auto runs = run_pool(jobs, options.jobs, options.ngspice);
+
+    // the values of one run, or an error naming it
+    int failures = 0;
+    double cpu_total = 0;
+    auto values_of = [&](const Work& item, const SpiceRun& run, const std::string& context) {
+        cpu_total += run.cpu_seconds;
+        std::cout << "folsa char: " << context << ": " << seconds(run.wall_seconds) << " wall, "
+                  << seconds(run.cpu_seconds) << " CPU\n";
+        (void)item;
+        if (run.exit_status != 0)
+            throw Error(context + ": ngspice exited with status " + std::to_string(run.exit_status) + ", see " +
+                        run.output_path);
+        return read_spice_output(read_file(run.output_path), context);
+    };
+
+    // flip-flops: the states and side states of the first run give the second deck
+    std::vector<SpiceJob> second_jobs;
+    std::vector<bool> failed(work.size(), false);
+    for (size_t w = 0; w < work.size(); ++w) {
+        Work& item = work[w];
+        if (!item.cell->sequential) continue;
+        std::string context = item.cell->name + " at " + item.corner->name;
+        try {
+            SpiceValues values = values_of(item, runs[item.jobs[0]], context + " (states)");
+            try {
+                item.first = read_flop_first(*item.cell, *item.corner, tables, values);
+            } catch (const std::exception& error) {
+                throw Error(context + ": " + error.what());
+            }
+            std::string folder = item.folder + "/tables";
+            fs::create_directories(folder);
+            CellSpec simulated = *item.cell;
+            simulated.netlist_path = fs::absolute(item.cell->netlist_path).string();
+            write_file(folder + "/deck.sp", flop_table_deck(simulated, *item.corner, tables, options.models, item.first));
+            item.jobs.push_back(static_cast<int>(jobs.size() + second_jobs.size()));
+            second_jobs.push_back({context, folder});
+        } catch (const std::exception& error) {
+            std::cerr << "folsa char: error: " << error.what() << "\n";
+            failed[w] = true;
+            ++failures;
+        }
+    }
+    if (!second_jobs.empty()) {
+        std::cout << "folsa char: " << second_jobs.size() << " more ngspice runs for the flip-flops' tables\n"
+                  << std::flush;
+        auto more = run_pool(second_jobs, options.jobs, options.ngspice);
+        jobs.insert(jobs.end(), second_jobs.begin(), second_jobs.end());
+        runs.insert(runs.end(), more.begin(), more.end());
+    }
     double wall_total = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
 
     // read results and write each library
-    int failures = 0;
-    double cpu_total = 0;
-    for (const auto& item : work) {
+    for (size_t w = 0; w < work.size(); ++w) {
+        if (failed[w]) continue;
+        const Work& item = work[w];
         const CellSpec& cell = *item.cell;
         const Corner& corner = *item.corner;
         std::string context = cell.name + " at " + corner.name;
         std::string lib = options.out + "/" + corner.name + "/" + cell.name + ".lib";
         try {
             CellModel model;
-            if (item.job >= 0) {
-                const SpiceRun& run = runs[item.job];
-                cpu_total += run.cpu_seconds;
-                std::cout << "folsa char: " << context << ": " << seconds(run.wall_seconds) << " wall, "
-                          << seconds(run.cpu_seconds) << " CPU\n";
-                if (run.exit_status != 0)
-                    throw Error(context + ": ngspice exited with status " + std::to_string(run.exit_status) +
-                                ", see " + run.output_path);
-                SpiceValues values = read_spice_output(read_file(run.output_path), context);
+            if (cell.sequential) {
+                SpiceValues values = values_of(item, runs[item.jobs.at(1)], context + " (tables)");
+                double cpu = runs[item.jobs[0]].cpu_seconds + runs[item.jobs[1]].cpu_seconds;
+                std::cout << "folsa char: " << context << ": " << seconds(cpu) << " CPU in both runs\n";
+                try {
+                    model = read_flop_tables(cell, corner, tables, item.first, values);
+                } catch (const std::exception& error) {
+                    throw Error(context + ": " + error.what());
+                }
+            } else if (!item.jobs.empty()) {
+                SpiceValues values = values_of(item, runs[item.jobs[0]], context);
                 try {
                     model = read_combinational(cell, corner, tables, values);
                 } catch (const std::exception& error) {

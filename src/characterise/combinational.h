@@ -35,8 +35,27 @@ struct PinCapacitance {
 
 struct LeakageState {
     std::map<std::string, bool> inputs;
+    std::map<std::string, bool> outputs;  // flip-flops only
     std::string when;  // empty for a cell with no inputs
     double power_nw = 0;
+};
+
+// a flip-flop's arc from a clock or an asynchronous pin to an output
+struct SequentialArc {
+    std::string related, output;
+    std::string timing_type, timing_sense;  // rising_edge, preset or clear
+    bool rise = false, fall = false;         // output edges the arc has
+    bool reduced = false;                    // on the asynchronous index
+    Table cell_rise, cell_fall, rise_transition, fall_transition;
+    Table rise_power, fall_power;
+};
+
+// setup, hold, recovery, removal (constrained slew by related slew) or a
+// minimum pulse width (related slew), rise and fall by the constrained edge
+struct Constraint {
+    std::string pin, related, timing_type;
+    bool rise = false, fall = false;
+    Table rise_constraint, fall_constraint;
 };
 
 struct CellModel {
@@ -44,6 +63,9 @@ struct CellModel {
     Corner corner;
     std::vector<double> slews_ns, loads_pf;
     std::vector<ArcModel> arcs;
+    std::vector<SequentialArc> sequential_arcs;
+    std::vector<Constraint> constraints;
+    std::vector<std::string> notes;  // header remarks, such as a table shrunk for the budget
     std::map<std::string, PinCapacitance> capacitance;
     std::vector<LeakageState> leakage;
     double cell_leakage_nw = 0;

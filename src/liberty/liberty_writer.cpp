@@ -2,6 +2,7 @@
 
 #include "liberty/liberty_writer.h"
 
+#include <algorithm>
 #include <cstdio>
 #include <sstream>
 
@@ -31,6 +32,135 @@ void write_table(std::ostream& out, const std::string& name, const std::string& 
     }
     out << ");\n";
     out << indent << "}\n";
+}
+
+void write_index_table(std::ostream& out, const std::string& name, const std::string& template_name,
+                       const Table& table, const std::string& indent) {
+    out << indent << name << " (\"" << template_name << "\") {\n";
+    out << indent << "    index_1 (\"" << index_text(table.index_1) << "\");\n";
+    out << indent << "    values (\"" << index_text(table.values.at(0)) << "\");\n";
+    out << indent << "}\n";
+}
+
+// a width table has one value a point of index_1
+Table as_row(const Table& table) {
+    Table row = table;
+    row.values.assign(1, {});
+    for (const auto& values : table.values) row.values[0].push_back(values.at(0));
+    return row;
+}
+
+void write_input_head(std::ostream& out, const CellModel& model, const std::string& input, bool clock) {
+    const auto& capacitance = model.capacitance.at(input);
+    out << "        pin (\"" << input << "\") {\n";
+    out << "            direction : \"input\";\n";
+    if (clock) out << "            clock : \"true\";\n";
+    out << "            related_power_pin : \"VPWR\";\n";
+    out << "            related_ground_pin : \"VGND\";\n";
+    out << "            capacitance : " << number((capacitance.rise_pf + capacitance.fall_pf) / 2) << ";\n";
+    out << "            rise_capacitance : " << number(capacitance.rise_pf) << ";\n";
+    out << "            fall_capacitance : " << number(capacitance.fall_pf) << ";\n";
+    out << "            max_transition : " << number(model.slews_ns.back()) << ";\n";
+}
+
+void write_pg_pins(std::ostream& out) {
+    out << "        pg_pin (\"VPWR\") {\n            pg_type : \"primary_power\";\n"
+           "            voltage_name : \"VPWR\";\n        }\n";
+    out << "        pg_pin (\"VGND\") {\n            pg_type : \"primary_ground\";\n"
+           "            voltage_name : \"VGND\";\n        }\n";
+    out << "        pg_pin (\"VPB\") {\n            pg_type : \"nwell\";\n"
+           "            physical_connection : \"device_layer\";\n            voltage_name : \"VPB\";\n        }\n";
+    out << "        pg_pin (\"VNB\") {\n            pg_type : \"pwell\";\n"
+           "            physical_connection : \"device_layer\";\n            voltage_name : \"VNB\";\n        }\n";
+}
+
+// a flip-flop: ff group, inputs with their constraints, outputs with their arcs
+void write_flip_flop(std::ostream& out, const CellModel& model) {
+    const CellSpec& cell = model.cell;
+    const auto& ff = cell.flip_flop;
+    std::string drive = cell.drive;
+    std::string size = std::to_string(model.slews_ns.size()) + "x" + std::to_string(model.loads_pf.size());
+    const std::string indent = "                ";
+
+    out << "        ff (\"" << ff.state << "\", \"" << ff.state_inverse << "\") {\n";
+    out << "            clocked_on : \"" << ff.clock << "\";\n";
+    out << "            next_state : \"" << ff.data << "\";\n";
+    out << "            clear : \"!" << ff.clear << "\";\n";
+    out << "            preset : \"!" << ff.preset << "\";\n";
+    out << "            clear_preset_var1 : \"" << ff.clear_preset_var1 << "\";\n";
+    out << "            clear_preset_var2 : \"" << ff.clear_preset_var2 << "\";\n";
+    out << "        }\n";
+    write_pg_pins(out);
+
+    // inputs, alphabetical, with the constraints that they carry
+    std::vector<std::string> inputs = cell.inputs;
+    std::sort(inputs.begin(), inputs.end());
+    for (const auto& input : inputs) {
+        write_input_head(out, model, input, input == ff.clock);
+        for (const auto& constraint : model.constraints) {
+            if (constraint.pin != input) continue;
+            bool width = constraint.timing_type == "min_pulse_width";
+            const Table& table = constraint.rise ? constraint.rise_constraint : constraint.fall_constraint;
+            std::string template_name = width ? "width_" + std::to_string(table.index_1.size())
+                                              : "constraint_" + std::to_string(table.index_1.size()) + "x" +
+                                                    std::to_string(table.index_2.size());
+            out << "            timing () {\n";
+            out << "                related_pin : \"" << constraint.related << "\";\n";
+            out << "                timing_type : \"" << constraint.timing_type << "\";\n";
+            if (width) {
+                if (constraint.rise) write_index_table(out, "rise_constraint", template_name, as_row(constraint.rise_constraint), indent);
+                if (constraint.fall) write_index_table(out, "fall_constraint", template_name, as_row(constraint.fall_constraint), indent);
+            } else {
+                if (constraint.rise) write_table(out, "rise_constraint", template_name, constraint.rise_constraint, indent);
+                if (constraint.fall) write_table(out, "fall_constraint", template_name, constraint.fall_constraint, indent);
+            }
+            out << "            }\n";
+        }
+        out << "        }\n";
+    }
+
+    // outputs
+    for (const auto& output : cell.outputs) {
+        out << "        pin (\"" << output.pin << "\") {\n";
+        out << "            direction : \"output\";\n";
+        out << "            function : \"" << output.function.text() << "\";\n";
+        out << "            related_power_pin : \"VPWR\";\n";
+        out << "            related_ground_pin : \"VGND\";\n";
+        out << "            max_capacitance : " << number(model.loads_pf.back()) << ";\n";
+        for (const auto& arc : model.sequential_arcs) {
+            if (arc.output != output.pin) continue;
+            std::string delay_template = "delay_" + drive + "_" +
+                                         (arc.reduced ? std::to_string(arc.cell_rise.index_1.size()) + "x" +
+                                                            std::to_string(arc.cell_rise.index_2.size())
+                                                      : size);
+            out << "            timing () {\n";
+            out << "                related_pin : \"" << arc.related << "\";\n";
+            out << "                timing_sense : \"" << arc.timing_sense << "\";\n";
+            out << "                timing_type : \"" << arc.timing_type << "\";\n";
+            if (arc.rise) {
+                write_table(out, "cell_rise", delay_template, arc.cell_rise, indent);
+                write_table(out, "rise_transition", delay_template, arc.rise_transition, indent);
+            }
+            if (arc.fall) {
+                write_table(out, "cell_fall", delay_template, arc.cell_fall, indent);
+                write_table(out, "fall_transition", delay_template, arc.fall_transition, indent);
+            }
+            out << "            }\n";
+        }
+        for (const auto& arc : model.sequential_arcs) {
+            if (arc.output != output.pin) continue;
+            std::string energy_template = "energy_" + drive + "_" +
+                                          (arc.reduced ? std::to_string(arc.rise_power.index_1.size()) + "x" +
+                                                             std::to_string(arc.rise_power.index_2.size())
+                                                       : size);
+            out << "            internal_power () {\n";
+            out << "                related_pin : \"" << arc.related << "\";\n";
+            if (arc.rise) write_table(out, "rise_power", energy_template, arc.rise_power, indent);
+            if (arc.fall) write_table(out, "fall_power", energy_template, arc.fall_power, indent);
+            out << "            }\n";
+        }
+        out << "        }\n";
+    }
 }
 
 void write_header(std::ostream& out, const CellModel& model, const IndexTables& tables) {
@@ -72,7 +202,9 @@ void write_header(std::ostream& out, const CellModel& model, const IndexTables& 
 std::string liberty_text(const CellModel& model, const IndexTables& tables, const std::string& source_comment) {
     const CellSpec& cell = model.cell;
     std::ostringstream out;
-    out << "/* " << cell.name << " at " << model.corner.name << ", " << source_comment << " */\n";
+    out << "/* " << cell.name << " at " << model.corner.name << ", " << source_comment;
+    for (const auto& note : model.notes) out << "; " << note;
+    out << " */\n";
     write_header(out, model, tables);
 
     // templates of every drive, so that every file of a corner has one header
@@ -90,6 +222,35 @@ std::string liberty_text(const CellModel& model, const IndexTables& tables, cons
         out << "        variable_2 : \"total_output_net_capacitance\";\n";
         out << "        index_1 (\"" << index_text(tables.slews_ns) << "\");\n";
         out << "        index_2 (\"" << index_text(loads) << "\");\n";
+        out << "    }\n";
+    }
+    std::string reduced = std::to_string(tables.async_slews_ns.size()) + "x";
+    for (const auto& [drive, loads] : tables.async_loads_pf) {
+        std::string suffix = drive + "_" + reduced + std::to_string(loads.size());
+        out << "    lu_table_template (\"delay_" << suffix << "\") {\n";
+        out << "        variable_1 : \"input_net_transition\";\n";
+        out << "        variable_2 : \"total_output_net_capacitance\";\n";
+        out << "        index_1 (\"" << index_text(tables.async_slews_ns) << "\");\n";
+        out << "        index_2 (\"" << index_text(loads) << "\");\n";
+        out << "    }\n";
+        out << "    power_lut_template (\"energy_" << suffix << "\") {\n";
+        out << "        variable_1 : \"input_transition_time\";\n";
+        out << "        variable_2 : \"total_output_net_capacitance\";\n";
+        out << "        index_1 (\"" << index_text(tables.async_slews_ns) << "\");\n";
+        out << "        index_2 (\"" << index_text(loads) << "\");\n";
+        out << "    }\n";
+    }
+    if (!tables.constraint_slews_ns.empty()) {
+        std::string count = std::to_string(tables.constraint_slews_ns.size());
+        out << "    lu_table_template (\"constraint_" << count << "x" << count << "\") {\n";
+        out << "        variable_1 : \"constrained_pin_transition\";\n";
+        out << "        variable_2 : \"related_pin_transition\";\n";
+        out << "        index_1 (\"" << index_text(tables.constraint_slews_ns) << "\");\n";
+        out << "        index_2 (\"" << index_text(tables.constraint_slews_ns) << "\");\n";
+        out << "    }\n";
+        out << "    lu_table_template (\"width_" << count << "\") {\n";
+        out << "        variable_1 : \"related_pin_transition\";\n";
+        out << "        index_1 (\"" << index_text(tables.constraint_slews_ns) << "\");\n";
         out << "    }\n";
     }
     std::string suffix = cell.drive + "_" + size + std::to_string(model.loads_pf.size());
@@ -110,27 +271,19 @@ std::string liberty_text(const CellModel& model, const IndexTables& tables, cons
         }
     }
 
+    if (cell.sequential) {
+        write_flip_flop(out, model);
+        out << "    }\n";
+        out << "}\n";
+        return out.str();
+    }
+
     // supply pins
-    out << "        pg_pin (\"VPWR\") {\n            pg_type : \"primary_power\";\n"
-           "            voltage_name : \"VPWR\";\n        }\n";
-    out << "        pg_pin (\"VGND\") {\n            pg_type : \"primary_ground\";\n"
-           "            voltage_name : \"VGND\";\n        }\n";
-    out << "        pg_pin (\"VPB\") {\n            pg_type : \"nwell\";\n"
-           "            physical_connection : \"device_layer\";\n            voltage_name : \"VPB\";\n        }\n";
-    out << "        pg_pin (\"VNB\") {\n            pg_type : \"pwell\";\n"
-           "            physical_connection : \"device_layer\";\n            voltage_name : \"VNB\";\n        }\n";
+    write_pg_pins(out);
 
     // inputs
     for (const auto& input : cell.inputs) {
-        const auto& capacitance = model.capacitance.at(input);
-        out << "        pin (\"" << input << "\") {\n";
-        out << "            direction : \"input\";\n";
-        out << "            related_power_pin : \"VPWR\";\n";
-        out << "            related_ground_pin : \"VGND\";\n";
-        out << "            capacitance : " << number((capacitance.rise_pf + capacitance.fall_pf) / 2) << ";\n";
-        out << "            rise_capacitance : " << number(capacitance.rise_pf) << ";\n";
-        out << "            fall_capacitance : " << number(capacitance.fall_pf) << ";\n";
-        out << "            max_transition : " << number(model.slews_ns.back()) << ";\n";
+        write_input_head(out, model, input, false);
         out << "        }\n";
     }
 

@@ -1,6 +1,10 @@
 #!/usr/bin/env bash
 # mutating_ngspice: runs ngspice, then damages its output as FOLSA_MUTATION asks
 set -uo pipefail
+# seed the leakage point of state 4 (Q high) with the voltages of state 3 (Q low)
+if [ "${FOLSA_MUTATION:-none}" = seed ]; then
+    sed -i '/^echo folsa point leakage:4$/,/^op$/s/=\$s4_/=$s3_/' deck.sp
+fi
 ngspice "$@" > real.out 2>&1
 status=$?
 case "${FOLSA_MUTATION:-none}" in
@@ -13,6 +17,12 @@ case "${FOLSA_MUTATION:-none}" in
     error)   sed '/^folsa point A:Y:0:1$/a Error: measure  delay2  trig(TRIG) : out of interval' real.out ;;
     # the run stops early
     cut)     sed '/^folsa point leakage:1$/,$d' real.out ;;
+    seed)    cat real.out ;;
+    # a flip-flop's state voltage garbled, its leakage and side state lost, its run cut
+    ff_garble)  sed 's/^\(folsa value state:7:3 \).*/\10.9.1/' real.out ;;
+    ff_missing) sed '/^folsa value leakage:9:power /d' real.out ;;
+    ff_side)    sed '/^folsa value side:SET_B:2:delay:Q /d' real.out ;;
+    ff_cut)     sed '/^folsa point leakage:12$/,$d' real.out ;;
     *)       echo "unknown mutation ${FOLSA_MUTATION}" >&2; exit 2 ;;
 esac
 exit $status

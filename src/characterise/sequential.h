@@ -1,0 +1,65 @@
+// Flip-flop characterisation
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterise/combinational.h"
+
+namespace folsa {
+
+// a settled state of a flip-flop: every input's level and each output's
+struct FlopState {
+    std::map<std::string, bool> inputs;
+    std::map<std::string, bool> outputs;
+    std::string when;  // inputs, then outputs
+};
+
+// every state the cell can hold, the first input as the most significant bit
+std::vector<FlopState> flop_states(const CellSpec& cell);
+
+// one trial of a search: the constraint or width tried, and whether the cell worked
+struct SearchTrial {
+    double at = 0;
+    bool pass = false;
+};
+
+// The least value at which the cell worked. Every failing trial must lie
+// below every passing one, and both kinds must be present: a search whose
+// bracket never held the edge is an error, never an end of the bracket.
+double search_result(const std::vector<SearchTrial>& trials, const std::string& what);
+
+// the index of the largest delay, or an error for a delay that is not positive
+size_t slowest_side_state(const std::vector<double>& delays, const std::string& what);
+
+// what the first run gives: each state's net voltages, leakage, input
+// capacitance and the side state of each asynchronous arc
+struct FlopFirstResult {
+    std::vector<std::string> nets;  // state nets, outputs first
+    std::vector<FlopState> states;
+    std::vector<std::vector<double>> voltages;  // per state, per net
+    std::vector<LeakageState> leakage;
+    double cell_leakage_nw = 0;
+    std::map<std::string, PinCapacitance> capacitance;
+    std::map<std::string, size_t> side_state;  // "PIN:OUTPUT" to a (clock, data) index, 0 to 3
+};
+
+// the nets of the extracted netlist whose voltages make a state: every net
+// that is not an input or supply port
+std::vector<std::string> state_nets(const CellSpec& cell);
+
+// the first ngspice deck: states, leakage, capacitance and side states
+std::string flop_first_deck(const CellSpec& cell, const Corner& corner, const IndexTables& tables,
+                            const std::string& models_path);
+FlopFirstResult read_flop_first(const CellSpec& cell, const Corner& corner, const IndexTables& tables,
+                                const SpiceValues& values);
+
+// the second deck: delay tables, constraints and pulse widths, each trial
+// starting from a state of the first run
+std::string flop_table_deck(const CellSpec& cell, const Corner& corner, const IndexTables& tables,
+                            const std::string& models_path, const FlopFirstResult& first);
+CellModel read_flop_tables(const CellSpec& cell, const Corner& corner, const IndexTables& tables,
+                           const FlopFirstResult& first, const SpiceValues& values);
+
+}  // namespace folsa

@@ -1,0 +1,96 @@
+// Flip-flop search and side-state tests
+
+#include <cmath>
+#include <functional>
+#include <iostream>
+#include <limits>
+#include <string>
+#include <vector>
+
+#include "characterise/sequential.h"
+#include "spice/results.h"
+
+namespace {
+
+int failures = 0;
+
+void check(bool ok, const std::string& name, const std::string& detail = "") {
+    std::cout << (ok ? "ok: " : "FAIL: ") << name << (detail.empty() ? "" : " (" + detail + ")") << "\n";
+    if (!ok) ++failures;
+}
+
+// the call must throw an error that holds words
+void refuses(const std::string& name, const std::string& words, const std::function<void()>& call) {
+    try {
+        call();
+        check(false, name, "no error");
+    } catch (const std::exception& error) {
+        std::string message = error.what();
+        check(message.find(words) != std::string::npos, name, message);
+    }
+}
+
+std::vector<folsa::SearchTrial> trials(const std::vector<std::pair<double, bool>>& list) {
+    std::vector<folsa::SearchTrial> result;
+    for (const auto& [at, pass] : list) result.push_back({at, pass});
+    return result;
+}
+
+}  // namespace
+
+int main() {
+    using folsa::search_result;
+    using folsa::slowest_side_state;
+
+    // bisection: the least passing trial, whatever the order of the trials
+    std::cout << "search results\n";
+    check(search_result(trials({{-1e-10, false}, {2e-10, true}, {5e-11, true}, {2.5e-11, false}, {3.7e-11, true}}),
+                        "edge") == 3.7e-11,
+          "least passing trial above the greatest failing one");
+    check(search_result(trials({{3e-10, true}, {1e-10, false}}), "edge") == 3e-10, "a bracket alone");
+
+    // a bracket that does not hold the edge fails, never giving an end
+    refuses("every trial passes", "does not hold the edge, every trial works", [] {
+        search_result(trials({{-3e-10, true}, {3e-10, true}, {-9e-10, true}}), "setup:rise:0:0");
+    });
+    refuses("every trial fails", "does not hold the edge, every trial fails", [] {
+        search_result(trials({{-3e-10, false}, {3e-10, false}, {1.5e-9, false}}), "hold:fall:1:2");
+    });
+    refuses("fail above a pass", "fails at 2e-10 s but works at 1e-10 s", [] {
+        search_result(trials({{0, false}, {1e-10, true}, {2e-10, false}, {3e-10, true}}), "removal");
+    });
+    refuses("no trial", "no trial", [] { search_result({}, "width"); });
+    refuses("a trial with no value", "trial 1 has no value", [] {
+        search_result(trials({{0, false}, {std::numeric_limits<double>::quiet_NaN(), true}}), "width");
+    });
+
+    // side states: the largest delay, placed first, last and between
+    std::cout << "side states\n";
+    check(slowest_side_state({1e-10, 2e-10, 3e-10, 4e-10}, "rising") == 3, "slowest last");
+    check(slowest_side_state({4e-10, 3e-10, 2e-10, 1e-10}, "falling") == 0, "slowest first");
+    check(slowest_side_state({2e-10, 5e-10, 1e-10, 3e-10}, "between") == 1, "slowest second");
+    check(slowest_side_state({2e-10, 3e-10, 5e-10, 1e-10}, "between") == 2, "slowest third");
+    refuses("a delay that is not positive", "is not positive", [] { slowest_side_state({3e-10, 0, 2e-10, 1e-10}, "zero"); });
+    refuses("a delay that is no number", "is not positive", [] {
+        slowest_side_state({3e-10, std::numeric_limits<double>::quiet_NaN(), 2e-10, 1e-10}, "nan");
+    });
+    refuses("no side state", "no side state", [] { slowest_side_state({}, "none"); });
+
+    // the output reader stops on garbled and missing values of a search
+    std::cout << "search output\n";
+    refuses("garbled trial value", "setup:rise:0:0:at:3 is not a number", [] {
+        folsa::read_spice_output("folsa point setup:rise:0:0\nfolsa value setup:rise:0:0:at:3 1.2.3e-10\nfolsa done\n",
+                                 "folsa_dfbbp_tg_1 at tt_025C_1v80");
+    });
+    refuses("trial without a value", "setup:rise:0:0:q:3 has no value", [] {
+        folsa::read_spice_output("folsa point setup:rise:0:0\nfolsa value setup:rise:0:0:q:3\nfolsa done\n",
+                                 "folsa_dfbbp_tg_1 at tt_025C_1v80");
+    });
+    refuses("missing trial", "missing measurement setup:rise:0:0:pass:2", [] {
+        auto values = folsa::read_spice_output("folsa value setup:rise:0:0:pass:1 1\nfolsa done\n", "ff");
+        values.at("setup:rise:0:0:pass:2");
+    });
+
+    std::cout << (failures ? "FAIL: " + std::to_string(failures) + " checks failed\n" : "all checks passed\n");
+    return failures ? 1 : 0;
+}
