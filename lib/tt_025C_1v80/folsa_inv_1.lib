@@ -55,6 +55,28 @@ library ("folsa_tt_025C_1v80") {
         index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
         index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12, 0.3");
     }
+    lu_table_template ("delay_x1_5x5") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
+        index_2 ("0.0005, 0.004, 0.01, 0.06, 0.15");
+    }
+    power_lut_template ("energy_x1_5x5") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
+        index_2 ("0.0005, 0.004, 0.01, 0.06, 0.15");
+    }
+    lu_table_template ("constraint_3x3") {
+        variable_1 : "constrained_pin_transition";
+        variable_2 : "related_pin_transition";
+        index_1 ("0.01, 0.15, 1.2");
+        index_2 ("0.01, 0.15, 1.2");
+    }
+    lu_table_template ("width_3") {
+        variable_1 : "related_pin_transition";
+        index_1 ("0.01, 0.15, 1.2");
+    }
     cell ("folsa_inv_1") {
         area : 3.2844;
         cell_leakage_power : 0.0013784;

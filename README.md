@@ -143,6 +143,45 @@ Each cell has a file `cells/CELL.char` that gives the function of each output in
 
 Every transient window ends with the output checked to lie within 2 % of its rail, so a window too short for its load stops the run. A leakage whose magnitude is below gmin V^2 (3.2 fW at 1.8 V) is below what the operating point resolves and is written as 0. folsa_conb_1 is the only cell where this happens, because no device of it has a voltage across it.
 
+### Flip-flops
+
+A flip-flop's `.char` file gives its `ff` group in Liberty's words, one statement a line, and each output as one of the two state variables:
+
+```
+cell folsa_dfbbp_tg_1
+ff IQ IQ_N
+clocked_on CLK
+next_state D
+clear !RESET_B
+preset !SET_B
+clear_preset_var1 L
+clear_preset_var2 L
+function Q IQ
+function Q_N IQ_N
+drive x1
+```
+
+The clock must be one input pin, taken on its rising edge, and clear and preset must each be one active-low pin. `folsa char` refuses any other form, a statement outside an `ff` group, a missing statement, a pin with two roles and an output that is not exactly one state variable.
+
+A flip-flop takes two ngspice processes at each corner. The first writes every state that the cell can hold, each by a transient from all nets at 0 in which clear or preset is held low and then released. It then takes the leakage, the input capacitance and the side states of the asynchronous arcs from these states. The second process holds the delay tables and the searches. Every trial of either process is a short transient that starts from one of the stored states, set with `.ic` on every net of the extracted netlist, and its window is sized to its slews and load.
+
+| figure | method |
+|---|---|
+| CLK to Q and Q_N | 7 x 7, input slew by load, one trial for each output edge |
+| SET_B and RESET_B to Q and Q_N | 5 x 5 on `async_slew` and `async_load` of `tech/char.tables`, at the slowest side state |
+| side state | of the four levels of CLK and D, the one with the largest delay at the middle point of the 5 x 5 table, for each input and output |
+| setup and hold of D, recovery and removal of SET_B and RESET_B | 3 x 3 on `constraint_slew`, constrained slew by related slew, by search |
+| minimum pulse width | CLK high and low, SET_B and RESET_B low, on the three `constraint_slew` values, by search |
+| pin capacitance | charge over swing at the middle slew, the pin going out and back while the outputs hold |
+| internal energy | as for the combinational cells, the whole energy of each output change on the tables of both outputs |
+| leakage | a DC operating point at gmin 1e-15 S for each state, with Q and Q_N in its `when` |
+
+Each search looks for the least constraint or width at which the cell stores the expected level, with Q and Q_N within 10 % of their rails at the end of a window that lasts 1 ns after the later edge. Its bracket is centred on the result of the neighbouring table point (the first point starts from -0.3 to 0.3 ns, or 5 ps to 0.5 ns for a width), both ends are simulated, and the bracket is moved at most 4 times while one end lies on the wrong side. It then halves the bracket until it is 1 ps wide or 12 steps are made. The value written is the least one at which the cell worked. The search fails, and no Liberty is written, when no trial worked or none failed, or when a trial failed above one that worked. A pulse narrower than its ramp is a triangle with the same 50 % width.
+
+The leakage state's stored voltages are set as `.nodeset` for its operating point. Q and Q_N are checked against the state before the figure is taken, so a wrong level stops the run. The same check applies to every stored state after its writing transient.
+
+A flip-flop characterises in about 190 s of CPU at each corner (tt_025C_1v80 and ss_100C_1v60, measured on two cores), which is the budget of a flip-flop. A table shrunk to meet it is named in the first line of the Liberty file.
+
 An ngspice error or warning line, a measurement line that does not parse, a missing measurement and a run that ends early each stop `folsa char`. The message names the cell, the corner and the arc and table point, and no Liberty is written for that cell and corner. The one warning that is let through is BSIM4's "Eta0 is negative", which the kit's ss models print for some bins.
 
 `folsa merge` joins the per-cell files of one corner into `build/lib/folsa_CORNER.lib`. `folsa verilog` writes each cell's model from the typical Liberty, and each delay of its `specify` block is the middle entry of a named table, which a comment beside it names.

@@ -2,6 +2,22 @@
 
 `folsa char` writes one Liberty file for each cell and corner, `build/lib/CORNER/CELL.lib`, and each file is a whole library with its own header. Two commands work from these files. `folsa merge` joins the files of one corner into one library for Yosys and OpenROAD, and `folsa verilog` writes a functional model of each cell with its path delays.
 
+## Tables of a flip-flop
+
+A flip-flop's file holds the `ff` group, a leakage state for every input vector and state, with Q and Q_N in its `when`, and the tables below. The pins are written in the order CLK, D, RESET_B, SET_B, Q, Q_N. How each figure is simulated is described in the README's Characterisation section.
+
+| pin | timing_type | tables | template |
+|---|---|---|---|
+| CLK | `min_pulse_width` | `rise_constraint` (high pulse), `fall_constraint` (low pulse) | `width_3` |
+| D | `setup_rising`, `hold_rising` | `rise_constraint` (D rising), `fall_constraint` (D falling) | `constraint_3x3` |
+| RESET_B, SET_B | `recovery_rising`, `removal_rising` | `rise_constraint` (the release) | `constraint_3x3` |
+| RESET_B, SET_B | `min_pulse_width` | `fall_constraint` (low pulse) | `width_3` |
+| Q, Q_N from CLK | `rising_edge`, `non_unate` | `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition` | `delay_x1_7x7` |
+| Q from SET_B, Q_N from RESET_B | `preset`, `negative_unate` | `cell_rise`, `rise_transition` | `delay_x1_5x5` |
+| Q from RESET_B, Q_N from SET_B | `clear`, `positive_unate` | `cell_fall`, `fall_transition` | `delay_x1_5x5` |
+
+Each output has an `internal_power` group for CLK, SET_B and RESET_B with the edges of its timing arcs, on the `energy_` template of the same size. The 5 x 5, 3 x 3 and width templates take their index values from `async_slew`, `async_load` and `constraint_slew` in `tech/char.tables`, and every file of a corner carries them, so that the headers stay alike for `folsa merge`.
+
 ## Merging one corner
 
 ```
