@@ -69,7 +69,7 @@ double step_of(double load_pf, double window_ns_per_pf) {
     return std::min(std::max(edge / 15, 1e-12), 20e-12);
 }
 
-const double kSearchStep = 5e-12;
+const double kSearchStep = 10e-12;
 
 // the roles of a flip-flop's pins
 struct Roles {
@@ -171,7 +171,7 @@ void write_waves(std::ostream& deck, const CellSpec& cell, const std::map<std::s
 }
 
 // the deck's circuit: sources, cell, loads, and each state net held by
-// .ic and seeded by .nodeset from the parameters st_N
+// .ic from the parameter st_N and seeded by .nodeset from ns_N
 void write_circuit(std::ostream& deck, const CellSpec& cell, const Corner& corner, const std::string& models_path,
                    const std::vector<std::string>& nets, const std::string& title) {
     deck << "* " << cell.name << " at " << corner.name << ", " << title << ", written by folsa char\n";
@@ -179,7 +179,7 @@ void write_circuit(std::ostream& deck, const CellSpec& cell, const Corner& corne
     deck << ".include \"" << cell.netlist_path << "\"\n";
     deck << ".temp " << number(corner.temperature) << "\n";
     deck << ".param vdd=" << number(corner.vdd) << "\n";
-    for (size_t i = 0; i < nets.size(); ++i) deck << ".param st_" << i << "=0\n";
+    for (size_t i = 0; i < nets.size(); ++i) deck << ".param st_" << i << "=0 ns_" << i << "=0\n";
     deck << "Vvpwr VPWR 0 {vdd}\n";
     deck << "Vvgnd VGND 0 0\n";
     for (const auto& input : cell.inputs) deck << "V" << input << " " << input << " 0 pwl(0 0 1 0 2 0 3 0 4 0 5 0)\n";
@@ -190,7 +190,7 @@ void write_circuit(std::ostream& deck, const CellSpec& cell, const Corner& corne
     for (size_t i = 0; i < nets.size(); ++i) {
         std::string probe = cell.output(nets[i]) ? nets[i] : "xcell." + nets[i];
         deck << ".ic v(" << probe << ")={st_" << i << "}\n";
-        deck << ".nodeset v(" << probe << ")={st_" << i << "}\n";
+        deck << ".nodeset v(" << probe << ")={ns_" << i << "}\n";
     }
     deck << ".control\n";
     deck << "set num_threads=1\n";
@@ -200,9 +200,11 @@ std::string probe_of(const CellSpec& cell, const std::string& net) {
     return cell.output(net) ? net : "xcell." + net;
 }
 
-// the levels of a state, loaded by reset
+// the levels of a state, loaded by reset as the initial condition of a
+// transient and the seed of an operating point
 void write_state(std::ostream& deck, const std::vector<std::string>& values) {
     for (size_t i = 0; i < values.size(); ++i) deck << "alterparam st_" << i << "=" << values[i] << "\n";
+    for (size_t i = 0; i < values.size(); ++i) deck << "alterparam ns_" << i << "=" << values[i] << "\n";
     deck << "reset\n";
 }
 
@@ -849,7 +851,7 @@ std::string flop_table_deck(const CellSpec& cell, const Corner& corner, const In
                     high = number(kind.pulse ? kFirstWidthHigh : kFirstConstraintHigh);
                 } else {
                     std::string neighbour = j > 0 ? result_name(kind.name, i, j - 1) : result_name(kind.name, i - 1, 0);
-                    double half = 10e-12 + 0.1 * (pin_ramp + related_ramp);
+                    double half = 10e-12 + 0.05 * (pin_ramp + related_ramp);
                     low = "$" + neighbour + " - " + number(half);
                     high = "$" + neighbour + " + " + number(half);
                 }

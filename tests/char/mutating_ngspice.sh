@@ -3,7 +3,7 @@
 set -uo pipefail
 # seed the leakage point of state 4 (Q high) with the voltages of state 3 (Q low)
 if [ "${FOLSA_MUTATION:-none}" = seed ]; then
-    sed -i '/^echo folsa point leakage:4$/,/^op$/s/=\$s4_/=$s3_/' deck.sp
+    sed -i '/^echo folsa point leakage:4$/,/^op$/s/^alterparam \(ns_[0-9]*\)=\$s4_/alterparam \1=$s3_/' deck.sp
 fi
 ngspice "$@" > real.out 2>&1
 status=$?
