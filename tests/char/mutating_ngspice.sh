@@ -23,6 +23,7 @@ case "${FOLSA_MUTATION:-none}" in
     ff_missing) sed '/^folsa value leakage:9:power /d' real.out ;;
     ff_side)    sed '/^folsa value side:SET_B:2:delay:Q /d' real.out ;;
     ff_cut)     sed '/^folsa point leakage:12$/,$d' real.out ;;
+    ff_error)   sed '/^folsa point side:SET_B:1$/a Error: measure  d_q  trig(TARG) : out of interval' real.out ;;
     *)       echo "unknown mutation ${FOLSA_MUTATION}" >&2; exit 2 ;;
 esac
 exit $status

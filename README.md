@@ -116,7 +116,7 @@ make test
 | `build/lib/folsa_CORNER.lib` | the cells of one corner merged, for Yosys and OpenROAD |
 | `build/verilog/CELL.v` | Verilog model with a `specify` block from the typical Liberty |
 
-`make test` builds the same, runs `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and characterises the cells (`make char`). It then runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size, antenna areas and cell facts, the NPC derivation, the tap's body ties (until a routed block judges them) and the bound of its tie resistance, `folsa_inv_1` generated from `tech/row8t.template`, and every cell regenerated with `licon.gate_space` widened by 10 nm, which must move each changed edge by exactly 10 nm along x and stay clean in Magic's DRC. The characterisation tests are in ctest too: the stops of `folsa char` on damaged ngspice output, the Liberty reader, merge and models, each specify delay against its Liberty entry, `folsa_inv_1`'s delay against a hand calculation, and the committed `lib/` and `verilog/` against the fresh build byte for byte. It then runs the rule tests, signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`.
+`make test` builds the same, runs `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and characterises the cells (`make char`). It then runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size, antenna areas and cell facts, the NPC derivation, the tap's body ties (until a routed block judges them) and the bound of its tie resistance, `folsa_inv_1` generated from `tech/row8t.template`, and every cell regenerated with `licon.gate_space` widened by 10 nm, which must move each changed edge by exactly 10 nm along x and stay clean in Magic's DRC. The characterisation tests are in ctest too: the stops of `folsa char` on damaged ngspice output and, for the flip-flop, on a wrong leakage seed, its refusals of garbled `.char` forms, the flip-flop's search and side-state choice (`sequential_units`), the Liberty reader, merge and models, each specify delay against its Liberty entry, `folsa_inv_1`'s delay against a hand calculation, and the committed `lib/` and `verilog/` against the fresh build byte for byte. It then runs the rule tests, signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`.
 
 ## Characterisation
 
@@ -180,7 +180,7 @@ Each search looks for the least constraint or width at which the cell stores the
 
 The leakage state's stored voltages are set as `.nodeset` for its operating point. Q and Q_N are checked against the state before the figure is taken, so a wrong level stops the run. The same check applies to every stored state after its writing transient.
 
-A flip-flop characterises in about 190 s of CPU at each corner (tt_025C_1v80 and ss_100C_1v60, measured on two cores), which is the budget of a flip-flop. A table shrunk to meet it is named in the first line of the Liberty file.
+A flip-flop may take 200 s of CPU at each corner, so that the whole library characterises in 15 minutes on two cores. `folsa_dfbbp_tg_1` takes about 100 s at tt_025C_1v80 and 110 s at ss_100C_1v60, each corner on a core of its own. A table shrunk to meet the budget is named in the first line of the Liberty file.
 
 An ngspice error or warning line, a measurement line that does not parse, a missing measurement and a run that ends early each stop `folsa char`. The message names the cell, the corner and the arc and table point, and no Liberty is written for that cell and corner. The one warning that is let through is BSIM4's "Eta0 is negative", which the kit's ss models print for some bins.
 
