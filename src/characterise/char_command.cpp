@@ -151,11 +151,10 @@ int characterise_command(const std::vector<std::string>& args) {
     // the values of one run, or an error naming it
     int failures = 0;
     double cpu_total = 0;
-    auto values_of = [&](const Work& item, const SpiceRun& run, const std::string& context) {
+    auto values_of = [&](const SpiceRun& run, const std::string& context) {
         cpu_total += run.cpu_seconds;
         std::cout << "folsa char: " << context << ": " << seconds(run.wall_seconds) << " wall, "
                   << seconds(run.cpu_seconds) << " CPU\n";
-        (void)item;
         if (run.exit_status != 0)
             throw Error(context + ": ngspice exited with status " + std::to_string(run.exit_status) + ", see " +
                         run.output_path);
@@ -170,9 +169,9 @@ int characterise_command(const std::vector<std::string>& args) {
         if (!item.cell->sequential) continue;
         std::string context = item.cell->name + " at " + item.corner->name;
         try {
-            SpiceValues values = values_of(item, runs[item.jobs[0]], context + " (states)");
+            SpiceValues values = values_of(runs[item.jobs[0]], context + " (states)");
             try {
-                item.first = read_flop_first(*item.cell, *item.corner, tables, values);
+                item.first = read_flop_first(*item.cell, *item.corner, values);
             } catch (const std::exception& error) {
                 throw Error(context + ": " + error.what());
             }
@@ -209,7 +208,7 @@ int characterise_command(const std::vector<std::string>& args) {
         try {
             CellModel model;
             if (cell.sequential) {
-                SpiceValues values = values_of(item, runs[item.jobs.at(1)], context + " (tables)");
+                SpiceValues values = values_of(runs[item.jobs.at(1)], context + " (tables)");
                 double cpu = runs[item.jobs[0]].cpu_seconds + runs[item.jobs[1]].cpu_seconds;
                 std::cout << "folsa char: " << context << ": " << seconds(cpu) << " CPU in both runs\n";
                 try {
@@ -218,7 +217,7 @@ int characterise_command(const std::vector<std::string>& args) {
                     throw Error(context + ": " + error.what());
                 }
             } else if (!item.jobs.empty()) {
-                SpiceValues values = values_of(item, runs[item.jobs[0]], context);
+                SpiceValues values = values_of(runs[item.jobs[0]], context);
                 try {
                     model = read_combinational(cell, corner, tables, values);
                 } catch (const std::exception& error) {

@@ -409,9 +409,8 @@ std::string side_text(const Roles& roles, size_t side) {
 }
 
 // the kinds of search, in deck order
-std::vector<SearchKind> search_kinds(const CellSpec& cell, const Roles& roles, const std::vector<FlopState>& states,
+std::vector<SearchKind> search_kinds(const Roles& roles, const std::vector<FlopState>& states,
                                      const FlopFirstResult& first) {
-    (void)cell;
     std::vector<SearchKind> kinds;
     auto add = [&](const std::string& name, const std::string& pin, const std::string& related, bool pin_rise,
                    bool pulse, bool pin_first, size_t state, bool expect_q) {
@@ -707,14 +706,12 @@ std::string flop_first_deck(const CellSpec& cell, const Corner& corner, const In
     return deck.str();
 }
 
-FlopFirstResult read_flop_first(const CellSpec& cell, const Corner& corner, const IndexTables& tables,
-                                const SpiceValues& values) {
+FlopFirstResult read_flop_first(const CellSpec& cell, const Corner& corner, const SpiceValues& values) {
     Roles roles = roles_of(cell);
     FlopFirstResult first;
     first.nets = state_nets(cell);
     first.states = flop_states(cell);
     double vdd = corner.vdd;
-    (void)tables;
 
     // stored states, each output at its level
     for (size_t k = 0; k < first.states.size(); ++k) {
@@ -836,7 +833,7 @@ std::string flop_table_deck(const CellSpec& cell, const Corner& corner, const In
     // constraints and pulse widths, each point bracketed from its neighbour
     const auto& slews = tables.constraint_slews_ns;
     double load = loads.front();
-    for (const auto& kind : search_kinds(cell, roles, states, first)) {
+    for (const auto& kind : search_kinds(roles, states, first)) {
         write_state(deck, state_values(first, kind.state));
         write_loads(deck, cell, load);
         size_t rows = slews.size(), columns = kind.pulse ? 1 : slews.size();
@@ -968,10 +965,9 @@ CellModel read_flop_tables(const CellSpec& cell, const Corner& corner, const Ind
     // searches
     const auto& slews = tables.constraint_slews_ns;
     std::map<std::string, Table> results;
-    for (const auto& kind : search_kinds(cell, roles, states, first)) {
+    for (const auto& kind : search_kinds(roles, states, first)) {
         size_t columns = kind.pulse ? 1 : slews.size();
         Table table = empty_table(slews, kind.pulse ? std::vector<double>{} : slews);
-        if (kind.pulse) table.index_2.clear();
         for (size_t i = 0; i < slews.size(); ++i)
             for (size_t j = 0; j < columns; ++j) {
                 std::string key = point_key(kind.name, i, j);

@@ -52,8 +52,7 @@ std::vector<std::string> state_nets(const CellSpec& cell);
 // the first ngspice deck: states, leakage, capacitance and side states
 std::string flop_first_deck(const CellSpec& cell, const Corner& corner, const IndexTables& tables,
                             const std::string& models_path);
-FlopFirstResult read_flop_first(const CellSpec& cell, const Corner& corner, const IndexTables& tables,
-                                const SpiceValues& values);
+FlopFirstResult read_flop_first(const CellSpec& cell, const Corner& corner, const SpiceValues& values);
 
 // the second deck: delay tables, constraints and pulse widths, each trial
 // starting from a state of the first run
