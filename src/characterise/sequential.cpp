@@ -19,8 +19,8 @@ namespace {
 
 // trial timing
 const double kFirstEdge = 50e-12;
-const double kDelaySettle = 1.0e-9;
-const double kConstraintSettle = 1.0e-9;
+const double kDelaySettle = 2.0e-9;
+const double kConstraintSettle = 2.0e-9;
 const double kStateHold = 1.0e-9;
 const double kStateAfter = 0.5e-9;
 
