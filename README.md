@@ -43,11 +43,22 @@ Every cell has the supply and body ports VPWR, VGND, VPB and VNB. A drawn cell i
 | folsa_conb_1 | | HI, LO | HI = 1, LO = 0 | 4 | drawn |
 | folsa_tap_1 | | | ties VPB to VPWR and VNB to VGND | 1 | drawn |
 | folsa_fill_1 | | | filler | 1 | drawn |
-| folsa_dfbbp_tg_1 | D, CLK, SET_B, RESET_B | Q, Q_N | rising-edge D flip-flop with active-low asynchronous set and reset, transmission-gate latches |  | pending |
+| folsa_dfbbp_tg_1 | D, CLK, SET_B, RESET_B | Q, Q_N | rising-edge D flip-flop with active-low asynchronous set and reset, transmission-gate latches | 31 | drawn |
 | folsa_dfbbp_c2_1 | D, CLK, SET_B, RESET_B | Q, Q_N | as folsa_dfbbp_tg_1, clocked-inverter (C2MOS) feedback |  | pending |
 | folsa_dfbbp_ob_1 | D, CLK, SET_B, RESET_B | Q, Q_N | as folsa_dfbbp_tg_1, small internal devices behind a larger output inverter |  | pending |
 
 The cells are tapless. `folsa_tap_1` is placed in the rows to tie the wells, and its LEF class is CORE WELLTAP. `folsa_fill_1` has no device, and its class is CORE SPACER.
+
+`folsa_dfbbp_tg_1` inverts D and passes it into the master through a transmission gate while CLK is low. The master and the slave each hold their state in a loop of two NAND2 gates, closed by a second transmission gate, so no device fights another at a clock edge. SET_B and RESET_B each enter one NAND2 of each latch, so they act at either clock level. Q and Q_N are driven by inverters of `folsa_inv_1`'s size, and the 30 other devices are 0.42 um wide. The cell is 31 sites (14.26 um) wide, against 26 sites of 0.46 um for the kit's `sky130_fd_sc_hd__dfbbp_1` on its 2.72 um row.
+
+| SET_B | RESET_B | Q | Q_N |
+|---|---|---|---|
+| 1 | 1 | D taken at the rising edge of CLK | !Q |
+| 0 | 1 | 1 | 0 |
+| 1 | 0 | 0 | 1 |
+| 0 | 0 | 0 | 0 |
+
+With both low, Q and Q_N are both low. Releasing one of them first leaves the state of the other (SET_B released first gives Q = 0), and releasing both together leaves the state undefined. The Liberty states this as `clear_preset_var1 : "L"` and `clear_preset_var2 : "L"`, the Verilog model does the same, and the later flip-flops of the library must match it.
 
 `folsa_buf_2` drives like two `folsa_inv_1` in parallel. Its first stage has `folsa_inv_1`'s widths too, because it shares their diffusion, so A loads its driver as an inverter input does. `folsa_conb_1` takes HI and LO from transistors, not resistors. A diode-tied nfet holds the gate of the pull-up that drives HI at VGND, and a diode-tied pfet holds the gate of the pull-down that drives LO at VPWR, so no gate is wired to a rail and the circuit has one DC solution.
 
@@ -206,11 +217,14 @@ The review findings and the tests that cover them are listed in `doc/design_revi
 
 ## Faults
 
-Each `[[fault]]` of `signoff/folsa.toml` is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, runs its build, which regenerates only the patched cell, and expects the named check to fail.
+Each `[[fault]]` of `signoff/folsa.toml` is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, runs its build, which regenerates only the patched cell, and expects the named check to fail. A fault whose layout still matches its schematic is extracted again by its build, so that the logic check simulates the patched cell.
 
 | fault | patch | must fail |
 |---|---|---|
 | lone_rail_contact | the only contact from `folsa_inv_1`'s nfet source diffusion to VGND removed | lvs |
+| swap_set_reset | SET_B and RESET_B swapped in `folsa_dfbbp_tg_1`'s symbolic source and schematic alike | logic |
+| cut_master_slave | the master-to-slave transmission gate of `folsa_dfbbp_tg_1` cut from the master's output in the symbolic source | lvs |
+| cut_master_slave_both | the same cut in the symbolic source and the schematic | logic |
 
 ## Symbolic cell language
 
