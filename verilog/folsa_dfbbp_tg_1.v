@@ -70,9 +70,9 @@ module folsa_dfbbp_tg_1 (
         // rise_constraint[1] of folsa_dfbbp_tg_1 CLK -> CLK (min_pulse_width) at related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
         $width(posedge CLK, 0.23414);
         // fall_constraint[1] of folsa_dfbbp_tg_1 CLK -> CLK (min_pulse_width) at related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $width(negedge CLK, 0.37369);
+        $width(negedge CLK, 0.38792);
         // fall_constraint[1] of folsa_dfbbp_tg_1 RESET_B -> RESET_B (min_pulse_width) at related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $width(negedge RESET_B, 0.33672);
+        $width(negedge RESET_B, 0.35399);
         // fall_constraint[1] of folsa_dfbbp_tg_1 SET_B -> SET_B (min_pulse_width) at related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
         $width(negedge SET_B, 0.41705);
 `endif

@@ -204,7 +204,7 @@ library ("folsa_ss_100C_1v60") {
                 }
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.54157, 0.58587, 1.4341");
+                    values ("0.62762, 0.64293, 1.4341");
                 }
             }
         }
@@ -276,7 +276,7 @@ library ("folsa_ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.42943, 0.49997, 1.3547");
+                    values ("0.47776, 0.55105, 1.4198");
                 }
             }
         }

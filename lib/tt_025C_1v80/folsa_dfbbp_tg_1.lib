@@ -204,7 +204,7 @@ library ("folsa_tt_025C_1v80") {
                 }
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.31244, 0.37369, 1.0455");
+                    values ("0.35401, 0.38792, 1.0455");
                 }
             }
         }
@@ -276,7 +276,7 @@ library ("folsa_tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.2525, 0.33672, 0.98887");
+                    values ("0.27087, 0.35399, 1.0316");
                 }
             }
         }

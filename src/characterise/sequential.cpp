@@ -268,6 +268,7 @@ DelayTrial write_delay_trial(std::ostream& deck, const CellSpec& cell, const std
 // one search: constraint or width kinds share this shape
 struct SearchKind {
     std::string name;        // key prefix, such as setup:D:rise
+    std::string table;       // the table the result goes to, shared by the start states of a width
     std::string pin;         // constrained or pulsed pin
     std::string related;     // clock, or the pin itself for a width
     bool pin_rise = true;    // edge of the constrained pin, or the first edge of the pulse
@@ -409,13 +410,13 @@ std::string side_text(const Roles& roles, size_t side) {
 }
 
 // the kinds of search, in deck order
-std::vector<SearchKind> search_kinds(const Roles& roles, const std::vector<FlopState>& states,
-                                     const FlopFirstResult& first) {
+std::vector<SearchKind> search_kinds(const Roles& roles, const std::vector<FlopState>& states) {
     std::vector<SearchKind> kinds;
     auto add = [&](const std::string& name, const std::string& pin, const std::string& related, bool pin_rise,
                    bool pulse, bool pin_first, size_t state, bool expect_q) {
         SearchKind kind;
         kind.name = name;
+        kind.table = name;
         kind.pin = pin;
         kind.related = related;
         kind.pin_rise = pin_rise;
@@ -447,20 +448,22 @@ std::vector<SearchKind> search_kinds(const Roles& roles, const std::vector<FlopS
     add("recovery:" + roles.preset, roles.preset, roles.clock, true, false, true, forced(roles.preset, false), false);
     add("removal:" + roles.preset, roles.preset, roles.clock, true, false, false, forced(roles.preset, false), true);
 
-    // pulse widths
-    add("width:" + roles.clock + ":high", roles.clock, roles.clock, true, true, true,
-        state_index(states, released(roles, false, true), false, roles), true);
-    add("width:" + roles.clock + ":low", roles.clock, roles.clock, false, true, true,
-        state_index(states, released(roles, true, true), false, roles), true);
-    size_t clear_side = first.side_state.at(roles.clear + ":" + roles.q);
-    size_t preset_side = first.side_state.at(roles.preset + ":" + roles.q);
-    add("width:" + roles.clear + ":low", roles.clear, roles.clear, false, true, true,
-        state_index(states, released(roles, kClockData[clear_side].first, kClockData[clear_side].second), true, roles),
-        false);
-    add("width:" + roles.preset + ":low", roles.preset, roles.preset, false, true, true,
-        state_index(states, released(roles, kClockData[preset_side].first, kClockData[preset_side].second), false,
-                    roles),
-        true);
+    // Pulse widths from every start state that the pulse can meet, Q at the
+    // level the pulse changes. The table takes the greatest at each point,
+    // because the slowest start differs by pin, slew and corner.
+    auto width = [&](const std::string& pin, bool high, size_t side, bool q_before, bool expect_q) {
+        std::string table = "width:" + pin + (high ? ":high" : ":low");
+        add(table + ":" + std::to_string(side), pin, pin, high, true, true,
+            state_index(states, released(roles, kClockData[side].first, kClockData[side].second), q_before, roles),
+            expect_q);
+        kinds.back().table = table;
+    };
+    for (size_t side = 0; side < kClockData.size(); ++side) {
+        bool clock = kClockData[side].first, data = kClockData[side].second;
+        width(roles.clock, !clock, side, !data, data);
+    }
+    for (size_t side = 0; side < kClockData.size(); ++side) width(roles.clear, false, side, true, false);
+    for (size_t side = 0; side < kClockData.size(); ++side) width(roles.preset, false, side, false, true);
     return kinds;
 }
 
@@ -564,6 +567,18 @@ size_t slowest_side_state(const std::vector<double>& delays, const std::string& 
         if (delays[i] > delays[slowest]) slowest = i;
     }
     return slowest;
+}
+
+size_t widest_start(const std::vector<double>& widths, const std::string& what) {
+    if (widths.empty()) throw Error(what + ": no start state");
+    size_t widest = 0;
+    for (size_t i = 0; i < widths.size(); ++i) {
+        if (!std::isfinite(widths[i]) || !(widths[i] > 0))
+            throw Error(what + ": width " + number(widths[i]) + " ns from start state " + std::to_string(i) +
+                        " is not positive");
+        if (widths[i] > widths[widest]) widest = i;
+    }
+    return widest;
 }
 
 std::vector<std::string> state_nets(const CellSpec& cell) {
@@ -833,7 +848,7 @@ std::string flop_table_deck(const CellSpec& cell, const Corner& corner, const In
     // constraints and pulse widths, each point bracketed from its neighbour
     const auto& slews = tables.constraint_slews_ns;
     double load = loads.front();
-    for (const auto& kind : search_kinds(roles, states, first)) {
+    for (const auto& kind : search_kinds(roles, states)) {
         write_state(deck, state_values(first, kind.state));
         write_loads(deck, cell, load);
         size_t rows = slews.size(), columns = kind.pulse ? 1 : slews.size();
@@ -965,7 +980,7 @@ CellModel read_flop_tables(const CellSpec& cell, const Corner& corner, const Ind
     // searches
     const auto& slews = tables.constraint_slews_ns;
     std::map<std::string, Table> results;
-    for (const auto& kind : search_kinds(roles, states, first)) {
+    for (const auto& kind : search_kinds(roles, states)) {
         size_t columns = kind.pulse ? 1 : slews.size();
         Table table = empty_table(slews, kind.pulse ? std::vector<double>{} : slews);
         for (size_t i = 0; i < slews.size(); ++i)
@@ -995,6 +1010,20 @@ CellModel read_flop_tables(const CellSpec& cell, const Corner& corner, const Ind
                 table.values[i][j] = search_result(trials, key) * 1e9;
             }
         results[kind.name] = table;
+    }
+
+    // each width table at the greatest of its start states
+    std::map<std::string, std::vector<std::string>> starts;
+    for (const auto& kind : search_kinds(roles, states))
+        if (kind.table != kind.name) starts[kind.table].push_back(kind.name);
+    for (const auto& [name, kinds] : starts) {
+        Table table = results.at(kinds.front());
+        for (size_t i = 0; i < slews.size(); ++i) {
+            std::vector<double> widths;
+            for (const auto& kind : kinds) widths.push_back(results.at(kind).values.at(i).at(0));
+            table.values[i][0] = widths[widest_start(widths, point_key(name, i, 0))];
+        }
+        results[name] = table;
     }
 
     // constraints in Liberty's shape: rise and fall by the constrained edge

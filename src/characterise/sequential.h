@@ -33,6 +33,10 @@ double search_result(const std::vector<SearchTrial>& trials, const std::string& 
 // the index of the largest delay, or an error for a delay that is not positive
 size_t slowest_side_state(const std::vector<double>& delays, const std::string& what);
 
+// the index of the greatest width among a pulse's start states, or an
+// error for a width that is missing or not positive
+size_t widest_start(const std::vector<double>& widths, const std::string& what);
+
 // what the first run gives: each state's net voltages, leakage, input
 // capacitance and the side state of each asynchronous arc
 struct FlopFirstResult {

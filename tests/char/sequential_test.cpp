@@ -76,6 +76,22 @@ int main() {
     });
     refuses("no side state", "no side state", [] { slowest_side_state({}, "none"); });
 
+    // pulse widths: the greatest over the start states, placed first, last and between
+    std::cout << "pulse width start states\n";
+    using folsa::widest_start;
+    check(widest_start({0.2125, 0.3124}, "width:CLK:low:0:0") == 1, "widest of two, last");
+    check(widest_start({0.3124, 0.2125}, "width:CLK:low:0:0") == 0, "widest of two, first");
+    check(widest_start({0.1810, 0.1811, 0.1805, 0.1790}, "width:RESET_B:low:1:0") == 1, "widest second, 0.1 ps apart");
+    check(widest_start({0.1790, 0.1805, 0.1811, 0.1810}, "width:RESET_B:low:1:0") == 2, "widest third, 0.1 ps apart");
+    check(widest_start({0.2525, 0.1, 0.1, 0.1}, "width:SET_B:low:2:0") == 0, "widest first of four");
+    check(widest_start({0.1, 0.1, 0.1, 0.2525}, "width:SET_B:low:2:0") == 3, "widest last of four");
+    refuses("a width that is missing", "start state 2 is not positive", [] {
+        widest_start({0.2, 0.3, std::numeric_limits<double>::quiet_NaN(), 0.1}, "width:RESET_B:low:0:0");
+    });
+    refuses("a width of zero", "start state 0 is not positive", [] { widest_start({0, 0.3}, "width:CLK:high:0:0"); });
+    refuses("a negative width", "start state 1 is not positive", [] { widest_start({0.3, -1e-3}, "width:CLK:high:0:0"); });
+    refuses("no start state", "no start state", [] { widest_start({}, "width:SET_B:low:0:0"); });
+
     // the output reader stops on garbled and missing values of a search
     std::cout << "search output\n";
     refuses("garbled trial value", "setup:rise:0:0:at:3 is not a number", [] {

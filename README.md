@@ -171,16 +171,18 @@ A flip-flop takes two ngspice processes at each corner. The first writes every s
 | SET_B and RESET_B to Q and Q_N | 5 x 5 on `async_slew` and `async_load` of `tech/char.tables`, at the slowest side state |
 | side state | of the four levels of CLK and D, the one with the largest delay at the middle point of the 5 x 5 table, for each input and output |
 | setup and hold of D, recovery and removal of SET_B and RESET_B | 3 x 3 on `constraint_slew`, constrained slew by related slew, by search |
-| minimum pulse width | CLK high and low, SET_B and RESET_B low, on the three `constraint_slew` values, by search |
+| minimum pulse width | CLK high and low, SET_B and RESET_B low, on the three `constraint_slew` values, by search from each start state, the greatest written |
 | pin capacitance | charge over swing at the middle slew, the pin going out and back while the outputs hold |
 | internal energy | as for the combinational cells, the whole energy of each output change on the tables of both outputs |
 | leakage | a DC operating point at gmin 1e-15 S for each state, with Q and Q_N in its `when` |
 
 Each search looks for the least constraint or width at which the cell stores the expected level, with Q and Q_N within 10 % of their rails at the end of a window that lasts 1 ns after the later edge. Its bracket is centred on the result of the neighbouring table point (the first point starts from -0.3 to 0.3 ns, or 5 ps to 0.5 ns for a width), both ends are simulated, and the bracket is moved at most 4 times while one end lies on the wrong side. It then halves the bracket until it is 1 ps wide or 12 steps are made. The value written is the least one at which the cell worked. The search fails, and no Liberty is written, when no trial worked or none failed, or when a trial failed above one that worked. A pulse narrower than its ramp is a triangle with the same 50 % width.
 
+A pulse width is searched from every start state that the pulse can meet, with Q at the level that the pulse changes. These are both levels of D for CLK high and low, and all four levels of CLK and D for SET_B and RESET_B low. The table takes the greatest width of these searches at each slew, because the slowest start state differs by pin, slew and corner, and a start state without a result stops the run.
+
 The leakage state's stored voltages are set as `.nodeset` for its operating point. Q and Q_N are checked against the state before the figure is taken, so a wrong level stops the run. The same check applies to every stored state after its writing transient.
 
-A flip-flop may take 200 s of CPU at each corner, so that the whole library characterises in 15 minutes on two cores. `folsa_dfbbp_tg_1` takes about 105 s at tt_025C_1v80 and 120 s at ss_100C_1v60, each corner on a core of its own. A table shrunk to meet the budget is named in the first line of the Liberty file.
+A flip-flop may take 200 s of CPU at each corner, so that the whole library characterises in 15 minutes on two cores. `folsa_dfbbp_tg_1` takes about 150 s at tt_025C_1v80 and 170 s at ss_100C_1v60, each corner on a core of its own. A table shrunk to meet the budget is named in the first line of the Liberty file.
 
 An ngspice error or warning line, a measurement line that does not parse, a missing measurement and a run that ends early each stop `folsa char`. The message names the cell, the corner and the arc and table point, and no Liberty is written for that cell and corner. The one warning that is let through is BSIM4's "Eta0 is negative", which the kit's ss models print for some bins.
 
