@@ -1,7 +1,7 @@
 Design review
 =============
 
-The requirements and the first plan were read three times, each time for one kind of failure: ordinary operation, limits and errors, and budgets. Findings 1 to 12 come from those readings, findings 13 and 14 from a second review, finding 15 from a probe of the first cells, findings 16 to 18 from the rule tests, which prove each rule table entry against Magic's DRC, and findings 19 and 20 from the first characterisation. Each row gives the case that would have failed, the change made to the design and the test or run that must show the case is gone. Where that test is not built yet, the row says so.
+The requirements and the first plan were read three times, each time for one kind of failure: ordinary operation, limits and errors, and budgets. Findings 1 to 12 come from those readings, findings 13 and 14 from a second review, finding 15 from a probe of the first cells, findings 16 to 18 from the rule tests, which prove each rule table entry against Magic's DRC, findings 19 and 20 from the first characterisation, and findings 21 and 22 from the first characterisation of ``folsa_dfbbp_tg_1``. Each row gives the case that would have failed, the change made to the design and the test or run that must show the case is gone. Where that test is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The requirements and the first plan were read three times, each time for one kin
      - Characterisation did not fit CI. By the first plan's own rules one flip-flop at one corner needed 800 to 1,000 transients (about 860 s of CPU), and CI would have taken 84 to 122 minutes on 2 cores.
      - blocker
      - One ngspice process per cell and corner. 7 x 7 tables only for combinational and CLK-to-Q arcs, 5 x 5 for the asynchronous arcs at their slowest side state. Constraint searches start from the neighbouring point and stop after a fixed count of steps. Trials are short windows from a stored state. Budget about 200 s of CPU per flip-flop and corner.
-     - A timed characterisation of ``folsa_dfbbp_tg_1`` at both corners on two cores, and the stage durations printed by ``.ci/run``. Not built yet.
+     - A timed characterisation of ``folsa_dfbbp_tg_1``, both corners at once on two cores (``taskset -c 4,5``, ``folsa char --jobs 2``): 152 s of CPU at tt_025C_1v80 and 171 s at ss_100C_1v60, with no table shrunk. ``.ci/run`` prints the duration of the characterisation stage.
    * - 2
      - The byte-identity test built every view twice, Liberty included, which doubled the longest stage. Leaving Liberty out instead would never test the view most exposed to formatting and pool-size differences.
      - major
@@ -51,7 +51,7 @@ The requirements and the first plan were read three times, each time for one kin
      - With the clock stopped high the master latch is bistable, so an unseeded ``.op`` lands in one state whatever ``when`` says, and one of two Liberty leakage states misses the factor of 1.35 in signoff's seeded recheck.
      - major
      - Write each state by a transient, seed it with ``.nodeset``, solve a DC operating point at gmin 1e-15 S, and check Q and Q_N before writing the figure.
-     - signoff's ``arcs`` leakage items, and an own test that plants a wrong seed and expects the state check to stop the run. Not built yet.
+     - signoff's ``arcs`` leakage items of ``folsa_dfbbp_tg_1`` at both corners, and ctest ``char_ff_stop_seed``, which plants a seed that leaves Q at the other level and expects the state check to stop the run.
    * - 9
      - The plan put row-height rows in the locked limits file, whose lock copy holds only kind, kit and corners, so ``lock`` would fail on every run. signoff's CELL.height_um and area_um2 are the GDS bounding box (3.2 um for the kit's 2.72 um inv_1) and could not hold 2.38 um anyway.
      - major
@@ -61,7 +61,7 @@ The requirements and the first plan were read three times, each time for one kin
      - ``sky130_fd_pr__special_nfet_01v8``, which Magic extracts for an nfet under 0.42 um, has bins only for L from 0.15 to under 0.18 um. A keeper of W 0.36 um and L 0.25 um, or even L 0.18 um, stops ngspice with "could not find a valid modelname", which DRC and LVS never show.
      - major
      - An nfet under 0.42 um wide must have L of 0.175 um or less. A longer one is at least 0.42 um wide or a stack. The compiler refuses any other size and names the device.
-     - ctest ``compiler_narrow_nfet_long`` (W 0.415 um, L 0.18 um refused) and ``compiler_narrow_nfet_short`` (L 0.175 um accepted).
+     - ctest ``compiler_narrow_nfet_long`` (W 0.415 um, L 0.18 um refused) and ``compiler_narrow_nfet_short`` (L 0.175 um accepted). Every device of ``folsa_dfbbp_tg_1`` is at least 0.42 um wide at L 0.15 um, so none needs the narrow model, and signoff's ``logic`` and ``arcs`` checks simulate its extracted netlist at both corners.
    * - 11
      - A planted topology with states of 1, 1, 1 and 100 pA against rivals at 10 and 20 pA is worst by its mean too, so the ``rank_by_mean`` patch would pass the ranking test and the ``faults`` check would fail.
      - minor
@@ -112,3 +112,13 @@ The requirements and the first plan were read three times, each time for one kin
      - major
      - The bench and its two rows stay, listed in ``signoff/pending`` with a reason that starts with 'tool:'.
      - ctest ``tap_resistance``, which checks that each pair is one net in Magic's extraction and bounds each tie from its contact count and the kit's contact and li1 resistances at 100 C (427 ohm n tie, 996 ohm p tie, limit 1300 ohm).
+   * - 21
+     - Flip-flop windows were too short at ss. Each trial ended 1 ns after the last input ramp, while Q_N of ``folsa_dfbbp_tg_1`` crosses 50 % 1.05 ns after the clock at ss_100C_1v60 and the least load, so the slew measurement of Q_N found no crossing. A stand-in netlist made from the schematic had been fast enough to hide it.
+     - major
+     - Delay, constraint and width trials end 2 ns after the last ramp, plus the load's settling time.
+     - The check at the end of every window that each output lies within 2 % of its rail, which stops the run, and the characterisation of both corners in every ``make test``.
+   * - 22
+     - Pulse widths were searched from one start state. CLK low started from D = 1 with Q = 0, and SET_B and RESET_B low from the side state that was slowest for their delay. signoff's ``arcs`` check found the cell still failing at 330.3 ps against a table value of 312.4 ps for CLK low, and at 270.4 ps against 252.5 ps for RESET_B low, both from CLK = 1, D = 0 and Q = 1 at tt_025C_1v80.
+     - major
+     - Each width is searched from every start state that its pulse can meet (both levels of D for CLK, the four levels of CLK and D for SET_B and RESET_B, with Q at the level that the pulse changes), and the greatest is written.
+     - signoff's ``arcs`` pulse items of ``folsa_dfbbp_tg_1`` at both corners, and ctest ``sequential_units``, whose widest-start cases give unequal widths in every order.

@@ -187,7 +187,7 @@ A flip-flop takes two ngspice processes at each corner. The first writes every s
 | internal energy | as for the combinational cells, the whole energy of each output change on the tables of both outputs |
 | leakage | a DC operating point at gmin 1e-15 S for each state, with Q and Q_N in its `when` |
 
-Each search looks for the least constraint or width at which the cell stores the expected level, with Q and Q_N within 10 % of their rails at the end of a window that lasts 1 ns after the later edge. Its bracket is centred on the result of the neighbouring table point (the first point starts from -0.3 to 0.3 ns, or 5 ps to 0.5 ns for a width), both ends are simulated, and the bracket is moved at most 4 times while one end lies on the wrong side. It then halves the bracket until it is 1 ps wide or 12 steps are made. The value written is the least one at which the cell worked. The search fails, and no Liberty is written, when no trial worked or none failed, or when a trial failed above one that worked. A pulse narrower than its ramp is a triangle with the same 50 % width.
+Each search looks for the least constraint or width at which the cell stores the expected level, with Q and Q_N within 10 % of their rails at the end of a window that lasts 2 ns after the later edge. Its bracket is centred on the result of the neighbouring table point (the first point starts from -0.3 to 0.3 ns, or 5 ps to 0.5 ns for a width), both ends are simulated, and the bracket is moved at most 4 times while one end lies on the wrong side. It then halves the bracket until it is 1 ps wide or 12 steps are made. The value written is the least one at which the cell worked. The search fails, and no Liberty is written, when no trial worked or none failed, or when a trial failed above one that worked. A pulse narrower than its ramp is a triangle with the same 50 % width.
 
 A pulse width is searched from every start state that the pulse can meet, with Q at the level that the pulse changes. These are both levels of D for CLK high and low, and all four levels of CLK and D for SET_B and RESET_B low. The table takes the greatest width of these searches at each slew, because the slowest start state differs by pin, slew and corner, and a start state without a result stops the run.
 
