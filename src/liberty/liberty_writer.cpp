@@ -22,6 +22,23 @@ std::string index_text(const std::vector<double>& values) {
     return text;
 }
 
+// delay and energy templates of one slew and load grid
+void write_delay_templates(std::ostream& out, const std::string& suffix, const std::vector<double>& slews,
+                           const std::vector<double>& loads) {
+    out << "    lu_table_template (\"delay_" << suffix << "\") {\n";
+    out << "        variable_1 : \"input_net_transition\";\n";
+    out << "        variable_2 : \"total_output_net_capacitance\";\n";
+    out << "        index_1 (\"" << index_text(slews) << "\");\n";
+    out << "        index_2 (\"" << index_text(loads) << "\");\n";
+    out << "    }\n";
+    out << "    power_lut_template (\"energy_" << suffix << "\") {\n";
+    out << "        variable_1 : \"input_transition_time\";\n";
+    out << "        variable_2 : \"total_output_net_capacitance\";\n";
+    out << "        index_1 (\"" << index_text(slews) << "\");\n";
+    out << "        index_2 (\"" << index_text(loads) << "\");\n";
+    out << "    }\n";
+}
+
 void write_table(std::ostream& out, const std::string& name, const std::string& template_name, const Table& table,
                  const std::string& indent) {
     out << indent << name << " (\"" << template_name << "\") {\n";
@@ -209,37 +226,11 @@ std::string liberty_text(const CellModel& model, const IndexTables& tables, cons
 
     // templates of every drive, so that every file of a corner has one header
     std::string size = std::to_string(tables.slews_ns.size()) + "x";
-    for (const auto& [drive, loads] : tables.loads_pf) {
-        std::string suffix = drive + "_" + size + std::to_string(loads.size());
-        out << "    lu_table_template (\"delay_" << suffix << "\") {\n";
-        out << "        variable_1 : \"input_net_transition\";\n";
-        out << "        variable_2 : \"total_output_net_capacitance\";\n";
-        out << "        index_1 (\"" << index_text(tables.slews_ns) << "\");\n";
-        out << "        index_2 (\"" << index_text(loads) << "\");\n";
-        out << "    }\n";
-        out << "    power_lut_template (\"energy_" << suffix << "\") {\n";
-        out << "        variable_1 : \"input_transition_time\";\n";
-        out << "        variable_2 : \"total_output_net_capacitance\";\n";
-        out << "        index_1 (\"" << index_text(tables.slews_ns) << "\");\n";
-        out << "        index_2 (\"" << index_text(loads) << "\");\n";
-        out << "    }\n";
-    }
+    for (const auto& [drive, loads] : tables.loads_pf)
+        write_delay_templates(out, drive + "_" + size + std::to_string(loads.size()), tables.slews_ns, loads);
     std::string reduced = std::to_string(tables.async_slews_ns.size()) + "x";
-    for (const auto& [drive, loads] : tables.async_loads_pf) {
-        std::string suffix = drive + "_" + reduced + std::to_string(loads.size());
-        out << "    lu_table_template (\"delay_" << suffix << "\") {\n";
-        out << "        variable_1 : \"input_net_transition\";\n";
-        out << "        variable_2 : \"total_output_net_capacitance\";\n";
-        out << "        index_1 (\"" << index_text(tables.async_slews_ns) << "\");\n";
-        out << "        index_2 (\"" << index_text(loads) << "\");\n";
-        out << "    }\n";
-        out << "    power_lut_template (\"energy_" << suffix << "\") {\n";
-        out << "        variable_1 : \"input_transition_time\";\n";
-        out << "        variable_2 : \"total_output_net_capacitance\";\n";
-        out << "        index_1 (\"" << index_text(tables.async_slews_ns) << "\");\n";
-        out << "        index_2 (\"" << index_text(loads) << "\");\n";
-        out << "    }\n";
-    }
+    for (const auto& [drive, loads] : tables.async_loads_pf)
+        write_delay_templates(out, drive + "_" + reduced + std::to_string(loads.size()), tables.async_slews_ns, loads);
     if (!tables.constraint_slews_ns.empty()) {
         std::string count = std::to_string(tables.constraint_slews_ns.size());
         out << "    lu_table_template (\"constraint_" << count << "x" << count << "\") {\n";
