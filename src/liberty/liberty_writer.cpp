@@ -67,6 +67,15 @@ Table as_row(const Table& table) {
     return row;
 }
 
+// an output pin's opening lines, up to its load limit
+void write_output_head(std::ostream& out, const OutputFunction& output) {
+    out << "        pin (\"" << output.pin << "\") {\n";
+    out << "            direction : \"output\";\n";
+    out << "            function : \"" << output.function.text() << "\";\n";
+    out << "            related_power_pin : \"VPWR\";\n";
+    out << "            related_ground_pin : \"VGND\";\n";
+}
+
 void write_input_head(std::ostream& out, const CellModel& model, const std::string& input, bool clock) {
     const auto& capacitance = model.capacitance.at(input);
     out << "        pin (\"" << input << "\") {\n";
@@ -138,11 +147,7 @@ void write_flip_flop(std::ostream& out, const CellModel& model) {
 
     // outputs
     for (const auto& output : cell.outputs) {
-        out << "        pin (\"" << output.pin << "\") {\n";
-        out << "            direction : \"output\";\n";
-        out << "            function : \"" << output.function.text() << "\";\n";
-        out << "            related_power_pin : \"VPWR\";\n";
-        out << "            related_ground_pin : \"VGND\";\n";
+        write_output_head(out, output);
         out << "            max_capacitance : " << number(model.loads_pf.back()) << ";\n";
         for (const auto& arc : model.sequential_arcs) {
             if (arc.output != output.pin) continue;
@@ -280,11 +285,7 @@ std::string liberty_text(const CellModel& model, const IndexTables& tables, cons
 
     // outputs with their arcs
     for (const auto& output : cell.outputs) {
-        out << "        pin (\"" << output.pin << "\") {\n";
-        out << "            direction : \"output\";\n";
-        out << "            function : \"" << output.function.text() << "\";\n";
-        out << "            related_power_pin : \"VPWR\";\n";
-        out << "            related_ground_pin : \"VGND\";\n";
+        write_output_head(out, output);
         bool driven = false;
         for (const auto& arc_model : model.arcs) driven = driven || arc_model.arc.output == output.pin;
         if (driven) out << "            max_capacitance : " << number(model.loads_pf.back()) << ";\n";
