@@ -57,7 +57,6 @@ contact diff (left + a0, 5 - under_pin)
 contact diff (left + a0, top - 5 + under_pin)
 contact mcon (left + a0, 3) h
 contact mcon (left + a0, top - 3) h
-wire met1 (left + a0, 3) (left + a0, top - 3)
 contact diff (2 + a0, 5 - under_pin)
 rect li1 (2 + a0 - licon.w/2, bot) (2 + a0 + licon.w/2, 5 - under_pin)
 contact diff (2 + a0, top - 5 + under_pin)
@@ -107,11 +106,14 @@ contact mcon (3 + a0 + xm, 7) h
 contact mcon (7 + a0 + xm, 7) h
 wire met1 (3 + a0 + xm, 7) (7 + a0 + xm + jog, 7) (7 + a0 + xm + jog, top - 3) (8 + a0 + xm + xr, top - 3)
 
-# dn: L bottom and R top back to the D inverter's drains
+# dn: L bottom and R top back to the D inverter's drains. The riser that
+# joins the two runs stands one via pad right of the D pin, so that a
+# router's vias on D and CLK both clear it.
 contact mcon (3 + a0 + xm, 3) h
 wire met1 (left + a0, 3) (3 + a0 + xm, 3)
 contact mcon (7 + a0 + xm, top - 3) h
 wire met1 (left + a0, top - 3) (7 + a0 + xm, top - 3)
+wire met1 (1 + jog, 3) (1 + jog, top - 3)
 
 # m1 along the bottom track to its pad between R and S
 contact mcon (5 + a0 + xm, 3) h
@@ -120,10 +122,12 @@ wire met1 (5 + a0 + xm, 3) (14 + a0 + xm + xr + clear, 3)
 # C2's pad on clkp's join in the break after XM
 contact poly (7 + a0 + xm + clear, 7)
 
-# clkn from A's drains over INV2's pad to the slave gates
-contact mcon (4 + a0, 5) h
+# clkn from A's drains over INV2's pad to the slave gates. Its first contact
+# sits one pad step short of m3's, so that a router's via on the CLK pin
+# clears it.
+contact mcon (3 + a0 + xm - step, 5) h
 contact mcon (6 + a0 + xm + xb + clear, 5) h
-wire met1 (4 + a0, 5) (30 + a0 + xm + xr + rs + so + ox, 5)
+wire met1 (3 + a0 + xm - step, 5) (30 + a0 + xm + xr + rs + so + ox, 5)
 
 # B: clkp | clkn gate | rails. clkp's drains meet C2's pad in the break,
 # which leaves the gate column free for INV2's own pad.
