@@ -67,7 +67,7 @@ rect li1 (2 + a0 - licon.w/2, top - 5 + under_pin) (2 + a0 + licon.w/2, top)
 
 # inputs D and CLK on their own columns, the CLK pad turned to clear D's
 contact poly (1 + a0, 7)
-rect li1 (1 - li.w/2, 7 - li.w/2) (1 + a0, 7 + li.w/2)
+rect li1 (left + li.space/2, 7 - li.w/2) (1 + a0, 7 + li.w/2)
 pin D (1, 7)
 contact poly (3 + a0 + licon.poly_enc, 7) h
 rect li1 (3 + a0 + licon.poly_enc, 7 - li.w/2) (5 + li.w/2, 7 + li.w/2)
@@ -111,14 +111,15 @@ wire met1 (3 + a0 + xm, 7) (7 + a0 + xm + jog, 7) (7 + a0 + xm + jog, top - 5) (
 
 # dn: L bottom and R top back to the D inverter's drains. The riser that
 # joins the two runs stands one via pad right of the D pin, so that a
-# router's vias on D and CLK both clear it.
+# router's vias on D and CLK both clear it, and the pads are filled out to
+# it to leave no met1 notch.
 contact mcon (3 + a0 + xm, 3) h
 wire met1 (left + a0, 3) (3 + a0 + xm, 3)
 contact mcon (7 + a0 + xm, top - 3) h
 wire met1 (left + a0, top - 3) (7 + a0 + xm, top - 3)
-wire met1 (1 + jog, 3) (1 + jog, top - 3)
-rect met1 (left + a0, 3 - mcon.w/2 - met1.enc_mcon) (1 + jog, 3 + mcon.w/2 + met1.enc_mcon)
-rect met1 (left + a0, top - 3 - mcon.w/2 - met1.enc_mcon) (1 + jog, top - 3 + mcon.w/2 + met1.enc_mcon)
+wire met1 (1 + clear, 3) (1 + clear, top - 3)
+rect met1 (left + a0, 3 - mcon.w/2 - met1.enc_mcon) (1 + clear, 3 + mcon.w/2 + met1.enc_mcon)
+rect met1 (left + a0, top - 3 - mcon.w/2 - met1.enc_mcon) (1 + clear, top - 3 + mcon.w/2 + met1.enc_mcon)
 
 # m1 along the bottom track to its pad between XS and S
 contact mcon (5 + a0 + xm, 3) h

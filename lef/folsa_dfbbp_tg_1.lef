@@ -26,7 +26,7 @@ MACRO folsa_dfbbp_tg_1
     PORT
       LAYER li1 ;
         RECT 0.405 1.025 0.575 1.105 ;
-        RECT 0.145 1.105 0.575 1.275 ;
+        RECT 0.085 1.105 0.575 1.275 ;
         RECT 0.405 1.275 0.575 1.355 ;
     END
   END D
@@ -193,17 +193,17 @@ MACRO folsa_dfbbp_tg_1
       RECT 13.345 1.785 13.515 2.295 ;
       RECT 0.000 2.295 14.720 2.465 ;
     LAYER met1 ;
-      RECT 0.115 0.395 0.585 0.440 ;
+      RECT 0.115 0.395 0.570 0.440 ;
       RECT 1.705 0.395 1.995 0.440 ;
       RECT 2.165 0.395 2.455 0.440 ;
       RECT 9.535 0.395 9.825 0.440 ;
       RECT 0.115 0.440 1.995 0.580 ;
       RECT 2.165 0.440 9.825 0.580 ;
-      RECT 0.115 0.580 0.655 0.625 ;
+      RECT 0.115 0.580 0.640 0.625 ;
       RECT 1.705 0.580 1.995 0.625 ;
       RECT 2.165 0.580 2.455 0.625 ;
       RECT 9.535 0.580 9.825 0.625 ;
-      RECT 0.515 0.625 0.655 1.755 ;
+      RECT 0.500 0.625 0.640 1.755 ;
       RECT 1.275 0.735 1.565 0.780 ;
       RECT 3.495 0.735 3.785 0.780 ;
       RECT 8.855 0.735 9.145 0.780 ;
@@ -234,7 +234,7 @@ MACRO folsa_dfbbp_tg_1
       RECT 4.575 1.600 4.865 1.645 ;
       RECT 5.955 1.600 6.245 1.645 ;
       RECT 12.055 1.600 12.345 1.645 ;
-      RECT 0.115 1.755 0.655 1.800 ;
+      RECT 0.115 1.755 0.640 1.800 ;
       RECT 2.625 1.755 2.915 1.800 ;
       RECT 3.155 1.755 3.445 1.800 ;
       RECT 6.525 1.755 6.815 1.800 ;
@@ -245,7 +245,7 @@ MACRO folsa_dfbbp_tg_1
       RECT 0.115 1.800 2.915 1.940 ;
       RECT 3.155 1.800 6.815 1.940 ;
       RECT 7.505 1.800 14.375 1.940 ;
-      RECT 0.115 1.940 0.585 1.985 ;
+      RECT 0.115 1.940 0.570 1.985 ;
       RECT 2.625 1.940 2.915 1.985 ;
       RECT 3.155 1.940 3.445 1.985 ;
       RECT 6.525 1.940 6.815 1.985 ;
