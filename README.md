@@ -43,13 +43,13 @@ Every cell has the supply and body ports VPWR, VGND, VPB and VNB. A drawn cell i
 | folsa_conb_1 | | HI, LO | HI = 1, LO = 0 | 4 | drawn |
 | folsa_tap_1 | | | ties VPB to VPWR and VNB to VGND | 1 | drawn |
 | folsa_fill_1 | | | filler | 1 | drawn |
-| folsa_dfbbp_tg_1 | D, CLK, SET_B, RESET_B | Q, Q_N | rising-edge D flip-flop with active-low asynchronous set and reset, transmission-gate latches | 31 | drawn |
+| folsa_dfbbp_tg_1 | D, CLK, SET_B, RESET_B | Q, Q_N | rising-edge D flip-flop with active-low asynchronous set and reset, transmission-gate latches | 32 | drawn |
 | folsa_dfbbp_c2_1 | D, CLK, SET_B, RESET_B | Q, Q_N | as folsa_dfbbp_tg_1, clocked-inverter (C2MOS) feedback |  | pending |
 | folsa_dfbbp_ob_1 | D, CLK, SET_B, RESET_B | Q, Q_N | as folsa_dfbbp_tg_1, small internal devices behind a larger output inverter |  | pending |
 
 The cells are tapless. `folsa_tap_1` is placed in the rows to tie the wells, and its LEF class is CORE WELLTAP. `folsa_fill_1` has no device, and its class is CORE SPACER.
 
-`folsa_dfbbp_tg_1` inverts D and passes it into the master through a transmission gate while CLK is low. The master and the slave each hold their state in a loop of two NAND2 gates, closed by a second transmission gate, so no device fights another at a clock edge. SET_B and RESET_B each enter one NAND2 of each latch, so they act at either clock level. Q and Q_N are driven by inverters of `folsa_inv_1`'s size, and the 30 other devices are 0.42 um wide. The cell is 31 sites (14.26 um) wide, against 26 sites of 0.46 um for the kit's `sky130_fd_sc_hd__dfbbp_1` on its 2.72 um row.
+`folsa_dfbbp_tg_1` inverts D and passes it into the master through a transmission gate while CLK is low. The master and the slave each hold their state in a loop of two NAND2 gates, closed by a second transmission gate, so no device fights another at a clock edge. SET_B and RESET_B each enter one NAND2 of each latch, so they act at either clock level. Q and Q_N are driven by inverters of `folsa_inv_1`'s size, and the 30 other devices are 0.42 um wide. The cell is 32 sites (14.72 um) wide, against 26 sites of 0.46 um for the kit's `sky130_fd_sc_hd__dfbbp_1` on its 2.72 um row. The slave's transmission gate sits between the two NAND2 pairs, so the clocks stop short of SET_B and the outputs, and every signal pin keeps a track of its own free of other nets' met1, where a router can drop a via on a half-site line.
 
 | SET_B | RESET_B | Q | Q_N |
 |---|---|---|---|
