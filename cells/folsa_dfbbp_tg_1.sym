@@ -20,9 +20,9 @@ port Q_N output
 # Tracks: 3 and top - 3 at the contacts, 5, 7 and top - 5 between.
 #
 # XS sits between R and S so that the clocks end before S and only s2 and
-# s3 cross S and OUT. Every pin then keeps one track free of other nets
-# for a router's via: RESET_B on top - 5, SET_B on 5 and 7, Q and Q_N on
-# all but top - 3.
+# s3 cross S and OUT. Every pin then keeps a track free of other nets' met1
+# for a router's via: D, CLK and the outputs on 7, RESET_B on top - 5 and
+# SET_B on 5 and 7.
 let edge = poly.space/2 + poly.endcap
 let diff_end = licon.w/2 + licon.diff_enc
 let under_pin = li.w/2 + li.space + li.enc_licon_end + licon.w/2
@@ -39,9 +39,9 @@ let xm = licon.poly_enc + licon.w/2 + licon.poly_enc_end + poly.space + licon.w/
 let xb = clear + licon.w/2 + licon.poly_enc + poly.space + L(MN2)/2
 let xr = xb + clear + licon.w/2 + licon.poly_enc_end + poly.space + licon.w/2 + licon.poly_enc + clear
 let npc_gap = licon.w + 2*npc.enc_licon + npc.space
-let so = clear + step + clear
 let rx = clear + npc_gap + clear
 let xs = step + clear + clear + clear
+let so = clear + step + clear
 let nwin = edge + W(MN11) + licon.poly_diff_space + licon.w/2
 let pwin = edge + W(MP11) + licon.poly_pdiff_space + licon.w/2
 let owin = edge + W(MN17) + licon.poly_diff_space + licon.w/2
