@@ -28,6 +28,7 @@ let diff_end = licon.w/2 + licon.diff_enc
 let under_pin = li.w/2 + li.space + li.enc_licon_end + licon.w/2
 let clear = li.w + li.space
 let step = mcon.w + 2*met1.enc_mcon_end + met1.space
+let rise = mcon.w + 2*met1.enc_mcon + met1.space
 let jog = mcon.w/2 + met1.enc_mcon_end + met1.space + met1.w/2
 
 # Block origins. A's diffusion starts half a spacing from the side; every break
@@ -73,11 +74,12 @@ contact poly (3 + a0 + licon.poly_enc, 7) h
 rect li1 (3 + a0 + licon.poly_enc, 7 - li.w/2) (5 + li.w/2, 7 + li.w/2)
 pin CLK (5, 7)
 
-# clkn: drains under and over the CLK pad, joined at C1's pad in the break
+# clkn: drains under and over the CLK pad, joined at C1's pad in the break.
+# The lower run goes on to XM's L column, where clkn meets met1.
 contact diff (4 + a0, 5 - under_pin)
 contact diff (4 + a0, top - 5 + under_pin)
 rect li1 (4 + a0 - licon.w/2, 5 - under_pin) (4 + a0 + licon.w/2, 5 + li.w/2)
-rect li1 (4 + a0 - licon.w/2, 5 - li.w/2) (3 + a0 + xm - clear + li.w/2, 5 + li.w/2)
+rect li1 (4 + a0 - licon.w/2, 5 - li.w/2) (3 + a0 + xm + licon.w/2, 5 + li.w/2)
 rect li1 (4 + a0 - licon.w/2, top - 5 - li.w/2) (4 + a0 + licon.w/2, top - 5 + under_pin)
 rect li1 (4 + a0 - licon.w/2, top - 5 - li.w/2) (3 + a0 + xm - clear + li.w/2, top - 5 + li.w/2)
 rect li1 (3 + a0 + xm - clear - li.w/2, 5 - li.w/2) (3 + a0 + xm - clear + li.w/2, top - 5 + li.w/2)
@@ -102,12 +104,15 @@ rect li1 (5 + a0 + xm - licon.w/2, 5 - under_pin) (5 + a0 + xm + licon.w/2, top 
 contact diff (7 + a0 + xm, 5 - under_pin)
 contact diff (7 + a0 + xm, top - 5 + under_pin)
 
-# m3: down the L column and up the R column, then over B on top - 5
-rect li1 (3 + a0 + xm - licon.w/2, 7 - li.w/2) (3 + a0 + xm + licon.w/2, top - 5 + under_pin)
+# m3: the L column's p drain on top - 5 and the R column's n drain on the
+# middle track, joined on top - 5 and on over B. The middle track then
+# carries no met1 from the CLK pin to the R column.
+rect li1 (3 + a0 + xm - licon.w/2, top - 5 - li.w/2) (3 + a0 + xm + licon.w/2, top - 5 + under_pin)
 rect li1 (7 + a0 + xm - licon.w/2, 5 - under_pin) (7 + a0 + xm + licon.w/2, 7 + li.w/2)
-contact mcon (3 + a0 + xm, 7) h
+contact mcon (3 + a0 + xm, top - 5) h
 contact mcon (7 + a0 + xm, 7) h
-wire met1 (3 + a0 + xm, 7) (7 + a0 + xm + jog, 7) (7 + a0 + xm + jog, top - 5) (7 + a0 + xm + xr, top - 5)
+wire met1 (7 + a0 + xm, 7) (7 + a0 + xm + jog, 7) (7 + a0 + xm + jog, top - 5)
+wire met1 (3 + a0 + xm, top - 5) (7 + a0 + xm + xr, top - 5)
 
 # dn: L bottom and R top back to the D inverter's drains. The riser that
 # joins the two runs stands one via pad right of the D pin, so that a
@@ -129,11 +134,12 @@ wire met1 (5 + a0 + xm, 3) (18 + a0 + xm + xr + rx + step + clear + clear, 3)
 contact poly (7 + a0 + xm + clear, 7)
 
 # clkn from A's drains over INV2's pad to the slave gate's pad after XS.
-# Its first contact sits one pad step short of m3's, so that a router's via
-# on the CLK pin clears it.
-contact mcon (3 + a0 + xm - step, 5) h
+# The first contact sits on XM's L column, well clear of a router's via on
+# the CLK pin. It is raised one pad pitch above dn's contact there, so its
+# pad stands a little above the clkn track.
+contact mcon (3 + a0 + xm, 3 + rise) h
 contact mcon (6 + a0 + xm + xb + clear, 5) h
-wire met1 (3 + a0 + xm - step, 5) (18 + a0 + xm + xr + rx + step, 5)
+wire met1 (3 + a0 + xm, 5) (18 + a0 + xm + xr + rx + step, 5)
 
 # B: clkp | clkn gate | rails. clkp's drains meet C2's pad in the break,
 # which leaves the gate column free for INV2's own pad.

@@ -141,7 +141,7 @@ MACRO folsa_dfbbp_tg_1
       RECT 9.595 0.425 9.765 1.095 ;
       RECT 8.485 0.515 8.655 0.595 ;
       RECT 9.255 0.515 9.425 1.955 ;
-      RECT 1.095 0.765 1.595 0.935 ;
+      RECT 1.095 0.765 1.935 0.935 ;
       RECT 3.025 0.765 3.385 0.935 ;
       RECT 3.555 0.765 3.725 1.105 ;
       RECT 4.405 0.765 4.805 0.935 ;
@@ -152,6 +152,7 @@ MACRO folsa_dfbbp_tg_1
       RECT 11.545 0.765 12.715 0.935 ;
       RECT 14.145 0.865 14.315 1.955 ;
       RECT 1.425 0.935 1.595 1.445 ;
+      RECT 1.765 0.935 1.935 0.965 ;
       RECT 3.025 0.935 3.195 1.445 ;
       RECT 4.635 0.935 4.805 1.445 ;
       RECT 6.015 0.935 6.185 1.445 ;
@@ -159,13 +160,13 @@ MACRO folsa_dfbbp_tg_1
       RECT 11.545 0.935 11.715 1.445 ;
       RECT 12.545 0.935 12.715 1.955 ;
       RECT 4.065 1.025 4.235 1.355 ;
-      RECT 1.765 1.105 1.935 2.115 ;
       RECT 3.475 1.105 3.805 1.275 ;
       RECT 8.485 1.105 8.655 2.115 ;
       RECT 12.035 1.105 12.365 1.275 ;
       RECT 6.585 1.240 6.755 1.955 ;
       RECT 12.115 1.275 12.285 1.615 ;
       RECT 1.095 1.445 1.595 1.615 ;
+      RECT 1.765 1.445 1.935 2.115 ;
       RECT 3.025 1.445 3.615 1.615 ;
       RECT 4.635 1.445 5.035 1.615 ;
       RECT 5.785 1.445 6.185 1.615 ;
@@ -204,33 +205,33 @@ MACRO folsa_dfbbp_tg_1
       RECT 2.165 0.580 2.455 0.625 ;
       RECT 9.535 0.580 9.825 0.625 ;
       RECT 0.500 0.625 0.640 1.755 ;
-      RECT 1.275 0.735 1.565 0.780 ;
       RECT 3.495 0.735 3.785 0.780 ;
       RECT 8.855 0.735 9.145 0.780 ;
-      RECT 1.275 0.780 9.145 0.920 ;
-      RECT 1.275 0.920 1.565 0.965 ;
+      RECT 1.705 0.765 1.995 0.780 ;
+      RECT 1.705 0.780 9.145 0.920 ;
+      RECT 1.705 0.920 1.995 0.995 ;
       RECT 3.495 0.920 3.785 0.965 ;
       RECT 8.855 0.920 9.145 0.965 ;
-      RECT 1.705 1.075 1.995 1.120 ;
       RECT 2.625 1.075 2.915 1.120 ;
       RECT 4.005 1.075 4.295 1.120 ;
       RECT 7.505 1.075 7.795 1.120 ;
       RECT 8.425 1.075 8.715 1.120 ;
       RECT 10.105 1.075 10.395 1.120 ;
-      RECT 1.705 1.120 3.195 1.260 ;
+      RECT 2.625 1.120 3.195 1.260 ;
       RECT 4.005 1.120 10.395 1.260 ;
-      RECT 1.705 1.260 1.995 1.305 ;
       RECT 2.625 1.260 2.915 1.305 ;
       RECT 3.055 1.260 3.195 1.460 ;
       RECT 4.005 1.260 4.295 1.305 ;
       RECT 7.505 1.260 7.795 1.305 ;
       RECT 8.425 1.260 8.715 1.305 ;
       RECT 10.105 1.260 10.395 1.305 ;
+      RECT 1.705 1.415 1.995 1.460 ;
       RECT 4.575 1.415 4.865 1.460 ;
       RECT 5.955 1.415 6.245 1.460 ;
       RECT 12.055 1.415 12.345 1.460 ;
-      RECT 3.055 1.460 4.865 1.600 ;
+      RECT 1.705 1.460 4.865 1.600 ;
       RECT 5.955 1.460 12.345 1.600 ;
+      RECT 1.705 1.600 1.995 1.645 ;
       RECT 4.575 1.600 4.865 1.645 ;
       RECT 5.955 1.600 6.245 1.645 ;
       RECT 12.055 1.600 12.345 1.645 ;
