@@ -42,39 +42,39 @@ module folsa_dfbbp_tg_1 (
     specify
         // cell_rise[3][3] of folsa_dfbbp_tg_1 CLK -> Q (rising_edge, non_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.01 pf in library folsa_tt_025C_1v80
         // cell_fall[3][3] of folsa_dfbbp_tg_1 CLK -> Q (rising_edge, non_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.01 pf in library folsa_tt_025C_1v80
-        (posedge CLK => (Q : D)) = (0.57771, 0.58593);
+        (posedge CLK => (Q : D)) = (0.48686, 0.53984);
         // cell_rise[2][2] of folsa_dfbbp_tg_1 SET_B -> Q (preset, negative_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.01 pf in library folsa_tt_025C_1v80
-        (negedge SET_B => (Q : SET_B)) = 0.64729;
+        (negedge SET_B => (Q : SET_B)) = 0.63049;
         // cell_fall[2][2] of folsa_dfbbp_tg_1 RESET_B -> Q (clear, positive_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.01 pf in library folsa_tt_025C_1v80
-        (negedge RESET_B => (Q : RESET_B)) = 0.30053;
+        (negedge RESET_B => (Q : RESET_B)) = 0.30871;
         // cell_rise[3][3] of folsa_dfbbp_tg_1 CLK -> Q_N (rising_edge, non_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.01 pf in library folsa_tt_025C_1v80
         // cell_fall[3][3] of folsa_dfbbp_tg_1 CLK -> Q_N (rising_edge, non_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.01 pf in library folsa_tt_025C_1v80
-        (posedge CLK => (Q_N : D)) = (0.74371, 0.68319);
+        (posedge CLK => (Q_N : D)) = (0.71488, 0.61702);
         // cell_fall[2][2] of folsa_dfbbp_tg_1 SET_B -> Q_N (clear, positive_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.01 pf in library folsa_tt_025C_1v80
-        (negedge SET_B => (Q_N : SET_B)) = 0.38435;
+        (negedge SET_B => (Q_N : SET_B)) = 0.37391;
         // cell_rise[2][2] of folsa_dfbbp_tg_1 RESET_B -> Q_N (preset, negative_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.01 pf in library folsa_tt_025C_1v80
-        (negedge RESET_B => (Q_N : RESET_B)) = 0.53203;
+        (negedge RESET_B => (Q_N : RESET_B)) = 0.54309;
         // rise_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> D (setup_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
         // rise_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> D (hold_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $setuphold(posedge CLK, posedge D, 0.10033, -0.085249);
+        $setuphold(posedge CLK, posedge D, 0.10857, -0.094674);
         // fall_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> D (setup_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
         // fall_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> D (hold_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $setuphold(posedge CLK, negedge D, 0.19206, -0.15182);
+        $setuphold(posedge CLK, negedge D, 0.23052, -0.1978);
         // rise_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> RESET_B (recovery_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
         // rise_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> RESET_B (removal_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $recrem(posedge RESET_B, posedge CLK, -0.30301, 0.3036);
+        $recrem(posedge RESET_B, posedge CLK, -0.33819, 0.33878);
         // rise_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> SET_B (recovery_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
         // rise_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> SET_B (removal_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $recrem(posedge SET_B, posedge CLK, -0.11251, 0.1131);
+        $recrem(posedge SET_B, posedge CLK, -0.10257, 0.10315);
 `ifndef YOSYS
         // rise_constraint[1] of folsa_dfbbp_tg_1 CLK -> CLK (min_pulse_width) at related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $width(posedge CLK, 0.23414);
+        $width(posedge CLK, 0.1958);
         // fall_constraint[1] of folsa_dfbbp_tg_1 CLK -> CLK (min_pulse_width) at related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $width(negedge CLK, 0.38792);
+        $width(negedge CLK, 0.37614);
         // fall_constraint[1] of folsa_dfbbp_tg_1 RESET_B -> RESET_B (min_pulse_width) at related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $width(negedge RESET_B, 0.35399);
+        $width(negedge RESET_B, 0.36257);
         // fall_constraint[1] of folsa_dfbbp_tg_1 SET_B -> SET_B (min_pulse_width) at related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $width(negedge SET_B, 0.41705);
+        $width(negedge SET_B, 0.40406);
 `endif
     endspecify
 endmodule

@@ -78,7 +78,7 @@ library ("folsa_ss_100C_1v60") {
         index_1 ("0.01, 0.15, 1.2");
     }
     cell ("folsa_dfbbp_tg_1") {
-        area : 33.939;
+        area : 35.034;
         cell_leakage_power : 0.034925;
         leakage_power () {
             when : "!CLK&!D&!RESET_B&!SET_B&!Q&!Q_N";
@@ -98,7 +98,7 @@ library ("folsa_ss_100C_1v60") {
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&SET_B&Q&!Q_N";
-            value : 0.03355;
+            value : 0.033549;
         }
         leakage_power () {
             when : "!CLK&D&!RESET_B&!SET_B&!Q&!Q_N";
@@ -142,11 +142,11 @@ library ("folsa_ss_100C_1v60") {
         }
         leakage_power () {
             when : "CLK&D&!RESET_B&!SET_B&!Q&!Q_N";
-            value : 0.036788;
+            value : 0.036787;
         }
         leakage_power () {
             when : "CLK&D&!RESET_B&SET_B&!Q&Q_N";
-            value : 0.036561;
+            value : 0.03656;
         }
         leakage_power () {
             when : "CLK&D&RESET_B&!SET_B&Q&!Q_N";
@@ -191,20 +191,20 @@ library ("folsa_ss_100C_1v60") {
             clock : "true";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0015472;
-            rise_capacitance : 0.0015471;
-            fall_capacitance : 0.0015474;
+            capacitance : 0.0015435;
+            rise_capacitance : 0.0015434;
+            fall_capacitance : 0.0015437;
             max_transition : 1.2;
             timing () {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
                 rise_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.39655, 0.41351, 0.77445");
+                    values ("0.34048, 0.34048, 0.68348");
                 }
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.62762, 0.64293, 1.4341");
+                    values ("0.63342, 0.64162, 1.3911");
                 }
             }
         }
@@ -212,36 +212,36 @@ library ("folsa_ss_100C_1v60") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0014756;
-            rise_capacitance : 0.0014754;
-            fall_capacitance : 0.0014758;
+            capacitance : 0.0014742;
+            rise_capacitance : 0.001474;
+            fall_capacitance : 0.0014743;
             max_transition : 1.2;
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("0.16523, 0.11784, -0.034555", \
-                            "0.2243, 0.17617, 0.024961", \
-                            "0.52216, 0.46857, 0.30204");
+                    values ("0.16875, 0.12792, 0.012755", \
+                            "0.22781, 0.1857, 0.071817", \
+                            "0.52654, 0.47773, 0.35141");
                 }
                 fall_constraint ("constraint_3x3") {
-                    values ("0.33926, 0.27072, -0.028878", \
-                            "0.40853, 0.34017, 0.041575", \
-                            "0.93325, 0.86817, 0.56138");
+                    values ("0.41367, 0.34805, 0.049317", \
+                            "0.48294, 0.41732, 0.11872", \
+                            "1.0094, 0.94528, 0.64504");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("-0.12832, -0.0853, 0.05151", \
-                            "-0.18738, -0.14473, -0.0069135", \
-                            "-0.47659, -0.42682, -0.27917");
+                    values ("-0.13711, -0.098465, 0.0071726", \
+                            "-0.19617, -0.15789, -0.051661", \
+                            "-0.48624, -0.44126, -0.3256");
                 }
                 fall_constraint ("constraint_3x3") {
-                    values ("-0.23789, -0.17519, 0.10796", \
-                            "-0.30716, -0.24482, 0.035592", \
-                            "-0.83535, -0.77314, -0.48029");
+                    values ("-0.33574, -0.26793, 0.010017", \
+                            "-0.40501, -0.33775, -0.061165", \
+                            "-0.93233, -0.86726, -0.58343");
                 }
             }
         }
@@ -249,26 +249,26 @@ library ("folsa_ss_100C_1v60") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0023578;
-            rise_capacitance : 0.002358;
-            fall_capacitance : 0.0023576;
+            capacitance : 0.0024231;
+            rise_capacitance : 0.0024233;
+            fall_capacitance : 0.0024229;
             max_transition : 1.2;
             timing () {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("-0.41836, -0.47815, -0.7994", \
-                            "-0.42346, -0.48362, -0.80327", \
-                            "-0.71094, -0.76836, -1.0604");
+                    values ("-0.4793, -0.5369, -0.82957", \
+                            "-0.49169, -0.54966, -0.84156", \
+                            "-0.82419, -0.88066, -1.1563");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "removal_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("0.41953, 0.47932, 0.80057", \
-                            "0.42536, 0.48443, 0.80503", \
-                            "0.71197, 0.7694, 1.0614");
+                    values ("0.48106, 0.53866, 0.83133", \
+                            "0.49345, 0.55087, 0.84372", \
+                            "0.82509, 0.88155, 1.1572");
                 }
             }
             timing () {
@@ -276,7 +276,7 @@ library ("folsa_ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.47776, 0.55105, 1.4198");
+                    values ("0.50097, 0.57206, 1.4449");
                 }
             }
         }
@@ -284,26 +284,26 @@ library ("folsa_ss_100C_1v60") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002353;
-            rise_capacitance : 0.0023532;
-            fall_capacitance : 0.0023528;
+            capacitance : 0.0024664;
+            rise_capacitance : 0.0024666;
+            fall_capacitance : 0.0024661;
             max_transition : 1.2;
             timing () {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("-0.12832, -0.18884, -0.51268", \
-                            "-0.10134, -0.16095, -0.4739", \
-                            "0.12119, 0.060898, -0.24918");
+                    values ("-0.11777, -0.17903, -0.49247", \
+                            "-0.085691, -0.14639, -0.45073", \
+                            "0.12732, 0.066068, -0.23417");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "removal_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("0.13066, 0.19118, 0.51416", \
-                            "0.10441, 0.16348, 0.47547", \
-                            "-0.11985, -0.059556, 0.25052");
+                    values ("0.1207, 0.18195, 0.49367", \
+                            "0.089349, 0.14951, 0.45288", \
+                            "-0.12539, -0.06414, 0.23609");
                 }
             }
             timing () {
@@ -311,7 +311,7 @@ library ("folsa_ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.58121, 0.65613, 1.6028");
+                    values ("0.54641, 0.62297, 1.5696");
                 }
             }
         }
@@ -326,40 +326,40 @@ library ("folsa_ss_100C_1v60") {
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
                 cell_rise ("delay_x1_7x7") {
-                    values ("0.75054, 0.77123, 0.8135, 0.89989, 1.1029, 1.5628, 2.7367", \
-                            "0.75935, 0.78007, 0.82247, 0.90898, 1.1111, 1.571, 2.7448", \
-                            "0.77668, 0.79742, 0.83985, 0.92654, 1.1288, 1.5887, 2.7626", \
-                            "0.81032, 0.83106, 0.87351, 0.96026, 1.1629, 1.6228, 2.7966", \
-                            "0.87012, 0.89085, 0.93331, 1.0201, 1.2229, 1.6828, 2.8567", \
-                            "0.97139, 0.99212, 1.0346, 1.1214, 1.3243, 1.7842, 2.9581", \
-                            "1.1231, 1.1438, 1.1862, 1.2731, 1.476, 1.9359, 3.1098");
+                    values ("0.58156, 0.60282, 0.64634, 0.73552, 0.94422, 1.408, 2.5821", \
+                            "0.5903, 0.61159, 0.65524, 0.74455, 0.9524, 1.4162, 2.5903", \
+                            "0.60767, 0.62898, 0.67266, 0.76215, 0.97026, 1.4341, 2.6082", \
+                            "0.64196, 0.66326, 0.70697, 0.79655, 1.0051, 1.4689, 2.643", \
+                            "0.70327, 0.72459, 0.7683, 0.85791, 1.0665, 1.5303, 2.7044", \
+                            "0.80169, 0.823, 0.86671, 0.95635, 1.1651, 1.6289, 2.803", \
+                            "0.94345, 0.96476, 1.0085, 1.0981, 1.3068, 1.7706, 2.9447");
                 }
                 rise_transition ("delay_x1_7x7") {
-                    values ("0.05968, 0.077208, 0.11955, 0.22402, 0.49584, 1.1332, 2.7821", \
-                            "0.059682, 0.077201, 0.11956, 0.22394, 0.49584, 1.1332, 2.7821", \
-                            "0.059683, 0.077202, 0.11953, 0.22402, 0.49578, 1.1332, 2.7821", \
-                            "0.059678, 0.077226, 0.11955, 0.22396, 0.49577, 1.1331, 2.7821", \
-                            "0.059656, 0.077188, 0.11953, 0.22398, 0.49572, 1.1332, 2.7821", \
-                            "0.059613, 0.077166, 0.11951, 0.22396, 0.49583, 1.1332, 2.7821", \
-                            "0.059597, 0.07715, 0.1195, 0.22393, 0.49571, 1.1331, 2.7821");
+                    values ("0.059771, 0.077984, 0.12182, 0.2294, 0.50455, 1.1375, 2.7818", \
+                            "0.059771, 0.077981, 0.12186, 0.22936, 0.50453, 1.1375, 2.7817", \
+                            "0.059772, 0.077981, 0.12182, 0.22941, 0.50443, 1.1375, 2.7818", \
+                            "0.059782, 0.077999, 0.12188, 0.22941, 0.50457, 1.1375, 2.7817", \
+                            "0.059782, 0.077992, 0.12188, 0.22939, 0.50453, 1.1375, 2.7817", \
+                            "0.059779, 0.077985, 0.12187, 0.22941, 0.50456, 1.1375, 2.7818", \
+                            "0.059778, 0.078002, 0.12185, 0.22942, 0.50455, 1.1375, 2.7818");
                 }
                 cell_fall ("delay_x1_7x7") {
-                    values ("0.81601, 0.83396, 0.86785, 0.92793, 1.047, 1.2853, 1.8669", \
-                            "0.82469, 0.84266, 0.87668, 0.93691, 1.0551, 1.2934, 1.875", \
-                            "0.84195, 0.85994, 0.89397, 0.95437, 1.0728, 1.3111, 1.8927", \
-                            "0.87642, 0.89441, 0.92847, 0.98897, 1.108, 1.3463, 1.9279", \
-                            "0.94083, 0.95883, 0.99288, 1.0534, 1.1723, 1.4106, 1.9922", \
-                            "1.049, 1.067, 1.1011, 1.1616, 1.2806, 1.519, 2.1006", \
-                            "1.2061, 1.2241, 1.2582, 1.3187, 1.4377, 1.6761, 2.2577");
+                    values ("0.72233, 0.74139, 0.77751, 0.84191, 0.9699, 1.2178, 1.8005", \
+                            "0.73099, 0.75008, 0.78631, 0.85084, 0.97798, 1.2259, 1.8086", \
+                            "0.74816, 0.76725, 0.80352, 0.86821, 0.99552, 1.2434, 1.8261", \
+                            "0.78239, 0.80148, 0.83777, 0.9026, 1.0306, 1.2785, 1.8612", \
+                            "0.84508, 0.86418, 0.90047, 0.96528, 1.0931, 1.341, 1.9237", \
+                            "0.94585, 0.96496, 1.0012, 1.0661, 1.1941, 1.442, 2.0247", \
+                            "1.0903, 1.1094, 1.1457, 1.2106, 1.3385, 1.5864, 2.1691");
                 }
                 fall_transition ("delay_x1_7x7") {
-                    values ("0.053284, 0.064736, 0.089149, 0.14106, 0.26506, 0.54777, 1.3065", \
-                            "0.053282, 0.064737, 0.089115, 0.14115, 0.26503, 0.54778, 1.3065", \
-                            "0.053284, 0.064736, 0.089135, 0.14102, 0.26486, 0.54781, 1.3066", \
-                            "0.053286, 0.064735, 0.089125, 0.1411, 0.26499, 0.5477, 1.3065", \
-                            "0.053285, 0.064736, 0.089128, 0.14105, 0.26496, 0.54772, 1.3065", \
-                            "0.053277, 0.064732, 0.089098, 0.14101, 0.26488, 0.54776, 1.3066", \
-                            "0.053267, 0.064739, 0.089139, 0.14114, 0.26483, 0.5478, 1.3066");
+                    values ("0.05541, 0.06786, 0.094346, 0.1507, 0.2814, 0.56, 1.3079", \
+                            "0.055418, 0.06786, 0.094329, 0.15075, 0.28148, 0.55995, 1.3079", \
+                            "0.055419, 0.067863, 0.094335, 0.15064, 0.28162, 0.56006, 1.3079", \
+                            "0.055416, 0.067866, 0.094328, 0.15067, 0.28148, 0.56011, 1.3079", \
+                            "0.055411, 0.06786, 0.094349, 0.15071, 0.28158, 0.56012, 1.3079", \
+                            "0.055409, 0.067854, 0.094318, 0.1506, 0.28153, 0.55998, 1.3079", \
+                            "0.0554, 0.067845, 0.094311, 0.1507, 0.28162, 0.56008, 1.3079");
                 }
             }
             timing () {
@@ -367,18 +367,18 @@ library ("folsa_ss_100C_1v60") {
                 timing_sense : "negative_unate";
                 timing_type : "preset";
                 cell_rise ("delay_x1_5x5") {
-                    values ("0.86692, 0.92938, 1.01, 1.6541, 2.8245", \
-                            "0.89631, 0.95918, 1.0407, 1.6832, 2.8537", \
-                            "0.93688, 0.99977, 1.0814, 1.7243, 2.8947", \
-                            "1.1685, 1.2314, 1.3131, 1.9562, 3.1267", \
-                            "1.4769, 1.5397, 1.6215, 2.2646, 3.4351");
+                    values ("0.82568, 0.88866, 0.97008, 1.6163, 2.7871", \
+                            "0.85486, 0.91825, 1.0006, 1.6453, 2.8161", \
+                            "0.8952, 0.95861, 1.041, 1.6861, 2.8569", \
+                            "1.1262, 1.1896, 1.2721, 1.9174, 3.0882", \
+                            "1.4339, 1.4972, 1.5797, 2.225, 3.3959");
                 }
                 rise_transition ("delay_x1_5x5") {
-                    values ("0.062181, 0.12087, 0.22265, 1.1301, 2.7818", \
-                            "0.062194, 0.12088, 0.22267, 1.1301, 2.7818", \
-                            "0.062185, 0.12085, 0.22259, 1.1301, 2.7818", \
-                            "0.062195, 0.12085, 0.2226, 1.1301, 2.7818", \
-                            "0.062254, 0.12091, 0.22262, 1.1301, 2.7818");
+                    values ("0.062267, 0.12184, 0.22374, 1.1295, 2.7812", \
+                            "0.062272, 0.12181, 0.22375, 1.1296, 2.7812", \
+                            "0.062279, 0.12182, 0.22365, 1.1296, 2.7812", \
+                            "0.062292, 0.12185, 0.22368, 1.1295, 2.7812", \
+                            "0.062341, 0.12184, 0.22367, 1.1296, 2.7813");
                 }
             }
             timing () {
@@ -386,59 +386,59 @@ library ("folsa_ss_100C_1v60") {
                 timing_sense : "positive_unate";
                 timing_type : "clear";
                 cell_fall ("delay_x1_5x5") {
-                    values ("0.2749, 0.32574, 0.38441, 0.74548, 1.328", \
-                            "0.3039, 0.35515, 0.41473, 0.77432, 1.3568", \
-                            "0.34418, 0.39544, 0.45512, 0.81509, 1.3976", \
-                            "0.57608, 0.62714, 0.68685, 1.0474, 1.63", \
-                            "0.85869, 0.91666, 0.98034, 1.3437, 1.9262");
+                    values ("0.28224, 0.33599, 0.39823, 0.77605, 1.3585", \
+                            "0.31102, 0.36518, 0.42834, 0.80467, 1.3871", \
+                            "0.35117, 0.40533, 0.46859, 0.8453, 1.4277", \
+                            "0.58324, 0.63712, 0.70037, 1.0774, 1.6599", \
+                            "0.86879, 0.9297, 0.99687, 1.3761, 1.9585");
                 }
                 fall_transition ("delay_x1_5x5") {
-                    values ("0.051885, 0.087537, 0.13936, 0.55234, 1.3064", \
-                            "0.051902, 0.087574, 0.13934, 0.55235, 1.3064", \
-                            "0.051911, 0.087563, 0.13947, 0.55241, 1.3064", \
-                            "0.052207, 0.087914, 0.13977, 0.55236, 1.3064", \
-                            "0.06493, 0.09921, 0.14824, 0.55295, 1.3063");
+                    values ("0.053995, 0.091993, 0.14752, 0.56257, 1.3063", \
+                            "0.054014, 0.091958, 0.14752, 0.56262, 1.3063", \
+                            "0.054021, 0.092029, 0.14749, 0.56258, 1.3064", \
+                            "0.054187, 0.092341, 0.14774, 0.5624, 1.3063", \
+                            "0.066942, 0.10361, 0.15605, 0.56259, 1.3062");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_x1_7x7") {
-                    values ("0.042789, 0.042896, 0.04316, 0.043509, 0.043851, 0.044049, 0.044145", \
-                            "0.042771, 0.042886, 0.043139, 0.043461, 0.043812, 0.044016, 0.04411", \
-                            "0.042729, 0.042844, 0.043097, 0.043435, 0.043726, 0.043931, 0.044026", \
-                            "0.042615, 0.042731, 0.042984, 0.043328, 0.043647, 0.043849, 0.043948", \
-                            "0.042388, 0.042503, 0.042757, 0.043107, 0.043424, 0.043627, 0.043724", \
-                            "0.042151, 0.042267, 0.042521, 0.042869, 0.043196, 0.043401, 0.0435", \
-                            "0.041953, 0.042068, 0.042324, 0.042675, 0.04301, 0.043214, 0.043313");
+                    values ("0.037088, 0.03719, 0.037454, 0.037836, 0.038197, 0.03839, 0.038481", \
+                            "0.037068, 0.037175, 0.03743, 0.03779, 0.038173, 0.038371, 0.03846", \
+                            "0.037021, 0.037132, 0.037385, 0.037764, 0.038084, 0.038283, 0.038374", \
+                            "0.036906, 0.037016, 0.037271, 0.037658, 0.037993, 0.03819, 0.038279", \
+                            "0.036718, 0.036827, 0.037083, 0.037471, 0.037831, 0.03803, 0.038119", \
+                            "0.036519, 0.03663, 0.036885, 0.037272, 0.037627, 0.037827, 0.037918", \
+                            "0.036361, 0.036471, 0.036725, 0.03711, 0.037458, 0.037657, 0.03775");
                 }
                 fall_power ("energy_x1_7x7") {
-                    values ("0.040434, 0.040531, 0.040772, 0.041123, 0.041466, 0.041673, 0.041774", \
-                            "0.040416, 0.040518, 0.04075, 0.041069, 0.041438, 0.041651, 0.041753", \
-                            "0.040371, 0.040476, 0.040705, 0.041049, 0.041341, 0.041553, 0.041655", \
-                            "0.040284, 0.040389, 0.040619, 0.040968, 0.041285, 0.041496, 0.041598", \
-                            "0.040201, 0.040306, 0.040536, 0.040885, 0.04122, 0.04143, 0.041534", \
-                            "0.040206, 0.040311, 0.040541, 0.040889, 0.041227, 0.041441, 0.041545", \
-                            "0.040312, 0.040417, 0.040649, 0.040997, 0.041333, 0.041545, 0.041649");
+                    values ("0.040919, 0.041016, 0.041254, 0.04163, 0.042011, 0.04223, 0.042332", \
+                            "0.040896, 0.040997, 0.041222, 0.041569, 0.041989, 0.042214, 0.042313", \
+                            "0.040836, 0.04094, 0.041165, 0.041531, 0.041859, 0.042083, 0.042185", \
+                            "0.040707, 0.040811, 0.041038, 0.041409, 0.041758, 0.041984, 0.042089", \
+                            "0.040563, 0.040668, 0.040895, 0.041273, 0.04164, 0.041867, 0.041969", \
+                            "0.040475, 0.04058, 0.040807, 0.041186, 0.041553, 0.041777, 0.041879", \
+                            "0.040483, 0.040588, 0.040815, 0.041191, 0.041563, 0.041787, 0.041887");
                 }
             }
             internal_power () {
                 related_pin : "SET_B";
                 rise_power ("energy_x1_5x5") {
-                    values ("0.029216, 0.02947, 0.029739, 0.030382, 0.030454", \
-                            "0.029119, 0.029374, 0.029655, 0.030265, 0.030327", \
-                            "0.029067, 0.029322, 0.029605, 0.030217, 0.030274", \
-                            "0.028939, 0.02918, 0.02944, 0.030065, 0.030142", \
-                            "0.028857, 0.029054, 0.029284, 0.029923, 0.030034");
+                    values ("0.029369, 0.029638, 0.029927, 0.030601, 0.030668", \
+                            "0.029258, 0.029529, 0.029829, 0.030476, 0.03053", \
+                            "0.029195, 0.029465, 0.029765, 0.030412, 0.030466", \
+                            "0.029035, 0.029286, 0.029563, 0.030222, 0.030295", \
+                            "0.028927, 0.029129, 0.029377, 0.030051, 0.030159");
                 }
             }
             internal_power () {
                 related_pin : "RESET_B";
                 fall_power ("energy_x1_5x5") {
-                    values ("0.029482, 0.029804, 0.030141, 0.030739, 0.030859", \
-                            "0.029405, 0.029728, 0.030078, 0.030641, 0.030751", \
-                            "0.029367, 0.029686, 0.030039, 0.030606, 0.030718", \
-                            "0.029181, 0.029456, 0.029787, 0.030408, 0.030545", \
-                            "0.029022, 0.029245, 0.029545, 0.030187, 0.030358");
+                    values ("0.031476, 0.031795, 0.032142, 0.032784, 0.032908", \
+                            "0.031375, 0.031694, 0.032056, 0.032664, 0.032779", \
+                            "0.031312, 0.031629, 0.031989, 0.032603, 0.032718", \
+                            "0.031036, 0.03131, 0.031648, 0.032304, 0.032442", \
+                            "0.030806, 0.031026, 0.031333, 0.032009, 0.03218");
                 }
             }
         }
@@ -453,40 +453,40 @@ library ("folsa_ss_100C_1v60") {
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
                 cell_rise ("delay_x1_7x7") {
-                    values ("1.0506, 1.0697, 1.1093, 1.1912, 1.3887, 1.8456, 3.019", \
-                            "1.0593, 1.0784, 1.1181, 1.2002, 1.3968, 1.8537, 3.0271", \
-                            "1.0765, 1.0957, 1.1354, 1.2177, 1.4145, 1.8714, 3.0448", \
-                            "1.111, 1.1302, 1.1699, 1.2523, 1.4497, 1.9066, 3.08", \
-                            "1.1754, 1.1946, 1.2343, 1.3167, 1.514, 1.9709, 3.1443", \
-                            "1.2836, 1.3028, 1.3425, 1.4249, 1.6224, 2.0792, 3.2527", \
-                            "1.4407, 1.4599, 1.4997, 1.582, 1.7795, 2.2363, 3.4098");
+                    values ("0.99398, 1.014, 1.055, 1.1382, 1.3362, 1.7931, 2.9664", \
+                            "1.0026, 1.0227, 1.0638, 1.1471, 1.3443, 1.8012, 2.9745", \
+                            "1.0198, 1.0399, 1.081, 1.1645, 1.3618, 1.8187, 2.992", \
+                            "1.054, 1.0741, 1.1153, 1.1989, 1.3969, 1.8538, 3.0271", \
+                            "1.1167, 1.1368, 1.178, 1.2616, 1.4594, 1.9163, 3.0896", \
+                            "1.2175, 1.2376, 1.2788, 1.3624, 1.5604, 2.0173, 3.1906", \
+                            "1.362, 1.3821, 1.4233, 1.5069, 1.7048, 2.1618, 3.3351");
                 }
                 rise_transition ("delay_x1_7x7") {
-                    values ("0.05843, 0.076186, 0.11852, 0.22129, 0.48976, 1.13, 2.7817", \
-                            "0.058444, 0.076185, 0.11853, 0.22136, 0.48974, 1.13, 2.7818", \
-                            "0.058443, 0.076186, 0.11853, 0.22133, 0.48964, 1.13, 2.7817", \
-                            "0.05844, 0.076188, 0.11852, 0.22135, 0.48978, 1.13, 2.7817", \
-                            "0.058436, 0.076177, 0.11853, 0.22133, 0.48978, 1.13, 2.7817", \
-                            "0.058443, 0.076184, 0.11853, 0.22133, 0.48977, 1.13, 2.7818", \
-                            "0.058443, 0.07619, 0.11852, 0.22135, 0.48972, 1.1299, 2.7818");
+                    values ("0.061363, 0.079276, 0.12172, 0.22407, 0.49114, 1.1303, 2.7819", \
+                            "0.06136, 0.079276, 0.12169, 0.2241, 0.49117, 1.1304, 2.7819", \
+                            "0.061357, 0.079275, 0.12172, 0.22416, 0.49123, 1.1304, 2.782", \
+                            "0.06136, 0.079268, 0.12167, 0.22416, 0.49118, 1.1304, 2.782", \
+                            "0.061361, 0.079262, 0.1217, 0.22415, 0.49121, 1.1305, 2.782", \
+                            "0.061359, 0.079261, 0.12169, 0.22413, 0.49119, 1.1304, 2.782", \
+                            "0.061358, 0.079273, 0.12167, 0.22405, 0.49123, 1.1304, 2.782");
                 }
                 cell_fall ("delay_x1_7x7") {
-                    values ("1.0048, 1.0218, 1.0535, 1.1101, 1.2242, 1.4568, 2.0384", \
-                            "1.0136, 1.0306, 1.0625, 1.1192, 1.2323, 1.465, 2.0466", \
-                            "1.0309, 1.0479, 1.0798, 1.1367, 1.2501, 1.4828, 2.0643", \
-                            "1.0646, 1.0816, 1.1135, 1.1704, 1.2841, 1.5168, 2.0983", \
-                            "1.1243, 1.1413, 1.1732, 1.2302, 1.3441, 1.5768, 2.1584", \
-                            "1.2254, 1.2425, 1.2744, 1.3314, 1.4455, 1.6781, 2.2597", \
-                            "1.377, 1.394, 1.426, 1.483, 1.597, 1.8297, 2.4113");
+                    values ("0.87934, 0.89742, 0.93116, 0.98978, 1.1064, 1.3408, 1.9226", \
+                            "0.88808, 0.90619, 0.94006, 0.99882, 1.1146, 1.3489, 1.9308", \
+                            "0.90546, 0.92358, 0.95748, 1.0164, 1.1325, 1.3668, 1.9486", \
+                            "0.93974, 0.95786, 0.99179, 1.0508, 1.1673, 1.4017, 1.9835", \
+                            "1.001, 1.0192, 1.0531, 1.1122, 1.2287, 1.463, 2.0448", \
+                            "1.0994, 1.1176, 1.1515, 1.2106, 1.3272, 1.5616, 2.1434", \
+                            "1.2412, 1.2593, 1.2933, 1.3523, 1.4689, 1.7033, 2.2851");
                 }
                 fall_transition ("delay_x1_7x7") {
-                    values ("0.053318, 0.064654, 0.08852, 0.13751, 0.25526, 0.5408, 1.3068", \
-                            "0.053313, 0.064654, 0.088468, 0.13743, 0.25529, 0.54077, 1.3069", \
-                            "0.053313, 0.064654, 0.088496, 0.1375, 0.25524, 0.54076, 1.3068", \
-                            "0.053318, 0.064641, 0.088465, 0.13751, 0.255, 0.54088, 1.3069", \
-                            "0.053309, 0.064649, 0.088512, 0.13748, 0.25513, 0.54083, 1.3069", \
-                            "0.053312, 0.064638, 0.088524, 0.13751, 0.25525, 0.5408, 1.3069", \
-                            "0.053312, 0.064643, 0.088458, 0.13751, 0.25506, 0.54087, 1.3069");
+                    values ("0.056741, 0.068455, 0.092805, 0.14253, 0.25982, 0.5433, 1.3075", \
+                            "0.05675, 0.068453, 0.092877, 0.1426, 0.25982, 0.54332, 1.3075", \
+                            "0.05675, 0.068452, 0.092846, 0.14244, 0.25968, 0.54341, 1.3075", \
+                            "0.056748, 0.068459, 0.092877, 0.14254, 0.25964, 0.54338, 1.3075", \
+                            "0.056751, 0.068454, 0.092878, 0.1426, 0.25938, 0.54342, 1.3075", \
+                            "0.056744, 0.068449, 0.092869, 0.14256, 0.25982, 0.54328, 1.3075", \
+                            "0.05675, 0.068461, 0.09286, 0.14258, 0.25982, 0.54332, 1.3075");
                 }
             }
             timing () {
@@ -494,18 +494,18 @@ library ("folsa_ss_100C_1v60") {
                 timing_sense : "positive_unate";
                 timing_type : "clear";
                 cell_fall ("delay_x1_5x5") {
-                    values ("0.38726, 0.44524, 0.5148, 0.94605, 1.5361", \
-                            "0.41663, 0.475, 0.54547, 0.97519, 1.5652", \
-                            "0.45718, 0.51557, 0.58613, 1.0162, 1.6063", \
-                            "0.68888, 0.74715, 0.81762, 1.2481, 1.8382", \
-                            "0.99833, 1.0568, 1.1272, 1.5575, 2.1478");
+                    values ("0.37274, 0.43136, 0.50171, 0.93219, 1.5183", \
+                            "0.40185, 0.46087, 0.53214, 0.9611, 1.5472", \
+                            "0.44218, 0.50121, 0.57257, 1.0019, 1.588", \
+                            "0.67388, 0.73271, 0.80394, 1.2335, 1.8197", \
+                            "0.9815, 1.0414, 1.1128, 1.5424, 2.1286");
                 }
                 fall_transition ("delay_x1_5x5") {
-                    values ("0.06232, 0.10357, 0.16919, 0.6073, 1.3175", \
-                            "0.062323, 0.10358, 0.1692, 0.60726, 1.3174", \
-                            "0.062315, 0.10356, 0.16918, 0.60725, 1.3174", \
-                            "0.062253, 0.10358, 0.16928, 0.60737, 1.3175", \
-                            "0.064752, 0.10465, 0.16973, 0.60714, 1.3173");
+                    values ("0.062509, 0.10435, 0.17119, 0.60195, 1.3129", \
+                            "0.062522, 0.10437, 0.17123, 0.60201, 1.313", \
+                            "0.062521, 0.10438, 0.17127, 0.60189, 1.313", \
+                            "0.062405, 0.1044, 0.17136, 0.6019, 1.3129", \
+                            "0.066671, 0.10672, 0.17238, 0.60168, 1.3129");
                 }
             }
             timing () {
@@ -513,59 +513,59 @@ library ("folsa_ss_100C_1v60") {
                 timing_sense : "negative_unate";
                 timing_type : "preset";
                 cell_rise ("delay_x1_5x5") {
-                    values ("0.57667, 0.67019, 0.77669, 1.4454, 2.6187", \
-                            "0.60617, 0.7001, 0.80753, 1.4747, 2.648", \
-                            "0.64681, 0.74076, 0.8483, 1.5159, 2.6891", \
-                            "0.87804, 0.97203, 1.0796, 1.7475, 2.9208", \
-                            "1.1734, 1.2663, 1.3732, 2.0405, 3.2139");
+                    values ("0.61591, 0.70186, 0.79811, 1.4595, 2.6327", \
+                            "0.64504, 0.73141, 0.82859, 1.4884, 2.6616", \
+                            "0.68533, 0.77172, 0.869, 1.5292, 2.7024", \
+                            "0.91552, 1.0019, 1.0993, 1.7598, 2.933", \
+                            "1.2122, 1.2977, 1.3946, 2.0547, 3.2279");
                 }
                 rise_transition ("delay_x1_5x5") {
-                    values ("0.083726, 0.16824, 0.26375, 1.1334, 2.7818", \
-                            "0.083718, 0.16823, 0.26375, 1.1334, 2.7819", \
-                            "0.083714, 0.16825, 0.26368, 1.1335, 2.7819", \
-                            "0.083729, 0.16825, 0.26367, 1.1335, 2.7819", \
-                            "0.083965, 0.1682, 0.26356, 1.1334, 2.7819");
+                    values ("0.084957, 0.15263, 0.24612, 1.1317, 2.782", \
+                            "0.084947, 0.15263, 0.24616, 1.1317, 2.7821", \
+                            "0.084948, 0.15265, 0.24621, 1.1318, 2.7821", \
+                            "0.084981, 0.15264, 0.24623, 1.1317, 2.782", \
+                            "0.085199, 0.15275, 0.2463, 1.1317, 2.7821");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_x1_7x7") {
-                    values ("0.040434, 0.040531, 0.040772, 0.041123, 0.041466, 0.041673, 0.041774", \
-                            "0.040416, 0.040518, 0.04075, 0.041069, 0.041438, 0.041651, 0.041753", \
-                            "0.040371, 0.040476, 0.040705, 0.041049, 0.041341, 0.041553, 0.041655", \
-                            "0.040284, 0.040389, 0.040619, 0.040968, 0.041285, 0.041496, 0.041598", \
-                            "0.040201, 0.040306, 0.040536, 0.040885, 0.04122, 0.04143, 0.041534", \
-                            "0.040206, 0.040311, 0.040541, 0.040889, 0.041227, 0.041441, 0.041545", \
-                            "0.040312, 0.040417, 0.040649, 0.040997, 0.041333, 0.041545, 0.041649");
+                    values ("0.040919, 0.041016, 0.041254, 0.04163, 0.042011, 0.04223, 0.042332", \
+                            "0.040896, 0.040997, 0.041222, 0.041569, 0.041989, 0.042214, 0.042313", \
+                            "0.040836, 0.04094, 0.041165, 0.041531, 0.041859, 0.042083, 0.042185", \
+                            "0.040707, 0.040811, 0.041038, 0.041409, 0.041758, 0.041984, 0.042089", \
+                            "0.040563, 0.040668, 0.040895, 0.041273, 0.04164, 0.041867, 0.041969", \
+                            "0.040475, 0.04058, 0.040807, 0.041186, 0.041553, 0.041777, 0.041879", \
+                            "0.040483, 0.040588, 0.040815, 0.041191, 0.041563, 0.041787, 0.041887");
                 }
                 fall_power ("energy_x1_7x7") {
-                    values ("0.042789, 0.042896, 0.04316, 0.043509, 0.043851, 0.044049, 0.044145", \
-                            "0.042771, 0.042886, 0.043139, 0.043461, 0.043812, 0.044016, 0.04411", \
-                            "0.042729, 0.042844, 0.043097, 0.043435, 0.043726, 0.043931, 0.044026", \
-                            "0.042615, 0.042731, 0.042984, 0.043328, 0.043647, 0.043849, 0.043948", \
-                            "0.042388, 0.042503, 0.042757, 0.043107, 0.043424, 0.043627, 0.043724", \
-                            "0.042151, 0.042267, 0.042521, 0.042869, 0.043196, 0.043401, 0.0435", \
-                            "0.041953, 0.042068, 0.042324, 0.042675, 0.04301, 0.043214, 0.043313");
+                    values ("0.037088, 0.03719, 0.037454, 0.037836, 0.038197, 0.03839, 0.038481", \
+                            "0.037068, 0.037175, 0.03743, 0.03779, 0.038173, 0.038371, 0.03846", \
+                            "0.037021, 0.037132, 0.037385, 0.037764, 0.038084, 0.038283, 0.038374", \
+                            "0.036906, 0.037016, 0.037271, 0.037658, 0.037993, 0.03819, 0.038279", \
+                            "0.036718, 0.036827, 0.037083, 0.037471, 0.037831, 0.03803, 0.038119", \
+                            "0.036519, 0.03663, 0.036885, 0.037272, 0.037627, 0.037827, 0.037918", \
+                            "0.036361, 0.036471, 0.036725, 0.03711, 0.037458, 0.037657, 0.03775");
                 }
             }
             internal_power () {
                 related_pin : "SET_B";
                 fall_power ("energy_x1_5x5") {
-                    values ("0.029216, 0.02947, 0.029739, 0.030382, 0.030454", \
-                            "0.029119, 0.029374, 0.029655, 0.030265, 0.030327", \
-                            "0.029067, 0.029322, 0.029605, 0.030217, 0.030274", \
-                            "0.028939, 0.02918, 0.02944, 0.030065, 0.030142", \
-                            "0.028857, 0.029054, 0.029284, 0.029923, 0.030034");
+                    values ("0.029369, 0.029638, 0.029927, 0.030601, 0.030668", \
+                            "0.029258, 0.029529, 0.029829, 0.030476, 0.03053", \
+                            "0.029195, 0.029465, 0.029765, 0.030412, 0.030466", \
+                            "0.029035, 0.029286, 0.029563, 0.030222, 0.030295", \
+                            "0.028927, 0.029129, 0.029377, 0.030051, 0.030159");
                 }
             }
             internal_power () {
                 related_pin : "RESET_B";
                 rise_power ("energy_x1_5x5") {
-                    values ("0.029482, 0.029804, 0.030141, 0.030739, 0.030859", \
-                            "0.029405, 0.029728, 0.030078, 0.030641, 0.030751", \
-                            "0.029367, 0.029686, 0.030039, 0.030606, 0.030718", \
-                            "0.029181, 0.029456, 0.029787, 0.030408, 0.030545", \
-                            "0.029022, 0.029245, 0.029545, 0.030187, 0.030358");
+                    values ("0.031476, 0.031795, 0.032142, 0.032784, 0.032908", \
+                            "0.031375, 0.031694, 0.032056, 0.032664, 0.032779", \
+                            "0.031312, 0.031629, 0.031989, 0.032603, 0.032718", \
+                            "0.031036, 0.03131, 0.031648, 0.032304, 0.032442", \
+                            "0.030806, 0.031026, 0.031333, 0.032009, 0.03218");
                 }
             }
         }

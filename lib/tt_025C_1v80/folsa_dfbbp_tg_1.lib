@@ -78,11 +78,11 @@ library ("folsa_tt_025C_1v80") {
         index_1 ("0.01, 0.15, 1.2");
     }
     cell ("folsa_dfbbp_tg_1") {
-        area : 33.939;
+        area : 35.034;
         cell_leakage_power : 0.028845;
         leakage_power () {
             when : "!CLK&!D&!RESET_B&!SET_B&!Q&!Q_N";
-            value : 0.0096788;
+            value : 0.0096792;
         }
         leakage_power () {
             when : "!CLK&!D&!RESET_B&SET_B&!Q&Q_N";
@@ -90,15 +90,15 @@ library ("folsa_tt_025C_1v80") {
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&!SET_B&Q&!Q_N";
-            value : 0.027349;
+            value : 0.027348;
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&SET_B&!Q&Q_N";
-            value : 0.031394;
+            value : 0.031395;
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&SET_B&Q&!Q_N";
-            value : 0.027406;
+            value : 0.027407;
         }
         leakage_power () {
             when : "!CLK&D&!RESET_B&!SET_B&!Q&!Q_N";
@@ -118,11 +118,11 @@ library ("folsa_tt_025C_1v80") {
         }
         leakage_power () {
             when : "!CLK&D&RESET_B&SET_B&Q&!Q_N";
-            value : 0.035393;
+            value : 0.035392;
         }
         leakage_power () {
             when : "CLK&!D&!RESET_B&!SET_B&!Q&!Q_N";
-            value : 0.0096792;
+            value : 0.0096796;
         }
         leakage_power () {
             when : "CLK&!D&!RESET_B&SET_B&!Q&Q_N";
@@ -138,7 +138,7 @@ library ("folsa_tt_025C_1v80") {
         }
         leakage_power () {
             when : "CLK&!D&RESET_B&SET_B&Q&!Q_N";
-            value : 0.027407;
+            value : 0.027406;
         }
         leakage_power () {
             when : "CLK&D&!RESET_B&!SET_B&!Q&!Q_N";
@@ -146,7 +146,7 @@ library ("folsa_tt_025C_1v80") {
         }
         leakage_power () {
             when : "CLK&D&!RESET_B&SET_B&!Q&Q_N";
-            value : 0.039398;
+            value : 0.039399;
         }
         leakage_power () {
             when : "CLK&D&RESET_B&!SET_B&Q&!Q_N";
@@ -154,7 +154,7 @@ library ("folsa_tt_025C_1v80") {
         }
         leakage_power () {
             when : "CLK&D&RESET_B&SET_B&!Q&Q_N";
-            value : 0.039498;
+            value : 0.039499;
         }
         leakage_power () {
             when : "CLK&D&RESET_B&SET_B&Q&!Q_N";
@@ -191,20 +191,20 @@ library ("folsa_tt_025C_1v80") {
             clock : "true";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0015934;
-            rise_capacitance : 0.0015934;
-            fall_capacitance : 0.0015935;
+            capacitance : 0.0015897;
+            rise_capacitance : 0.0015896;
+            fall_capacitance : 0.0015898;
             max_transition : 1.2;
             timing () {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
                 rise_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.22156, 0.23414, 0.3777");
+                    values ("0.18869, 0.1958, 0.31059");
                 }
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.35401, 0.38792, 1.0455");
+                    values ("0.35208, 0.37614, 1.0139");
                 }
             }
         }
@@ -212,36 +212,36 @@ library ("folsa_tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0015218;
-            rise_capacitance : 0.0015217;
-            fall_capacitance : 0.0015219;
+            capacitance : 0.0015204;
+            rise_capacitance : 0.0015203;
+            fall_capacitance : 0.0015205;
             max_transition : 1.2;
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("0.088476, 0.052747, 0.01638", \
-                            "0.13587, 0.10033, 0.062045", \
-                            "0.28307, 0.23809, 0.18149");
+                    values ("0.089063, 0.061354, 0.051829", \
+                            "0.13646, 0.10857, 0.098043", \
+                            "0.28626, 0.24702, 0.21913");
                 }
                 fall_constraint ("constraint_3x3") {
-                    values ("0.1793, 0.12899, -0.012153", \
-                            "0.24346, 0.19206, 0.055202", \
-                            "0.679, 0.62828, 0.48801");
+                    values ("0.22031, 0.16636, 0.040802", \
+                            "0.28521, 0.23052, 0.10802", \
+                            "0.72508, 0.67436, 0.54967");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("-0.067383, -0.038216, -0.0087761", \
-                            "-0.11478, -0.085249, -0.053667", \
-                            "-0.25072, -0.21149, -0.16801");
+                    values ("-0.07207, -0.047279, -0.042083", \
+                            "-0.11874, -0.094674, -0.087018", \
+                            "-0.25641, -0.22292, -0.20323");
                 }
                 fall_constraint ("constraint_3x3") {
-                    values ("-0.13359, -0.086928, 0.057674", \
-                            "-0.19776, -0.15182, -0.011138", \
-                            "-0.62984, -0.58198, -0.43843");
+                    values ("-0.1834, -0.13309, -0.0084009", \
+                            "-0.24757, -0.1978, -0.0753", \
+                            "-0.6857, -0.63594, -0.51289");
                 }
             }
         }
@@ -249,26 +249,26 @@ library ("folsa_tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0024418;
-            rise_capacitance : 0.0024419;
-            fall_capacitance : 0.0024417;
+            capacitance : 0.0025071;
+            rise_capacitance : 0.0025072;
+            fall_capacitance : 0.0025069;
             max_transition : 1.2;
             timing () {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("-0.23848, -0.28806, -0.45258", \
-                            "-0.25379, -0.30301, -0.46475", \
-                            "-0.47979, -0.52285, -0.65902");
+                    values ("-0.27129, -0.31795, -0.45996", \
+                            "-0.29171, -0.33819, -0.47887", \
+                            "-0.5532, -0.59531, -0.7159");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "removal_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("0.23906, 0.28865, 0.45316", \
-                            "0.25438, 0.3036, 0.46629", \
-                            "0.48037, 0.5244, 0.65975");
+                    values ("0.27187, 0.31854, 0.46141", \
+                            "0.29229, 0.33878, 0.47946", \
+                            "0.55465, 0.59581, 0.71639");
                 }
             }
             timing () {
@@ -276,7 +276,7 @@ library ("folsa_tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.27087, 0.35399, 1.0316");
+                    values ("0.28054, 0.36257, 1.0483");
                 }
             }
         }
@@ -284,26 +284,26 @@ library ("folsa_tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002437;
-            rise_capacitance : 0.0024372;
-            fall_capacitance : 0.0024368;
+            capacitance : 0.0025504;
+            rise_capacitance : 0.0025506;
+            fall_capacitance : 0.0025502;
             max_transition : 1.2;
             timing () {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("-0.082617, -0.13366, -0.29471", \
-                            "-0.0622, -0.11251, -0.26468", \
-                            "0.041706, -0.0080599, -0.14833");
+                    values ("-0.075586, -0.12663, -0.27296", \
+                            "-0.052253, -0.10257, -0.24229", \
+                            "0.040397, -0.0093688, -0.14062");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "removal_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("0.083203, 0.13497, 0.29603", \
-                            "0.062786, 0.1131, 0.26527", \
-                            "-0.041119, 0.008646, 0.14974");
+                    values ("0.076172, 0.12721, 0.27355", \
+                            "0.052839, 0.10315, 0.24288", \
+                            "-0.039811, 0.010912, 0.14134");
                 }
             }
             timing () {
@@ -311,7 +311,7 @@ library ("folsa_tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.32791, 0.41705, 1.1562");
+                    values ("0.31438, 0.40406, 1.1366");
                 }
             }
         }
@@ -326,40 +326,40 @@ library ("folsa_tt_025C_1v80") {
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
                 cell_rise ("delay_x1_7x7") {
-                    values ("0.42758, 0.44107, 0.46926, 0.52884, 0.67133, 0.9971, 1.8308", \
-                            "0.43506, 0.44857, 0.47681, 0.53631, 0.6782, 1.004, 1.8376", \
-                            "0.44949, 0.463, 0.49128, 0.55094, 0.69326, 1.019, 1.8527", \
-                            "0.47615, 0.48967, 0.51795, 0.57771, 0.72024, 1.046, 1.8796", \
-                            "0.51616, 0.52968, 0.55798, 0.61779, 0.76065, 1.0864, 1.9201", \
-                            "0.56964, 0.58315, 0.61146, 0.67129, 0.81436, 1.1401, 1.9738", \
-                            "0.6323, 0.64581, 0.67411, 0.73392, 0.87686, 1.2026, 2.0363");
+                    values ("0.33292, 0.34674, 0.37569, 0.43691, 0.58298, 0.9101, 1.7439", \
+                            "0.34039, 0.35424, 0.38324, 0.44441, 0.58983, 0.91695, 1.7507", \
+                            "0.35506, 0.36891, 0.39793, 0.45929, 0.60494, 0.93208, 1.7658", \
+                            "0.38256, 0.39642, 0.42546, 0.48686, 0.63277, 0.9599, 1.7937", \
+                            "0.42122, 0.43508, 0.46413, 0.52559, 0.67154, 0.99864, 1.8324", \
+                            "0.47008, 0.48394, 0.51299, 0.57442, 0.72038, 1.0475, 1.8813", \
+                            "0.52395, 0.53781, 0.56685, 0.62829, 0.77423, 1.1014, 1.9351");
                 }
                 rise_transition ("delay_x1_7x7") {
-                    values ("0.037598, 0.049889, 0.080217, 0.15626, 0.35243, 0.81217, 1.9992", \
-                            "0.037602, 0.049874, 0.080227, 0.15621, 0.35244, 0.81217, 1.9992", \
-                            "0.037582, 0.049873, 0.080222, 0.15625, 0.3525, 0.81217, 1.9992", \
-                            "0.037582, 0.04986, 0.080215, 0.15626, 0.35251, 0.81218, 1.9992", \
-                            "0.03756, 0.049839, 0.080185, 0.15622, 0.35245, 0.81214, 1.9992", \
-                            "0.037528, 0.049841, 0.080177, 0.15629, 0.35247, 0.81216, 1.9992", \
-                            "0.037528, 0.049842, 0.080208, 0.15632, 0.35254, 0.81218, 1.9992");
+                    values ("0.037527, 0.050204, 0.081466, 0.15906, 0.35657, 0.81356, 1.9989", \
+                            "0.037522, 0.050237, 0.081451, 0.1591, 0.35657, 0.81355, 1.9989", \
+                            "0.037518, 0.050238, 0.08144, 0.15916, 0.35653, 0.81355, 1.9989", \
+                            "0.037519, 0.050209, 0.08144, 0.15915, 0.3565, 0.81356, 1.9989", \
+                            "0.037509, 0.050233, 0.081437, 0.15907, 0.35659, 0.81359, 1.9988", \
+                            "0.037522, 0.050197, 0.08142, 0.15914, 0.35661, 0.8136, 1.9988", \
+                            "0.037508, 0.050226, 0.081442, 0.15916, 0.35649, 0.81363, 1.9989");
                 }
                 cell_fall ("delay_x1_7x7") {
-                    values ("0.46116, 0.47283, 0.49489, 0.53392, 0.61095, 0.76317, 1.1367", \
-                            "0.46861, 0.48029, 0.50238, 0.54138, 0.61799, 0.77022, 1.1437", \
-                            "0.4835, 0.49519, 0.5173, 0.5565, 0.63359, 0.78581, 1.1593", \
-                            "0.5129, 0.52459, 0.54672, 0.58593, 0.66314, 0.81536, 1.1889", \
-                            "0.55659, 0.56829, 0.59043, 0.62967, 0.70692, 0.85914, 1.2327", \
-                            "0.61304, 0.62475, 0.64688, 0.68612, 0.76331, 0.91555, 1.2891", \
-                            "0.67726, 0.68898, 0.7111, 0.75035, 0.82755, 0.97979, 1.3533");
+                    values ("0.41121, 0.42359, 0.44708, 0.48897, 0.5717, 0.72883, 1.1028", \
+                            "0.41862, 0.43102, 0.45455, 0.49636, 0.57895, 0.73609, 1.1101", \
+                            "0.43336, 0.44578, 0.46934, 0.51145, 0.59432, 0.75147, 1.1255", \
+                            "0.46175, 0.47416, 0.49774, 0.53984, 0.62248, 0.77963, 1.1536", \
+                            "0.50143, 0.51385, 0.53743, 0.57956, 0.66262, 0.81975, 1.1937", \
+                            "0.55136, 0.56379, 0.58736, 0.62948, 0.71248, 0.86961, 1.2436", \
+                            "0.60627, 0.61869, 0.64227, 0.68436, 0.76724, 0.92438, 1.2984");
                 }
                 fall_transition ("delay_x1_7x7") {
-                    values ("0.033772, 0.041387, 0.057323, 0.09092, 0.16951, 0.34843, 0.83296", \
-                            "0.033778, 0.041393, 0.057306, 0.090981, 0.1695, 0.34842, 0.83296", \
-                            "0.033775, 0.041392, 0.057267, 0.091012, 0.16947, 0.34834, 0.83293", \
-                            "0.033775, 0.04139, 0.057304, 0.090779, 0.16951, 0.3484, 0.83288", \
-                            "0.033777, 0.041381, 0.057306, 0.090751, 0.1695, 0.34836, 0.8329", \
-                            "0.033769, 0.041385, 0.057276, 0.090736, 0.16935, 0.34847, 0.83295", \
-                            "0.033784, 0.041388, 0.057266, 0.090735, 0.16939, 0.3485, 0.83298");
+                    values ("0.035094, 0.04341, 0.060707, 0.097173, 0.17952, 0.35493, 0.8335", \
+                            "0.035089, 0.043396, 0.060731, 0.09722, 0.1795, 0.35495, 0.83351", \
+                            "0.035098, 0.043395, 0.060733, 0.097222, 0.17939, 0.355, 0.83355", \
+                            "0.035087, 0.0434, 0.060735, 0.097207, 0.17929, 0.35502, 0.83357", \
+                            "0.035085, 0.043398, 0.060715, 0.097235, 0.17953, 0.3549, 0.83351", \
+                            "0.035089, 0.043392, 0.060725, 0.097188, 0.1795, 0.35489, 0.83351", \
+                            "0.035085, 0.043393, 0.060731, 0.097176, 0.17946, 0.35488, 0.83357");
                 }
             }
             timing () {
@@ -367,18 +367,18 @@ library ("folsa_tt_025C_1v80") {
                 timing_sense : "negative_unate";
                 timing_type : "preset";
                 cell_rise ("delay_x1_5x5") {
-                    values ("0.486, 0.52659, 0.5817, 1.0418, 1.874", \
-                            "0.51307, 0.55396, 0.60988, 1.0687, 1.9009", \
-                            "0.55038, 0.59129, 0.64729, 1.1064, 1.9385", \
-                            "0.76338, 0.8043, 0.86035, 1.3197, 2.1519", \
-                            "1.0244, 1.0649, 1.12, 1.5779, 2.4099");
+                    values ("0.46852, 0.50965, 0.56527, 1.0264, 1.8586", \
+                            "0.49536, 0.53679, 0.59325, 1.053, 1.8852", \
+                            "0.53253, 0.57397, 0.63049, 1.0906, 1.9228", \
+                            "0.74474, 0.78618, 0.84274, 1.3031, 2.1353", \
+                            "1.0029, 1.044, 1.0995, 1.5582, 2.3903");
                 }
                 rise_transition ("delay_x1_5x5") {
-                    values ("0.039852, 0.081671, 0.15577, 0.81102, 1.999", \
-                            "0.039857, 0.081652, 0.15583, 0.81096, 1.999", \
-                            "0.039866, 0.081652, 0.15576, 0.81101, 1.999", \
-                            "0.039909, 0.081682, 0.15581, 0.81101, 1.999", \
-                            "0.040828, 0.082307, 0.15623, 0.81101, 1.999");
+                    values ("0.039611, 0.082017, 0.15632, 0.81055, 1.9985", \
+                            "0.039608, 0.082037, 0.15628, 0.81051, 1.9986", \
+                            "0.039625, 0.082031, 0.15631, 0.81058, 1.9986", \
+                            "0.039673, 0.082051, 0.15635, 0.81059, 1.9986", \
+                            "0.040714, 0.082831, 0.15683, 0.81059, 1.9986");
                 }
             }
             timing () {
@@ -386,59 +386,59 @@ library ("folsa_tt_025C_1v80") {
                 timing_sense : "positive_unate";
                 timing_type : "clear";
                 cell_fall ("delay_x1_5x5") {
-                    values ("0.16411, 0.19751, 0.23541, 0.46667, 0.8401", \
-                            "0.19078, 0.22446, 0.26318, 0.49321, 0.86662", \
-                            "0.22809, 0.26174, 0.30053, 0.53088, 0.90432", \
-                            "0.42907, 0.46641, 0.50726, 0.73907, 1.1125", \
-                            "0.62599, 0.67303, 0.72179, 0.96425, 1.3374");
+                    values ("0.16795, 0.20341, 0.24376, 0.48406, 0.85734", \
+                            "0.19446, 0.23021, 0.27139, 0.5104, 0.88369", \
+                            "0.23176, 0.26747, 0.30871, 0.54804, 0.92134", \
+                            "0.43437, 0.47374, 0.51695, 0.75732, 1.1306", \
+                            "0.63436, 0.68427, 0.73645, 0.98871, 1.3617");
                 }
                 fall_transition ("delay_x1_5x5") {
-                    values ("0.033743, 0.056817, 0.089989, 0.34992, 0.83198", \
-                            "0.033758, 0.056822, 0.09005, 0.35012, 0.83199", \
-                            "0.033743, 0.056862, 0.090043, 0.35001, 0.832", \
-                            "0.041027, 0.063211, 0.09469, 0.35034, 0.83198", \
-                            "0.055523, 0.080935, 0.1124, 0.35484, 0.8321");
+                    values ("0.035232, 0.059948, 0.095627, 0.35474, 0.83186", \
+                            "0.035233, 0.059986, 0.095713, 0.3548, 0.83181", \
+                            "0.03523, 0.06001, 0.09567, 0.35477, 0.83188", \
+                            "0.042447, 0.066327, 0.10006, 0.35476, 0.83182", \
+                            "0.057644, 0.085676, 0.12035, 0.35909, 0.83188");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_x1_7x7") {
-                    values ("0.053366, 0.053497, 0.05385, 0.05428, 0.054723, 0.054984, 0.055108", \
-                            "0.053321, 0.053471, 0.053789, 0.054194, 0.054627, 0.054894, 0.055022", \
-                            "0.053215, 0.053363, 0.053694, 0.054119, 0.05444, 0.054705, 0.054831", \
-                            "0.052934, 0.053084, 0.053409, 0.053832, 0.054221, 0.05448, 0.054608", \
-                            "0.052654, 0.052805, 0.053132, 0.053569, 0.054051, 0.054309, 0.054435", \
-                            "0.052468, 0.052617, 0.05295, 0.053395, 0.053899, 0.054158, 0.054284", \
-                            "0.052538, 0.052688, 0.05302, 0.053461, 0.053908, 0.054169, 0.054293");
+                    values ("0.046251, 0.046373, 0.046735, 0.0472, 0.04784, 0.048083, 0.048201", \
+                            "0.046205, 0.046344, 0.046673, 0.047135, 0.04765, 0.047903, 0.04802", \
+                            "0.04609, 0.04623, 0.04657, 0.04705, 0.047303, 0.047556, 0.047676", \
+                            "0.045852, 0.045991, 0.046329, 0.0468, 0.047369, 0.047629, 0.047753", \
+                            "0.045627, 0.045768, 0.046106, 0.046598, 0.047013, 0.047266, 0.047386", \
+                            "0.045497, 0.045636, 0.045979, 0.046457, 0.046903, 0.047154, 0.047274", \
+                            "0.045629, 0.045768, 0.046111, 0.046594, 0.047064, 0.04732, 0.047444");
                 }
                 fall_power ("energy_x1_7x7") {
-                    values ("0.050784, 0.050894, 0.05122, 0.051668, 0.052166, 0.05243, 0.052565", \
-                            "0.050736, 0.050861, 0.051156, 0.051569, 0.052123, 0.052389, 0.052522", \
-                            "0.050643, 0.050767, 0.05107, 0.051522, 0.051834, 0.05211, 0.052246", \
-                            "0.050521, 0.050645, 0.050947, 0.051381, 0.05189, 0.052158, 0.052291", \
-                            "0.050516, 0.050641, 0.050947, 0.051396, 0.051869, 0.052146, 0.052279", \
-                            "0.050677, 0.050804, 0.051106, 0.051565, 0.051978, 0.052252, 0.052388", \
-                            "0.051162, 0.051291, 0.051592, 0.052045, 0.052443, 0.052725, 0.052862");
+                    values ("0.051436, 0.05154, 0.05186, 0.052327, 0.052936, 0.053246, 0.053387", \
+                            "0.05138, 0.0515, 0.051786, 0.052258, 0.052748, 0.053037, 0.053184", \
+                            "0.051244, 0.051367, 0.05166, 0.052127, 0.05247, 0.052761, 0.052901", \
+                            "0.051052, 0.051176, 0.051471, 0.05194, 0.052515, 0.052805, 0.052948", \
+                            "0.050949, 0.051072, 0.051367, 0.051853, 0.052313, 0.052605, 0.052745", \
+                            "0.051003, 0.051127, 0.051422, 0.05191, 0.05245, 0.052743, 0.052885", \
+                            "0.05139, 0.051515, 0.05181, 0.052292, 0.052795, 0.053089, 0.053231");
                 }
             }
             internal_power () {
                 related_pin : "SET_B";
                 rise_power ("energy_x1_5x5") {
-                    values ("0.036963, 0.037223, 0.037553, 0.038336, 0.038436", \
-                            "0.036799, 0.037059, 0.037413, 0.038178, 0.038262", \
-                            "0.036709, 0.036968, 0.037322, 0.038055, 0.038143", \
-                            "0.036572, 0.036765, 0.037067, 0.037861, 0.037995", \
-                            "0.036803, 0.03687, 0.037082, 0.037794, 0.03799");
+                    values ("0.037248, 0.037533, 0.037896, 0.038727, 0.038827", \
+                            "0.037057, 0.037342, 0.037728, 0.038503, 0.038579", \
+                            "0.03695, 0.037231, 0.037614, 0.038412, 0.038501", \
+                            "0.036755, 0.036957, 0.037285, 0.038097, 0.038229", \
+                            "0.036952, 0.037021, 0.037259, 0.03803, 0.038226");
                 }
             }
             internal_power () {
                 related_pin : "RESET_B";
                 fall_power ("energy_x1_5x5") {
-                    values ("0.037295, 0.037691, 0.038111, 0.038923, 0.039097", \
-                            "0.037113, 0.037506, 0.037952, 0.038676, 0.038833", \
-                            "0.037009, 0.03739, 0.037833, 0.038603, 0.03877", \
-                            "0.036769, 0.037034, 0.037427, 0.038286, 0.0385", \
-                            "0.036928, 0.037072, 0.037388, 0.038201, 0.038462");
+                    values ("0.039764, 0.040152, 0.040578, 0.041436, 0.041615", \
+                            "0.039557, 0.039944, 0.040399, 0.041182, 0.041344", \
+                            "0.039431, 0.039803, 0.040257, 0.041085, 0.041259", \
+                            "0.039057, 0.039312, 0.039715, 0.040568, 0.040789", \
+                            "0.039149, 0.039276, 0.039598, 0.040467, 0.040737");
                 }
             }
         }
@@ -453,40 +453,40 @@ library ("folsa_tt_025C_1v80") {
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
                 cell_rise ("delay_x1_7x7") {
-                    values ("0.59558, 0.60799, 0.63438, 0.69172, 0.83216, 1.1568, 1.9903", \
-                            "0.60302, 0.61545, 0.64189, 0.69916, 0.83922, 1.1639, 1.9973", \
-                            "0.61791, 0.63034, 0.65681, 0.7143, 0.85482, 1.1795, 2.013", \
-                            "0.64731, 0.65975, 0.68623, 0.74371, 0.88437, 1.209, 2.0425", \
-                            "0.691, 0.70345, 0.72994, 0.78746, 0.92816, 1.2528, 2.0863", \
-                            "0.74745, 0.7599, 0.78639, 0.84391, 0.98451, 1.3091, 2.1426", \
-                            "0.81169, 0.82414, 0.85062, 0.90815, 1.0487, 1.3734, 2.2069");
+                    values ("0.56611, 0.57908, 0.60621, 0.66403, 0.80478, 1.1294, 1.9629", \
+                            "0.57352, 0.58651, 0.61369, 0.67142, 0.81203, 1.1367, 1.9701", \
+                            "0.58827, 0.60127, 0.62848, 0.68648, 0.8274, 1.1521, 1.9855", \
+                            "0.61665, 0.62965, 0.65688, 0.71488, 0.85556, 1.1803, 2.0137", \
+                            "0.65634, 0.66935, 0.69658, 0.75461, 0.89572, 1.2204, 2.0538", \
+                            "0.70628, 0.71928, 0.74651, 0.80454, 0.94557, 1.2702, 2.1037", \
+                            "0.7612, 0.77421, 0.80143, 0.85945, 1.0003, 1.325, 2.1585");
                 }
                 rise_transition ("delay_x1_7x7") {
-                    values ("0.036971, 0.049456, 0.07989, 0.15485, 0.34961, 0.81094, 1.999", \
-                            "0.036957, 0.049467, 0.079898, 0.15482, 0.34963, 0.81095, 1.999", \
-                            "0.036969, 0.049463, 0.079914, 0.15477, 0.3497, 0.81096, 1.999", \
-                            "0.036967, 0.04946, 0.079861, 0.15488, 0.34976, 0.81095, 1.999", \
-                            "0.036954, 0.049449, 0.079896, 0.15488, 0.34974, 0.81096, 1.999", \
-                            "0.036961, 0.049465, 0.079878, 0.15488, 0.34978, 0.81091, 1.999", \
-                            "0.036954, 0.049451, 0.079908, 0.15488, 0.3497, 0.81088, 1.999");
+                    values ("0.038655, 0.051233, 0.081696, 0.15626, 0.35044, 0.8111, 1.9991", \
+                            "0.038661, 0.051237, 0.081681, 0.15629, 0.35043, 0.81109, 1.9991", \
+                            "0.038675, 0.051234, 0.081663, 0.15633, 0.35039, 0.8111, 1.9991", \
+                            "0.03866, 0.051248, 0.081686, 0.15634, 0.35035, 0.81112, 1.9991", \
+                            "0.03866, 0.051248, 0.081685, 0.1563, 0.35046, 0.81111, 1.9991", \
+                            "0.038673, 0.051247, 0.08167, 0.15633, 0.35046, 0.81111, 1.9991", \
+                            "0.038655, 0.051248, 0.081678, 0.1563, 0.35047, 0.81117, 1.9991");
                 }
                 cell_fall ("delay_x1_7x7") {
-                    values ("0.56575, 0.57657, 0.59703, 0.63434, 0.70775, 0.85723, 1.2309", \
-                            "0.57323, 0.58407, 0.60458, 0.64181, 0.71462, 0.8641, 1.2377", \
-                            "0.58765, 0.5985, 0.61903, 0.65645, 0.72967, 0.87914, 1.2528", \
-                            "0.61426, 0.62511, 0.64568, 0.68319, 0.75661, 0.90609, 1.2797", \
-                            "0.6542, 0.66505, 0.68561, 0.72319, 0.79698, 0.94647, 1.3201", \
-                            "0.7076, 0.71845, 0.73902, 0.7766, 0.85054, 1, 1.3736", \
-                            "0.77018, 0.78103, 0.80161, 0.83917, 0.91304, 1.0625, 1.4362");
+                    values ("0.49546, 0.50695, 0.5285, 0.56707, 0.64284, 0.79345, 1.1673", \
+                            "0.50293, 0.51445, 0.53606, 0.57456, 0.64969, 0.8003, 1.1741", \
+                            "0.5176, 0.52912, 0.55075, 0.58944, 0.6648, 0.81541, 1.1892", \
+                            "0.54509, 0.55662, 0.57827, 0.61702, 0.69261, 0.8432, 1.217", \
+                            "0.58374, 0.59527, 0.61692, 0.65573, 0.7314, 0.88198, 1.2558", \
+                            "0.6326, 0.64412, 0.66578, 0.70457, 0.78022, 0.9308, 1.3046", \
+                            "0.68646, 0.69798, 0.71964, 0.75843, 0.83404, 0.98464, 1.3585");
                 }
                 fall_transition ("delay_x1_7x7") {
-                    values ("0.033324, 0.040778, 0.056061, 0.087469, 0.16277, 0.34487, 0.83328", \
-                            "0.033329, 0.040763, 0.056057, 0.087424, 0.16278, 0.34487, 0.83328", \
-                            "0.033318, 0.040759, 0.056052, 0.087495, 0.16291, 0.34483, 0.83327", \
-                            "0.033329, 0.040757, 0.05606, 0.087544, 0.16294, 0.34485, 0.83326", \
-                            "0.033328, 0.040762, 0.056033, 0.087448, 0.16277, 0.34485, 0.83328", \
-                            "0.033317, 0.040771, 0.056044, 0.087498, 0.16282, 0.34484, 0.83326", \
-                            "0.033319, 0.040771, 0.05606, 0.087489, 0.16277, 0.34483, 0.83329");
+                    values ("0.035338, 0.04307, 0.058874, 0.09071, 0.16588, 0.34651, 0.83369", \
+                            "0.03534, 0.043079, 0.05887, 0.090706, 0.16587, 0.34652, 0.83369", \
+                            "0.035325, 0.043079, 0.058839, 0.090617, 0.16572, 0.34654, 0.8337", \
+                            "0.035325, 0.043078, 0.058841, 0.090469, 0.16574, 0.34649, 0.8337", \
+                            "0.035339, 0.043076, 0.058804, 0.090712, 0.16605, 0.34643, 0.83362", \
+                            "0.035335, 0.043064, 0.058803, 0.090575, 0.16609, 0.34643, 0.83362", \
+                            "0.035338, 0.043083, 0.058835, 0.090569, 0.16599, 0.34646, 0.83369");
                 }
             }
             timing () {
@@ -494,18 +494,18 @@ library ("folsa_tt_025C_1v80") {
                 timing_sense : "positive_unate";
                 timing_type : "clear";
                 cell_fall ("delay_x1_5x5") {
-                    values ("0.23517, 0.27399, 0.31884, 0.58351, 0.96032", \
-                            "0.26221, 0.30133, 0.34697, 0.61037, 0.98718", \
-                            "0.29953, 0.33865, 0.38435, 0.64805, 1.0249", \
-                            "0.51327, 0.55212, 0.59769, 0.86161, 1.2385", \
-                            "0.75309, 0.79984, 0.85076, 1.1213, 1.4983");
+                    values ("0.22402, 0.26314, 0.30874, 0.57485, 0.94964", \
+                            "0.25081, 0.29023, 0.33664, 0.60147, 0.97627", \
+                            "0.28804, 0.32745, 0.37391, 0.63903, 1.0138", \
+                            "0.50125, 0.54079, 0.58722, 0.8524, 1.2273", \
+                            "0.73442, 0.78286, 0.83578, 1.1093, 1.4841");
                 }
                 fall_transition ("delay_x1_5x5") {
-                    values ("0.042575, 0.068384, 0.10876, 0.37418, 0.83715", \
-                            "0.042575, 0.068391, 0.10876, 0.37437, 0.83719", \
-                            "0.042565, 0.068391, 0.10877, 0.37421, 0.83719", \
-                            "0.043352, 0.068694, 0.10908, 0.37426, 0.8372", \
-                            "0.057623, 0.083235, 0.1219, 0.37741, 0.83755");
+                    values ("0.042132, 0.068839, 0.11091, 0.37254, 0.83498", \
+                            "0.042138, 0.068898, 0.1108, 0.37246, 0.835", \
+                            "0.042112, 0.068895, 0.11091, 0.37256, 0.835", \
+                            "0.044088, 0.06983, 0.11149, 0.37234, 0.83495", \
+                            "0.059354, 0.086442, 0.12691, 0.37604, 0.83515");
                 }
             }
             timing () {
@@ -513,59 +513,59 @@ library ("folsa_tt_025C_1v80") {
                 timing_sense : "negative_unate";
                 timing_type : "preset";
                 cell_rise ("delay_x1_5x5") {
-                    values ("0.34232, 0.40022, 0.46674, 0.93656, 1.77", \
-                            "0.36912, 0.42733, 0.49466, 0.96319, 1.7966", \
-                            "0.40639, 0.46461, 0.53203, 1.0008, 1.8342", \
-                            "0.6135, 0.67117, 0.73829, 1.2071, 2.0405", \
-                            "0.83689, 0.89352, 0.95917, 1.4263, 2.2596");
+                    values ("0.36393, 0.41558, 0.47812, 0.94541, 1.7788", \
+                            "0.39055, 0.4425, 0.50587, 0.97183, 1.8052", \
+                            "0.42766, 0.47963, 0.54309, 1.0093, 1.8427", \
+                            "0.6351, 0.68664, 0.74987, 1.2161, 2.0496", \
+                            "0.8636, 0.91445, 0.97644, 1.4412, 2.2745");
                 }
                 rise_transition ("delay_x1_5x5") {
-                    values ("0.054143, 0.1044, 0.17246, 0.81192, 1.999", \
-                            "0.054141, 0.10442, 0.1724, 0.81193, 1.999", \
-                            "0.054136, 0.10442, 0.17244, 0.8119, 1.999", \
-                            "0.054278, 0.10434, 0.17248, 0.81191, 1.999", \
-                            "0.055807, 0.10493, 0.17267, 0.81192, 1.999");
+                    values ("0.05257, 0.095455, 0.16552, 0.81141, 1.9991", \
+                            "0.052571, 0.095458, 0.16557, 0.81135, 1.9991", \
+                            "0.052568, 0.09546, 0.16551, 0.81144, 1.9991", \
+                            "0.052704, 0.09552, 0.16569, 0.8114, 1.9991", \
+                            "0.054411, 0.096572, 0.16633, 0.81146, 1.9991");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_x1_7x7") {
-                    values ("0.050784, 0.050894, 0.05122, 0.051668, 0.052166, 0.05243, 0.052565", \
-                            "0.050736, 0.050861, 0.051156, 0.051569, 0.052123, 0.052389, 0.052522", \
-                            "0.050643, 0.050767, 0.05107, 0.051522, 0.051834, 0.05211, 0.052246", \
-                            "0.050521, 0.050645, 0.050947, 0.051381, 0.05189, 0.052158, 0.052291", \
-                            "0.050516, 0.050641, 0.050947, 0.051396, 0.051869, 0.052146, 0.052279", \
-                            "0.050677, 0.050804, 0.051106, 0.051565, 0.051978, 0.052252, 0.052388", \
-                            "0.051162, 0.051291, 0.051592, 0.052045, 0.052443, 0.052725, 0.052862");
+                    values ("0.051436, 0.05154, 0.05186, 0.052327, 0.052936, 0.053246, 0.053387", \
+                            "0.05138, 0.0515, 0.051786, 0.052258, 0.052748, 0.053037, 0.053184", \
+                            "0.051244, 0.051367, 0.05166, 0.052127, 0.05247, 0.052761, 0.052901", \
+                            "0.051052, 0.051176, 0.051471, 0.05194, 0.052515, 0.052805, 0.052948", \
+                            "0.050949, 0.051072, 0.051367, 0.051853, 0.052313, 0.052605, 0.052745", \
+                            "0.051003, 0.051127, 0.051422, 0.05191, 0.05245, 0.052743, 0.052885", \
+                            "0.05139, 0.051515, 0.05181, 0.052292, 0.052795, 0.053089, 0.053231");
                 }
                 fall_power ("energy_x1_7x7") {
-                    values ("0.053366, 0.053497, 0.05385, 0.05428, 0.054723, 0.054984, 0.055108", \
-                            "0.053321, 0.053471, 0.053789, 0.054194, 0.054627, 0.054894, 0.055022", \
-                            "0.053215, 0.053363, 0.053694, 0.054119, 0.05444, 0.054705, 0.054831", \
-                            "0.052934, 0.053084, 0.053409, 0.053832, 0.054221, 0.05448, 0.054608", \
-                            "0.052654, 0.052805, 0.053132, 0.053569, 0.054051, 0.054309, 0.054435", \
-                            "0.052468, 0.052617, 0.05295, 0.053395, 0.053899, 0.054158, 0.054284", \
-                            "0.052538, 0.052688, 0.05302, 0.053461, 0.053908, 0.054169, 0.054293");
+                    values ("0.046251, 0.046373, 0.046735, 0.0472, 0.04784, 0.048083, 0.048201", \
+                            "0.046205, 0.046344, 0.046673, 0.047135, 0.04765, 0.047903, 0.04802", \
+                            "0.04609, 0.04623, 0.04657, 0.04705, 0.047303, 0.047556, 0.047676", \
+                            "0.045852, 0.045991, 0.046329, 0.0468, 0.047369, 0.047629, 0.047753", \
+                            "0.045627, 0.045768, 0.046106, 0.046598, 0.047013, 0.047266, 0.047386", \
+                            "0.045497, 0.045636, 0.045979, 0.046457, 0.046903, 0.047154, 0.047274", \
+                            "0.045629, 0.045768, 0.046111, 0.046594, 0.047064, 0.04732, 0.047444");
                 }
             }
             internal_power () {
                 related_pin : "SET_B";
                 fall_power ("energy_x1_5x5") {
-                    values ("0.036963, 0.037223, 0.037553, 0.038336, 0.038436", \
-                            "0.036799, 0.037059, 0.037413, 0.038178, 0.038262", \
-                            "0.036709, 0.036968, 0.037322, 0.038055, 0.038143", \
-                            "0.036572, 0.036765, 0.037067, 0.037861, 0.037995", \
-                            "0.036803, 0.03687, 0.037082, 0.037794, 0.03799");
+                    values ("0.037248, 0.037533, 0.037896, 0.038727, 0.038827", \
+                            "0.037057, 0.037342, 0.037728, 0.038503, 0.038579", \
+                            "0.03695, 0.037231, 0.037614, 0.038412, 0.038501", \
+                            "0.036755, 0.036957, 0.037285, 0.038097, 0.038229", \
+                            "0.036952, 0.037021, 0.037259, 0.03803, 0.038226");
                 }
             }
             internal_power () {
                 related_pin : "RESET_B";
                 rise_power ("energy_x1_5x5") {
-                    values ("0.037295, 0.037691, 0.038111, 0.038923, 0.039097", \
-                            "0.037113, 0.037506, 0.037952, 0.038676, 0.038833", \
-                            "0.037009, 0.03739, 0.037833, 0.038603, 0.03877", \
-                            "0.036769, 0.037034, 0.037427, 0.038286, 0.0385", \
-                            "0.036928, 0.037072, 0.037388, 0.038201, 0.038462");
+                    values ("0.039764, 0.040152, 0.040578, 0.041436, 0.041615", \
+                            "0.039557, 0.039944, 0.040399, 0.041182, 0.041344", \
+                            "0.039431, 0.039803, 0.040257, 0.041085, 0.041259", \
+                            "0.039057, 0.039312, 0.039715, 0.040568, 0.040789", \
+                            "0.039149, 0.039276, 0.039598, 0.040467, 0.040737");
                 }
             }
         }
