@@ -17,7 +17,7 @@ MERGED    := $(foreach k,$(CORNERS),build/lib/folsa_$(k).lib)
 MODELS    := $(foreach c,$(CELLS),build/verilog/$(c).v)
 
 .PHONY: all views views8t compiler check-cells ctest rules-test extract lib verilog char copies \
-	signoff-extract signoff signoff8t test clean
+	signoff-extract signoff signoff8t platform block test clean
 .DELETE_ON_ERROR:
 
 all: views char
@@ -38,7 +38,7 @@ build/lef/$(SITE).lef: $(ROW) $(FOLSA) | $(VIEWS)
 views8t: $(FOLSA)
 	$(FOLSA) gen --rules $(RULES) --template tech/row8t.template --out build/row8t $(addprefix cells/,$(addsuffix .sym,$(CELLS)))
 
-ctest: views views8t char
+ctest: views views8t char block
 	ctest --test-dir build/cmake --output-on-failure -j $(JOBS)
 
 # each rule table entry against Magic's DRC, one line a rule
@@ -79,6 +79,52 @@ copies: views char
 	cp build/verilog/*.v verilog/
 	$(foreach k,$(CORNERS),cp build/lib/$(k)/*.lib lib/$(k)/;)
 
+# platform files for OpenROAD-flow-scripts: our merged LEF beside copies of
+# the kit's technology LEF and the flow's stream-out and extraction files
+require   = $(if $($(1)),,$(error $(1) is not set; it names $(2)))
+KIT_TLEF  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+FLOW_KIT  := $(FLOW_HOME)/platforms/sky130hd
+PLATFORM  := build/platform/sky130A.tlef build/platform/folsa.lef build/platform/folsa.lyt \
+	build/platform/rcx_patterns.rules
+platform: $(PLATFORM)
+build/platform/sky130A.tlef: $(KIT_TLEF)
+	$(call require,PDK_ROOT,the folder that holds the sky130A kit)
+	@mkdir -p $(@D)
+	cp $< $@
+build/platform/folsa.lyt: $(FLOW_KIT)/sky130hd.lyt
+	$(call require,FLOW_HOME,OpenROAD-flow-scripts' flow folder)
+	@mkdir -p $(@D)
+	sed 's/sky130hd\.lyp/folsa.lyp/' $< > $@
+	cp $(FLOW_KIT)/sky130hd.lyp build/platform/folsa.lyp
+build/platform/rcx_patterns.rules: $(FLOW_KIT)/rcx_patterns.rules
+	@mkdir -p $(@D)
+	cp $< $@
+build/platform/folsa.lef: build/lef/$(SITE).lef $(foreach c,$(CELLS),build/lef/$(c).lef)
+	@mkdir -p $(@D)
+	scripts/merge_lef $^ > $@
+
+# the first routed block, from the central cells
+BLOCK      := shift16_noload
+BLOCK_CASE := tests/cases/$(BLOCK)
+BLOCK_WORK := build/block/work
+BLOCK_RESULTS := $(BLOCK_WORK)/results/folsa/$(BLOCK)/base
+ORFS = $(MAKE) --no-print-directory -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/$(BLOCK_CASE)/config.mk PLATFORM_DIR=$(CURDIR)/flow \
+	WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(JOBS)
+
+block: build/block/6_final.odb build/block/6_final.gds build/block/6_final.def
+build/block/6_final.odb build/block/6_final.gds build/block/6_final.def &: $(PLATFORM) $(VIEWS) $(MERGED) \
+		$(wildcard $(BLOCK_CASE)/*) $(wildcard flow/*)
+	$(call require,FLOW_HOME,OpenROAD-flow-scripts' flow folder)
+	rm -rf $(BLOCK_WORK)
+	mkdir -p $(BLOCK_WORK)
+	$(ORFS) synth floorplan place cts route finish
+	cp $(addprefix $(BLOCK_RESULTS)/6_final.,odb gds def) build/block/
+	RESULTS=$(BLOCK_RESULTS) TT_LIB=build/lib/folsa_$(TYPICAL).lib \
+		SS_LIB=build/lib/folsa_$(lastword $(CORNERS)).lib \
+		openroad -exit -no_init flow/report_corners.tcl > build/block/timing.log
+	cat build/block/timing.log
+
 signoff8t: views8t
 	signoff run $(SIGNOFF) -D layout=build/row8t -D lef=build/row8t/lef -D site=folsa8t --only drc,lvs,abutment,lef
 
@@ -91,6 +137,7 @@ test:
 	@scripts/stage "views" $(MAKE) --no-print-directory views views8t
 	@scripts/stage "signoff extract" $(MAKE) --no-print-directory extract
 	@scripts/stage "characterisation" $(MAKE) --no-print-directory char
+	@scripts/stage "block" $(MAKE) --no-print-directory block
 	@scripts/stage "unit, layout and model tests" $(MAKE) --no-print-directory ctest
 	@scripts/stage "rule tests" $(MAKE) --no-print-directory rules-test
 	@scripts/stage "signoff, 2.72 um row" $(MAKE) --no-print-directory signoff8t

@@ -1,0 +1,4 @@
+# Well taps every 14 um
+tapcell \
+  -distance 14 \
+  -tapcell_master "$::env(TAP_CELL_NAME)"
