@@ -1,7 +1,7 @@
 Design review
 =============
 
-The requirements and the first plan were read three times, each time for one kind of failure: ordinary operation, limits and errors, and budgets. Findings 1 to 12 come from those readings, findings 13 and 14 from a second review, finding 15 from a probe of the first cells, findings 16 to 18 from the rule tests, which prove each rule table entry against Magic's DRC, findings 19 and 20 from the first characterisation, and findings 21 and 22 from the first characterisation of ``folsa_dfbbp_tg_1``. Each row gives the case that would have failed, the change made to the design and the test or run that must show the case is gone. Where that test is not built yet, the row says so.
+The requirements and the first plan were read three times, each time for one kind of failure: ordinary operation, limits and errors, and budgets. Findings 1 to 12 come from those readings, findings 13 and 14 from a second review, finding 15 from a probe of the first cells, findings 16 to 18 from the rule tests, which prove each rule table entry against Magic's DRC, findings 19 and 20 from the first characterisation, findings 21 and 22 from the first characterisation of ``folsa_dfbbp_tg_1``, and findings 23 to 25 from the first routed block. Each row gives the case that would have failed, the change made to the design and the test or run that must show the case is gone. Where that test is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -36,12 +36,12 @@ The requirements and the first plan were read three times, each time for one kin
      - The first routed block could not be synthesised. Clear over preset needs a 2-input gate in every bit, and ABC aborted (status 6) on inv_1, buf_2, conb_1 and dfbbp_1 alone.
      - major
      - ``tests/cases/shift16_noload`` instantiates the central cells structurally, with SET_B from set_n and RESET_B from clear_n on every register.
-     - signoff's ``routed`` check on that block. Not built yet.
+     - signoff's ``routed`` check on that block, placed and routed by ``make block``. Every drawn cell is in the block as now drawn, Magic's and KLayout's DRC find nothing, and LVS matches 734 devices.
    * - 6
      - ``dfflibmap`` maps every register to one cell, and ABC picked no inv_4, so the full block would hold one kind of flip-flop and no inv_4, and fail ``routed`` with "has no instance of it".
      - major
      - Three ``dfflibmap`` passes on three register groups, each with the other two flip-flops marked dont_use. Cells that synthesis would not pick are instantiated with keep.
-     - A test that counts every row cell in the final netlist, and signoff's ``routed`` check. Not built yet.
+     - ctest ``block_cell_count``, which counts the instances of the block's final DEF and fails on a library cell with none or a foreign cell, with its self-test ``block_cell_count_self``, and signoff's ``routed`` check. Both pass on ``shift16_noload``, which instantiates every drawn cell. The three ``dfflibmap`` passes wait for the full ``shift16`` block and its three flip-flops.
    * - 7
      - Magic's stream-out of the .mag could not match the GDS. The sky130A ``gdsii`` style drops a hinted NWELL, writes areaid.sc only in cells with transistors (so tap_1 and fill_1 lose it), writes FIXED_BBOX as prBoundary (235/4) and derives NPC itself, merging gaps under 0.27 um.
      - major
@@ -86,7 +86,7 @@ The requirements and the first plan were read three times, each time for one kin
      - Implant corners met across rows. The first taps reversed the implants up to the row's edges, and the logic cells' bands ended there too, so two taps one tap width apart diagonally in neighbouring rows, and the logic cells beside them, met at single NSDM and PSDM corner points. The kit's KLayout deck found 8 nsdm.1, nsdm.2, psdm.1 and psdm.2 errors in a probe of that arrangement, and signoff's abutment sample did not place it. HVTP had the same hazard at the top edge.
      - major
      - Logic cells' implants and HVTP reach ``overhang`` past the row's edges, and taps stop their implants that far short of them, with their implant edge one implant spacing above the well edge. The same probe then gave no error.
-     - signoff's ``abutment`` check for the cells side by side. The diagonal arrangement is judged only by signoff's ``routed`` check on a real block, not built yet.
+     - signoff's ``abutment`` check for the cells side by side. The routed block passes signoff's KLayout and Magic DRC, but tapcell's checkerboard never puts two taps one tap width apart diagonally, so that arrangement is still judged only by the probe.
    * - 16
      - Cuts of an odd number of grid steps landed off the grid. The compiler halved a contact's cut size, a rail mcon's and a pin mark's by integer division, so a rule table with a 165 nm cut placed 164 nm cuts off the 5 nm grid without a word, and the .mag writer truncated such coordinates to its 5 nm unit, so the GDS and the .mag disagreed. A new rule table would not have regenerated every cell as the design claims.
      - major
@@ -122,3 +122,18 @@ The requirements and the first plan were read three times, each time for one kin
      - major
      - Each width is searched from every start state that its pulse can meet (both levels of D for CLK, the four levels of CLK and D for SET_B and RESET_B, with Q at the level that the pulse changes), and the greatest is written.
      - signoff's ``arcs`` pulse items of ``folsa_dfbbp_tg_1`` at both corners, and ctest ``sequential_units``, whose widest-start cases give unequal widths in every order.
+   * - 23
+     - ``folsa_dfbbp_tg_1`` could not be routed. Its internal met1 ran on all five tracks over every signal pin, so no via from li1 fitted on any pin, and OpenROAD's router stopped with DRT-0073 "No access point" for CLK, then D, then RESET_B as each was mended. With the pins reachable, the router still left about 20 met1 spacing markers at CLK, because it stacks the via to met2 on a met2 track (x = 0.23 + 0.46 k um) and CLK's only clean spot lay between two. DRC, LVS, abutment and LEF never place a via on a pin.
+     - blocker
+     - The flip-flop was redrawn at 32 sites. The slave's transmission gate now sits between the two NAND2 pairs (blocks A, XM, B, R, XS, S, OUT), so the clocks end before S and the outputs, and only s2 and s3 cross S and OUT. Every pin keeps a track of its own free of other nets' met1 around a point on a met2 track, where a via from li1 and a via to met2 stacked on it both clear all other met1 by met1.space: D, CLK and the outputs on track 7, RESET_B on top - 5 and SET_B on 5 and 7. m3 contacts XM's L column on top - 5, and clkn's first contact moved past the CLK pin, which clears CLK's site at x = 1.15 um.
+     - signoff's ``routed`` check on ``shift16_noload``, whose 16 flip-flops route with no violation left by the detailed router, and ``make block``, which stops on a pin without an access point. No own check of a cell's via sites runs in CI.
+   * - 24
+     - The flip-flop is wider than the tap distance. ``tapcell`` puts ``folsa_tap_1`` every 14 um in a checkerboard, so each row holds a tap every 27.6 um and the segment between the core's edge and the first tap can be 13.8 um, narrower than the flip-flop. At 44 % utilisation detailed placement left 3 of 16 flip-flops unplaced (DPL-0036).
+     - minor
+     - ``shift16_noload`` is floorplanned at 30 % utilisation. A flip-flop of at most 14 um would need no such margin.
+     - ``make block``, whose detailed placement stops the run on any cell it cannot place.
+   * - 25
+     - Cells kept with dont_touch lost their supplies or stopped the clock tree. OpenROAD's ``global_connect`` skips a dont_touch instance (ODB-0383), and clock tree synthesis stops (ODB-0370) when it must move the input of a dont_touch clock buffer.
+     - minor
+     - The block's ``keep.tcl`` connects the supplies before it marks the fan-out and tie cells dont_touch, and its ``cts.tcl`` releases the two clock buffers before clock tree synthesis, which keeps them as leaf buffers.
+     - signoff's ``routed`` check, whose LVS compares every transistor's supply and body, and ctest ``block_cell_count``.

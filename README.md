@@ -49,7 +49,7 @@ Every cell has the supply and body ports VPWR, VGND, VPB and VNB. A drawn cell i
 
 The cells are tapless. `folsa_tap_1` is placed in the rows to tie the wells, and its LEF class is CORE WELLTAP. `folsa_fill_1` has no device, and its class is CORE SPACER.
 
-`folsa_dfbbp_tg_1` inverts D and passes it into the master through a transmission gate while CLK is low. The master and the slave each hold their state in a loop of two NAND2 gates, closed by a second transmission gate, so no device fights another at a clock edge. SET_B and RESET_B each enter one NAND2 of each latch, so they act at either clock level. Q and Q_N are driven by inverters of `folsa_inv_1`'s size, and the 30 other devices are 0.42 um wide. The cell is 32 sites (14.72 um) wide, against 26 sites of 0.46 um for the kit's `sky130_fd_sc_hd__dfbbp_1` on its 2.72 um row. The slave's transmission gate sits between the two NAND2 pairs, so the clocks stop short of SET_B and the outputs, and every signal pin keeps a track of its own free of other nets' met1, where a router can drop a via on a half-site line.
+`folsa_dfbbp_tg_1` inverts D and passes it into the master through a transmission gate while CLK is low. The master and the slave each hold their state in a loop of two NAND2 gates, closed by a second transmission gate, so no device fights another at a clock edge. SET_B and RESET_B each enter one NAND2 of each latch, so they act at either clock level. Q and Q_N are driven by inverters of `folsa_inv_1`'s size, and the 30 other devices are 0.42 um wide. The cell is 32 sites (14.72 um) wide, against 26 sites of 0.46 um for the kit's `sky130_fd_sc_hd__dfbbp_1` on its 2.72 um row. The slave's transmission gate sits between the two NAND2 pairs, so the clocks stop short of SET_B and the outputs, and every signal pin keeps a track of its own free of other nets' met1. There a router can drop a via from li1 on a met2 track (x = 0.23 + 0.46 k um) and stack a via to met2 on it.
 
 | SET_B | RESET_B | Q | Q_N |
 |---|---|---|---|
@@ -89,7 +89,8 @@ The netlist that `signoff extract` writes for `folsa_tap_1` has no element betwe
 | `lef/CELL.lef` | committed copy of the built LEF |
 | `lib/CORNER/CELL.lib` | committed copy of the built Liberty |
 | `verilog/CELL.v` | committed copy of the built Verilog model |
-| `benches/` | benches of the cells that have no logic |
+| `flow/` | the OpenROAD-flow-scripts platform of the library |
+| `tests/cases/shift16_noload/` | the routed block, its constraints and the flow settings of the block |
 | `tests/cases/rules/` | rule test structures |
 | `tests/faults/` | planted faults, each a patch |
 
@@ -98,11 +99,11 @@ The netlist that `signoff extract` writes for `folsa_tap_1` has no element betwe
 You need these on the PATH:
 
 - `signoff`, the machine's sign-off command, which judges the library
-- Magic, Netgen, KLayout, ngspice, Icarus Verilog, Yosys and OpenSTA (`sta`)
+- Magic, Netgen, KLayout, ngspice, Icarus Verilog, Yosys, OpenSTA (`sta`) and OpenROAD
 - CMake and g++ 12 or later
 - gdstk from PyPI (`python3 -m pip install gdstk`)
 
-`$PYTHON_EXE` must name a Python that imports the klayout module, and `$PDK_ROOT` must hold the sky130A kit. `.ci/run` installs the Debian and PyPI packages and checks that the other tools are present before it runs `make test`.
+`$PYTHON_EXE` must name a Python that imports the klayout module, `$PDK_ROOT` must hold the sky130A kit, and `$FLOW_HOME` must name the `flow` folder of OpenROAD-flow-scripts. `.ci/run` installs the Debian and PyPI packages and checks that the other tools are present before it runs `make test`.
 
 ## Building and testing
 
@@ -126,8 +127,10 @@ make test
 | `build/lib/CORNER/CELL.lib` | Liberty, one whole library for each cell and corner |
 | `build/lib/folsa_CORNER.lib` | the cells of one corner merged, for Yosys and OpenROAD |
 | `build/verilog/CELL.v` | Verilog model with a `specify` block from the typical Liberty |
+| `build/platform/` | the merged LEF and the kit's and the flow's files that the block's flow reads |
+| `build/block/6_final.{odb,gds,def}` | the routed block, and `timing.log`, its slack at both corners |
 
-`make test` builds the same, runs `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and characterises the cells (`make char`). It then runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size, antenna areas and cell facts, the NPC derivation, the tap's body ties (until a routed block judges them) and the bound of its tie resistance, `folsa_inv_1` generated from `tech/row8t.template`, and every cell regenerated with `licon.gate_space` widened by 10 nm, which must move each changed edge by exactly 10 nm along x and stay clean in Magic's DRC. The characterisation tests are in ctest too: the stops of `folsa char` on damaged ngspice output and, for the flip-flop, on a wrong leakage seed, its refusals of garbled `.char` forms, the flip-flop's search and side-state choice (`sequential_units`), the Liberty reader, merge and models, each specify delay against its Liberty entry, `folsa_inv_1`'s delay against a hand calculation, and the committed `lib/` and `verilog/` against the fresh build byte for byte. It then runs the rule tests, signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`.
+`make test` builds the same, runs `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and characterises the cells (`make char`). It then places and routes the block (`make block`, see Routed block) and runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size, antenna areas and cell facts, the NPC derivation, the tap's body ties and the bound of its tie resistance, the count of library cells in the routed block and its flip-flop delay against the Liberty, `folsa_inv_1` generated from `tech/row8t.template`, and every cell regenerated with `licon.gate_space` widened by 10 nm, which must move each changed edge by exactly 10 nm along x and stay clean in Magic's DRC. The characterisation tests are in ctest too: the stops of `folsa char` on damaged ngspice output and, for the flip-flop, on a wrong leakage seed, its refusals of garbled `.char` forms, the flip-flop's search and side-state choice (`sequential_units`), the Liberty reader, merge and models, each specify delay against its Liberty entry, `folsa_inv_1`'s delay against a hand calculation, and the committed `lib/` and `verilog/` against the fresh build byte for byte. It then runs the rule tests, signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`.
 
 ## Characterisation
 
@@ -198,6 +201,49 @@ A flip-flop may take 200 s of CPU at each corner, so that the whole library char
 An ngspice error or warning line, a measurement line that does not parse, a missing measurement and a run that ends early each stop `folsa char`. The message names the cell, the corner and the arc and table point, and no Liberty is written for that cell and corner. The one warning that is let through is BSIM4's "Eta0 is negative", which the kit's ss models print for some bins.
 
 `folsa merge` joins the per-cell files of one corner into `build/lib/folsa_CORNER.lib`. `folsa verilog` writes each cell's model from the typical Liberty, and each delay of its `specify` block is the middle entry of a named table, which a comment beside it names.
+
+## Routed block
+
+`make block` places and routes a block built from the library with OpenROAD-flow-scripts, whose flow folder `$FLOW_HOME` names, and signoff's `routed` check reads the result. The flow runs with the project's platform in `flow/`, which holds only the project's own files.
+
+| file | holds |
+|---|---|
+| `flow/config.mk` | the platform's variables: the merged LEF and site `folsa7t`, the merged typical and slow Liberty, tie, buffer and fill cells, routing layers |
+| `flow/make_tracks.tcl` | routing tracks, read from the `route.` lines of `tech/row7t.template` |
+| `flow/pdn.tcl`, `flow/global_connect.tcl` | met1 rails on the cells' rails, met4 and met5 straps, VPB to VPWR and VNB to VGND |
+| `flow/tapcell.tcl` | `folsa_tap_1` every 14 um, in tapcell's checkerboard |
+| `flow/setRC.tcl`, `flow/fastroute.tcl` | wire RC from the technology LEF, and the layers of global routing |
+| `flow/report_corners.tcl` | setup and hold slack of the routed block at both corners, with its extracted parasitics |
+
+Make writes the files that the flow needs at run time into `build/platform/`: the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef` from `$PDK_ROOT`), the sky130hd platform's KLayout technology and layer properties and its OpenRCX rules from `$FLOW_HOME`, and one LEF merged from the site and cell LEFs by `scripts/merge_lef`. None of them is committed.
+
+The block is `tests/cases/shift16_noload/`, a 16-bit shift register written as structural Verilog, because its registers need no gate in front of them.
+
+| port | direction | meaning |
+|---|---|---|
+| clk | in | rising-edge clock |
+| sin | in | serial input, taken by q[0] |
+| set_n | in | low: every register is set, asynchronously |
+| clear_n | in | low: every register is cleared, asynchronously |
+| q[15:0] | out | register, q[i] taken by q[i+1] |
+| hi, lo | out | constant 1 and 0 from `folsa_conb_1` |
+
+Every bit is a `folsa_dfbbp_tg_1` with SET_B from set_n and RESET_B from clear_n, so the flip-flop's own behaviour decides when both are low. Two `folsa_buf_2` drive the clock of eight registers each, three `folsa_inv_1` and two `folsa_buf_2` build the fan-out of set_n and clear_n, and a `folsa_conb_1` drives hi and lo. These cells are marked dont_touch before floorplanning, so that no step of the flow removes or resizes them. OpenROAD's `global_connect` skips a dont_touch instance, so their supplies are connected first, and the clock buffers are released before clock tree synthesis, which builds the tree in front of and behind them. The flow adds port buffers, the clock tree, taps and fill.
+
+The clock period is 10 ns, with 2 ns of input and output delay on every port. The figures below are from `make block` (OpenROAD 26Q2), whose `build/block/timing.log` and final DEF give them. The flow is deterministic, and the two-core CI run prints the same slack.
+
+| figure | value |
+|---|---|
+| instances | 1103: 16 `folsa_dfbbp_tg_1`, 30 `folsa_buf_2` (4 written, 9 in the clock tree, 17 added at ports), 3 `folsa_inv_1`, 1 `folsa_conb_1`, 30 `folsa_tap_1`, 1023 `folsa_fill_1` |
+| core | 44.16 x 42.84 um (1892 um2), die 52.60 x 52.60 um |
+| utilisation | 41 % (772 um2 of cells and taps) |
+| detailed routing | 0 violations |
+| slack at tt_025C_1v80 | setup 6.822 ns, hold 0.506 ns |
+| slack at ss_100C_1v60 | setup 6.097 ns, hold 0.876 ns |
+
+signoff's `routed` check finds every drawn cell in the block as now drawn, and passes Magic's and KLayout's DRC and LVS, with 734 devices matched.
+
+`make block` prints the slack of the routed block at both corners. The block's timing is reported, not signed off. ctest `block_cell_count` counts the instances of the final DEF and fails if a cell of `[library].cells` is missing from the block or a cell of another library is in it. ctest `block_timing_check` takes the flip-flop's clock-to-output delay on the first setup path of each corner in `timing.log` and compares it with a bilinear lookup in the flip-flop's Liberty at the same input slew and load, within 2 % (0.5392 against 0.5395 ns at tt_025C_1v80, 0.9234 against 0.9235 ns at ss_100C_1v60, both on Q falling). The lookup uses the total load that the log prints, not the effective capacitance that OpenSTA may use with parasitics.
 
 ## Rule tests
 
