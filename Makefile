@@ -84,9 +84,9 @@ copies: views char
 require   = $(if $($(1)),,$(error $(1) is not set; it names $(2)))
 KIT_TLEF  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 FLOW_KIT  := $(FLOW_HOME)/platforms/sky130hd
-PLATFORM  := build/platform/sky130A.tlef build/platform/folsa.lef build/platform/folsa.lyt \
+PLATFORM_FILES := build/platform/sky130A.tlef build/platform/folsa.lef build/platform/folsa.lyt \
 	build/platform/rcx_patterns.rules
-platform: $(PLATFORM)
+platform: $(PLATFORM_FILES)
 build/platform/sky130A.tlef: $(KIT_TLEF)
 	$(call require,PDK_ROOT,the folder that holds the sky130A kit)
 	@mkdir -p $(@D)
@@ -112,8 +112,9 @@ ORFS = $(MAKE) --no-print-directory -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(CURDIR)/$(BLOCK_CASE)/config.mk PLATFORM_DIR=$(CURDIR)/flow \
 	WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(JOBS)
 
-block: build/block/6_final.odb build/block/6_final.gds build/block/6_final.def
-build/block/6_final.odb build/block/6_final.gds build/block/6_final.def &: $(PLATFORM) $(VIEWS) $(MERGED) \
+BLOCK_OUT  := $(addprefix build/block/,6_final.odb 6_final.gds 6_final.def timing.log)
+block: $(BLOCK_OUT)
+$(BLOCK_OUT) &: $(PLATFORM_FILES) $(VIEWS) $(MERGED) \
 		$(wildcard $(BLOCK_CASE)/*) $(wildcard flow/*)
 	$(call require,FLOW_HOME,OpenROAD-flow-scripts' flow folder)
 	rm -rf $(BLOCK_WORK)
