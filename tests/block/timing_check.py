@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "liberty"))
 
-from liberty_read import CheckError, Table, read_liberty  # noqa: E402
+from liberty_read import CheckError, Table, read_liberty, units  # noqa: E402
 
 CELL = "folsa_dfbbp_tg_1"
 CLOCK_PIN = "CLK"
@@ -17,8 +17,6 @@ GROUP = "clk"
 LIMIT = 0.02
 COLUMNS = ("Cap", "Slew", "Delay")
 EDGES = {"^": "rise", "v": "fall"}
-TIME_UNITS = {"ps": 1e-3, "ns": 1.0, "us": 1e3}
-LOAD_UNITS = {"ff": 1e-3, "pf": 1.0}
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
 
@@ -133,21 +131,6 @@ def find_arc(log, paths, corner):
 
 # Liberty
 
-def library_units(library, path):
-    """Scale from the library's time and load units to ns and pF."""
-    match = re.fullmatch(r"(\d+(?:\.\d+)?)\s*([a-z]+)", library.simple("time_unit").strip().lower())
-    if not match or match.group(2) not in TIME_UNITS:
-        raise CheckError(f"{path}: time_unit '{library.simple('time_unit')}' is not a number of ps, ns or us")
-    time_scale = float(match.group(1)) * TIME_UNITS[match.group(2)]
-    found = library.attributes.get("capacitive_load_unit")
-    if not found or not found[0] or len(found[1]) != 2 or found[1][1].lower() not in LOAD_UNITS:
-        raise CheckError(f"{path}: capacitive_load_unit is not (number, pf or ff)")
-    if not re.fullmatch(r"\d+(\.\d+)?", found[1][0]):
-        raise CheckError(f"{path}: capacitive_load_unit is not (number, pf or ff)")
-    load_scale = float(found[1][0]) * LOAD_UNITS[found[1][1].lower()]
-    return time_scale, load_scale
-
-
 def numbers(entries, path, what):
     try:
         return [float(entry) for entry in entries]
@@ -161,7 +144,10 @@ def delay_table(path, pin, edge):
         library = read_liberty(path)
     except (OSError, UnicodeDecodeError) as error:
         raise CheckError(f"cannot read {path}: {error}")
-    time_scale, load_scale = library_units(library, path)
+    try:
+        time_scale, load_scale = units(library)
+    except CheckError as error:
+        raise CheckError(f"{path}: {error}")
 
     # find the arc and its table
     cells = [cell for cell in library.children("cell") if cell.name() == CELL]

@@ -29,8 +29,6 @@ TOLERANCE = 0.05
 MILLER = 3.0
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-TIME_UNITS = {"1ps": 1e-3, "10ps": 1e-2, "100ps": 1e-1, "1ns": 1.0}
-LOAD_UNITS = {"ff": 1e-3, "pf": 1.0}
 POINTS = 100
 
 
@@ -187,12 +185,10 @@ def liberty_units(library, path, vdd, temp):
         except ValueError:
             fail(f"{path}: {name} is not a number")
 
-    time_unit = library.simple("time_unit").lower()
-    if time_unit not in TIME_UNITS:
-        fail(f"{path}: time_unit '{time_unit}' is not one of {', '.join(TIME_UNITS)}")
-    load_unit = complex_values(library, "capacitive_load_unit") or []
-    if len(load_unit) != 2 or load_unit[1].lower() not in LOAD_UNITS or not re.fullmatch(r"[\d.]+", load_unit[0]):
-        fail(f"{path}: capacitive_load_unit is not (number, pf or ff)")
+    try:
+        time_scale, load_scale = liberty_read.units(library)
+    except liberty_read.CheckError as error:
+        fail(f"{path}: {error}")
 
     # check the thresholds and the corner
     for name in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
@@ -206,7 +202,7 @@ def liberty_units(library, path, vdd, temp):
     for name, value in (("nom_voltage", vdd), ("nom_temperature", temp)):
         if library.simple(name) and abs(number(name, "0") - value) > 1e-6:
             fail(f"{path}: {name} is {library.simple(name)}, the corner asked for is {value}")
-    return TIME_UNITS[time_unit], float(load_unit[0]) * LOAD_UNITS[load_unit[1].lower()], (upper - lower) / 100
+    return time_scale, load_scale, (upper - lower) / 100
 
 
 # ngspice

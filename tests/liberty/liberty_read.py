@@ -97,6 +97,23 @@ def read_liberty(path):
     return libraries[0]
 
 
+TIME_UNITS = {"ps": 1e-3, "ns": 1.0, "us": 1e3}
+LOAD_UNITS = {"ff": 1e-3, "pf": 1.0}
+
+
+def units(library):
+    """Nanoseconds in the library's time unit and picofarads in its load unit."""
+    match = re.fullmatch(r"(\d+(?:\.\d+)?)\s*([a-z]+)", library.simple("time_unit").strip().lower())
+    if not match or match.group(2) not in TIME_UNITS:
+        raise CheckError(f"time_unit '{library.simple('time_unit')}' is not a number of ps, ns or us")
+    found = library.attributes.get("capacitive_load_unit")
+    if (not found or not found[0] or len(found[1]) != 2 or found[1][1].lower() not in LOAD_UNITS
+            or not re.fullmatch(r"\d+(\.\d+)?", found[1][0])):
+        raise CheckError("capacitive_load_unit is not (number, pf or ff)")
+    return (float(match.group(1)) * TIME_UNITS[match.group(2)],
+            float(found[1][0]) * LOAD_UNITS[found[1][1].lower()])
+
+
 def row_entries(text):
     return [entry.strip() for entry in text.split(",")]
 
