@@ -1,7 +1,7 @@
 Design review
 =============
 
-The requirements and the first plan were read three times, each time for one kind of failure: ordinary operation, limits and errors, and budgets. Findings 1 to 12 come from those readings, findings 13 and 14 from a second review, finding 15 from a probe of the first cells, findings 16 to 18 from the rule tests, which prove each rule table entry against Magic's DRC, findings 19 and 20 from the first characterisation, findings 21 and 22 from the first characterisation of ``folsa_dfbbp_tg_1``, and findings 23 to 25 from the first routed block. Each row gives the case that would have failed, the change made to the design and the test or run that must show the case is gone. Where that test is not built yet, the row says so.
+The requirements and the first plan were read three times, each time for one kind of failure: ordinary operation, limits and errors, and budgets. Findings 1 to 12 come from those readings, findings 13 and 14 from a second review, finding 15 from a probe of the first cells, findings 16 to 18 from the rule tests, which prove each rule table entry against Magic's DRC, findings 19 and 20 from the first characterisation, findings 21 and 22 from the first characterisation of ``folsa_dfbbp_tg_1``, findings 23 to 25 from the first routed block, and findings 26 to 29 from a reading of the flip-flop's energy tables as a power tool adds them. Finding 29 is finding 13 of the review of the plan changes after three landings. Each row gives the case that would have failed, the change made to the design and the test or run that must show the case is gone. Where that test is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,23 @@ The requirements and the first plan were read three times, each time for one kin
      - minor
      - The block's ``keep.tcl`` connects the supplies before it marks the fan-out and tie cells dont_touch, and its ``cts.tcl`` releases the two clock buffers before clock tree synthesis, which keeps them as leaf buffers.
      - signoff's ``routed`` check, whose LVS compares every transistor's supply and body, and ctest ``block_cell_count``.
+   * - 26
+     - Clock energy was missing. ``folsa_dfbbp_tg_1`` had no ``internal_power`` on CLK or D, so a clock edge that left Q and Q_N alone read zero in OpenSTA, though the clock inverters and the gates of four transmission gates switch on every edge. With D held, OpenSTA gave the flip-flop 31 pW of leakage and nothing else, where an ngspice transient of the extracted netlist at 100 MHz draws 3.79 uW at tt_025C_1v80.
+     - major
+     - ``folsa char`` writes ``internal_power`` on CLK, D, SET_B and RESET_B, rise and fall by input slew, for the edges that leave the outputs alone, each from the state with the most energy at the middle slew.
+     - ctest ``energy_check``, which compares OpenSTA's power with D held against the transient at both corners within 15 %, and its planted copy ``no_clock_energy``, which must fail it. The same patch is a ``[[fault]]`` of ``signoff/folsa.toml``. signoff's ``arcs`` energy items of CLK, D, SET_B and RESET_B pass at both corners.
+   * - 27
+     - Output events were counted twice. A capturing clock edge carried its whole energy on Q's CLK arc (53.4 fJ at the first point at tt_025C_1v80) and again on Q_N's (50.8 fJ), and OpenSTA adds every arc that fires. The same held for the SET_B and RESET_B arcs.
+     - major
+     - An edge that switches the outputs writes its energy, less its input pin's energy for that edge, half on Q's arc and half on Q_N's. The rule is stated in doc/liberty.md and in a comment of every Liberty header.
+     - ctest ``energy_check``, which compares the power that a toggling D adds in OpenSTA with the difference of the two transients at both corners within 15 %, and its planted copy ``whole_output_energy``, which must fail it. The same patch is a ``[[fault]]`` of ``signoff/folsa.toml``. signoff's ``arcs`` energy items of Q and Q_N pass at both corners. Their text prints Q's own rise plus fall from CLK (31.19 fJ at 10 ps and 0.5 fF at tt_025C_1v80) beside ngspice's 97.64 fJ for two captures, and the shares of Q and Q_N with CLK's two rising edges add to 97.68 fJ.
+   * - 28
+     - An arrow ran back up the source tree. ``src/characterise/char_command.cpp`` called the Liberty writer, while ``src/liberty/`` reads the characteriser's results.
+     - minor
+     - Every command (``folsa gen``, ``char``, ``verilog`` and ``merge``) sits in ``src/commands/``, which calls the parts below it, and nothing in ``src/characterise/`` includes ``src/liberty/``.
+     - The build of ``folsa``. No test checks the include graph.
+   * - 29
+     - One mixed activity could not tell a doubled output energy. At a 100 MHz clock with D toggling on one edge in four, clock energy is 82 % of a flip-flop's power in OpenSTA, so writing each output event's energy whole on both Q and Q_N raised the total by only 10 %, inside a 20 % window.
+     - major
+     - Two activities, D held and D toggling on every rising edge. The power with D held and the difference between the two activities are each compared with the matching transients within 15 %.
+     - ctest ``energy_check``, which asserts that each planted copy fails and moves its own figure (``no_clock_energy`` the held power, ``whole_output_energy`` the difference) by at least twice the tolerance at both corners.

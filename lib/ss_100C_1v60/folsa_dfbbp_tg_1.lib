@@ -1,5 +1,8 @@
 /* folsa_dfbbp_tg_1 at ss_100C_1v60, written by folsa char from build/extracted/folsa_dfbbp_tg_1.spice; do not edit */
 library ("folsa_ss_100C_1v60") {
+    /* internal_power: an input pin carries the energy of its edges that leave the outputs alone,
+       each from the state that takes the most. An edge that switches outputs carries the rest of
+       its energy on their arcs, an equal share on each output that it switches. */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -66,6 +69,14 @@ library ("folsa_ss_100C_1v60") {
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
         index_2 ("0.0005, 0.004, 0.01, 0.06, 0.15");
+    }
+    power_lut_template ("energy_input_7") {
+        variable_1 : "input_transition_time";
+        index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
+    }
+    power_lut_template ("energy_async_5") {
+        variable_1 : "input_transition_time";
+        index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
     }
     lu_table_template ("constraint_3x3") {
         variable_1 : "constrained_pin_transition";
@@ -195,6 +206,16 @@ library ("folsa_ss_100C_1v60") {
             rise_capacitance : 0.0015434;
             fall_capacitance : 0.0015437;
             max_transition : 1.2;
+            internal_power () {
+                rise_power ("energy_input_7") {
+                    index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
+                    values ("0.014258, 0.014235, 0.01418, 0.014059, 0.013906, 0.013776, 0.013724");
+                }
+                fall_power ("energy_input_7") {
+                    index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
+                    values ("0.018308, 0.01823, 0.018125, 0.018013, 0.017915, 0.017814, 0.017748");
+                }
+            }
             timing () {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
@@ -216,6 +237,16 @@ library ("folsa_ss_100C_1v60") {
             rise_capacitance : 0.001474;
             fall_capacitance : 0.0014743;
             max_transition : 1.2;
+            internal_power () {
+                rise_power ("energy_input_7") {
+                    index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
+                    values ("0.019326, 0.019295, 0.019246, 0.019185, 0.019102, 0.019001, 0.018914");
+                }
+                fall_power ("energy_input_7") {
+                    index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
+                    values ("0.023747, 0.023674, 0.023602, 0.023521, 0.023445, 0.023374, 0.023329");
+                }
+            }
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
@@ -253,6 +284,16 @@ library ("folsa_ss_100C_1v60") {
             rise_capacitance : 0.0024233;
             fall_capacitance : 0.0024229;
             max_transition : 1.2;
+            internal_power () {
+                rise_power ("energy_async_5") {
+                    index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
+                    values ("0.0015963, 0.001521, 0.0014599, 0.0013529, 0.0013415");
+                }
+                fall_power ("energy_async_5") {
+                    index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
+                    values ("0.0080922, 0.0079254, 0.0078454, 0.0077617, 0.0077783");
+                }
+            }
             timing () {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
@@ -288,6 +329,16 @@ library ("folsa_ss_100C_1v60") {
             rise_capacitance : 0.0024666;
             fall_capacitance : 0.0024661;
             max_transition : 1.2;
+            internal_power () {
+                rise_power ("energy_async_5") {
+                    index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
+                    values ("0.0090828, 0.0090302, 0.0089765, 0.0087983, 0.0087335");
+                }
+                fall_power ("energy_async_5") {
+                    index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
+                    values ("0.014741, 0.014607, 0.014527, 0.014361, 0.014316");
+                }
+            }
             timing () {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
@@ -403,42 +454,42 @@ library ("folsa_ss_100C_1v60") {
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_x1_7x7") {
-                    values ("0.037088, 0.03719, 0.037454, 0.037836, 0.038197, 0.03839, 0.038481", \
-                            "0.037068, 0.037175, 0.03743, 0.03779, 0.038173, 0.038371, 0.03846", \
-                            "0.037021, 0.037132, 0.037385, 0.037764, 0.038084, 0.038283, 0.038374", \
-                            "0.036906, 0.037016, 0.037271, 0.037658, 0.037993, 0.03819, 0.038279", \
-                            "0.036718, 0.036827, 0.037083, 0.037471, 0.037831, 0.03803, 0.038119", \
-                            "0.036519, 0.03663, 0.036885, 0.037272, 0.037627, 0.037827, 0.037918", \
-                            "0.036361, 0.036471, 0.036725, 0.03711, 0.037458, 0.037657, 0.03775");
+                    values ("0.011415, 0.011466, 0.011598, 0.011789, 0.01197, 0.012066, 0.012112", \
+                            "0.011416, 0.01147, 0.011598, 0.011778, 0.011969, 0.012068, 0.012113", \
+                            "0.011421, 0.011476, 0.011603, 0.011792, 0.011952, 0.012052, 0.012097", \
+                            "0.011423, 0.011479, 0.011606, 0.011799, 0.011967, 0.012065, 0.01211", \
+                            "0.011406, 0.011461, 0.011589, 0.011782, 0.011963, 0.012062, 0.012107", \
+                            "0.011371, 0.011427, 0.011554, 0.011748, 0.011925, 0.012025, 0.012071", \
+                            "0.011319, 0.011374, 0.011501, 0.011693, 0.011867, 0.011967, 0.012013");
                 }
                 fall_power ("energy_x1_7x7") {
-                    values ("0.040919, 0.041016, 0.041254, 0.04163, 0.042011, 0.04223, 0.042332", \
-                            "0.040896, 0.040997, 0.041222, 0.041569, 0.041989, 0.042214, 0.042313", \
-                            "0.040836, 0.04094, 0.041165, 0.041531, 0.041859, 0.042083, 0.042185", \
-                            "0.040707, 0.040811, 0.041038, 0.041409, 0.041758, 0.041984, 0.042089", \
-                            "0.040563, 0.040668, 0.040895, 0.041273, 0.04164, 0.041867, 0.041969", \
-                            "0.040475, 0.04058, 0.040807, 0.041186, 0.041553, 0.041777, 0.041879", \
-                            "0.040483, 0.040588, 0.040815, 0.041191, 0.041563, 0.041787, 0.041887");
+                    values ("0.013331, 0.013379, 0.013498, 0.013686, 0.013877, 0.013986, 0.014037", \
+                            "0.013331, 0.013381, 0.013494, 0.013667, 0.013877, 0.01399, 0.014039", \
+                            "0.013328, 0.01338, 0.013493, 0.013675, 0.01384, 0.013952, 0.014003", \
+                            "0.013324, 0.013376, 0.013489, 0.013675, 0.013849, 0.013962, 0.014015", \
+                            "0.013328, 0.013381, 0.013494, 0.013683, 0.013867, 0.01398, 0.014031", \
+                            "0.013349, 0.013402, 0.013515, 0.013705, 0.013888, 0.014, 0.014051", \
+                            "0.01338, 0.013432, 0.013546, 0.013734, 0.01392, 0.014032, 0.014082");
                 }
             }
             internal_power () {
                 related_pin : "SET_B";
                 rise_power ("energy_x1_5x5") {
-                    values ("0.029369, 0.029638, 0.029927, 0.030601, 0.030668", \
-                            "0.029258, 0.029529, 0.029829, 0.030476, 0.03053", \
-                            "0.029195, 0.029465, 0.029765, 0.030412, 0.030466", \
-                            "0.029035, 0.029286, 0.029563, 0.030222, 0.030295", \
-                            "0.028927, 0.029129, 0.029377, 0.030051, 0.030159");
+                    values ("0.0073138, 0.0074483, 0.0075931, 0.0079301, 0.0079636", \
+                            "0.0073259, 0.0074612, 0.0076109, 0.0079349, 0.0079619", \
+                            "0.007334, 0.0074693, 0.0076191, 0.007943, 0.00797", \
+                            "0.0073368, 0.0074622, 0.0076008, 0.0079303, 0.0079669", \
+                            "0.0073054, 0.0074067, 0.0075307, 0.0078675, 0.0079217");
                 }
             }
             internal_power () {
                 related_pin : "RESET_B";
                 fall_power ("energy_x1_5x5") {
-                    values ("0.031476, 0.031795, 0.032142, 0.032784, 0.032908", \
-                            "0.031375, 0.031694, 0.032056, 0.032664, 0.032779", \
-                            "0.031312, 0.031629, 0.031989, 0.032603, 0.032718", \
-                            "0.031036, 0.03131, 0.031648, 0.032304, 0.032442", \
-                            "0.030806, 0.031026, 0.031333, 0.032009, 0.03218");
+                    values ("0.011692, 0.011851, 0.012025, 0.012346, 0.012408", \
+                            "0.011725, 0.011884, 0.012065, 0.012369, 0.012427", \
+                            "0.011734, 0.011892, 0.012072, 0.012379, 0.012436", \
+                            "0.011637, 0.011774, 0.011943, 0.012271, 0.01234", \
+                            "0.011514, 0.011624, 0.011778, 0.012115, 0.012201");
                 }
             }
         }
@@ -530,42 +581,42 @@ library ("folsa_ss_100C_1v60") {
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_x1_7x7") {
-                    values ("0.040919, 0.041016, 0.041254, 0.04163, 0.042011, 0.04223, 0.042332", \
-                            "0.040896, 0.040997, 0.041222, 0.041569, 0.041989, 0.042214, 0.042313", \
-                            "0.040836, 0.04094, 0.041165, 0.041531, 0.041859, 0.042083, 0.042185", \
-                            "0.040707, 0.040811, 0.041038, 0.041409, 0.041758, 0.041984, 0.042089", \
-                            "0.040563, 0.040668, 0.040895, 0.041273, 0.04164, 0.041867, 0.041969", \
-                            "0.040475, 0.04058, 0.040807, 0.041186, 0.041553, 0.041777, 0.041879", \
-                            "0.040483, 0.040588, 0.040815, 0.041191, 0.041563, 0.041787, 0.041887");
+                    values ("0.013331, 0.013379, 0.013498, 0.013686, 0.013877, 0.013986, 0.014037", \
+                            "0.013331, 0.013381, 0.013494, 0.013667, 0.013877, 0.01399, 0.014039", \
+                            "0.013328, 0.01338, 0.013493, 0.013675, 0.01384, 0.013952, 0.014003", \
+                            "0.013324, 0.013376, 0.013489, 0.013675, 0.013849, 0.013962, 0.014015", \
+                            "0.013328, 0.013381, 0.013494, 0.013683, 0.013867, 0.01398, 0.014031", \
+                            "0.013349, 0.013402, 0.013515, 0.013705, 0.013888, 0.014, 0.014051", \
+                            "0.01338, 0.013432, 0.013546, 0.013734, 0.01392, 0.014032, 0.014082");
                 }
                 fall_power ("energy_x1_7x7") {
-                    values ("0.037088, 0.03719, 0.037454, 0.037836, 0.038197, 0.03839, 0.038481", \
-                            "0.037068, 0.037175, 0.03743, 0.03779, 0.038173, 0.038371, 0.03846", \
-                            "0.037021, 0.037132, 0.037385, 0.037764, 0.038084, 0.038283, 0.038374", \
-                            "0.036906, 0.037016, 0.037271, 0.037658, 0.037993, 0.03819, 0.038279", \
-                            "0.036718, 0.036827, 0.037083, 0.037471, 0.037831, 0.03803, 0.038119", \
-                            "0.036519, 0.03663, 0.036885, 0.037272, 0.037627, 0.037827, 0.037918", \
-                            "0.036361, 0.036471, 0.036725, 0.03711, 0.037458, 0.037657, 0.03775");
+                    values ("0.011415, 0.011466, 0.011598, 0.011789, 0.01197, 0.012066, 0.012112", \
+                            "0.011416, 0.01147, 0.011598, 0.011778, 0.011969, 0.012068, 0.012113", \
+                            "0.011421, 0.011476, 0.011603, 0.011792, 0.011952, 0.012052, 0.012097", \
+                            "0.011423, 0.011479, 0.011606, 0.011799, 0.011967, 0.012065, 0.01211", \
+                            "0.011406, 0.011461, 0.011589, 0.011782, 0.011963, 0.012062, 0.012107", \
+                            "0.011371, 0.011427, 0.011554, 0.011748, 0.011925, 0.012025, 0.012071", \
+                            "0.011319, 0.011374, 0.011501, 0.011693, 0.011867, 0.011967, 0.012013");
                 }
             }
             internal_power () {
                 related_pin : "SET_B";
                 fall_power ("energy_x1_5x5") {
-                    values ("0.029369, 0.029638, 0.029927, 0.030601, 0.030668", \
-                            "0.029258, 0.029529, 0.029829, 0.030476, 0.03053", \
-                            "0.029195, 0.029465, 0.029765, 0.030412, 0.030466", \
-                            "0.029035, 0.029286, 0.029563, 0.030222, 0.030295", \
-                            "0.028927, 0.029129, 0.029377, 0.030051, 0.030159");
+                    values ("0.0073138, 0.0074483, 0.0075931, 0.0079301, 0.0079636", \
+                            "0.0073259, 0.0074612, 0.0076109, 0.0079349, 0.0079619", \
+                            "0.007334, 0.0074693, 0.0076191, 0.007943, 0.00797", \
+                            "0.0073368, 0.0074622, 0.0076008, 0.0079303, 0.0079669", \
+                            "0.0073054, 0.0074067, 0.0075307, 0.0078675, 0.0079217");
                 }
             }
             internal_power () {
                 related_pin : "RESET_B";
                 rise_power ("energy_x1_5x5") {
-                    values ("0.031476, 0.031795, 0.032142, 0.032784, 0.032908", \
-                            "0.031375, 0.031694, 0.032056, 0.032664, 0.032779", \
-                            "0.031312, 0.031629, 0.031989, 0.032603, 0.032718", \
-                            "0.031036, 0.03131, 0.031648, 0.032304, 0.032442", \
-                            "0.030806, 0.031026, 0.031333, 0.032009, 0.03218");
+                    values ("0.011692, 0.011851, 0.012025, 0.012346, 0.012408", \
+                            "0.011725, 0.011884, 0.012065, 0.012369, 0.012427", \
+                            "0.011734, 0.011892, 0.012072, 0.012379, 0.012436", \
+                            "0.011637, 0.011774, 0.011943, 0.012271, 0.01234", \
+                            "0.011514, 0.011624, 0.011778, 0.012115, 0.012201");
                 }
             }
         }

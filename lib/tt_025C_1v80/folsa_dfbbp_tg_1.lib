@@ -1,5 +1,8 @@
 /* folsa_dfbbp_tg_1 at tt_025C_1v80, written by folsa char from build/extracted/folsa_dfbbp_tg_1.spice; do not edit */
 library ("folsa_tt_025C_1v80") {
+    /* internal_power: an input pin carries the energy of its edges that leave the outputs alone,
+       each from the state that takes the most. An edge that switches outputs carries the rest of
+       its energy on their arcs, an equal share on each output that it switches. */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -66,6 +69,14 @@ library ("folsa_tt_025C_1v80") {
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
         index_2 ("0.0005, 0.004, 0.01, 0.06, 0.15");
+    }
+    power_lut_template ("energy_input_7") {
+        variable_1 : "input_transition_time";
+        index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
+    }
+    power_lut_template ("energy_async_5") {
+        variable_1 : "input_transition_time";
+        index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
     }
     lu_table_template ("constraint_3x3") {
         variable_1 : "constrained_pin_transition";
@@ -195,6 +206,16 @@ library ("folsa_tt_025C_1v80") {
             rise_capacitance : 0.0015896;
             fall_capacitance : 0.0015898;
             max_transition : 1.2;
+            internal_power () {
+                rise_power ("energy_input_7") {
+                    index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
+                    values ("0.01765, 0.017594, 0.017464, 0.017264, 0.01712, 0.017105, 0.017381");
+                }
+                fall_power ("energy_input_7") {
+                    index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
+                    values ("0.023259, 0.023085, 0.022912, 0.022775, 0.022676, 0.02268, 0.022936");
+                }
+            }
             timing () {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
@@ -216,6 +237,16 @@ library ("folsa_tt_025C_1v80") {
             rise_capacitance : 0.0015203;
             fall_capacitance : 0.0015205;
             max_transition : 1.2;
+            internal_power () {
+                rise_power ("energy_input_7") {
+                    index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
+                    values ("0.023961, 0.023906, 0.023828, 0.023739, 0.023644, 0.023607, 0.023785");
+                }
+                fall_power ("energy_input_7") {
+                    index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
+                    values ("0.029461, 0.029332, 0.029209, 0.029101, 0.029032, 0.029055, 0.029285");
+                }
+            }
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
@@ -253,6 +284,16 @@ library ("folsa_tt_025C_1v80") {
             rise_capacitance : 0.0025072;
             fall_capacitance : 0.0025069;
             max_transition : 1.2;
+            internal_power () {
+                rise_power ("energy_async_5") {
+                    index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
+                    values ("0.0018733, 0.0017233, 0.0016324, 0.0015981, 0.0018269");
+                }
+                fall_power ("energy_async_5") {
+                    index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
+                    values ("0.010004, 0.0097284, 0.0096531, 0.0097496, 0.010083");
+                }
+            }
             timing () {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
@@ -288,6 +329,16 @@ library ("folsa_tt_025C_1v80") {
             rise_capacitance : 0.0025506;
             fall_capacitance : 0.0025502;
             max_transition : 1.2;
+            internal_power () {
+                rise_power ("energy_async_5") {
+                    index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
+                    values ("0.011046, 0.010926, 0.010804, 0.010623, 0.010759");
+                }
+                fall_power ("energy_async_5") {
+                    index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
+                    values ("0.018378, 0.018124, 0.018011, 0.017956, 0.018232");
+                }
+            }
             timing () {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
@@ -403,42 +454,42 @@ library ("folsa_tt_025C_1v80") {
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_x1_7x7") {
-                    values ("0.046251, 0.046373, 0.046735, 0.0472, 0.04784, 0.048083, 0.048201", \
-                            "0.046205, 0.046344, 0.046673, 0.047135, 0.04765, 0.047903, 0.04802", \
-                            "0.04609, 0.04623, 0.04657, 0.04705, 0.047303, 0.047556, 0.047676", \
-                            "0.045852, 0.045991, 0.046329, 0.0468, 0.047369, 0.047629, 0.047753", \
-                            "0.045627, 0.045768, 0.046106, 0.046598, 0.047013, 0.047266, 0.047386", \
-                            "0.045497, 0.045636, 0.045979, 0.046457, 0.046903, 0.047154, 0.047274", \
-                            "0.045629, 0.045768, 0.046111, 0.046594, 0.047064, 0.04732, 0.047444");
+                    values ("0.014301, 0.014361, 0.014542, 0.014775, 0.015095, 0.015216, 0.015276", \
+                            "0.014305, 0.014375, 0.01454, 0.014771, 0.015028, 0.015155, 0.015213", \
+                            "0.014313, 0.014383, 0.014553, 0.014793, 0.014919, 0.015046, 0.015106", \
+                            "0.014294, 0.014364, 0.014532, 0.014768, 0.015052, 0.015183, 0.015245", \
+                            "0.014254, 0.014324, 0.014493, 0.014739, 0.014946, 0.015073, 0.015133", \
+                            "0.014196, 0.014265, 0.014437, 0.014676, 0.014899, 0.015024, 0.015085", \
+                            "0.014124, 0.014193, 0.014365, 0.014606, 0.014841, 0.014969, 0.015031");
                 }
                 fall_power ("energy_x1_7x7") {
-                    values ("0.051436, 0.05154, 0.05186, 0.052327, 0.052936, 0.053246, 0.053387", \
-                            "0.05138, 0.0515, 0.051786, 0.052258, 0.052748, 0.053037, 0.053184", \
-                            "0.051244, 0.051367, 0.05166, 0.052127, 0.05247, 0.052761, 0.052901", \
-                            "0.051052, 0.051176, 0.051471, 0.05194, 0.052515, 0.052805, 0.052948", \
-                            "0.050949, 0.051072, 0.051367, 0.051853, 0.052313, 0.052605, 0.052745", \
-                            "0.051003, 0.051127, 0.051422, 0.05191, 0.05245, 0.052743, 0.052885", \
-                            "0.05139, 0.051515, 0.05181, 0.052292, 0.052795, 0.053089, 0.053231");
+                    values ("0.016893, 0.016945, 0.017105, 0.017338, 0.017643, 0.017798, 0.017869", \
+                            "0.016893, 0.016953, 0.017096, 0.017332, 0.017577, 0.017721, 0.017795", \
+                            "0.01689, 0.016952, 0.017098, 0.017331, 0.017503, 0.017649, 0.017719", \
+                            "0.016894, 0.016956, 0.017103, 0.017338, 0.017625, 0.01777, 0.017842", \
+                            "0.016915, 0.016976, 0.017124, 0.017367, 0.017597, 0.017742, 0.017812", \
+                            "0.016949, 0.017011, 0.017158, 0.017402, 0.017672, 0.017819, 0.01789", \
+                            "0.017005, 0.017067, 0.017214, 0.017455, 0.017707, 0.017854, 0.017925");
                 }
             }
             internal_power () {
                 related_pin : "SET_B";
                 rise_power ("energy_x1_5x5") {
-                    values ("0.037248, 0.037533, 0.037896, 0.038727, 0.038827", \
-                            "0.037057, 0.037342, 0.037728, 0.038503, 0.038579", \
-                            "0.03695, 0.037231, 0.037614, 0.038412, 0.038501", \
-                            "0.036755, 0.036957, 0.037285, 0.038097, 0.038229", \
-                            "0.036952, 0.037021, 0.037259, 0.03803, 0.038226");
+                    values ("0.0094349, 0.0095774, 0.0097588, 0.010174, 0.010224", \
+                            "0.0094664, 0.0096087, 0.0098019, 0.01019, 0.010227", \
+                            "0.0094695, 0.0096102, 0.0098017, 0.010201, 0.010245", \
+                            "0.0093993, 0.0095003, 0.0096643, 0.01007, 0.010137", \
+                            "0.0093601, 0.0093946, 0.0095136, 0.009899, 0.009997");
                 }
             }
             internal_power () {
                 related_pin : "RESET_B";
                 fall_power ("energy_x1_5x5") {
-                    values ("0.039764, 0.040152, 0.040578, 0.041436, 0.041615", \
-                            "0.039557, 0.039944, 0.040399, 0.041182, 0.041344", \
-                            "0.039431, 0.039803, 0.040257, 0.041085, 0.041259", \
-                            "0.039057, 0.039312, 0.039715, 0.040568, 0.040789", \
-                            "0.039149, 0.039276, 0.039598, 0.040467, 0.040737");
+                    values ("0.01488, 0.015074, 0.015287, 0.015716, 0.015806", \
+                            "0.014915, 0.015108, 0.015335, 0.015727, 0.015808", \
+                            "0.014889, 0.015075, 0.015302, 0.015716, 0.015803", \
+                            "0.014654, 0.014781, 0.014983, 0.015409, 0.01552", \
+                            "0.014533, 0.014596, 0.014758, 0.015192, 0.015327");
                 }
             }
         }
@@ -530,42 +581,42 @@ library ("folsa_tt_025C_1v80") {
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_x1_7x7") {
-                    values ("0.051436, 0.05154, 0.05186, 0.052327, 0.052936, 0.053246, 0.053387", \
-                            "0.05138, 0.0515, 0.051786, 0.052258, 0.052748, 0.053037, 0.053184", \
-                            "0.051244, 0.051367, 0.05166, 0.052127, 0.05247, 0.052761, 0.052901", \
-                            "0.051052, 0.051176, 0.051471, 0.05194, 0.052515, 0.052805, 0.052948", \
-                            "0.050949, 0.051072, 0.051367, 0.051853, 0.052313, 0.052605, 0.052745", \
-                            "0.051003, 0.051127, 0.051422, 0.05191, 0.05245, 0.052743, 0.052885", \
-                            "0.05139, 0.051515, 0.05181, 0.052292, 0.052795, 0.053089, 0.053231");
+                    values ("0.016893, 0.016945, 0.017105, 0.017338, 0.017643, 0.017798, 0.017869", \
+                            "0.016893, 0.016953, 0.017096, 0.017332, 0.017577, 0.017721, 0.017795", \
+                            "0.01689, 0.016952, 0.017098, 0.017331, 0.017503, 0.017649, 0.017719", \
+                            "0.016894, 0.016956, 0.017103, 0.017338, 0.017625, 0.01777, 0.017842", \
+                            "0.016915, 0.016976, 0.017124, 0.017367, 0.017597, 0.017742, 0.017812", \
+                            "0.016949, 0.017011, 0.017158, 0.017402, 0.017672, 0.017819, 0.01789", \
+                            "0.017005, 0.017067, 0.017214, 0.017455, 0.017707, 0.017854, 0.017925");
                 }
                 fall_power ("energy_x1_7x7") {
-                    values ("0.046251, 0.046373, 0.046735, 0.0472, 0.04784, 0.048083, 0.048201", \
-                            "0.046205, 0.046344, 0.046673, 0.047135, 0.04765, 0.047903, 0.04802", \
-                            "0.04609, 0.04623, 0.04657, 0.04705, 0.047303, 0.047556, 0.047676", \
-                            "0.045852, 0.045991, 0.046329, 0.0468, 0.047369, 0.047629, 0.047753", \
-                            "0.045627, 0.045768, 0.046106, 0.046598, 0.047013, 0.047266, 0.047386", \
-                            "0.045497, 0.045636, 0.045979, 0.046457, 0.046903, 0.047154, 0.047274", \
-                            "0.045629, 0.045768, 0.046111, 0.046594, 0.047064, 0.04732, 0.047444");
+                    values ("0.014301, 0.014361, 0.014542, 0.014775, 0.015095, 0.015216, 0.015276", \
+                            "0.014305, 0.014375, 0.01454, 0.014771, 0.015028, 0.015155, 0.015213", \
+                            "0.014313, 0.014383, 0.014553, 0.014793, 0.014919, 0.015046, 0.015106", \
+                            "0.014294, 0.014364, 0.014532, 0.014768, 0.015052, 0.015183, 0.015245", \
+                            "0.014254, 0.014324, 0.014493, 0.014739, 0.014946, 0.015073, 0.015133", \
+                            "0.014196, 0.014265, 0.014437, 0.014676, 0.014899, 0.015024, 0.015085", \
+                            "0.014124, 0.014193, 0.014365, 0.014606, 0.014841, 0.014969, 0.015031");
                 }
             }
             internal_power () {
                 related_pin : "SET_B";
                 fall_power ("energy_x1_5x5") {
-                    values ("0.037248, 0.037533, 0.037896, 0.038727, 0.038827", \
-                            "0.037057, 0.037342, 0.037728, 0.038503, 0.038579", \
-                            "0.03695, 0.037231, 0.037614, 0.038412, 0.038501", \
-                            "0.036755, 0.036957, 0.037285, 0.038097, 0.038229", \
-                            "0.036952, 0.037021, 0.037259, 0.03803, 0.038226");
+                    values ("0.0094349, 0.0095774, 0.0097588, 0.010174, 0.010224", \
+                            "0.0094664, 0.0096087, 0.0098019, 0.01019, 0.010227", \
+                            "0.0094695, 0.0096102, 0.0098017, 0.010201, 0.010245", \
+                            "0.0093993, 0.0095003, 0.0096643, 0.01007, 0.010137", \
+                            "0.0093601, 0.0093946, 0.0095136, 0.009899, 0.009997");
                 }
             }
             internal_power () {
                 related_pin : "RESET_B";
                 rise_power ("energy_x1_5x5") {
-                    values ("0.039764, 0.040152, 0.040578, 0.041436, 0.041615", \
-                            "0.039557, 0.039944, 0.040399, 0.041182, 0.041344", \
-                            "0.039431, 0.039803, 0.040257, 0.041085, 0.041259", \
-                            "0.039057, 0.039312, 0.039715, 0.040568, 0.040789", \
-                            "0.039149, 0.039276, 0.039598, 0.040467, 0.040737");
+                    values ("0.01488, 0.015074, 0.015287, 0.015716, 0.015806", \
+                            "0.014915, 0.015108, 0.015335, 0.015727, 0.015808", \
+                            "0.014889, 0.015075, 0.015302, 0.015716, 0.015803", \
+                            "0.014654, 0.014781, 0.014983, 0.015409, 0.01552", \
+                            "0.014533, 0.014596, 0.014758, 0.015192, 0.015327");
                 }
             }
         }

@@ -1,5 +1,8 @@
 /* folsa_tap_1 at tt_025C_1v80, written by folsa char from build/extracted/folsa_tap_1.spice; do not edit */
 library ("folsa_tt_025C_1v80") {
+    /* internal_power: an input pin carries the energy of its edges that leave the outputs alone,
+       each from the state that takes the most. An edge that switches outputs carries the rest of
+       its energy on their arcs, an equal share on each output that it switches. */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -66,6 +69,14 @@ library ("folsa_tt_025C_1v80") {
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
         index_2 ("0.0005, 0.004, 0.01, 0.06, 0.15");
+    }
+    power_lut_template ("energy_input_7") {
+        variable_1 : "input_transition_time";
+        index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
+    }
+    power_lut_template ("energy_async_5") {
+        variable_1 : "input_transition_time";
+        index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
     }
     lu_table_template ("constraint_3x3") {
         variable_1 : "constrained_pin_transition";

@@ -58,6 +58,11 @@ struct Constraint {
     Table rise_constraint, fall_constraint;
 };
 
+// energy of an input's edges that leave the outputs alone, pJ, by the input's slew
+struct PinEnergy {
+    Table rise_power, fall_power;  // one row
+};
+
 struct CellModel {
     CellSpec cell;
     Corner corner;
@@ -67,6 +72,7 @@ struct CellModel {
     std::vector<Constraint> constraints;
     std::vector<std::string> notes;  // header remarks, such as a table shrunk for the budget
     std::map<std::string, PinCapacitance> capacitance;
+    std::map<std::string, PinEnergy> pin_energy;  // flip-flops
     std::vector<LeakageState> leakage;
     double cell_leakage_nw = 0;
 };

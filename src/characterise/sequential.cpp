@@ -265,6 +265,34 @@ DelayTrial write_delay_trial(std::ostream& deck, const CellSpec& cell, const std
     return trial;
 }
 
+// One trial of an input edge that leaves both outputs at their levels. The
+// extremes of each output over the window show a glitch that settles back.
+double write_pin_trial(std::ostream& deck, const CellSpec& cell, const std::string& key,
+                       const std::map<std::string, bool>& inputs, const std::string& pin, bool rise, double slew_ns,
+                       double load_pf, double window, double vdd) {
+    double ramp = ramp_of(slew_ns);
+    double stop = kFirstEdge + ramp + kDelaySettle + window * load_pf * 1e-9;
+    double step = step_of(load_pf, window);
+    auto waves = held(cell, inputs, vdd);
+    waves[pin] = edge_wave(rise ? 0 : vdd, rise ? vdd : 0, number(kFirstEdge), ramp);
+    deck << "echo folsa point " << key << "\n";
+    write_loads(deck, cell, load_pf);
+    write_waves(deck, cell, waves);
+    deck << "tran " << number(step) << " " << number(stop) << " 0 " << number(step) << "\n";
+    for (const auto& output : cell.outputs) {
+        std::string out = lower(output.pin);
+        std::string window_text = " from=" + number(kFirstEdge) + " to=" + number(stop);
+        deck << "meas tran hi_" << out << " max v(" << output.pin << ")" << window_text << "\n";
+        deck << "meas tran lo_" << out << " min v(" << output.pin << ")" << window_text << "\n";
+        deck << "echo folsa value " << key << ":highest:" << output.pin << " $&hi_" << out << "\n";
+        deck << "echo folsa value " << key << ":lowest:" << output.pin << " $&lo_" << out << "\n";
+    }
+    deck << "meas tran supply integ i(Vvpwr) from=" << number(kFirstEdge) << " to=" << number(stop) << "\n";
+    deck << "echo folsa value " << key << ":supply $&supply\n";
+    deck << "destroy all\n";
+    return stop - kFirstEdge;
+}
+
 // one search: constraint or width kinds share this shape
 struct SearchKind {
     std::string name;        // key prefix, such as setup:D:rise
@@ -499,6 +527,33 @@ void check_level(double level, double expected, double share, double vdd, const 
         throw Error(what + " is at " + number(level) + " V, not " + number(expected) + " V");
 }
 
+
+// the slew index of an input: the asynchronous one for clear and preset
+const std::vector<double>& pin_slews(const Roles& roles, const IndexTables& tables, const std::string& pin) {
+    return pin == roles.clear || pin == roles.preset ? tables.async_slews_ns : tables.slews_ns;
+}
+
+// The energy of one input edge from the supply, less the end state's
+// leakage over the window, after checking that no output left its level.
+double pin_energy_of(const SpiceValues& values, const std::string& key, const CellSpec& cell, const FlopState& start,
+                     const std::vector<LeakageState>& leakage, const std::string& pin, bool rise, double length,
+                     double vdd) {
+    for (const auto& output : cell.outputs) {
+        double level = start.outputs.at(output.pin) ? vdd : 0;
+        for (const char* extreme : {"highest", "lowest"})
+            check_level(values.at(key + ":" + extreme + ":" + output.pin), level, kWorkingShare, vdd,
+                        key + " (" + start.when + "): " + output.pin + " at its " + extreme);
+    }
+    auto end_inputs = start.inputs;
+    end_inputs[pin] = rise;
+    const auto& end = leakage_of(leakage, end_inputs, start.outputs);
+    double energy = -vdd * values.at(key + ":supply") - end.power_nw * 1e-9 * length;
+    if (!std::isfinite(energy)) throw Error(key + ": the supply energy is not a number");
+    return energy;
+}
+
+std::string edge_name(bool rise) { return rise ? "rise" : "fall"; }
+
 }  // namespace
 
 std::vector<FlopState> flop_states(const CellSpec& cell) {
@@ -555,6 +610,52 @@ double search_result(const std::vector<SearchTrial>& trials, const std::string& 
         throw Error(what + ": the cell fails at " + number(greatest_fail) + " s but works at " + number(least_pass) +
                     " s, below it");
     return least_pass;
+}
+
+std::vector<size_t> pin_energy_starts(const CellSpec& cell, const std::vector<FlopState>& states,
+                                      const std::string& pin, bool rise) {
+    Roles roles = roles_of(cell);
+    std::vector<size_t> starts;
+    for (size_t k = 0; k < states.size(); ++k) {
+        const FlopState& state = states[k];
+        if (state.inputs.at(pin) == rise) continue;
+        bool q = state.outputs.at(roles.q), q_n = state.outputs.at(roles.q_n);
+        if (pin == roles.clock && state.inputs.at(roles.data) != q) continue;
+
+        // the outputs after an edge of clear or preset
+        if (pin == roles.clear || pin == roles.preset) {
+            bool clear = !(pin == roles.clear ? rise : state.inputs.at(roles.clear));
+            bool preset = !(pin == roles.preset ? rise : state.inputs.at(roles.preset));
+            bool q_after = q, q_n_after = q_n;
+            if (clear && preset) {
+                q_after = cell.flip_flop.clear_preset_var1 == 'H';
+                q_n_after = cell.flip_flop.clear_preset_var2 == 'H';
+            } else if (clear) {
+                q_after = false;
+                q_n_after = true;
+            } else if (preset) {
+                q_after = true;
+                q_n_after = false;
+            }
+            if (q_after != q || q_n_after != q_n) continue;
+        }
+        starts.push_back(k);
+    }
+    if (starts.empty()) throw Error("no state of " + cell.name + " lets a " + edge_name(rise) + " of " + pin +
+                                    " leave the outputs alone");
+    return starts;
+}
+
+size_t most_energy(const std::vector<double>& energies, const std::string& what) {
+    if (energies.empty()) throw Error(what + ": no start state");
+    size_t most = 0;
+    for (size_t i = 0; i < energies.size(); ++i) {
+        if (!std::isfinite(energies[i]))
+            throw Error(what + ": energy " + number(energies[i]) + " J from start state " + std::to_string(i) +
+                        " is not a number");
+        if (energies[i] > energies[most]) most = i;
+    }
+    return most;
 }
 
 size_t slowest_side_state(const std::vector<double>& delays, const std::string& what) {
@@ -687,6 +788,16 @@ std::string flop_first_deck(const CellSpec& cell, const Corner& corner, const In
                                       roles, !q_before, async_slew, async_load, window, vdd);
         }
 
+        // each input edge that leaves the outputs alone, at the middle slew
+        for (const auto& pin : cell.inputs)
+            for (bool rise : {true, false}) {
+                auto starts = pin_energy_starts(cell, states, pin, rise);
+                if (std::find(starts.begin(), starts.end(), k) == starts.end()) continue;
+                const auto& slews = pin_slews(roles, tables, pin);
+                write_pin_trial(deck, cell, "pin:" + pin + ":" + edge_name(rise) + ":" + std::to_string(k),
+                                state.inputs, pin, rise, slews.at(slews.size() / 2), loads.front(), window, vdd);
+            }
+
         // input capacitance: each pin out and back at the middle slew, the outputs held
         for (const auto& pin : cell.inputs) {
             size_t start = pin == roles.preset ? state_index(states, released(roles, false, true), true, roles)
@@ -721,7 +832,8 @@ std::string flop_first_deck(const CellSpec& cell, const Corner& corner, const In
     return deck.str();
 }
 
-FlopFirstResult read_flop_first(const CellSpec& cell, const Corner& corner, const SpiceValues& values) {
+FlopFirstResult read_flop_first(const CellSpec& cell, const Corner& corner, const IndexTables& tables,
+                                const SpiceValues& values) {
     Roles roles = roles_of(cell);
     FlopFirstResult first;
     first.nets = state_nets(cell);
@@ -782,6 +894,22 @@ FlopFirstResult read_flop_first(const CellSpec& cell, const Corner& corner, cons
             first.side_state[pin + ":" + output] = slowest_side_state(delays, "side state of " + pin + " to " + output);
         }
     }
+
+    // the start state of each input edge with the most energy
+    double window = tables.window_ns_per_pf.at(cell.drive);
+    double load = tables.loads_pf.at(cell.drive).front();
+    for (const auto& pin : cell.inputs)
+        for (bool rise : {true, false}) {
+            auto starts = pin_energy_starts(cell, first.states, pin, rise);
+            const auto& slews = pin_slews(roles, tables, pin);
+            double length = ramp_of(slews.at(slews.size() / 2)) + kDelaySettle + window * load * 1e-9;
+            std::vector<double> energies;
+            for (size_t k : starts)
+                energies.push_back(pin_energy_of(values, "pin:" + pin + ":" + edge_name(rise) + ":" + std::to_string(k),
+                                                 cell, first.states[k], first.leakage, pin, rise, length, vdd));
+            std::string name = pin + ":" + edge_name(rise);
+            first.energy_state[name] = starts[most_energy(energies, "energy of a " + edge_name(rise) + " of " + pin)];
+        }
 
     // input capacitance by charge over swing, the outputs unmoved
     for (const auto& pin : cell.inputs) {
@@ -844,6 +972,17 @@ std::string flop_table_deck(const CellSpec& cell, const Corner& corner, const In
                                       async_loads[l], window, vdd);
         }
     }
+
+    // each input edge's own energy from its start state, at every slew of the pin
+    for (const auto& pin : cell.inputs)
+        for (bool rise : {true, false}) {
+            size_t k = first.energy_state.at(pin + ":" + edge_name(rise));
+            write_state(deck, state_values(first, k));
+            const auto& pin_slew = pin_slews(roles, tables, pin);
+            for (size_t s = 0; s < pin_slew.size(); ++s)
+                write_pin_trial(deck, cell, point_key("energy:" + pin + ":" + edge_name(rise), s, 0),
+                                states[k].inputs, pin, rise, pin_slew[s], loads.front(), window, vdd);
+        }
 
     // constraints and pulse widths, each point bracketed from its neighbour
     const auto& slews = tables.constraint_slews_ns;
@@ -975,6 +1114,41 @@ CellModel read_flop_tables(const CellSpec& cell, const Corner& corner, const Ind
         model.sequential_arcs.push_back(clock_arcs[output]);
         model.sequential_arcs.push_back(async_arcs[roles.preset + ":" + output]);
         model.sequential_arcs.push_back(async_arcs[roles.clear + ":" + output]);
+    }
+
+    // each input edge's own energy
+    double pin_load = model.loads_pf.front();
+    for (const auto& pin : cell.inputs) {
+        const auto& pin_slew = pin_slews(roles, tables, pin);
+        PinEnergy energy;
+        for (bool rise : {true, false}) {
+            Table& table = rise ? energy.rise_power : energy.fall_power;
+            table = empty_table(pin_slew, {});
+            table.values.assign(1, std::vector<double>(pin_slew.size(), 0));
+            const FlopState& start = states.at(first.energy_state.at(pin + ":" + edge_name(rise)));
+            for (size_t s = 0; s < pin_slew.size(); ++s) {
+                double length = ramp_of(pin_slew[s]) + kDelaySettle + window * pin_load * 1e-9;
+                table.values[0][s] = pin_energy_of(values, point_key("energy:" + pin + ":" + edge_name(rise), s, 0),
+                                                   cell, start, first.leakage, pin, rise, length, vdd) * 1e12;
+            }
+        }
+        model.pin_energy[pin] = energy;
+    }
+
+    // An edge that switches the outputs leaves on their arcs what its input
+    // edge does not carry, an equal share on each output. The clock switches
+    // them on its rise, clear and preset on their fall.
+    double shares = static_cast<double>(cell.outputs.size());
+    for (auto& arc : model.sequential_arcs) {
+        bool related_rise = arc.timing_type == "rising_edge";
+        const Table& own = related_rise ? model.pin_energy.at(arc.related).rise_power
+                                        : model.pin_energy.at(arc.related).fall_power;
+        for (bool rise : {true, false}) {
+            if (!(rise ? arc.rise : arc.fall)) continue;
+            Table& table = rise ? arc.rise_power : arc.fall_power;
+            for (size_t s = 0; s < table.values.size(); ++s)
+                for (auto& value : table.values[s]) value = (value - own.values.at(0).at(s)) / shares;
+        }
     }
 
     // searches

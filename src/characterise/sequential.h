@@ -37,8 +37,19 @@ size_t slowest_side_state(const std::vector<double>& delays, const std::string& 
 // error for a width that is missing or not positive
 size_t widest_start(const std::vector<double>& widths, const std::string& what);
 
+// The start states of an edge of pin that leaves both outputs at their
+// levels. A clock edge also needs the data at the state output's level, so
+// that the master holds the data: a change of the data is the data pin's own
+// energy, whenever the master takes it.
+std::vector<size_t> pin_energy_starts(const CellSpec& cell, const std::vector<FlopState>& states,
+                                      const std::string& pin, bool rise);
+
+// the index of the greatest energy, or an error for an energy that is missing
+size_t most_energy(const std::vector<double>& energies, const std::string& what);
+
 // what the first run gives: each state's net voltages, leakage, input
-// capacitance and the side state of each asynchronous arc
+// capacitance, the side state of each asynchronous arc and the start state
+// of each input edge's own energy
 struct FlopFirstResult {
     std::vector<std::string> nets;  // state nets, outputs first
     std::vector<FlopState> states;
@@ -47,6 +58,7 @@ struct FlopFirstResult {
     double cell_leakage_nw = 0;
     std::map<std::string, PinCapacitance> capacitance;
     std::map<std::string, size_t> side_state;  // "PIN:OUTPUT" to a (clock, data) index, 0 to 3
+    std::map<std::string, size_t> energy_state;  // "PIN:rise" or "PIN:fall" to a state index
 };
 
 // the nets of the extracted netlist whose voltages make a state: every net
@@ -56,7 +68,8 @@ std::vector<std::string> state_nets(const CellSpec& cell);
 // the first ngspice deck: states, leakage, capacitance and side states
 std::string flop_first_deck(const CellSpec& cell, const Corner& corner, const IndexTables& tables,
                             const std::string& models_path);
-FlopFirstResult read_flop_first(const CellSpec& cell, const Corner& corner, const SpiceValues& values);
+FlopFirstResult read_flop_first(const CellSpec& cell, const Corner& corner, const IndexTables& tables,
+                                const SpiceValues& values);
 
 // the second deck: delay tables, constraints and pulse widths, each trial
 // starting from a state of the first run

@@ -123,6 +123,16 @@ void write_flip_flop(std::ostream& out, const CellModel& model) {
     std::sort(inputs.begin(), inputs.end());
     for (const auto& input : inputs) {
         write_input_head(out, model, input, input == ff.clock);
+        auto own = model.pin_energy.find(input);
+        if (own != model.pin_energy.end()) {
+            bool async = input == ff.clear || input == ff.preset;
+            std::string template_name = std::string(async ? "energy_async_" : "energy_input_") +
+                                        std::to_string(own->second.rise_power.index_1.size());
+            out << "            internal_power () {\n";
+            write_index_table(out, "rise_power", template_name, own->second.rise_power, indent);
+            write_index_table(out, "fall_power", template_name, own->second.fall_power, indent);
+            out << "            }\n";
+        }
         for (const auto& constraint : model.constraints) {
             if (constraint.pin != input) continue;
             bool width = constraint.timing_type == "min_pulse_width";
@@ -188,6 +198,9 @@ void write_flip_flop(std::ostream& out, const CellModel& model) {
 void write_header(std::ostream& out, const CellModel& model, const IndexTables& tables) {
     const Corner& corner = model.corner;
     out << "library (\"folsa_" << corner.name << "\") {\n";
+    out << "    /* internal_power: an input pin carries the energy of its edges that leave the outputs alone,\n"
+           "       each from the state that takes the most. An edge that switches outputs carries the rest of\n"
+           "       its energy on their arcs, an equal share on each output that it switches. */\n";
     out << "    technology (\"cmos\");\n";
     out << "    delay_model : \"table_lookup\";\n";
     out << "    time_unit : \"1ns\";\n";
@@ -236,6 +249,14 @@ std::string liberty_text(const CellModel& model, const IndexTables& tables, cons
     std::string reduced = std::to_string(tables.async_slews_ns.size()) + "x";
     for (const auto& [drive, loads] : tables.async_loads_pf)
         write_delay_templates(out, drive + "_" + reduced + std::to_string(loads.size()), tables.async_slews_ns, loads);
+    auto write_input_energy = [&](const std::string& name, const std::vector<double>& slews) {
+        out << "    power_lut_template (\"" << name << std::to_string(slews.size()) << "\") {\n";
+        out << "        variable_1 : \"input_transition_time\";\n";
+        out << "        index_1 (\"" << index_text(slews) << "\");\n";
+        out << "    }\n";
+    };
+    write_input_energy("energy_input_", tables.slews_ns);
+    if (!tables.async_slews_ns.empty()) write_input_energy("energy_async_", tables.async_slews_ns);
     if (!tables.constraint_slews_ns.empty()) {
         std::string count = std::to_string(tables.constraint_slews_ns.size());
         out << "    lu_table_template (\"constraint_" << count << "x" << count << "\") {\n";

@@ -389,14 +389,17 @@ def main():
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--temp", type=float, required=True)
     parser.add_argument("--work", required=True)
-    parser.add_argument("--models", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                                         "sky130A", "libs.tech", "combined", "sky130.lib.spice"))
+    parser.add_argument("--models")
     parser.add_argument("--input", default="A")
     parser.add_argument("--output", default="Y")
     parser.add_argument("--transient", action="store_true", help="also run an ngspice transient at the point")
     args = parser.parse_args()
 
-    # read the inputs
+    # read the inputs; the models come from the kit under PDK_ROOT
+    if not args.models:
+        if not os.environ.get("PDK_ROOT"):
+            fail("PDK_ROOT is not set and --models is not given")
+        args.models = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     cell = read_netlist(args.netlist, args.input, args.output)
     library = read_liberty(args.liberty)
     time_unit, load_unit, slew_span = liberty_units(library, args.liberty, args.vdd, args.temp)

@@ -30,6 +30,32 @@ void refuses(const std::string& name, const std::string& words, const std::funct
     }
 }
 
+// the flip-flop of the library as a cell spec, outputs Q = IQ and Q_N = IQ_N
+folsa::CellSpec flip_flop() {
+    folsa::CellSpec cell;
+    cell.name = "folsa_dfbbp_tg_1";
+    cell.inputs = {"CLK", "D", "RESET_B", "SET_B"};
+    cell.outputs = {{"Q", folsa::Function::parse("IQ")}, {"Q_N", folsa::Function::parse("IQ_N")}};
+    cell.drive = "x1";
+    cell.sequential = true;
+    cell.flip_flop = {"IQ", "IQ_N", "CLK", "D", "RESET_B", "SET_B", 'L', 'L'};
+    return cell;
+}
+
+// the start states of one edge, each as its when text
+std::vector<std::string> starts(const folsa::CellSpec& cell, const std::string& pin, bool rise) {
+    auto states = folsa::flop_states(cell);
+    std::vector<std::string> names;
+    for (size_t k : folsa::pin_energy_starts(cell, states, pin, rise)) names.push_back(states[k].when);
+    return names;
+}
+
+bool holds(const std::vector<std::string>& names, const std::string& name) {
+    for (const auto& each : names)
+        if (each == name) return true;
+    return false;
+}
+
 std::vector<folsa::SearchTrial> trials(const std::vector<std::pair<double, bool>>& list) {
     std::vector<folsa::SearchTrial> result;
     for (const auto& [at, pass] : list) result.push_back({at, pass});
@@ -91,6 +117,35 @@ int main() {
     refuses("a width of zero", "start state 0 is not positive", [] { widest_start({0, 0.3}, "width:CLK:high:0:0"); });
     refuses("a negative width", "start state 1 is not positive", [] { widest_start({0.3, -1e-3}, "width:CLK:high:0:0"); });
     refuses("no start state", "no start state", [] { widest_start({}, "width:SET_B:low:0:0"); });
+
+    // start states of the input edges that leave the outputs alone
+    std::cout << "input edge starts\n";
+    auto cell = flip_flop();
+    auto clock_rise = starts(cell, "CLK", true);
+    check(clock_rise.size() == 5, "clock rise: five states with D at Q", std::to_string(clock_rise.size()));
+    check(holds(clock_rise, "!CLK&D&RESET_B&SET_B&Q&!Q_N"), "clock rise holding a 1");
+    check(!holds(clock_rise, "!CLK&D&RESET_B&SET_B&!Q&Q_N"), "clock rise that captures is left out");
+    check(!holds(clock_rise, "!CLK&!D&RESET_B&!SET_B&Q&!Q_N"), "clock rise against a set master is left out");
+    check(starts(cell, "CLK", false).size() == 5, "clock fall: five states with D at Q");
+    check(starts(cell, "D", true).size() == 10, "data rise: every state with D low");
+    auto clear_fall = starts(cell, "RESET_B", false);
+    check(clear_fall.size() == 4 && holds(clear_fall, "CLK&D&RESET_B&SET_B&!Q&Q_N"), "clear fall with Q already low");
+    check(!holds(clear_fall, "CLK&D&RESET_B&!SET_B&Q&!Q_N"), "clear fall under a set is left out");
+    auto clear_rise = starts(cell, "RESET_B", true);
+    check(clear_rise.size() == 4 && !holds(clear_rise, "!CLK&!D&!RESET_B&!SET_B&!Q&!Q_N"),
+          "clear release with set released, never from both asserted");
+    auto preset_fall = starts(cell, "SET_B", false);
+    check(preset_fall.size() == 4 && holds(preset_fall, "!CLK&!D&RESET_B&SET_B&Q&!Q_N"), "set fall with Q already high");
+
+    // the start state with the most energy
+    using folsa::most_energy;
+    check(most_energy({1.2e-14, 2.5e-14}, "CLK:rise") == 1, "most energy last");
+    check(most_energy({2.5e-14, 1.2e-14}, "CLK:rise") == 0, "most energy first");
+    check(most_energy({-3e-16, -1e-16, -2e-16}, "D:rise") == 1, "most of three negative energies");
+    refuses("an energy that is not a number", "start state 1 is not a number", [] {
+        most_energy({1e-14, std::numeric_limits<double>::quiet_NaN()}, "D:fall");
+    });
+    refuses("no energy", "no start state", [] { most_energy({}, "SET_B:fall"); });
 
     // the output reader stops on garbled and missing values of a search
     std::cout << "search output\n";

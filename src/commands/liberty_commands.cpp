@@ -1,6 +1,6 @@
 // folsa verilog and folsa merge
 
-#include "liberty/liberty_commands.h"
+#include "commands/liberty_commands.h"
 
 #include <filesystem>
 #include <iostream>

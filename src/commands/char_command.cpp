@@ -1,6 +1,6 @@
 // folsa char
 
-#include "characterise/char_command.h"
+#include "commands/char_command.h"
 
 #include <sched.h>
 
@@ -171,7 +171,7 @@ int characterise_command(const std::vector<std::string>& args) {
         try {
             SpiceValues values = values_of(runs[item.jobs[0]], context + " (states)");
             try {
-                item.first = read_flop_first(*item.cell, *item.corner, values);
+                item.first = read_flop_first(*item.cell, *item.corner, tables, values);
             } catch (const std::exception& error) {
                 throw Error(context + ": " + error.what());
             }

@@ -100,7 +100,7 @@ You need these on the PATH:
 
 - `signoff`, the machine's sign-off command, which judges the library
 - Magic, Netgen, KLayout, ngspice, Icarus Verilog, Yosys, OpenSTA (`sta`) and OpenROAD
-- CMake and g++ 12 or later
+- CMake, g++ 12 or later and GNU patch
 - gdstk from PyPI (`python3 -m pip install gdstk`)
 
 `$PYTHON_EXE` must name a Python that imports the klayout module, `$PDK_ROOT` must hold the sky130A kit, and `$FLOW_HOME` must name the `flow` folder of OpenROAD-flow-scripts. `.ci/run` installs the Debian and PyPI packages and checks that the other tools are present before it runs `make test`.
@@ -130,7 +130,7 @@ make test
 | `build/platform/` | the merged LEF and the kit's and the flow's files that the block's flow reads |
 | `build/block/6_final.{odb,gds,def}` | the routed block, and `timing.log`, its slack at both corners |
 
-`make test` builds the same, runs `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and characterises the cells (`make char`). It then places and routes the block (`make block`, see Routed block) and runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size, antenna areas and cell facts, the NPC derivation, the tap's body ties and the bound of its tie resistance, the count of library cells in the routed block and its flip-flop delay against the Liberty, `folsa_inv_1` generated from `tech/row8t.template`, and every cell regenerated with `licon.gate_space` widened by 10 nm, which must move each changed edge by exactly 10 nm along x and stay clean in Magic's DRC. The characterisation tests are in ctest too: the stops of `folsa char` on damaged ngspice output and, for the flip-flop, on a wrong leakage seed, its refusals of garbled `.char` forms, the flip-flop's search and side-state choice (`sequential_units`), the Liberty reader, merge and models, each specify delay against its Liberty entry, `folsa_inv_1`'s delay against a hand calculation, and the committed `lib/` and `verilog/` against the fresh build byte for byte. It then runs the rule tests, signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`.
+`make test` builds the same, runs `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and characterises the cells (`make char`). It then places and routes the block (`make block`, see Routed block) and runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size, antenna areas and cell facts, the NPC derivation, the tap's body ties and the bound of its tie resistance, the count of library cells in the routed block and its flip-flop delay against the Liberty, `folsa_inv_1` generated from `tech/row8t.template`, and every cell regenerated with `licon.gate_space` widened by 10 nm, which must move each changed edge by exactly 10 nm along x and stay clean in Magic's DRC. The characterisation tests are in ctest too: the stops of `folsa char` on damaged ngspice output and, for the flip-flop, on a wrong leakage seed, its refusals of garbled `.char` forms, the flip-flop's search and side-state choice (`sequential_units`), the Liberty reader, merge and models, each specify delay against its Liberty entry, `folsa_inv_1`'s delay against a hand calculation, the flip-flop's power in OpenSTA against ngspice transients, and the committed `lib/` and `verilog/` against the fresh build byte for byte. It then runs the rule tests, signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`.
 
 ## Characterisation
 
@@ -187,7 +187,8 @@ A flip-flop takes two ngspice processes at each corner. The first writes every s
 | setup and hold of D, recovery and removal of SET_B and RESET_B | 3 x 3 on `constraint_slew`, constrained slew by related slew, by search |
 | minimum pulse width | CLK high and low, SET_B and RESET_B low, on the three `constraint_slew` values, by search from each start state, the greatest written |
 | pin capacitance | charge over swing at the middle slew, the pin going out and back while the outputs hold |
-| internal energy | as for the combinational cells, the whole energy of each output change on the tables of both outputs |
+| input pin energy | CLK, D, SET_B and RESET_B, rise and fall, for edges that leave Q and Q_N alone, by input slew, from the state with the most energy at the middle slew |
+| output energy | each output change's energy as for the combinational cells, less its input pin's energy for that edge, half on Q and half on Q_N |
 | leakage | a DC operating point at gmin 1e-15 S for each state, with Q and Q_N in its `when` |
 
 Each search looks for the least constraint or width at which the cell stores the expected level, with Q and Q_N within 10 % of their rails at the end of a window that lasts 2 ns after the later edge. Its bracket is centred on the result of the neighbouring table point (the first point starts from -0.3 to 0.3 ns, or 5 ps to 0.5 ns for a width), both ends are simulated, and the bracket is moved at most 4 times while one end lies on the wrong side. It then halves the bracket until it is 1 ps wide or 12 steps are made. The value written is the least one at which the cell worked. The search fails, and no Liberty is written, when no trial worked or none failed, or when a trial failed above one that worked. A pulse narrower than its ramp is a triangle with the same 50 % width.
@@ -201,6 +202,19 @@ A flip-flop may take 200 s of CPU at each corner, so that the whole library char
 An ngspice error or warning line, a measurement line that does not parse, a missing measurement and a run that ends early each stop `folsa char`. The message names the cell, the corner and the arc and table point, and no Liberty is written for that cell and corner. The one warning that is let through is BSIM4's "Eta0 is negative", which the kit's ss models print for some bins.
 
 `folsa merge` joins the per-cell files of one corner into `build/lib/folsa_CORNER.lib`. `folsa verilog` writes each cell's model from the typical Liberty, and each delay of its `specify` block is the middle entry of a named table, which a comment beside it names.
+
+### Flip-flop energy
+
+A power tool adds the `internal_power` of every pin that switches, so the flip-flop's Liberty carries each edge's energy once. CLK, D, SET_B and RESET_B carry the energy of their own edges that leave Q and Q_N alone, and the arcs of Q and Q_N carry the rest of an edge that switches them, half on each. doc/liberty.md gives the rule and the states that each pin's edges are taken from.
+
+ctest `energy_check` (`tests/power/energy_check.py`) runs OpenSTA's `report_power` on a netlist of one `folsa_dfbbp_tg_1` with a 100 MHz clock, 0.1 ns input transitions, SET_B and RESET_B high and 5 fF on Q and Q_N, at two activities: D held low, and D toggling on every rising edge. It compares the flip-flop's power with D held, and what a toggling D adds, with ngspice transients of the same sequence on the extracted netlist, in which D moves a quarter period after each rising edge. Each must agree within 15 % at both corners. The test also applies two planted patches to copies of the committed Liberty, `tests/faults/whole_output_energy.patch` (each output event's energy whole on both Q and Q_N) and `tests/faults/no_clock_energy.patch` (CLK's energy removed), and each must fail the comparison and move its own figure by at least 30 %. `tests/power/plant_energy.py` writes both patches from the committed Liberty, and must be run again after a characterisation that changes it, because a patch that no longer applies fails the test.
+
+| corner | D held, OpenSTA | D held, ngspice | toggling D adds, OpenSTA | toggling D adds, ngspice |
+|---|---|---|---|---|
+| tt_025C_1v80 | 4.1024 uW | 3.7906 uW (+8.2 %) | 7.4412 uW | 7.7038 uW (-3.4 %) |
+| ss_100C_1v60 | 3.2617 uW | 3.0190 uW (+8.0 %) | 5.9361 uW | 6.1559 uW (-3.6 %) |
+
+The figures are from `energy_check` on the Liberty of this characterisation. The planted whole output energy moves the toggling figure by +87 % at both corners, and the missing clock energy moves the held figure by -108 %. Before the split, OpenSTA read 31 pW with D held at tt_025C_1v80, the leakage alone.
 
 ## Routed block
 
@@ -265,7 +279,7 @@ The review findings and the tests that cover them are listed in `doc/design_revi
 
 ## Faults
 
-Each `[[fault]]` of `signoff/folsa.toml` is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, runs its build, which regenerates only the patched cell, and expects the named check to fail. A fault whose layout still matches its schematic is extracted again by its build, so that the logic check simulates the patched cell.
+Each `[[fault]]` of `signoff/folsa.toml` is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, runs its build, which regenerates only the patched cell, and expects the named check to fail. A fault whose layout still matches its schematic is extracted again by its build, so that the logic check simulates the patched cell. The two energy faults patch the committed Liberty and need no build, and their own test, `tests/power/energy_check.py`, must pass on a clean copy and fail on the patched one.
 
 | fault | patch | must fail |
 |---|---|---|
@@ -273,6 +287,8 @@ Each `[[fault]]` of `signoff/folsa.toml` is a patch under `tests/faults/` whose 
 | swap_set_reset | SET_B and RESET_B swapped in `folsa_dfbbp_tg_1`'s symbolic source and schematic alike | logic |
 | cut_master_slave | the master-to-slave transmission gate of `folsa_dfbbp_tg_1` cut from the master's output in the symbolic source | lvs |
 | cut_master_slave_both | the same cut in the symbolic source and the schematic | logic |
+| whole_output_energy | each output event's energy of `folsa_dfbbp_tg_1` written whole on both Q and Q_N, at both corners | `energy_check.py` |
+| no_clock_energy | the `internal_power` of `folsa_dfbbp_tg_1`'s CLK removed, at both corners | `energy_check.py` |
 
 ## Symbolic cell language
 

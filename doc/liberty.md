@@ -6,7 +6,7 @@
 
 A flip-flop's file holds the `ff` group, a leakage state for every input vector and state, with Q and Q_N in its `when`, and the tables below. The pins are written in the order CLK, D, RESET_B, SET_B, Q, Q_N. How each figure is simulated is described in the README's Characterisation section.
 
-| pin | timing_type | tables | template |
+| pin | timing_type or group | tables | template |
 |---|---|---|---|
 | CLK | `min_pulse_width` | `rise_constraint` (high pulse), `fall_constraint` (low pulse) | `width_3` |
 | D | `setup_rising`, `hold_rising` | `rise_constraint` (D rising), `fall_constraint` (D falling) | `constraint_3x3` |
@@ -15,8 +15,35 @@ A flip-flop's file holds the `ff` group, a leakage state for every input vector 
 | Q, Q_N from CLK | `rising_edge`, `non_unate` | `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition` | `delay_x1_7x7` |
 | Q from SET_B, Q_N from RESET_B | `preset`, `negative_unate` | `cell_rise`, `rise_transition` | `delay_x1_5x5` |
 | Q from RESET_B, Q_N from SET_B | `clear`, `positive_unate` | `cell_fall`, `fall_transition` | `delay_x1_5x5` |
+| CLK, D | `internal_power` | `rise_power`, `fall_power` (the pin's own edges) | `energy_input_7` |
+| RESET_B, SET_B | `internal_power` | `rise_power`, `fall_power` (the pin's own edges) | `energy_async_5` |
+| Q, Q_N from CLK, SET_B, RESET_B | `internal_power` | `rise_power`, `fall_power` for the edges of the timing arcs | `energy_x1_7x7`, `energy_x1_5x5` |
 
-Each output has an `internal_power` group for CLK, SET_B and RESET_B with the edges of its timing arcs, on the `energy_` template of the same size. The 5 x 5, 3 x 3 and width templates take their index values from `async_slew`, `async_load` and `constraint_slew` in `tech/char.tables`, and every file of a corner carries them, so that the headers stay alike for `folsa merge`.
+The 5 x 5, 3 x 3 and width templates and `energy_async_5` take their index values from `async_slew`, `async_load` and `constraint_slew` in `tech/char.tables`. Every file of a corner carries all of them, so that the headers stay alike for `folsa merge`.
+
+## Energy of a flip-flop
+
+A power tool such as OpenSTA adds the `internal_power` of every pin that switches. For an input pin it takes the pin's rise or fall energy at the pin's slew, whatever the outputs do. For an output pin it takes the energy of the arc from the input that switched it, at that input's slew and the output's load. A flip-flop's energy is therefore split so that each edge is counted once.
+
+| edge | where its energy is written |
+|---|---|
+| a clock edge, data edge, clear or preset edge that leaves Q and Q_N alone | the input pin's `rise_power` or `fall_power` |
+| an edge that switches Q and Q_N | its input pin's energy as above, and the rest of the edge's energy on the arcs of the outputs, an equal share on each |
+
+The rest is the energy of the whole edge, measured in the arc's own trial, less the input pin's energy for that edge at the same slew. The clock switches the outputs on its rising edge, and clear and preset on their falling edges. A capture or a set switches both outputs, so Q and Q_N each carry half of it, and OpenSTA adds the two halves. The first lines of the library group state this rule in a comment.
+
+An input edge's energy depends on the other inputs and the state. `folsa char` simulates the edge at the middle slew from every stored state in which it leaves the outputs alone, takes the state with the most energy, and writes the table from that state at every slew.
+
+| pin | states tried |
+|---|---|
+| CLK, rise and fall | D at the level of Q, every level of SET_B and RESET_B (5 states) |
+| D, rise and fall | every state with D at the starting level (10 states) |
+| RESET_B, fall and release | SET_B high and Q low, all four levels of CLK and D |
+| SET_B, fall and release | RESET_B high and Q high, all four levels of CLK and D |
+
+The clock is tried only with D at the level of Q. A D that differs from Q at a rising clock edge is a capture, whose energy is on the outputs. At a falling clock edge it is a change of D made while the clock was high, which the master takes only when it opens. The master's change is part of D's energy, which is taken with the clock low (the state with the most energy for D), so the falling clock edge would count it a second time. A clock edge while SET_B or RESET_B is low and D differs from the forced state moves the master's input node, and that energy is not written.
+
+Each trial lasts as long as a delay trial with the smallest load. Both outputs must stay within 10 % of their rails for the whole window. The leakage of the end state over the window is taken off.
 
 ## Merging one corner
 
