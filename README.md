@@ -214,7 +214,7 @@ ctest `energy_check` (`tests/power/energy_check.py`) runs OpenSTA's `report_powe
 | tt_025C_1v80 | 4.1024 uW | 3.7906 uW (+8.2 %) | 7.4412 uW | 7.7038 uW (-3.4 %) |
 | ss_100C_1v60 | 3.2617 uW | 3.0190 uW (+8.0 %) | 5.9361 uW | 6.1559 uW (-3.6 %) |
 
-The figures are from `energy_check` on the Liberty of this characterisation. The planted whole output energy moves the toggling figure by +87 % at both corners, and the missing clock energy moves the held figure by -108 %. Before the split, OpenSTA read 31 pW with D held at tt_025C_1v80, the leakage alone.
+The figures are from `energy_check` on the Liberty committed in 128e922. The planted whole output energy moves the toggling figure by +87 % at both corners, and the missing clock energy moves the held figure by -108 %. Before the split, OpenSTA read 31 pW with D held at tt_025C_1v80, the leakage alone.
 
 ## Routed block
 
