@@ -237,6 +237,11 @@ void write_output_measures(std::ostream& deck, const std::string& key, const std
     deck << "echo folsa value " << key << ":settled:" << output << " $&e_" << out << "\n";
 }
 
+// the window of a trial from its edge: the ramp, the settling time and the load's
+double trial_length(double slew_ns, double load_pf, double window) {
+    return ramp_of(slew_ns) + kDelaySettle + window * load_pf * 1e-9;
+}
+
 // One trial with fixed times: an edge of related at kFirstEdge switching
 // both outputs. Every trial ends by destroying its plots, because ngspice
 // slows down fivefold over a deck's thousand transients when it keeps them.
@@ -249,7 +254,7 @@ DelayTrial write_delay_trial(std::ostream& deck, const CellSpec& cell, const std
                              const Roles& roles, bool q_rise, double slew_ns, double load_pf, double window, double vdd) {
     DelayTrial trial;
     double ramp = ramp_of(slew_ns);
-    trial.stop = kFirstEdge + ramp + kDelaySettle + window * load_pf * 1e-9;
+    trial.stop = kFirstEdge + trial_length(slew_ns, load_pf, window);
     trial.step = step_of(load_pf, window);
     auto waves = held(cell, inputs, vdd);
     waves[related] = edge_wave(related_rise ? 0 : vdd, related_rise ? vdd : 0, number(kFirstEdge), ramp);
@@ -267,14 +272,13 @@ DelayTrial write_delay_trial(std::ostream& deck, const CellSpec& cell, const std
 
 // One trial of an input edge that leaves both outputs at their levels. The
 // extremes of each output over the window show a glitch that settles back.
-double write_pin_trial(std::ostream& deck, const CellSpec& cell, const std::string& key,
+void write_pin_trial(std::ostream& deck, const CellSpec& cell, const std::string& key,
                        const std::map<std::string, bool>& inputs, const std::string& pin, bool rise, double slew_ns,
                        double load_pf, double window, double vdd) {
-    double ramp = ramp_of(slew_ns);
-    double stop = kFirstEdge + ramp + kDelaySettle + window * load_pf * 1e-9;
+    double stop = kFirstEdge + trial_length(slew_ns, load_pf, window);
     double step = step_of(load_pf, window);
     auto waves = held(cell, inputs, vdd);
-    waves[pin] = edge_wave(rise ? 0 : vdd, rise ? vdd : 0, number(kFirstEdge), ramp);
+    waves[pin] = edge_wave(rise ? 0 : vdd, rise ? vdd : 0, number(kFirstEdge), ramp_of(slew_ns));
     deck << "echo folsa point " << key << "\n";
     write_loads(deck, cell, load_pf);
     write_waves(deck, cell, waves);
@@ -290,7 +294,6 @@ double write_pin_trial(std::ostream& deck, const CellSpec& cell, const std::stri
     deck << "meas tran supply integ i(Vvpwr) from=" << number(kFirstEdge) << " to=" << number(stop) << "\n";
     deck << "echo folsa value " << key << ":supply $&supply\n";
     deck << "destroy all\n";
-    return stop - kFirstEdge;
 }
 
 // one search: constraint or width kinds share this shape
@@ -526,7 +529,6 @@ void check_level(double level, double expected, double share, double vdd, const 
     if (std::fabs(level - expected) > share * vdd)
         throw Error(what + " is at " + number(level) + " V, not " + number(expected) + " V");
 }
-
 
 // the slew index of an input: the asynchronous one for clear and preset
 const std::vector<double>& pin_slews(const Roles& roles, const IndexTables& tables, const std::string& pin) {
@@ -902,7 +904,7 @@ FlopFirstResult read_flop_first(const CellSpec& cell, const Corner& corner, cons
         for (bool rise : {true, false}) {
             auto starts = pin_energy_starts(cell, first.states, pin, rise);
             const auto& slews = pin_slews(roles, tables, pin);
-            double length = ramp_of(slews.at(slews.size() / 2)) + kDelaySettle + window * load * 1e-9;
+            double length = trial_length(slews.at(slews.size() / 2), load, window);
             std::vector<double> energies;
             for (size_t k : starts)
                 energies.push_back(pin_energy_of(values, "pin:" + pin + ":" + edge_name(rise) + ":" + std::to_string(k),
@@ -1038,8 +1040,7 @@ CellModel read_flop_tables(const CellSpec& cell, const Corner& corner, const Ind
     // one trial's delay, slew and energy into the tables of one output
     auto take = [&](const std::string& key, const std::string& where, const std::string& output, bool rise,
                     double slew_ns, double load_pf, const LeakageState& end, SequentialArc& arc, size_t s, size_t l) {
-        double ramp = ramp_of(slew_ns);
-        double length = ramp + kDelaySettle + window * load_pf * 1e-9;
+        double length = trial_length(slew_ns, load_pf, window);
         std::string what = where + " " + output + (rise ? " rise" : " fall") + ", slew " + number(slew_ns) +
                            " ns, load " + number(load_pf) + " pF";
         double delay = values.at(key + ":delay:" + output);
@@ -1127,7 +1128,7 @@ CellModel read_flop_tables(const CellSpec& cell, const Corner& corner, const Ind
             table.values.assign(1, std::vector<double>(pin_slew.size(), 0));
             const FlopState& start = states.at(first.energy_state.at(pin + ":" + edge_name(rise)));
             for (size_t s = 0; s < pin_slew.size(); ++s) {
-                double length = ramp_of(pin_slew[s]) + kDelaySettle + window * pin_load * 1e-9;
+                double length = trial_length(pin_slew[s], pin_load, window);
                 table.values[0][s] = pin_energy_of(values, point_key("energy:" + pin + ":" + edge_name(rise), s, 0),
                                                    cell, start, first.leakage, pin, rise, length, vdd) * 1e12;
             }
