@@ -197,7 +197,7 @@ A pulse width is searched from every start state that the pulse can meet, with Q
 
 The leakage state's stored voltages are set as `.nodeset` for its operating point. Q and Q_N are checked against the state before the figure is taken, so a wrong level stops the run. The same check applies to every stored state after its writing transient.
 
-A flip-flop may take 200 s of CPU at each corner, so that the whole library characterises in 15 minutes on two cores. `folsa_dfbbp_tg_1` took about 150 s at tt_025C_1v80 and 170 s at ss_100C_1v60, each corner on a core of its own, on the machine of its first characterisation. In the two-core CI runs of the 32-site layout (commits 9de0b09 and a73c868) it took 191 to 218 s at tt_025C_1v80 and 230 to 246 s at ss_100C_1v60, 19 to 22 times `folsa_inv_1`'s CPU in the same run, on a slower machine, where the 31-site layout had taken 185 s and 229 s. The ss figure is over the 200 s in both runs, and the ratio is far from the five times that the second release needs (`release2:char:budget_80s` in `signoff/pending`). A table shrunk to meet the budget is named in the first line of the Liberty file.
+A flip-flop may take 200 s of CPU at each corner, so that the whole library characterises in 15 minutes on two cores. `folsa_dfbbp_tg_1` took about 150 s at tt_025C_1v80 and 170 s at ss_100C_1v60, each corner on a core of its own, on the machine of its first characterisation. In the two-core CI runs of the 32-site layout (commits 9de0b09 and a73c868) it took 191 to 218 s at tt_025C_1v80 and 230 to 246 s at ss_100C_1v60, 19 to 22 times `folsa_inv_1`'s CPU in the same run, on a slower machine, where the 31-site layout had taken 185 s and 229 s. The ss figure is over the 200 s in both runs, and the ratio is far from the five times that the second release needs (`release2:char:budget_80s` in `signoff/pending`). The input-edge energy trials added 46 trials to the first run and 48 to the second. In the two-core CI run of commit 26e61fe, with another characterisation on two other cores of the same machine, the flip-flop took 267 s at tt_025C_1v80 and 293 s at ss_100C_1v60, 24 times `folsa_inv_1`'s CPU at both corners. A table shrunk to meet the budget is named in the first line of the Liberty file.
 
 An ngspice error or warning line, a measurement line that does not parse, a missing measurement and a run that ends early each stop `folsa char`. The message names the cell, the corner and the arc and table point, and no Liberty is written for that cell and corner. The one warning that is let through is BSIM4's "Eta0 is negative", which the kit's ss models print for some bins.
 
