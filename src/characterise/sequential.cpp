@@ -763,6 +763,10 @@ std::string flop_first_deck(const CellSpec& cell, const Corner& corner, const In
     double async_load = tables.async_loads_pf.at(cell.drive).at(tables.async_loads_pf.at(cell.drive).size() / 2);
     double cap_ramp = ramp_of(tables.slews_ns.at(tables.slews_ns.size() / 2));
     double width = cap_ramp + kDelaySettle;
+    std::map<std::string, std::vector<size_t>> edge_starts;
+    for (const auto& pin : cell.inputs)
+        for (bool rise : {true, false})
+            edge_starts[pin + ":" + edge_name(rise)] = pin_energy_starts(cell, states, pin, rise);
     for (size_t k = 0; k < states.size(); ++k) {
         const FlopState& state = states[k];
         std::string key = "leakage:" + std::to_string(k);
@@ -793,7 +797,7 @@ std::string flop_first_deck(const CellSpec& cell, const Corner& corner, const In
         // each input edge that leaves the outputs alone, at the middle slew
         for (const auto& pin : cell.inputs)
             for (bool rise : {true, false}) {
-                auto starts = pin_energy_starts(cell, states, pin, rise);
+                const auto& starts = edge_starts.at(pin + ":" + edge_name(rise));
                 if (std::find(starts.begin(), starts.end(), k) == starts.end()) continue;
                 const auto& slews = pin_slews(roles, tables, pin);
                 write_pin_trial(deck, cell, "pin:" + pin + ":" + edge_name(rise) + ":" + std::to_string(k),
@@ -1124,7 +1128,7 @@ CellModel read_flop_tables(const CellSpec& cell, const Corner& corner, const Ind
         PinEnergy energy;
         for (bool rise : {true, false}) {
             Table& table = rise ? energy.rise_power : energy.fall_power;
-            table = empty_table(pin_slew, {});
+            table.index_1 = pin_slew;
             table.values.assign(1, std::vector<double>(pin_slew.size(), 0));
             const FlopState& start = states.at(first.energy_state.at(pin + ":" + edge_name(rise)));
             for (size_t s = 0; s < pin_slew.size(); ++s) {

@@ -2,7 +2,6 @@
 # Flip-flop power in OpenSTA against ngspice transients
 
 import argparse
-import json
 import os
 import re
 import shutil
