@@ -116,28 +116,33 @@ void Compiler::read_statements() {
 
 void Compiler::read_header() {
     std::string schematic_path;
-    bool have_cell = false, have_sites = false;
+    bool have_cell = false, have_sites = false, have_schematic = false;
     for (const auto& s : statements_) {
         auto need = [&](size_t count) {
             if (s.words.size() != count)
                 throw SourceError(path_, s.line, "'" + s.keyword + "' takes " + std::to_string(count) + " word(s)");
         };
+        auto once = [&](bool& seen) {
+            if (seen) throw SourceError(path_, s.line, "a second '" + s.keyword + "' statement");
+            seen = true;
+        };
         if (s.keyword == "cell") {
+            once(have_cell);
             need(1);
             if (s.words[0] != stem_of(path_))
                 throw SourceError(path_, s.line, "cell " + s.words[0] + " is in a file of another name");
             cell_.name = s.words[0];
-            have_cell = true;
         } else if (s.keyword == "schematic") {
+            once(have_schematic);
             need(1);
             schematic_path = directory_of(path_) + "/" + s.words[0];
         } else if (s.keyword == "sites") {
+            once(have_sites);
             need(1);
             long long sites = 0;
             if (!parse_int(s.words[0], sites) || sites < 1)
                 throw SourceError(path_, s.line, "sites takes a positive count");
             cell_.sites = static_cast<int>(sites);
-            have_sites = true;
         } else if (s.keyword == "port") {
             need(2);
             const std::string& direction = s.words[1];
@@ -360,11 +365,17 @@ void Compiler::check_and_mark_devices() {
         Region diffusion(cell_.rects(wanted));
         Rect column{gate.channel.x0, gate.channel.y0 - 1, gate.channel.x1, gate.channel.y1 + 1};
         Region under = diffusion.intersected(Region({column}));
+        std::string kind = device->is_pfet() ? "p" : "n";
+        std::string wanted_width = "W(" + gate.device + ") = " + std::to_string(device->width_nm) + " nm";
+        long long covered = diffusion.intersected(Region({gate.channel})).area() / gate.channel.width();
+        if (!diffusion.contains(gate.channel) && covered < device->width_nm)
+            throw SourceError(path_, gate.line,
+                              "gate " + gate.device + " falls short: the " + kind + " diffusion under it is " +
+                                  std::to_string(covered) + " nm across, not " + wanted_width);
         if (!diffusion.contains(gate.channel) || under.area() != gate.channel.width() * gate.channel.height())
             throw SourceError(path_, gate.line,
-                              "the " + std::string(device->is_pfet() ? "p" : "n") + " diffusion under gate " +
-                                  gate.device + " is not exactly W(" + gate.device + ") = " +
-                                  std::to_string(device->width_nm) + " nm across it");
+                              "the " + kind + " diffusion under gate " + gate.device + " is not exactly " +
+                                  wanted_width + " across it");
         cell_.transistors.push_back({gate.device, device->gate, device->is_pfet(), gate.channel});
     }
     for (const auto& device : schematic_.devices)

@@ -1,0 +1,6 @@
+# second_sites
+cell second_sites
+sites 3
+sites 7
+diff n (3 - L(MN1)/2 - licon.gate_space - licon.w - licon.diff_enc, bot + poly.space/2 + poly.endcap) (3 + L(MN1)/2 + licon.gate_space + licon.w + licon.diff_enc, bot + poly.space/2 + poly.endcap + W(MN1))
+gate MN1 (3, bot + poly.space/2 + poly.endcap)
