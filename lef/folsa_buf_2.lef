@@ -13,10 +13,11 @@ MACRO folsa_buf_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.196500 ;
+    ANTENNAGATEAREA 0.195000 ;
     PORT
       LAYER li1 ;
-        RECT 0.425 0.765 0.775 1.115 ;
+        RECT 0.485 0.765 0.775 1.030 ;
+        RECT 0.485 1.030 0.655 1.195 ;
     END
   END A
   PIN VGND
@@ -56,12 +57,12 @@ MACRO folsa_buf_2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.406100 ;
+    ANTENNADIFFAREA 0.403000 ;
     PORT
       LAYER li1 ;
-        RECT 1.295 0.265 1.465 0.430 ;
-        RECT 1.295 0.430 1.575 0.595 ;
-        RECT 1.405 0.595 1.575 1.105 ;
+        RECT 1.295 0.330 1.465 0.495 ;
+        RECT 1.295 0.495 1.575 0.660 ;
+        RECT 1.405 0.660 1.575 1.105 ;
         RECT 1.405 1.105 1.695 1.275 ;
         RECT 1.405 1.275 1.575 1.915 ;
         RECT 1.215 1.915 1.575 2.085 ;
@@ -72,12 +73,12 @@ MACRO folsa_buf_2
       RECT 0.000 -0.085 2.300 0.085 ;
       RECT 0.835 0.085 1.005 0.595 ;
       RECT 1.755 0.085 1.925 0.595 ;
-      RECT 0.085 0.265 0.545 0.595 ;
-      RECT 0.085 0.595 0.255 1.285 ;
-      RECT 1.065 0.865 1.235 1.285 ;
-      RECT 0.085 1.285 1.235 1.455 ;
-      RECT 0.375 1.455 0.545 1.915 ;
+      RECT 0.145 0.265 0.545 0.595 ;
+      RECT 0.145 0.595 0.315 1.365 ;
+      RECT 1.065 0.865 1.235 1.365 ;
+      RECT 0.145 1.365 1.235 1.535 ;
       RECT 1.755 1.495 1.925 2.295 ;
+      RECT 0.375 1.535 0.545 1.915 ;
       RECT 0.835 1.835 1.005 2.295 ;
       RECT 0.295 1.915 0.625 2.085 ;
       RECT 0.000 2.295 2.300 2.465 ;

@@ -13,7 +13,7 @@ MACRO folsa_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.196500 ;
+    ANTENNAGATEAREA 0.195000 ;
     PORT
       LAYER li1 ;
         RECT 0.145 0.865 0.405 1.275 ;
@@ -56,7 +56,7 @@ MACRO folsa_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.340600 ;
+    ANTENNADIFFAREA 0.338000 ;
     PORT
       LAYER li1 ;
         RECT 0.815 0.330 0.985 0.410 ;

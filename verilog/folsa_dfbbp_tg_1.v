@@ -1,6 +1,6 @@
 // folsa_dfbbp_tg_1
 // Written by folsa verilog from build/lib/tt_025C_1v80/folsa_dfbbp_tg_1.lib (library folsa_tt_025C_1v80); do not edit.
-`timescale 1ns / 1fs
+`timescale 1ns / 10fs
 `default_nettype none
 
 module folsa_dfbbp_tg_1 (
@@ -42,39 +42,39 @@ module folsa_dfbbp_tg_1 (
     specify
         // cell_rise[3][3] of folsa_dfbbp_tg_1 CLK -> Q (rising_edge, non_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.01 pf in library folsa_tt_025C_1v80
         // cell_fall[3][3] of folsa_dfbbp_tg_1 CLK -> Q (rising_edge, non_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.01 pf in library folsa_tt_025C_1v80
-        (posedge CLK => (Q : D)) = (0.48686, 0.53984);
+        (posedge CLK => (Q : D)) = (0.48783, 0.54262);
         // cell_rise[2][2] of folsa_dfbbp_tg_1 SET_B -> Q (preset, negative_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.01 pf in library folsa_tt_025C_1v80
-        (negedge SET_B => (Q : SET_B)) = 0.63049;
+        (negedge SET_B => (Q : SET_B)) = 0.62986;
         // cell_fall[2][2] of folsa_dfbbp_tg_1 RESET_B -> Q (clear, positive_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.01 pf in library folsa_tt_025C_1v80
-        (negedge RESET_B => (Q : RESET_B)) = 0.30871;
+        (negedge RESET_B => (Q : RESET_B)) = 0.30946;
         // cell_rise[3][3] of folsa_dfbbp_tg_1 CLK -> Q_N (rising_edge, non_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.01 pf in library folsa_tt_025C_1v80
         // cell_fall[3][3] of folsa_dfbbp_tg_1 CLK -> Q_N (rising_edge, non_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.01 pf in library folsa_tt_025C_1v80
-        (posedge CLK => (Q_N : D)) = (0.71488, 0.61702);
+        (posedge CLK => (Q_N : D)) = (0.71665, 0.61748);
         // cell_fall[2][2] of folsa_dfbbp_tg_1 SET_B -> Q_N (clear, positive_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.01 pf in library folsa_tt_025C_1v80
-        (negedge SET_B => (Q_N : SET_B)) = 0.37391;
+        (negedge SET_B => (Q_N : SET_B)) = 0.37218;
         // cell_rise[2][2] of folsa_dfbbp_tg_1 RESET_B -> Q_N (preset, negative_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.01 pf in library folsa_tt_025C_1v80
-        (negedge RESET_B => (Q_N : RESET_B)) = 0.54309;
+        (negedge RESET_B => (Q_N : RESET_B)) = 0.54296;
         // rise_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> D (setup_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
         // rise_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> D (hold_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $setuphold(posedge CLK, posedge D, 0.10857, -0.094674);
+        $setuphold(posedge CLK, posedge D, 0.10897, -0.09526);
         // fall_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> D (setup_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
         // fall_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> D (hold_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $setuphold(posedge CLK, negedge D, 0.23052, -0.1978);
+        $setuphold(posedge CLK, negedge D, 0.23404, -0.20077);
         // rise_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> RESET_B (recovery_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
         // rise_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> RESET_B (removal_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $recrem(posedge RESET_B, posedge CLK, -0.33819, 0.33878);
+        $recrem(posedge RESET_B, posedge CLK, -0.34405, 0.34464);
         // rise_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> SET_B (recovery_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
         // rise_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> SET_B (removal_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $recrem(posedge SET_B, posedge CLK, -0.10257, 0.10315);
+        $recrem(posedge SET_B, posedge CLK, -0.10315, 0.10374);
 `ifndef YOSYS
         // rise_constraint[1] of folsa_dfbbp_tg_1 CLK -> CLK (min_pulse_width) at related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $width(posedge CLK, 0.1958);
+        $width(posedge CLK, 0.19719);
         // fall_constraint[1] of folsa_dfbbp_tg_1 CLK -> CLK (min_pulse_width) at related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $width(negedge CLK, 0.37614);
+        $width(negedge CLK, 0.38043);
         // fall_constraint[1] of folsa_dfbbp_tg_1 RESET_B -> RESET_B (min_pulse_width) at related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $width(negedge RESET_B, 0.36257);
+        $width(negedge RESET_B, 0.36492);
         // fall_constraint[1] of folsa_dfbbp_tg_1 SET_B -> SET_B (min_pulse_width) at related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $width(negedge SET_B, 0.40406);
+        $width(negedge SET_B, 0.40309);
 `endif
     endspecify
 endmodule

@@ -90,14 +90,14 @@ library ("folsa_ss_100C_1v60") {
     }
     cell ("folsa_buf_2") {
         area : 5.474;
-        cell_leakage_power : 0.007498;
+        cell_leakage_power : 0.0074922;
         leakage_power () {
             when : "!A";
-            value : 0.0068614;
+            value : 0.0068653;
         }
         leakage_power () {
             when : "A";
-            value : 0.0081347;
+            value : 0.0081191;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -121,9 +121,9 @@ library ("folsa_ss_100C_1v60") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0020828;
-            rise_capacitance : 0.0020857;
-            fall_capacitance : 0.0020798;
+            capacitance : 0.0020658;
+            rise_capacitance : 0.0020688;
+            fall_capacitance : 0.0020629;
             max_transition : 1.2;
         }
         pin ("X") {
@@ -137,61 +137,61 @@ library ("folsa_ss_100C_1v60") {
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_x2_7x7") {
-                    values ("0.091213, 0.10692, 0.14203, 0.22177, 0.41803, 0.87452, 2.0477", \
-                            "0.099427, 0.11512, 0.15021, 0.23002, 0.4263, 0.88277, 2.056", \
-                            "0.11623, 0.13177, 0.1667, 0.24656, 0.44301, 0.89957, 2.0728", \
-                            "0.14959, 0.165, 0.19974, 0.27956, 0.47629, 0.93307, 2.1064", \
-                            "0.19857, 0.21497, 0.2502, 0.33017, 0.52692, 0.98389, 2.1574", \
-                            "0.26515, 0.28337, 0.32017, 0.40042, 0.5976, 1.0546, 2.2282", \
-                            "0.35143, 0.37314, 0.41318, 0.49432, 0.69128, 1.149, 2.3225");
+                    values ("0.091053, 0.10695, 0.14252, 0.22338, 0.42241, 0.88536, 2.0752", \
+                            "0.099276, 0.11515, 0.15071, 0.23163, 0.43068, 0.89362, 2.0834", \
+                            "0.11609, 0.1318, 0.1672, 0.24818, 0.44741, 0.91042, 2.1002", \
+                            "0.14943, 0.16501, 0.20021, 0.28114, 0.48066, 0.9439, 2.1338", \
+                            "0.19825, 0.21484, 0.2505, 0.33157, 0.53112, 0.99456, 2.1846", \
+                            "0.26464, 0.28303, 0.32022, 0.40156, 0.60151, 1.065, 2.2552", \
+                            "0.35063, 0.37248, 0.41285, 0.49502, 0.69477, 1.1589, 2.349");
                 }
                 rise_transition ("delay_x2_7x7") {
-                    values ("0.030952, 0.048341, 0.09289, 0.20234, 0.47762, 1.1201, 2.7722", \
-                            "0.030983, 0.048365, 0.092905, 0.20234, 0.47762, 1.1201, 2.7722", \
-                            "0.031282, 0.048578, 0.092926, 0.20237, 0.47763, 1.1201, 2.7722", \
-                            "0.032558, 0.049345, 0.093392, 0.2024, 0.47763, 1.1201, 2.7722", \
-                            "0.037596, 0.053765, 0.095512, 0.20307, 0.47778, 1.1202, 2.7722", \
-                            "0.045612, 0.059992, 0.099463, 0.20493, 0.47864, 1.1202, 2.7722", \
-                            "0.059257, 0.07188, 0.10789, 0.20833, 0.48032, 1.1214, 2.7722");
+                    values ("0.031076, 0.048725, 0.093955, 0.205, 0.48419, 1.1358, 2.8113", \
+                            "0.031113, 0.048758, 0.093965, 0.205, 0.48419, 1.1358, 2.8113", \
+                            "0.031411, 0.04895, 0.094022, 0.20502, 0.4842, 1.1358, 2.8113", \
+                            "0.032684, 0.049695, 0.094405, 0.20512, 0.48425, 1.1358, 2.8113", \
+                            "0.0377, 0.054088, 0.096633, 0.20581, 0.4843, 1.1359, 2.8113", \
+                            "0.045815, 0.0602, 0.10047, 0.20765, 0.48516, 1.1359, 2.8113", \
+                            "0.05931, 0.072143, 0.1087, 0.21089, 0.48679, 1.1371, 2.8114");
                 }
                 cell_fall ("delay_x2_7x7") {
-                    values ("0.12643, 0.13899, 0.16268, 0.20743, 0.30674, 0.533, 1.1138", \
-                            "0.13491, 0.14747, 0.17117, 0.21594, 0.31526, 0.54152, 1.1223", \
-                            "0.15331, 0.16585, 0.18952, 0.23431, 0.33364, 0.5599, 1.1406", \
-                            "0.192, 0.20448, 0.22814, 0.273, 0.37239, 0.59867, 1.1794", \
-                            "0.26482, 0.27729, 0.30135, 0.3464, 0.4459, 0.67225, 1.253", \
-                            "0.38404, 0.39918, 0.42618, 0.47417, 0.57512, 0.80141, 1.3822", \
-                            "0.56106, 0.58034, 0.61324, 0.66674, 0.77154, 0.9995, 1.5799");
+                    values ("0.12693, 0.13956, 0.16333, 0.20816, 0.30753, 0.5338, 1.1146", \
+                            "0.13539, 0.14802, 0.17181, 0.21666, 0.31603, 0.54229, 1.123", \
+                            "0.15377, 0.16638, 0.19013, 0.235, 0.33438, 0.56065, 1.1414", \
+                            "0.19246, 0.20502, 0.22873, 0.27367, 0.3731, 0.5994, 1.1802", \
+                            "0.26526, 0.27783, 0.30194, 0.34707, 0.44662, 0.67297, 1.2538", \
+                            "0.38469, 0.39986, 0.42699, 0.47503, 0.57602, 0.80232, 1.3831", \
+                            "0.56195, 0.58132, 0.6143, 0.66796, 0.77283, 1.0008, 1.5812");
                 }
                 fall_transition ("delay_x2_7x7") {
-                    values ("0.027091, 0.036284, 0.057103, 0.10522, 0.22929, 0.52799, 1.3012", \
-                            "0.02716, 0.036336, 0.057139, 0.10524, 0.22929, 0.52799, 1.3012", \
-                            "0.027346, 0.036537, 0.057273, 0.10528, 0.22932, 0.52801, 1.3012", \
-                            "0.028392, 0.038011, 0.057955, 0.10574, 0.2294, 0.52804, 1.3012", \
-                            "0.029911, 0.03979, 0.060545, 0.10645, 0.22979, 0.52811, 1.3012", \
-                            "0.041763, 0.049708, 0.068142, 0.11216, 0.23215, 0.5283, 1.3012", \
-                            "0.054825, 0.064602, 0.083159, 0.1255, 0.24011, 0.53172, 1.3016");
+                    values ("0.027177, 0.036396, 0.05724, 0.10535, 0.22936, 0.52802, 1.3012", \
+                            "0.027223, 0.036447, 0.057276, 0.10536, 0.22936, 0.52802, 1.3012", \
+                            "0.027545, 0.036639, 0.057381, 0.10541, 0.22939, 0.52803, 1.3012", \
+                            "0.028358, 0.038183, 0.058206, 0.10585, 0.22949, 0.52808, 1.3012", \
+                            "0.02979, 0.039779, 0.060642, 0.10665, 0.22985, 0.52812, 1.3012", \
+                            "0.04167, 0.049811, 0.068357, 0.11244, 0.23221, 0.52831, 1.3012", \
+                            "0.054968, 0.064658, 0.08349, 0.12559, 0.2403, 0.53175, 1.3016");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_x2_7x7") {
-                    values ("0.0075994, 0.0078381, 0.0081603, 0.0084069, 0.0085267, 0.0085711, 0.0085887", \
-                            "0.0074929, 0.0077271, 0.0080486, 0.0083072, 0.0084334, 0.0084751, 0.0084895", \
-                            "0.0073301, 0.0075357, 0.0078237, 0.0080985, 0.0082625, 0.0083231, 0.0083423", \
-                            "0.0070218, 0.0071707, 0.0074294, 0.007716, 0.0079429, 0.0080511, 0.0080942", \
-                            "0.0069453, 0.0071204, 0.0072305, 0.0075352, 0.007802, 0.0079647, 0.008043", \
-                            "0.0068189, 0.0068727, 0.0070624, 0.0072982, 0.0075756, 0.0077903, 0.007915", \
-                            "0.0069145, 0.0069834, 0.007108, 0.007296, 0.0075619, 0.0078095, 0.0079886");
+                    values ("0.0075369, 0.0077772, 0.0081005, 0.0083469, 0.0084664, 0.0085119, 0.0085295", \
+                            "0.0074323, 0.0076679, 0.0079904, 0.0082489, 0.0083749, 0.0084159, 0.0084303", \
+                            "0.0072713, 0.0074781, 0.007767, 0.0080425, 0.0082065, 0.0082671, 0.0082863", \
+                            "0.0069655, 0.0071158, 0.0073754, 0.0076621, 0.0078893, 0.0079983, 0.0080398", \
+                            "0.0068861, 0.0070647, 0.0071787, 0.0074827, 0.0077499, 0.0079135, 0.0079902", \
+                            "0.0067612, 0.0068198, 0.0070088, 0.0072446, 0.0075232, 0.0077375, 0.0078622", \
+                            "0.0068569, 0.0069292, 0.0070523, 0.0072421, 0.0075081, 0.0077567, 0.0079358");
                 }
                 fall_power ("energy_x2_7x7") {
-                    values ("0.012771, 0.013037, 0.013373, 0.013622, 0.013747, 0.013804, 0.013825", \
-                            "0.012608, 0.012869, 0.013222, 0.013465, 0.01359, 0.013646, 0.013665", \
-                            "0.012438, 0.01269, 0.013019, 0.013274, 0.013407, 0.013466, 0.013488", \
-                            "0.012309, 0.012483, 0.012778, 0.013057, 0.013225, 0.013297, 0.013336", \
-                            "0.011948, 0.01222, 0.012519, 0.012843, 0.013067, 0.013184, 0.013241", \
-                            "0.012109, 0.012166, 0.012421, 0.012692, 0.012981, 0.013149, 0.013237", \
-                            "0.01217, 0.012243, 0.012422, 0.012694, 0.012994, 0.013219, 0.013352");
+                    values ("0.012688, 0.012954, 0.01329, 0.013536, 0.013659, 0.013716, 0.013737", \
+                            "0.012525, 0.012787, 0.013138, 0.013379, 0.013502, 0.013558, 0.013577", \
+                            "0.012358, 0.012608, 0.012936, 0.013189, 0.01332, 0.013379, 0.013401", \
+                            "0.012228, 0.012406, 0.012698, 0.012975, 0.013141, 0.013212, 0.01325", \
+                            "0.011871, 0.012146, 0.012442, 0.012764, 0.012984, 0.0131, 0.013156", \
+                            "0.012034, 0.012087, 0.012344, 0.012615, 0.012901, 0.013067, 0.013153", \
+                            "0.012097, 0.012166, 0.012347, 0.012617, 0.012915, 0.013137, 0.013268");
                 }
             }
         }

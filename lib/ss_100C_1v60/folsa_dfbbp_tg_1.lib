@@ -89,7 +89,7 @@ library ("folsa_ss_100C_1v60") {
         index_1 ("0.01, 0.15, 1.2");
     }
     cell ("folsa_dfbbp_tg_1") {
-        area : 35.034;
+        area : 36.128;
         cell_leakage_power : 0.034925;
         leakage_power () {
             when : "!CLK&!D&!RESET_B&!SET_B&!Q&!Q_N";
@@ -97,7 +97,7 @@ library ("folsa_ss_100C_1v60") {
         }
         leakage_power () {
             when : "!CLK&!D&!RESET_B&SET_B&!Q&Q_N";
-            value : 0.034161;
+            value : 0.034162;
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&!SET_B&Q&!Q_N";
@@ -105,7 +105,7 @@ library ("folsa_ss_100C_1v60") {
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&SET_B&!Q&Q_N";
-            value : 0.034202;
+            value : 0.034203;
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&SET_B&Q&!Q_N";
@@ -113,15 +113,15 @@ library ("folsa_ss_100C_1v60") {
         }
         leakage_power () {
             when : "!CLK&D&!RESET_B&!SET_B&!Q&!Q_N";
-            value : 0.035347;
+            value : 0.035348;
         }
         leakage_power () {
             when : "!CLK&D&!RESET_B&SET_B&!Q&Q_N";
-            value : 0.035343;
+            value : 0.035344;
         }
         leakage_power () {
             when : "!CLK&D&RESET_B&!SET_B&Q&!Q_N";
-            value : 0.035209;
+            value : 0.035208;
         }
         leakage_power () {
             when : "!CLK&D&RESET_B&SET_B&!Q&Q_N";
@@ -129,7 +129,7 @@ library ("folsa_ss_100C_1v60") {
         }
         leakage_power () {
             when : "!CLK&D&RESET_B&SET_B&Q&!Q_N";
-            value : 0.03525;
+            value : 0.035249;
         }
         leakage_power () {
             when : "CLK&!D&!RESET_B&!SET_B&!Q&!Q_N";
@@ -157,11 +157,11 @@ library ("folsa_ss_100C_1v60") {
         }
         leakage_power () {
             when : "CLK&D&!RESET_B&SET_B&!Q&Q_N";
-            value : 0.03656;
+            value : 0.036561;
         }
         leakage_power () {
             when : "CLK&D&RESET_B&!SET_B&Q&!Q_N";
-            value : 0.035209;
+            value : 0.035208;
         }
         leakage_power () {
             when : "CLK&D&RESET_B&SET_B&!Q&Q_N";
@@ -202,18 +202,18 @@ library ("folsa_ss_100C_1v60") {
             clock : "true";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0015435;
-            rise_capacitance : 0.0015434;
-            fall_capacitance : 0.0015437;
+            capacitance : 0.0015381;
+            rise_capacitance : 0.001538;
+            fall_capacitance : 0.0015383;
             max_transition : 1.2;
             internal_power () {
                 rise_power ("energy_input_7") {
                     index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
-                    values ("0.014258, 0.014235, 0.01418, 0.014059, 0.013906, 0.013776, 0.013724");
+                    values ("0.01444, 0.014417, 0.014362, 0.014243, 0.014089, 0.013959, 0.013904");
                 }
                 fall_power ("energy_input_7") {
                     index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
-                    values ("0.018308, 0.01823, 0.018125, 0.018013, 0.017915, 0.017814, 0.017748");
+                    values ("0.018551, 0.018473, 0.01837, 0.018258, 0.018161, 0.018061, 0.017995");
                 }
             }
             timing () {
@@ -221,11 +221,11 @@ library ("folsa_ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.34048, 0.34048, 0.68348");
+                    values ("0.34338, 0.34338, 0.68609");
                 }
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.63342, 0.64162, 1.3911");
+                    values ("0.64212, 0.65032, 1.3981");
                 }
             }
         }
@@ -233,46 +233,46 @@ library ("folsa_ss_100C_1v60") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0014742;
-            rise_capacitance : 0.001474;
-            fall_capacitance : 0.0014743;
+            capacitance : 0.0014664;
+            rise_capacitance : 0.0014662;
+            fall_capacitance : 0.0014666;
             max_transition : 1.2;
             internal_power () {
                 rise_power ("energy_input_7") {
                     index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
-                    values ("0.019326, 0.019295, 0.019246, 0.019185, 0.019102, 0.019001, 0.018914");
+                    values ("0.019543, 0.019513, 0.019465, 0.019404, 0.019323, 0.019222, 0.019136");
                 }
                 fall_power ("energy_input_7") {
                     index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
-                    values ("0.023747, 0.023674, 0.023602, 0.023521, 0.023445, 0.023374, 0.023329");
+                    values ("0.023907, 0.023834, 0.023762, 0.023682, 0.023606, 0.023536, 0.02349");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("0.16875, 0.12792, 0.012755", \
-                            "0.22781, 0.1857, 0.071817", \
-                            "0.52654, 0.47773, 0.35141");
+                    values ("0.16992, 0.12909, 0.014793", \
+                            "0.22899, 0.18742, 0.074493", \
+                            "0.52771, 0.47891, 0.35422");
                 }
                 fall_constraint ("constraint_3x3") {
-                    values ("0.41367, 0.34805, 0.049317", \
-                            "0.48294, 0.41732, 0.11872", \
-                            "1.0094, 0.94528, 0.64504");
+                    values ("0.4207, 0.35508, 0.053753", \
+                            "0.48997, 0.42435, 0.12384", \
+                            "1.0164, 0.95231, 0.64961");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("-0.13711, -0.098465, 0.0071726", \
-                            "-0.19617, -0.15789, -0.051661", \
-                            "-0.48624, -0.44126, -0.3256");
+                    values ("-0.1377, -0.099779, 0.0058582", \
+                            "-0.19676, -0.15902, -0.052795", \
+                            "-0.4877, -0.44272, -0.32623");
                 }
                 fall_constraint ("constraint_3x3") {
-                    values ("-0.33574, -0.26793, 0.010017", \
-                            "-0.40501, -0.33775, -0.061165", \
-                            "-0.93233, -0.86726, -0.58343");
+                    values ("-0.3416, -0.27379, 0.0058902", \
+                            "-0.41087, -0.34361, -0.06511", \
+                            "-0.93906, -0.87398, -0.58769");
                 }
             }
         }
@@ -280,36 +280,36 @@ library ("folsa_ss_100C_1v60") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0024231;
-            rise_capacitance : 0.0024233;
-            fall_capacitance : 0.0024229;
+            capacitance : 0.0024222;
+            rise_capacitance : 0.0024224;
+            fall_capacitance : 0.002422;
             max_transition : 1.2;
             internal_power () {
                 rise_power ("energy_async_5") {
                     index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
-                    values ("0.0015963, 0.001521, 0.0014599, 0.0013529, 0.0013415");
+                    values ("0.00167, 0.0015954, 0.0015347, 0.0014276, 0.0014158");
                 }
                 fall_power ("energy_async_5") {
                     index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
-                    values ("0.0080922, 0.0079254, 0.0078454, 0.0077617, 0.0077783");
+                    values ("0.0081083, 0.0079424, 0.0078625, 0.0077784, 0.0077947");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("-0.4793, -0.5369, -0.82957", \
-                            "-0.49169, -0.54966, -0.84156", \
-                            "-0.82419, -0.88066, -1.1563");
+                    values ("-0.49043, -0.54803, -0.84157", \
+                            "-0.50283, -0.56025, -0.8531", \
+                            "-0.83619, -0.89266, -1.1691");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "removal_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("0.48106, 0.53866, 0.83133", \
-                            "0.49345, 0.55087, 0.84372", \
-                            "0.82509, 0.88155, 1.1572");
+                    values ("0.49277, 0.55038, 0.84391", \
+                            "0.50444, 0.56186, 0.85567", \
+                            "0.83694, 0.8934, 1.1707");
                 }
             }
             timing () {
@@ -317,7 +317,7 @@ library ("folsa_ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.50097, 0.57206, 1.4449");
+                    values ("0.50484, 0.57593, 1.4496");
                 }
             }
         }
@@ -325,36 +325,36 @@ library ("folsa_ss_100C_1v60") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0024664;
-            rise_capacitance : 0.0024666;
+            capacitance : 0.0024663;
+            rise_capacitance : 0.0024665;
             fall_capacitance : 0.0024661;
             max_transition : 1.2;
             internal_power () {
                 rise_power ("energy_async_5") {
                     index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
-                    values ("0.0090828, 0.0090302, 0.0089765, 0.0087983, 0.0087335");
+                    values ("0.0090769, 0.0090249, 0.0089713, 0.0087939, 0.008729");
                 }
                 fall_power ("energy_async_5") {
                     index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
-                    values ("0.014741, 0.014607, 0.014527, 0.014361, 0.014316");
+                    values ("0.014882, 0.014749, 0.014669, 0.014504, 0.014458");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("-0.11777, -0.17903, -0.49247", \
-                            "-0.085691, -0.14639, -0.45073", \
-                            "0.12732, 0.066068, -0.23417");
+                    values ("-0.11836, -0.17961, -0.49479", \
+                            "-0.086277, -0.14753, -0.45378", \
+                            "0.12673, 0.065481, -0.23639");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "removal_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("0.1207, 0.18195, 0.49367", \
-                            "0.089349, 0.14951, 0.45288", \
-                            "-0.12539, -0.06414, 0.23609");
+                    values ("0.12188, 0.18313, 0.49657", \
+                            "0.089792, 0.1505, 0.45579", \
+                            "-0.12495, -0.063698, 0.23818");
                 }
             }
             timing () {
@@ -362,7 +362,7 @@ library ("folsa_ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.54641, 0.62297, 1.5696");
+                    values ("0.54447, 0.62104, 1.566");
                 }
             }
         }
@@ -377,40 +377,40 @@ library ("folsa_ss_100C_1v60") {
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
                 cell_rise ("delay_x1_7x7") {
-                    values ("0.58156, 0.60282, 0.64634, 0.73552, 0.94422, 1.408, 2.5821", \
-                            "0.5903, 0.61159, 0.65524, 0.74455, 0.9524, 1.4162, 2.5903", \
-                            "0.60767, 0.62898, 0.67266, 0.76215, 0.97026, 1.4341, 2.6082", \
-                            "0.64196, 0.66326, 0.70697, 0.79655, 1.0051, 1.4689, 2.643", \
-                            "0.70327, 0.72459, 0.7683, 0.85791, 1.0665, 1.5303, 2.7044", \
-                            "0.80169, 0.823, 0.86671, 0.95635, 1.1651, 1.6289, 2.803", \
-                            "0.94345, 0.96476, 1.0085, 1.0981, 1.3068, 1.7706, 2.9447");
+                    values ("0.58224, 0.60377, 0.6476, 0.73711, 0.9462, 1.41, 2.584", \
+                            "0.59098, 0.61254, 0.6565, 0.74614, 0.95439, 1.4182, 2.5922", \
+                            "0.60836, 0.62993, 0.67393, 0.76375, 0.97228, 1.4361, 2.6101", \
+                            "0.64267, 0.66425, 0.70826, 0.79818, 1.0071, 1.4709, 2.645", \
+                            "0.70415, 0.72572, 0.76975, 0.85969, 1.0687, 1.5325, 2.7065", \
+                            "0.80299, 0.82456, 0.86859, 0.95857, 1.1677, 1.6315, 2.8055", \
+                            "0.94542, 0.967, 1.011, 1.101, 1.31, 1.7739, 2.9479");
                 }
                 rise_transition ("delay_x1_7x7") {
-                    values ("0.059771, 0.077984, 0.12182, 0.2294, 0.50455, 1.1375, 2.7818", \
-                            "0.059771, 0.077981, 0.12186, 0.22936, 0.50453, 1.1375, 2.7817", \
-                            "0.059772, 0.077981, 0.12182, 0.22941, 0.50443, 1.1375, 2.7818", \
-                            "0.059782, 0.077999, 0.12188, 0.22941, 0.50457, 1.1375, 2.7817", \
-                            "0.059782, 0.077992, 0.12188, 0.22939, 0.50453, 1.1375, 2.7817", \
-                            "0.059779, 0.077985, 0.12187, 0.22941, 0.50456, 1.1375, 2.7818", \
-                            "0.059778, 0.078002, 0.12185, 0.22942, 0.50455, 1.1375, 2.7818");
+                    values ("0.059087, 0.077396, 0.12136, 0.229, 0.50387, 1.1364, 2.7804", \
+                            "0.059085, 0.0774, 0.12139, 0.22902, 0.50384, 1.1364, 2.7804", \
+                            "0.059086, 0.077404, 0.12138, 0.22905, 0.5038, 1.1363, 2.7805", \
+                            "0.0591, 0.077398, 0.12139, 0.22905, 0.50392, 1.1364, 2.7804", \
+                            "0.059093, 0.077418, 0.12139, 0.22904, 0.50389, 1.1364, 2.7805", \
+                            "0.059087, 0.077422, 0.12136, 0.22905, 0.50388, 1.1364, 2.7805", \
+                            "0.059102, 0.077429, 0.12139, 0.22907, 0.50384, 1.1364, 2.7805");
                 }
                 cell_fall ("delay_x1_7x7") {
-                    values ("0.72233, 0.74139, 0.77751, 0.84191, 0.9699, 1.2178, 1.8005", \
-                            "0.73099, 0.75008, 0.78631, 0.85084, 0.97798, 1.2259, 1.8086", \
-                            "0.74816, 0.76725, 0.80352, 0.86821, 0.99552, 1.2434, 1.8261", \
-                            "0.78239, 0.80148, 0.83777, 0.9026, 1.0306, 1.2785, 1.8612", \
-                            "0.84508, 0.86418, 0.90047, 0.96528, 1.0931, 1.341, 1.9237", \
-                            "0.94585, 0.96496, 1.0012, 1.0661, 1.1941, 1.442, 2.0247", \
-                            "1.0903, 1.1094, 1.1457, 1.2106, 1.3385, 1.5864, 2.1691");
+                    values ("0.72599, 0.74538, 0.78192, 0.84683, 0.97557, 1.2239, 1.8067", \
+                            "0.73465, 0.75407, 0.79073, 0.85578, 0.98364, 1.232, 1.8148", \
+                            "0.75182, 0.77124, 0.80793, 0.87315, 1.0012, 1.2496, 1.8323", \
+                            "0.78604, 0.80546, 0.84218, 0.90755, 1.0363, 1.2846, 1.8674", \
+                            "0.8488, 0.86823, 0.90495, 0.9703, 1.0988, 1.3472, 1.93", \
+                            "0.94992, 0.96935, 1.0061, 1.0714, 1.2002, 1.4485, 2.0313", \
+                            "1.095, 1.1145, 1.1512, 1.2165, 1.3452, 1.5936, 2.1763");
                 }
                 fall_transition ("delay_x1_7x7") {
-                    values ("0.05541, 0.06786, 0.094346, 0.1507, 0.2814, 0.56, 1.3079", \
-                            "0.055418, 0.06786, 0.094329, 0.15075, 0.28148, 0.55995, 1.3079", \
-                            "0.055419, 0.067863, 0.094335, 0.15064, 0.28162, 0.56006, 1.3079", \
-                            "0.055416, 0.067866, 0.094328, 0.15067, 0.28148, 0.56011, 1.3079", \
-                            "0.055411, 0.06786, 0.094349, 0.15071, 0.28158, 0.56012, 1.3079", \
-                            "0.055409, 0.067854, 0.094318, 0.1506, 0.28153, 0.55998, 1.3079", \
-                            "0.0554, 0.067845, 0.094311, 0.1507, 0.28162, 0.56008, 1.3079");
+                    values ("0.054967, 0.067595, 0.09432, 0.15097, 0.2821, 0.56003, 1.3073", \
+                            "0.054973, 0.067595, 0.094286, 0.1509, 0.28212, 0.56007, 1.3073", \
+                            "0.054974, 0.067593, 0.094315, 0.15102, 0.28208, 0.5601, 1.3073", \
+                            "0.054971, 0.067595, 0.094292, 0.15098, 0.28186, 0.55998, 1.3073", \
+                            "0.054968, 0.067595, 0.094307, 0.15093, 0.28178, 0.56004, 1.3073", \
+                            "0.054966, 0.067582, 0.094281, 0.151, 0.28212, 0.56009, 1.3073", \
+                            "0.054946, 0.067577, 0.094288, 0.1509, 0.28198, 0.56009, 1.3073");
                 }
             }
             timing () {
@@ -418,18 +418,18 @@ library ("folsa_ss_100C_1v60") {
                 timing_sense : "negative_unate";
                 timing_type : "preset";
                 cell_rise ("delay_x1_5x5") {
-                    values ("0.82568, 0.88866, 0.97008, 1.6163, 2.7871", \
-                            "0.85486, 0.91825, 1.0006, 1.6453, 2.8161", \
-                            "0.8952, 0.95861, 1.041, 1.6861, 2.8569", \
-                            "1.1262, 1.1896, 1.2721, 1.9174, 3.0882", \
-                            "1.4339, 1.4972, 1.5797, 2.225, 3.3959");
+                    values ("0.82318, 0.88692, 0.96888, 1.6159, 2.7869", \
+                            "0.85236, 0.91651, 0.99937, 1.6448, 2.8158", \
+                            "0.8927, 0.95687, 1.0398, 1.6856, 2.8566", \
+                            "1.1237, 1.1879, 1.2709, 1.917, 3.088", \
+                            "1.4313, 1.4954, 1.5784, 2.2245, 3.3956");
                 }
                 rise_transition ("delay_x1_5x5") {
-                    values ("0.062267, 0.12184, 0.22374, 1.1295, 2.7812", \
-                            "0.062272, 0.12181, 0.22375, 1.1296, 2.7812", \
-                            "0.062279, 0.12182, 0.22365, 1.1296, 2.7812", \
-                            "0.062292, 0.12185, 0.22368, 1.1295, 2.7812", \
-                            "0.062341, 0.12184, 0.22367, 1.1296, 2.7813");
+                    values ("0.061548, 0.12117, 0.22299, 1.1284, 2.7801", \
+                            "0.061545, 0.12119, 0.22301, 1.1285, 2.7801", \
+                            "0.061543, 0.1212, 0.22296, 1.1284, 2.7801", \
+                            "0.061556, 0.12117, 0.22299, 1.1284, 2.7801", \
+                            "0.061614, 0.12126, 0.22297, 1.1285, 2.7801");
                 }
             }
             timing () {
@@ -437,59 +437,59 @@ library ("folsa_ss_100C_1v60") {
                 timing_sense : "positive_unate";
                 timing_type : "clear";
                 cell_fall ("delay_x1_5x5") {
-                    values ("0.28224, 0.33599, 0.39823, 0.77605, 1.3585", \
-                            "0.31102, 0.36518, 0.42834, 0.80467, 1.3871", \
-                            "0.35117, 0.40533, 0.46859, 0.8453, 1.4277", \
-                            "0.58324, 0.63712, 0.70037, 1.0774, 1.6599", \
-                            "0.86879, 0.9297, 0.99687, 1.3761, 1.9585");
+                    values ("0.28242, 0.33685, 0.39953, 0.77847, 1.361", \
+                            "0.3112, 0.36603, 0.42965, 0.80709, 1.3896", \
+                            "0.35135, 0.4062, 0.46988, 0.84773, 1.4302", \
+                            "0.58344, 0.638, 0.70168, 1.0798, 1.6624", \
+                            "0.86926, 0.93092, 0.99855, 1.3788, 1.9613");
                 }
                 fall_transition ("delay_x1_5x5") {
-                    values ("0.053995, 0.091993, 0.14752, 0.56257, 1.3063", \
-                            "0.054014, 0.091958, 0.14752, 0.56262, 1.3063", \
-                            "0.054021, 0.092029, 0.14749, 0.56258, 1.3064", \
-                            "0.054187, 0.092341, 0.14774, 0.5624, 1.3063", \
-                            "0.066942, 0.10361, 0.15605, 0.56259, 1.3062");
+                    values ("0.053509, 0.09186, 0.14761, 0.56255, 1.3058", \
+                            "0.05353, 0.091854, 0.1476, 0.56268, 1.3058", \
+                            "0.053539, 0.091863, 0.14763, 0.56259, 1.3058", \
+                            "0.053682, 0.092179, 0.14787, 0.56238, 1.3058", \
+                            "0.0663, 0.10332, 0.15601, 0.56254, 1.3056");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_x1_7x7") {
-                    values ("0.011415, 0.011466, 0.011598, 0.011789, 0.01197, 0.012066, 0.012112", \
-                            "0.011416, 0.01147, 0.011598, 0.011778, 0.011969, 0.012068, 0.012113", \
-                            "0.011421, 0.011476, 0.011603, 0.011792, 0.011952, 0.012052, 0.012097", \
-                            "0.011423, 0.011479, 0.011606, 0.011799, 0.011967, 0.012065, 0.01211", \
-                            "0.011406, 0.011461, 0.011589, 0.011782, 0.011963, 0.012062, 0.012107", \
-                            "0.011371, 0.011427, 0.011554, 0.011748, 0.011925, 0.012025, 0.012071", \
-                            "0.011319, 0.011374, 0.011501, 0.011693, 0.011867, 0.011967, 0.012013");
+                    values ("0.011261, 0.01131, 0.011434, 0.011612, 0.011785, 0.011878, 0.011922", \
+                            "0.011262, 0.011314, 0.011433, 0.011601, 0.011784, 0.011879, 0.011924", \
+                            "0.011267, 0.01132, 0.011438, 0.011615, 0.011768, 0.011863, 0.011908", \
+                            "0.01127, 0.011322, 0.011442, 0.011622, 0.011783, 0.011877, 0.011921", \
+                            "0.011253, 0.011306, 0.011425, 0.011606, 0.011779, 0.011875, 0.011918", \
+                            "0.011219, 0.011272, 0.011391, 0.011572, 0.011742, 0.011839, 0.011884", \
+                            "0.011166, 0.011219, 0.011339, 0.011518, 0.011684, 0.01178, 0.011825");
                 }
                 fall_power ("energy_x1_7x7") {
-                    values ("0.013331, 0.013379, 0.013498, 0.013686, 0.013877, 0.013986, 0.014037", \
-                            "0.013331, 0.013381, 0.013494, 0.013667, 0.013877, 0.01399, 0.014039", \
-                            "0.013328, 0.01338, 0.013493, 0.013675, 0.01384, 0.013952, 0.014003", \
-                            "0.013324, 0.013376, 0.013489, 0.013675, 0.013849, 0.013962, 0.014015", \
-                            "0.013328, 0.013381, 0.013494, 0.013683, 0.013867, 0.01398, 0.014031", \
-                            "0.013349, 0.013402, 0.013515, 0.013705, 0.013888, 0.014, 0.014051", \
-                            "0.01338, 0.013432, 0.013546, 0.013734, 0.01392, 0.014032, 0.014082");
+                    values ("0.013299, 0.013346, 0.013459, 0.013635, 0.013813, 0.013919, 0.013968", \
+                            "0.013299, 0.013348, 0.013456, 0.013614, 0.013813, 0.013921, 0.01397", \
+                            "0.013296, 0.013346, 0.013452, 0.013623, 0.013777, 0.013885, 0.013934", \
+                            "0.013291, 0.013341, 0.013448, 0.013622, 0.013785, 0.013894, 0.013943", \
+                            "0.013295, 0.013346, 0.013453, 0.013629, 0.013803, 0.013911, 0.013961", \
+                            "0.013316, 0.013367, 0.013474, 0.013648, 0.013825, 0.013932, 0.013981", \
+                            "0.013347, 0.013398, 0.013506, 0.013681, 0.013855, 0.013962, 0.014011");
                 }
             }
             internal_power () {
                 related_pin : "SET_B";
                 rise_power ("energy_x1_5x5") {
-                    values ("0.0073138, 0.0074483, 0.0075931, 0.0079301, 0.0079636", \
-                            "0.0073259, 0.0074612, 0.0076109, 0.0079349, 0.0079619", \
-                            "0.007334, 0.0074693, 0.0076191, 0.007943, 0.00797", \
-                            "0.0073368, 0.0074622, 0.0076008, 0.0079303, 0.0079669", \
-                            "0.0073054, 0.0074067, 0.0075307, 0.0078675, 0.0079217");
+                    values ("0.0071478, 0.0072793, 0.0074183, 0.0077339, 0.0077674", \
+                            "0.0071592, 0.0072913, 0.0074352, 0.007739, 0.007766", \
+                            "0.0071673, 0.0072993, 0.0074432, 0.0077469, 0.0077739", \
+                            "0.0071695, 0.007292, 0.0074251, 0.0077341, 0.0077707", \
+                            "0.0071386, 0.0072373, 0.0073557, 0.0076715, 0.0077249");
                 }
             }
             internal_power () {
                 related_pin : "RESET_B";
                 fall_power ("energy_x1_5x5") {
-                    values ("0.011692, 0.011851, 0.012025, 0.012346, 0.012408", \
-                            "0.011725, 0.011884, 0.012065, 0.012369, 0.012427", \
-                            "0.011734, 0.011892, 0.012072, 0.012379, 0.012436", \
-                            "0.011637, 0.011774, 0.011943, 0.012271, 0.01234", \
-                            "0.011514, 0.011624, 0.011778, 0.012115, 0.012201");
+                    values ("0.011645, 0.011799, 0.01196, 0.012263, 0.012324", \
+                            "0.011677, 0.011831, 0.012, 0.012285, 0.01234", \
+                            "0.011685, 0.011838, 0.012006, 0.012295, 0.012351", \
+                            "0.011589, 0.011721, 0.011878, 0.012187, 0.012254", \
+                            "0.011466, 0.011571, 0.011712, 0.012031, 0.012114");
                 }
             }
         }
@@ -504,40 +504,40 @@ library ("folsa_ss_100C_1v60") {
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
                 cell_rise ("delay_x1_7x7") {
-                    values ("0.99398, 1.014, 1.055, 1.1382, 1.3362, 1.7931, 2.9664", \
-                            "1.0026, 1.0227, 1.0638, 1.1471, 1.3443, 1.8012, 2.9745", \
-                            "1.0198, 1.0399, 1.081, 1.1645, 1.3618, 1.8187, 2.992", \
-                            "1.054, 1.0741, 1.1153, 1.1989, 1.3969, 1.8538, 3.0271", \
-                            "1.1167, 1.1368, 1.178, 1.2616, 1.4594, 1.9163, 3.0896", \
-                            "1.2175, 1.2376, 1.2788, 1.3624, 1.5604, 2.0173, 3.1906", \
-                            "1.362, 1.3821, 1.4233, 1.5069, 1.7048, 2.1618, 3.3351");
+                    values ("0.99695, 1.0173, 1.0585, 1.1417, 1.3396, 1.7964, 2.9697", \
+                            "1.0056, 1.026, 1.0673, 1.1506, 1.3477, 1.8045, 2.9778", \
+                            "1.0228, 1.0432, 1.0845, 1.168, 1.3652, 1.8221, 2.9954", \
+                            "1.057, 1.0774, 1.1188, 1.2024, 1.4003, 1.8571, 3.0304", \
+                            "1.1198, 1.1402, 1.1816, 1.2652, 1.4629, 1.9197, 3.093", \
+                            "1.2209, 1.2413, 1.2827, 1.3663, 1.5642, 2.0211, 3.1944", \
+                            "1.366, 1.3864, 1.4278, 1.5114, 1.7093, 2.1661, 3.3394");
                 }
                 rise_transition ("delay_x1_7x7") {
-                    values ("0.061363, 0.079276, 0.12172, 0.22407, 0.49114, 1.1303, 2.7819", \
-                            "0.06136, 0.079276, 0.12169, 0.2241, 0.49117, 1.1304, 2.7819", \
-                            "0.061357, 0.079275, 0.12172, 0.22416, 0.49123, 1.1304, 2.782", \
-                            "0.06136, 0.079268, 0.12167, 0.22416, 0.49118, 1.1304, 2.782", \
-                            "0.061361, 0.079262, 0.1217, 0.22415, 0.49121, 1.1305, 2.782", \
-                            "0.061359, 0.079261, 0.12169, 0.22413, 0.49119, 1.1304, 2.782", \
-                            "0.061358, 0.079273, 0.12167, 0.22405, 0.49123, 1.1304, 2.782");
+                    values ("0.059685, 0.077661, 0.12009, 0.22247, 0.48943, 1.1285, 2.78", \
+                            "0.059689, 0.077662, 0.12012, 0.22251, 0.48945, 1.1286, 2.7801", \
+                            "0.059687, 0.077657, 0.1201, 0.22245, 0.48946, 1.1286, 2.7802", \
+                            "0.059679, 0.077645, 0.12012, 0.22248, 0.48938, 1.1286, 2.7801", \
+                            "0.059679, 0.077666, 0.12011, 0.2225, 0.48942, 1.1286, 2.7802", \
+                            "0.059686, 0.077654, 0.12012, 0.22243, 0.48946, 1.1286, 2.7801", \
+                            "0.059684, 0.07766, 0.12011, 0.2225, 0.48946, 1.1286, 2.7801");
                 }
                 cell_fall ("delay_x1_7x7") {
-                    values ("0.87934, 0.89742, 0.93116, 0.98978, 1.1064, 1.3408, 1.9226", \
-                            "0.88808, 0.90619, 0.94006, 0.99882, 1.1146, 1.3489, 1.9308", \
-                            "0.90546, 0.92358, 0.95748, 1.0164, 1.1325, 1.3668, 1.9486", \
-                            "0.93974, 0.95786, 0.99179, 1.0508, 1.1673, 1.4017, 1.9835", \
-                            "1.001, 1.0192, 1.0531, 1.1122, 1.2287, 1.463, 2.0448", \
-                            "1.0994, 1.1176, 1.1515, 1.2106, 1.3272, 1.5616, 2.1434", \
-                            "1.2412, 1.2593, 1.2933, 1.3523, 1.4689, 1.7033, 2.2851");
+                    values ("0.87961, 0.898, 0.93198, 0.99065, 1.1072, 1.3414, 1.9231", \
+                            "0.88835, 0.90677, 0.94088, 0.9997, 1.1154, 1.3496, 1.9313", \
+                            "0.90573, 0.92416, 0.95831, 1.0173, 1.1332, 1.3675, 1.9492", \
+                            "0.94005, 0.95848, 0.99265, 1.0517, 1.1681, 1.4023, 1.984", \
+                            "1.0015, 1.0199, 1.0541, 1.1132, 1.2296, 1.4638, 2.0455", \
+                            "1.1003, 1.1188, 1.1529, 1.2121, 1.3286, 1.5628, 2.1446", \
+                            "1.2428, 1.2612, 1.2954, 1.3545, 1.471, 1.7052, 2.2869");
                 }
                 fall_transition ("delay_x1_7x7") {
-                    values ("0.056741, 0.068455, 0.092805, 0.14253, 0.25982, 0.5433, 1.3075", \
-                            "0.05675, 0.068453, 0.092877, 0.1426, 0.25982, 0.54332, 1.3075", \
-                            "0.05675, 0.068452, 0.092846, 0.14244, 0.25968, 0.54341, 1.3075", \
-                            "0.056748, 0.068459, 0.092877, 0.14254, 0.25964, 0.54338, 1.3075", \
-                            "0.056751, 0.068454, 0.092878, 0.1426, 0.25938, 0.54342, 1.3075", \
-                            "0.056744, 0.068449, 0.092869, 0.14256, 0.25982, 0.54328, 1.3075", \
-                            "0.05675, 0.068461, 0.09286, 0.14258, 0.25982, 0.54332, 1.3075");
+                    values ("0.055221, 0.067099, 0.091648, 0.14145, 0.25863, 0.54202, 1.3062", \
+                            "0.055213, 0.067099, 0.091687, 0.1415, 0.25861, 0.54204, 1.3062", \
+                            "0.055214, 0.067099, 0.091677, 0.14134, 0.25845, 0.54215, 1.3063", \
+                            "0.055211, 0.067098, 0.091674, 0.14139, 0.25847, 0.54212, 1.3063", \
+                            "0.055217, 0.067099, 0.091674, 0.14149, 0.25822, 0.54215, 1.3063", \
+                            "0.055216, 0.067086, 0.091648, 0.14139, 0.25863, 0.54202, 1.3062", \
+                            "0.05521, 0.067092, 0.091682, 0.14138, 0.25861, 0.54208, 1.3063");
                 }
             }
             timing () {
@@ -545,18 +545,18 @@ library ("folsa_ss_100C_1v60") {
                 timing_sense : "positive_unate";
                 timing_type : "clear";
                 cell_fall ("delay_x1_5x5") {
-                    values ("0.37274, 0.43136, 0.50171, 0.93219, 1.5183", \
-                            "0.40185, 0.46087, 0.53214, 0.9611, 1.5472", \
-                            "0.44218, 0.50121, 0.57257, 1.0019, 1.588", \
-                            "0.67388, 0.73271, 0.80394, 1.2335, 1.8197", \
-                            "0.9815, 1.0414, 1.1128, 1.5424, 2.1286");
+                    values ("0.36919, 0.42839, 0.49884, 0.9301, 1.5164", \
+                            "0.3983, 0.4579, 0.52927, 0.95899, 1.5453", \
+                            "0.43863, 0.49824, 0.5697, 0.9998, 1.5861", \
+                            "0.67034, 0.72975, 0.80109, 1.2314, 1.8178", \
+                            "0.97775, 1.0384, 1.1099, 1.5402, 2.1267");
                 }
                 fall_transition ("delay_x1_5x5") {
-                    values ("0.062509, 0.10435, 0.17119, 0.60195, 1.3129", \
-                            "0.062522, 0.10437, 0.17123, 0.60201, 1.313", \
-                            "0.062521, 0.10438, 0.17127, 0.60189, 1.313", \
-                            "0.062405, 0.1044, 0.17136, 0.6019, 1.3129", \
-                            "0.066671, 0.10672, 0.17238, 0.60168, 1.3129");
+                    values ("0.060819, 0.10288, 0.16972, 0.60168, 1.3121", \
+                            "0.060824, 0.10285, 0.16972, 0.60165, 1.3122", \
+                            "0.060825, 0.1029, 0.16976, 0.60163, 1.3122", \
+                            "0.060717, 0.10293, 0.16982, 0.60162, 1.3122", \
+                            "0.065078, 0.10532, 0.17099, 0.6013, 1.312");
                 }
             }
             timing () {
@@ -564,59 +564,59 @@ library ("folsa_ss_100C_1v60") {
                 timing_sense : "negative_unate";
                 timing_type : "preset";
                 cell_rise ("delay_x1_5x5") {
-                    values ("0.61591, 0.70186, 0.79811, 1.4595, 2.6327", \
-                            "0.64504, 0.73141, 0.82859, 1.4884, 2.6616", \
-                            "0.68533, 0.77172, 0.869, 1.5292, 2.7024", \
-                            "0.91552, 1.0019, 1.0993, 1.7598, 2.933", \
-                            "1.2122, 1.2977, 1.3946, 2.0547, 3.2279");
+                    values ("0.61449, 0.70163, 0.79816, 1.4595, 2.6327", \
+                            "0.64363, 0.73117, 0.82863, 1.4884, 2.6616", \
+                            "0.68391, 0.77147, 0.86904, 1.5292, 2.7023", \
+                            "0.91409, 1.0017, 1.0993, 1.7597, 2.9329", \
+                            "1.211, 1.2977, 1.3949, 2.0549, 3.2282");
                 }
                 rise_transition ("delay_x1_5x5") {
-                    values ("0.084957, 0.15263, 0.24612, 1.1317, 2.782", \
-                            "0.084947, 0.15263, 0.24616, 1.1317, 2.7821", \
-                            "0.084948, 0.15265, 0.24621, 1.1318, 2.7821", \
-                            "0.084981, 0.15264, 0.24623, 1.1317, 2.782", \
-                            "0.085199, 0.15275, 0.2463, 1.1317, 2.7821");
+                    values ("0.082469, 0.15124, 0.2447, 1.1299, 2.7801", \
+                            "0.082466, 0.15126, 0.24475, 1.1299, 2.7802", \
+                            "0.082465, 0.15126, 0.24482, 1.1299, 2.7802", \
+                            "0.082493, 0.15126, 0.24483, 1.1299, 2.7802", \
+                            "0.08271, 0.15134, 0.24491, 1.1299, 2.7802");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_x1_7x7") {
-                    values ("0.013331, 0.013379, 0.013498, 0.013686, 0.013877, 0.013986, 0.014037", \
-                            "0.013331, 0.013381, 0.013494, 0.013667, 0.013877, 0.01399, 0.014039", \
-                            "0.013328, 0.01338, 0.013493, 0.013675, 0.01384, 0.013952, 0.014003", \
-                            "0.013324, 0.013376, 0.013489, 0.013675, 0.013849, 0.013962, 0.014015", \
-                            "0.013328, 0.013381, 0.013494, 0.013683, 0.013867, 0.01398, 0.014031", \
-                            "0.013349, 0.013402, 0.013515, 0.013705, 0.013888, 0.014, 0.014051", \
-                            "0.01338, 0.013432, 0.013546, 0.013734, 0.01392, 0.014032, 0.014082");
+                    values ("0.013299, 0.013346, 0.013459, 0.013635, 0.013813, 0.013919, 0.013968", \
+                            "0.013299, 0.013348, 0.013456, 0.013614, 0.013813, 0.013921, 0.01397", \
+                            "0.013296, 0.013346, 0.013452, 0.013623, 0.013777, 0.013885, 0.013934", \
+                            "0.013291, 0.013341, 0.013448, 0.013622, 0.013785, 0.013894, 0.013943", \
+                            "0.013295, 0.013346, 0.013453, 0.013629, 0.013803, 0.013911, 0.013961", \
+                            "0.013316, 0.013367, 0.013474, 0.013648, 0.013825, 0.013932, 0.013981", \
+                            "0.013347, 0.013398, 0.013506, 0.013681, 0.013855, 0.013962, 0.014011");
                 }
                 fall_power ("energy_x1_7x7") {
-                    values ("0.011415, 0.011466, 0.011598, 0.011789, 0.01197, 0.012066, 0.012112", \
-                            "0.011416, 0.01147, 0.011598, 0.011778, 0.011969, 0.012068, 0.012113", \
-                            "0.011421, 0.011476, 0.011603, 0.011792, 0.011952, 0.012052, 0.012097", \
-                            "0.011423, 0.011479, 0.011606, 0.011799, 0.011967, 0.012065, 0.01211", \
-                            "0.011406, 0.011461, 0.011589, 0.011782, 0.011963, 0.012062, 0.012107", \
-                            "0.011371, 0.011427, 0.011554, 0.011748, 0.011925, 0.012025, 0.012071", \
-                            "0.011319, 0.011374, 0.011501, 0.011693, 0.011867, 0.011967, 0.012013");
+                    values ("0.011261, 0.01131, 0.011434, 0.011612, 0.011785, 0.011878, 0.011922", \
+                            "0.011262, 0.011314, 0.011433, 0.011601, 0.011784, 0.011879, 0.011924", \
+                            "0.011267, 0.01132, 0.011438, 0.011615, 0.011768, 0.011863, 0.011908", \
+                            "0.01127, 0.011322, 0.011442, 0.011622, 0.011783, 0.011877, 0.011921", \
+                            "0.011253, 0.011306, 0.011425, 0.011606, 0.011779, 0.011875, 0.011918", \
+                            "0.011219, 0.011272, 0.011391, 0.011572, 0.011742, 0.011839, 0.011884", \
+                            "0.011166, 0.011219, 0.011339, 0.011518, 0.011684, 0.01178, 0.011825");
                 }
             }
             internal_power () {
                 related_pin : "SET_B";
                 fall_power ("energy_x1_5x5") {
-                    values ("0.0073138, 0.0074483, 0.0075931, 0.0079301, 0.0079636", \
-                            "0.0073259, 0.0074612, 0.0076109, 0.0079349, 0.0079619", \
-                            "0.007334, 0.0074693, 0.0076191, 0.007943, 0.00797", \
-                            "0.0073368, 0.0074622, 0.0076008, 0.0079303, 0.0079669", \
-                            "0.0073054, 0.0074067, 0.0075307, 0.0078675, 0.0079217");
+                    values ("0.0071478, 0.0072793, 0.0074183, 0.0077339, 0.0077674", \
+                            "0.0071592, 0.0072913, 0.0074352, 0.007739, 0.007766", \
+                            "0.0071673, 0.0072993, 0.0074432, 0.0077469, 0.0077739", \
+                            "0.0071695, 0.007292, 0.0074251, 0.0077341, 0.0077707", \
+                            "0.0071386, 0.0072373, 0.0073557, 0.0076715, 0.0077249");
                 }
             }
             internal_power () {
                 related_pin : "RESET_B";
                 rise_power ("energy_x1_5x5") {
-                    values ("0.011692, 0.011851, 0.012025, 0.012346, 0.012408", \
-                            "0.011725, 0.011884, 0.012065, 0.012369, 0.012427", \
-                            "0.011734, 0.011892, 0.012072, 0.012379, 0.012436", \
-                            "0.011637, 0.011774, 0.011943, 0.012271, 0.01234", \
-                            "0.011514, 0.011624, 0.011778, 0.012115, 0.012201");
+                    values ("0.011645, 0.011799, 0.01196, 0.012263, 0.012324", \
+                            "0.011677, 0.011831, 0.012, 0.012285, 0.01234", \
+                            "0.011685, 0.011838, 0.012006, 0.012295, 0.012351", \
+                            "0.011589, 0.011721, 0.011878, 0.012187, 0.012254", \
+                            "0.011466, 0.011571, 0.011712, 0.012031, 0.012114");
                 }
             }
         }

@@ -90,14 +90,14 @@ library ("folsa_ss_100C_1v60") {
     }
     cell ("folsa_inv_1") {
         area : 3.2844;
-        cell_leakage_power : 0.0034063;
+        cell_leakage_power : 0.0033984;
         leakage_power () {
             when : "!A";
             value : 0.003312;
         }
         leakage_power () {
             when : "A";
-            value : 0.0035006;
+            value : 0.0034848;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -121,9 +121,9 @@ library ("folsa_ss_100C_1v60") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0019925;
-            rise_capacitance : 0.0019959;
-            fall_capacitance : 0.0019892;
+            capacitance : 0.0019835;
+            rise_capacitance : 0.0019869;
+            fall_capacitance : 0.0019801;
             max_transition : 1.2;
         }
         pin ("Y") {
@@ -137,61 +137,61 @@ library ("folsa_ss_100C_1v60") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_x1_7x7") {
-                    values ("0.03788, 0.051759, 0.085126, 0.16381, 0.35958, 0.81589, 1.989", \
-                            "0.046215, 0.060186, 0.093965, 0.17315, 0.36924, 0.82572, 1.999", \
-                            "0.065311, 0.078944, 0.11264, 0.19213, 0.38865, 0.8454, 2.0188", \
-                            "0.099772, 0.11754, 0.15162, 0.23088, 0.42772, 0.88482, 2.0584", \
-                            "0.14755, 0.17483, 0.22319, 0.30502, 0.50162, 0.959, 2.1329", \
-                            "0.21857, 0.26086, 0.33531, 0.45033, 0.65078, 1.108, 2.2822", \
-                            "0.32303, 0.38802, 0.50305, 0.68004, 0.94821, 1.4072, 2.5812");
+                    values ("0.03823, 0.052304, 0.086141, 0.16594, 0.36447, 0.82724, 2.017", \
+                            "0.046541, 0.060704, 0.094962, 0.17526, 0.37413, 0.83707, 2.0269", \
+                            "0.065607, 0.079448, 0.1136, 0.19422, 0.39352, 0.85673, 2.0467", \
+                            "0.10018, 0.11811, 0.15255, 0.23296, 0.43255, 0.89613, 2.0863", \
+                            "0.14814, 0.17563, 0.22426, 0.30704, 0.50645, 0.97029, 2.1608", \
+                            "0.21944, 0.26201, 0.33688, 0.45259, 0.65552, 1.1193, 2.31", \
+                            "0.32436, 0.38977, 0.50544, 0.68341, 0.95318, 1.4182, 2.6089");
                 }
                 rise_transition ("delay_x1_7x7") {
-                    values ("0.032209, 0.050568, 0.096466, 0.20661, 0.48196, 1.1244, 2.7765", \
-                            "0.032245, 0.050576, 0.096472, 0.20661, 0.48197, 1.1244, 2.7765", \
-                            "0.034295, 0.050836, 0.09651, 0.20665, 0.48198, 1.1245, 2.7765", \
-                            "0.050865, 0.062656, 0.099551, 0.20676, 0.48203, 1.1245, 2.7766", \
-                            "0.079151, 0.094396, 0.12412, 0.21332, 0.48214, 1.1245, 2.7766", \
-                            "0.12252, 0.1462, 0.18742, 0.26, 0.49, 1.1245, 2.7766", \
-                            "0.19203, 0.22864, 0.29097, 0.3883, 0.57231, 1.1317, 2.7766");
+                    values ("0.032556, 0.051181, 0.097729, 0.20943, 0.48869, 1.1403, 2.8158", \
+                            "0.032597, 0.051206, 0.097741, 0.20944, 0.48869, 1.1403, 2.8158", \
+                            "0.034536, 0.051449, 0.097805, 0.20945, 0.4887, 1.1403, 2.8158", \
+                            "0.051054, 0.063146, 0.10084, 0.20961, 0.48872, 1.1403, 2.8158", \
+                            "0.079623, 0.09475, 0.12514, 0.21606, 0.48874, 1.1404, 2.8158", \
+                            "0.12302, 0.14672, 0.18844, 0.26224, 0.49617, 1.1404, 2.8158", \
+                            "0.19257, 0.22942, 0.29221, 0.39049, 0.57724, 1.1468, 2.8158");
                 }
                 cell_fall ("delay_x1_7x7") {
-                    values ("0.021905, 0.028662, 0.045047, 0.083901, 0.18074, 0.40656, 0.98717", \
-                            "0.029888, 0.036794, 0.053398, 0.092421, 0.18935, 0.41521, 0.99584", \
-                            "0.044156, 0.053108, 0.070369, 0.10954, 0.20659, 0.43252, 1.0132", \
-                            "0.062277, 0.07635, 0.10183, 0.14406, 0.24119, 0.46717, 1.0479", \
-                            "0.084145, 0.10526, 0.14344, 0.2041, 0.30648, 0.53236, 1.113", \
-                            "0.1098, 0.14177, 0.19934, 0.29014, 0.4323, 0.6633, 1.2437", \
-                            "0.13186, 0.1812, 0.26918, 0.40605, 0.61785, 0.92293, 1.5056");
+                    values ("0.021833, 0.028587, 0.044968, 0.08382, 0.18066, 0.40648, 0.98709", \
+                            "0.029828, 0.036728, 0.053326, 0.092343, 0.18927, 0.41513, 0.99576", \
+                            "0.044081, 0.053043, 0.070306, 0.10947, 0.20652, 0.43244, 1.0131", \
+                            "0.062165, 0.076258, 0.10175, 0.144, 0.24112, 0.46709, 1.0478", \
+                            "0.083981, 0.10513, 0.14335, 0.20403, 0.30641, 0.53229, 1.113", \
+                            "0.1095, 0.14156, 0.1992, 0.29004, 0.43223, 0.66324, 1.2436", \
+                            "0.1314, 0.18083, 0.26893, 0.4059, 0.61776, 0.92287, 1.5055");
                 }
                 fall_transition ("delay_x1_7x7") {
-                    values ("0.014909, 0.023488, 0.044956, 0.096503, 0.22539, 0.52612, 1.2994", \
-                            "0.015361, 0.023544, 0.044984, 0.096516, 0.22539, 0.52612, 1.2994", \
-                            "0.022742, 0.028601, 0.046608, 0.096574, 0.22542, 0.52614, 1.2994", \
-                            "0.03721, 0.046038, 0.06096, 0.10168, 0.22557, 0.52619, 1.2995", \
-                            "0.060225, 0.070946, 0.093171, 0.12994, 0.23349, 0.52625, 1.2995", \
-                            "0.093609, 0.11088, 0.14231, 0.19366, 0.28449, 0.53568, 1.2995", \
-                            "0.15226, 0.17832, 0.22375, 0.29635, 0.41705, 0.62561, 1.3054");
+                    values ("0.014863, 0.023446, 0.044913, 0.09646, 0.22534, 0.52608, 1.2994", \
+                            "0.015334, 0.023499, 0.044943, 0.096473, 0.22535, 0.52608, 1.2994", \
+                            "0.022731, 0.028589, 0.046584, 0.096529, 0.22538, 0.52609, 1.2994", \
+                            "0.037218, 0.046011, 0.060954, 0.10165, 0.22552, 0.52615, 1.2994", \
+                            "0.060212, 0.070933, 0.093148, 0.12994, 0.23346, 0.52621, 1.2995", \
+                            "0.093575, 0.11086, 0.14229, 0.19365, 0.28448, 0.53565, 1.2995", \
+                            "0.15227, 0.17833, 0.22376, 0.29634, 0.41705, 0.6256, 1.3054");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_x1_7x7") {
-                    values ("0.0046506, 0.0047295, 0.0047945, 0.0048379, 0.0048598, 0.004876, 0.0048799", \
-                            "0.0044596, 0.0045546, 0.0046766, 0.0047685, 0.0048267, 0.0048603, 0.0048719", \
-                            "0.0043407, 0.0044113, 0.0045303, 0.0046605, 0.0047662, 0.0048293, 0.0048575", \
-                            "0.0042909, 0.0043132, 0.0043951, 0.0045261, 0.0046707, 0.0047665, 0.0048271", \
-                            "0.0043049, 0.0043139, 0.0043233, 0.0044248, 0.0045585, 0.0046905, 0.0047855", \
-                            "0.0043684, 0.0043571, 0.0043707, 0.004383, 0.0044765, 0.0046062, 0.0047327", \
-                            "0.0046108, 0.0045676, 0.0045125, 0.0044702, 0.0044643, 0.0045323, 0.0046607");
+                    values ("0.0046266, 0.0047055, 0.0047705, 0.0048139, 0.0048357, 0.0048518, 0.0048559", \
+                            "0.0044359, 0.0045308, 0.0046526, 0.0047445, 0.0048027, 0.0048361, 0.0048479", \
+                            "0.0043173, 0.0043878, 0.0045067, 0.0046368, 0.0047424, 0.0048053, 0.0048335", \
+                            "0.0042668, 0.00429, 0.0043718, 0.0045027, 0.004647, 0.0047429, 0.0048031", \
+                            "0.0042815, 0.0042912, 0.0042998, 0.0044014, 0.004535, 0.004667, 0.0047615", \
+                            "0.0043444, 0.0043334, 0.0043468, 0.0043595, 0.0044528, 0.0045825, 0.0047087", \
+                            "0.004585, 0.0045419, 0.0044874, 0.0044456, 0.00444, 0.0045083, 0.0046367");
                 }
                 fall_power ("energy_x1_7x7") {
-                    values ("-0.00020232, -0.0001517, -0.00011211, -9.0882e-05, -8.0245e-05, -7.6397e-05, -7.4805e-05", \
-                            "-0.00037192, -0.00027904, -0.00018572, -0.00012658, -9.6444e-05, -8.326e-05, -7.735e-05", \
-                            "-0.00053115, -0.00043906, -0.00029951, -0.00018862, -0.00012512, -9.6315e-05, -8.2856e-05", \
-                            "-0.00065973, -0.00056753, -0.00043984, -0.00028883, -0.00017794, -0.00012095, -9.3541e-05", \
-                            "-0.0006846, -0.00065751, -0.00055299, -0.00040738, -0.00025454, -0.00016062, -0.00011123", \
-                            "-0.00063487, -0.00064006, -0.00060135, -0.00050663, -0.00035406, -0.00022288, -0.00014121", \
-                            "-0.00039989, -0.00044198, -0.0004862, -0.000492, -0.0004181, -0.00029267, -0.00018293");
+                    values ("-0.00019885, -0.00014894, -0.00011009, -8.9296e-05, -7.8878e-05, -7.5127e-05, -7.3564e-05", \
+                            "-0.00036603, -0.00027417, -0.00018225, -0.00012423, -9.4747e-05, -8.1835e-05, -7.6055e-05", \
+                            "-0.0005236, -0.00043218, -0.00029416, -0.00018507, -0.00012279, -9.4603e-05, -8.1438e-05", \
+                            "-0.00065138, -0.00055975, -0.00043263, -0.0002835, -0.00017456, -0.00011872, -9.1896e-05", \
+                            "-0.0006765, -0.00064931, -0.000545, -0.00040044, -0.00024973, -0.00015755, -0.0001092", \
+                            "-0.00062761, -0.00063249, -0.00059359, -0.0004989, -0.00034765, -0.00021852, -0.00013849", \
+                            "-0.00039373, -0.00043579, -0.00047973, -0.00048501, -0.00041103, -0.00028693, -0.00017918");
                 }
             }
         }

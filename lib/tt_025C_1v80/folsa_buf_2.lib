@@ -90,14 +90,14 @@ library ("folsa_tt_025C_1v80") {
     }
     cell ("folsa_buf_2") {
         area : 5.474;
-        cell_leakage_power : 0.0041342;
+        cell_leakage_power : 0.0041288;
         leakage_power () {
             when : "!A";
-            value : 0.0053908;
+            value : 0.0053837;
         }
         leakage_power () {
             when : "A";
-            value : 0.0028775;
+            value : 0.0028739;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -121,9 +121,9 @@ library ("folsa_tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0021292;
-            rise_capacitance : 0.0021333;
-            fall_capacitance : 0.0021251;
+            capacitance : 0.0021121;
+            rise_capacitance : 0.002116;
+            fall_capacitance : 0.0021082;
             max_transition : 1.2;
         }
         pin ("X") {
@@ -137,61 +137,61 @@ library ("folsa_tt_025C_1v80") {
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_x2_7x7") {
-                    values ("0.059133, 0.070056, 0.094865, 0.15159, 0.29108, 0.61534, 1.4486", \
-                            "0.066399, 0.07728, 0.10201, 0.15877, 0.29832, 0.6226, 1.4559", \
-                            "0.081253, 0.091948, 0.11648, 0.17323, 0.31298, 0.63741, 1.4708", \
-                            "0.10478, 0.11593, 0.14051, 0.19714, 0.33699, 0.66159, 1.495", \
-                            "0.1313, 0.14391, 0.16886, 0.22535, 0.36519, 0.68986, 1.5234", \
-                            "0.1594, 0.17382, 0.20053, 0.25714, 0.39698, 0.72186, 1.5555", \
-                            "0.17879, 0.19662, 0.22751, 0.28547, 0.42472, 0.74957, 1.5834");
+                    values ("0.059027, 0.070072, 0.095185, 0.15263, 0.29389, 0.62227, 1.4661", \
+                            "0.066299, 0.077302, 0.10233, 0.15981, 0.30114, 0.62954, 1.4734", \
+                            "0.081151, 0.091961, 0.11679, 0.17427, 0.3158, 0.64435, 1.4883", \
+                            "0.10461, 0.11587, 0.14074, 0.19809, 0.33971, 0.66844, 1.5125", \
+                            "0.13106, 0.14373, 0.16895, 0.22616, 0.36778, 0.69657, 1.5407", \
+                            "0.15902, 0.17351, 0.20044, 0.25773, 0.39935, 0.72834, 1.5726", \
+                            "0.17816, 0.19611, 0.22715, 0.28574, 0.42674, 0.75575, 1.6002");
                 }
                 rise_transition ("delay_x2_7x7") {
-                    values ("0.020817, 0.03329, 0.065468, 0.14436, 0.34238, 0.80446, 1.9927", \
-                            "0.020906, 0.033329, 0.065481, 0.14436, 0.34238, 0.80446, 1.9927", \
-                            "0.021496, 0.03368, 0.065578, 0.14439, 0.34239, 0.80447, 1.9927", \
-                            "0.024396, 0.035873, 0.066707, 0.1446, 0.34241, 0.80449, 1.9927", \
-                            "0.033178, 0.04185, 0.069804, 0.14583, 0.34276, 0.80454, 1.9927", \
-                            "0.039963, 0.047833, 0.074241, 0.14725, 0.34354, 0.80501, 1.9927", \
-                            "0.049796, 0.059963, 0.082855, 0.15099, 0.34446, 0.80587, 1.9932");
+                    values ("0.020887, 0.033527, 0.06615, 0.14606, 0.34661, 0.81459, 2.0179", \
+                            "0.020973, 0.03356, 0.066172, 0.14607, 0.34661, 0.81459, 2.0179", \
+                            "0.021564, 0.033918, 0.066221, 0.14611, 0.34662, 0.81459, 2.0179", \
+                            "0.024553, 0.036095, 0.06732, 0.14621, 0.34669, 0.81462, 2.0179", \
+                            "0.033259, 0.041965, 0.070454, 0.14753, 0.34706, 0.81466, 2.0179", \
+                            "0.039928, 0.047889, 0.074806, 0.14888, 0.34791, 0.81507, 2.0179", \
+                            "0.049809, 0.060209, 0.083354, 0.15243, 0.34865, 0.81598, 2.0184");
                 }
                 cell_fall ("delay_x2_7x7") {
-                    values ("0.084425, 0.092992, 0.10888, 0.13838, 0.20266, 0.3481, 0.7213", \
-                            "0.092335, 0.10088, 0.11677, 0.14628, 0.21056, 0.356, 0.7292", \
-                            "0.10995, 0.11846, 0.13432, 0.16386, 0.22817, 0.37361, 0.74682", \
-                            "0.14676, 0.15522, 0.17114, 0.20074, 0.2651, 0.41057, 0.7838", \
-                            "0.20658, 0.21599, 0.23355, 0.2647, 0.3295, 0.4749, 0.84809", \
-                            "0.29549, 0.30765, 0.32853, 0.36266, 0.42986, 0.576, 0.9489", \
-                            "0.42745, 0.44257, 0.46897, 0.50953, 0.58097, 0.72778, 1.1014");
+                    values ("0.084658, 0.093272, 0.10922, 0.13877, 0.20309, 0.34853, 0.72174", \
+                            "0.092553, 0.10115, 0.11709, 0.14665, 0.21097, 0.35642, 0.72962", \
+                            "0.11016, 0.11873, 0.13464, 0.16423, 0.22857, 0.37402, 0.74723", \
+                            "0.14696, 0.1555, 0.17145, 0.20111, 0.2655, 0.41099, 0.78421", \
+                            "0.20682, 0.21637, 0.23396, 0.26514, 0.32998, 0.47538, 0.84857", \
+                            "0.29589, 0.30821, 0.32914, 0.36328, 0.43053, 0.57667, 0.94956", \
+                            "0.42817, 0.44331, 0.46984, 0.51041, 0.5819, 0.72873, 1.1024");
                 }
                 fall_transition ("delay_x2_7x7") {
-                    values ("0.018581, 0.024522, 0.037838, 0.068342, 0.14681, 0.33683, 0.83", \
-                            "0.018637, 0.024615, 0.037902, 0.068364, 0.14681, 0.33683, 0.83", \
-                            "0.019001, 0.024973, 0.038183, 0.068541, 0.14684, 0.33685, 0.83001", \
-                            "0.01987, 0.026066, 0.039605, 0.06925, 0.14697, 0.33692, 0.83004", \
-                            "0.027471, 0.033609, 0.044143, 0.072469, 0.14836, 0.33713, 0.83012", \
-                            "0.035559, 0.041798, 0.054266, 0.080917, 0.15274, 0.33868, 0.83011", \
-                            "0.047262, 0.054618, 0.069245, 0.094785, 0.16183, 0.34203, 0.83181");
+                    values ("0.018639, 0.024596, 0.037922, 0.068431, 0.14686, 0.33685, 0.83001", \
+                            "0.018701, 0.02468, 0.037984, 0.068448, 0.14686, 0.33685, 0.83001", \
+                            "0.019021, 0.02501, 0.03826, 0.068616, 0.14688, 0.33687, 0.83002", \
+                            "0.019894, 0.026035, 0.039644, 0.069327, 0.147, 0.33693, 0.83005", \
+                            "0.027423, 0.033478, 0.044201, 0.072664, 0.14842, 0.33713, 0.83013", \
+                            "0.036048, 0.041694, 0.05453, 0.081001, 0.15283, 0.33872, 0.83013", \
+                            "0.047352, 0.054771, 0.069459, 0.095073, 0.16194, 0.34207, 0.83181");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_x2_7x7") {
-                    values ("0.0092529, 0.0095611, 0.010011, 0.010389, 0.010588, 0.010665, 0.010697", \
-                            "0.0090734, 0.0093634, 0.009785, 0.010177, 0.010403, 0.01049, 0.010521", \
-                            "0.0087326, 0.008973, 0.0093388, 0.0097493, 0.010059, 0.010204, 0.010262", \
-                            "0.0085757, 0.0086431, 0.0089613, 0.0093544, 0.0097304, 0.009954, 0.01006", \
-                            "0.0084028, 0.0083376, 0.0087709, 0.0090439, 0.009459, 0.0097506, 0.0099161", \
-                            "0.0087066, 0.0085765, 0.0088632, 0.00911, 0.0094799, 0.0098262, 0.01006", \
-                            "0.0093606, 0.0093472, 0.0094248, 0.0096161, 0.0099394, 0.010298, 0.010597");
+                    values ("0.0091757, 0.0094858, 0.0099376, 0.010315, 0.010514, 0.010591, 0.010622", \
+                            "0.0089991, 0.0092905, 0.0097133, 0.010105, 0.010332, 0.010418, 0.010451", \
+                            "0.0086595, 0.0089008, 0.0092678, 0.0096791, 0.0099891, 0.010134, 0.010193", \
+                            "0.0085034, 0.0085716, 0.0088911, 0.0092846, 0.0096609, 0.0098856, 0.0099899", \
+                            "0.0083397, 0.008277, 0.0087062, 0.0089834, 0.009399, 0.0096912, 0.0098567", \
+                            "0.0086415, 0.0085145, 0.0087959, 0.009045, 0.0094158, 0.0097632, 0.0099971", \
+                            "0.0092815, 0.0092842, 0.0093542, 0.0095481, 0.0098726, 0.010231, 0.01053");
                 }
                 fall_power ("energy_x2_7x7") {
-                    values ("0.016072, 0.01639, 0.016817, 0.017145, 0.017317, 0.017397, 0.017427", \
-                            "0.015776, 0.016096, 0.01653, 0.016854, 0.017029, 0.01711, 0.01714", \
-                            "0.015541, 0.015847, 0.01624, 0.016574, 0.016776, 0.01687, 0.016907", \
-                            "0.015302, 0.015591, 0.015909, 0.016293, 0.016558, 0.016684, 0.016754", \
-                            "0.015544, 0.015545, 0.015712, 0.016143, 0.016477, 0.016682, 0.016792", \
-                            "0.015433, 0.01561, 0.015848, 0.016214, 0.016581, 0.016827, 0.01696", \
-                            "0.016299, 0.016358, 0.016451, 0.016725, 0.017088, 0.01739, 0.017584");
+                    values ("0.015971, 0.016289, 0.016714, 0.017038, 0.017208, 0.017287, 0.017317", \
+                            "0.015676, 0.015997, 0.016427, 0.016748, 0.016921, 0.017001, 0.017031", \
+                            "0.015445, 0.015748, 0.01614, 0.016471, 0.016671, 0.016764, 0.0168", \
+                            "0.015212, 0.015496, 0.015815, 0.016194, 0.016456, 0.01658, 0.016649", \
+                            "0.015447, 0.015441, 0.015616, 0.016047, 0.016377, 0.01658, 0.016689", \
+                            "0.015342, 0.015522, 0.015754, 0.01612, 0.016483, 0.016725, 0.016856", \
+                            "0.016206, 0.016265, 0.01636, 0.016629, 0.016988, 0.017288, 0.017478");
                 }
             }
         }

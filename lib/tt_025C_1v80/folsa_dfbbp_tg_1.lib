@@ -89,11 +89,11 @@ library ("folsa_tt_025C_1v80") {
         index_1 ("0.01, 0.15, 1.2");
     }
     cell ("folsa_dfbbp_tg_1") {
-        area : 35.034;
+        area : 36.128;
         cell_leakage_power : 0.028845;
         leakage_power () {
             when : "!CLK&!D&!RESET_B&!SET_B&!Q&!Q_N";
-            value : 0.0096792;
+            value : 0.0096798;
         }
         leakage_power () {
             when : "!CLK&!D&!RESET_B&SET_B&!Q&Q_N";
@@ -101,7 +101,7 @@ library ("folsa_tt_025C_1v80") {
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&!SET_B&Q&!Q_N";
-            value : 0.027348;
+            value : 0.027349;
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&SET_B&!Q&Q_N";
@@ -109,7 +109,7 @@ library ("folsa_tt_025C_1v80") {
         }
         leakage_power () {
             when : "!CLK&!D&RESET_B&SET_B&Q&!Q_N";
-            value : 0.027407;
+            value : 0.027408;
         }
         leakage_power () {
             when : "!CLK&D&!RESET_B&!SET_B&!Q&!Q_N";
@@ -129,11 +129,11 @@ library ("folsa_tt_025C_1v80") {
         }
         leakage_power () {
             when : "!CLK&D&RESET_B&SET_B&Q&!Q_N";
-            value : 0.035392;
+            value : 0.035393;
         }
         leakage_power () {
             when : "CLK&!D&!RESET_B&!SET_B&!Q&!Q_N";
-            value : 0.0096796;
+            value : 0.0096802;
         }
         leakage_power () {
             when : "CLK&!D&!RESET_B&SET_B&!Q&Q_N";
@@ -149,11 +149,11 @@ library ("folsa_tt_025C_1v80") {
         }
         leakage_power () {
             when : "CLK&!D&RESET_B&SET_B&Q&!Q_N";
-            value : 0.027406;
+            value : 0.027407;
         }
         leakage_power () {
             when : "CLK&D&!RESET_B&!SET_B&!Q&!Q_N";
-            value : 0.017783;
+            value : 0.017784;
         }
         leakage_power () {
             when : "CLK&D&!RESET_B&SET_B&!Q&Q_N";
@@ -165,7 +165,7 @@ library ("folsa_tt_025C_1v80") {
         }
         leakage_power () {
             when : "CLK&D&RESET_B&SET_B&!Q&Q_N";
-            value : 0.039499;
+            value : 0.039498;
         }
         leakage_power () {
             when : "CLK&D&RESET_B&SET_B&Q&!Q_N";
@@ -202,18 +202,18 @@ library ("folsa_tt_025C_1v80") {
             clock : "true";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0015897;
-            rise_capacitance : 0.0015896;
-            fall_capacitance : 0.0015898;
+            capacitance : 0.0015843;
+            rise_capacitance : 0.0015842;
+            fall_capacitance : 0.0015844;
             max_transition : 1.2;
             internal_power () {
                 rise_power ("energy_input_7") {
                     index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
-                    values ("0.01765, 0.017594, 0.017464, 0.017264, 0.01712, 0.017105, 0.017381");
+                    values ("0.017869, 0.017813, 0.017685, 0.017485, 0.017342, 0.017326, 0.0176");
                 }
                 fall_power ("energy_input_7") {
                     index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
-                    values ("0.023259, 0.023085, 0.022912, 0.022775, 0.022676, 0.02268, 0.022936");
+                    values ("0.023567, 0.023396, 0.023224, 0.023087, 0.022989, 0.022991, 0.023246");
                 }
             }
             timing () {
@@ -221,11 +221,11 @@ library ("folsa_tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.18869, 0.1958, 0.31059");
+                    values ("0.19062, 0.19719, 0.31247");
                 }
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.35208, 0.37614, 1.0139");
+                    values ("0.35691, 0.38043, 1.0193");
                 }
             }
         }
@@ -233,46 +233,46 @@ library ("folsa_tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0015204;
-            rise_capacitance : 0.0015203;
-            fall_capacitance : 0.0015205;
+            capacitance : 0.0015126;
+            rise_capacitance : 0.0015125;
+            fall_capacitance : 0.0015127;
             max_transition : 1.2;
             internal_power () {
                 rise_power ("energy_input_7") {
                     index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
-                    values ("0.023961, 0.023906, 0.023828, 0.023739, 0.023644, 0.023607, 0.023785");
+                    values ("0.024241, 0.024186, 0.024109, 0.02402, 0.023926, 0.023888, 0.024064");
                 }
                 fall_power ("energy_input_7") {
                     index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
-                    values ("0.029461, 0.029332, 0.029209, 0.029101, 0.029032, 0.029055, 0.029285");
+                    values ("0.029665, 0.029536, 0.029414, 0.029307, 0.029237, 0.029259, 0.029487");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("0.089063, 0.061354, 0.051829", \
-                            "0.13646, 0.10857, 0.098043", \
-                            "0.28626, 0.24702, 0.21913");
+                    values ("0.089648, 0.06194, 0.053281", \
+                            "0.13632, 0.10897, 0.098446", \
+                            "0.28785, 0.24861, 0.2199");
                 }
                 fall_constraint ("constraint_3x3") {
-                    values ("0.22031, 0.16636, 0.040802", \
-                            "0.28521, 0.23052, 0.10802", \
-                            "0.72508, 0.67436, 0.54967");
+                    values ("0.22383, 0.16914, 0.042724", \
+                            "0.28872, 0.23404, 0.10962", \
+                            "0.72946, 0.67874, 0.55323");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("-0.07207, -0.047279, -0.042083", \
-                            "-0.11874, -0.094674, -0.087018", \
-                            "-0.25641, -0.22292, -0.20323");
+                    values ("-0.072656, -0.047865, -0.042669", \
+                            "-0.11932, -0.09526, -0.087605", \
+                            "-0.257, -0.2235, -0.20382");
                 }
                 fall_constraint ("constraint_3x3") {
-                    values ("-0.1834, -0.13309, -0.0084009", \
-                            "-0.24757, -0.1978, -0.0753", \
-                            "-0.6857, -0.63594, -0.51289");
+                    values ("-0.18691, -0.13587, -0.0094561", \
+                            "-0.25108, -0.20077, -0.07731", \
+                            "-0.69008, -0.64032, -0.51563");
                 }
             }
         }
@@ -280,36 +280,36 @@ library ("folsa_tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0025071;
-            rise_capacitance : 0.0025072;
-            fall_capacitance : 0.0025069;
+            capacitance : 0.0025062;
+            rise_capacitance : 0.0025063;
+            fall_capacitance : 0.002506;
             max_transition : 1.2;
             internal_power () {
                 rise_power ("energy_async_5") {
                     index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
-                    values ("0.0018733, 0.0017233, 0.0016324, 0.0015981, 0.0018269");
+                    values ("0.0019663, 0.0018176, 0.0017268, 0.0016913, 0.0019187");
                 }
                 fall_power ("energy_async_5") {
                     index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
-                    values ("0.010004, 0.0097284, 0.0096531, 0.0097496, 0.010083");
+                    values ("0.010024, 0.0097494, 0.0096737, 0.009769, 0.010101");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("-0.27129, -0.31795, -0.45996", \
-                            "-0.29171, -0.33819, -0.47887", \
-                            "-0.5532, -0.59531, -0.7159");
+                    values ("-0.27715, -0.32381, -0.46755", \
+                            "-0.29756, -0.34405, -0.48569", \
+                            "-0.56166, -0.60377, -0.72517");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "removal_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("0.27187, 0.31854, 0.46141", \
-                            "0.29229, 0.33878, 0.47946", \
-                            "0.55465, 0.59581, 0.71639");
+                    values ("0.27773, 0.3244, 0.46814", \
+                            "0.29815, 0.34464, 0.48628", \
+                            "0.56311, 0.60426, 0.72567");
                 }
             }
             timing () {
@@ -317,7 +317,7 @@ library ("folsa_tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.28054, 0.36257, 1.0483");
+                    values ("0.28344, 0.36492, 1.0523");
                 }
             }
         }
@@ -325,36 +325,36 @@ library ("folsa_tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0025504;
-            rise_capacitance : 0.0025506;
+            capacitance : 0.0025503;
+            rise_capacitance : 0.0025505;
             fall_capacitance : 0.0025502;
             max_transition : 1.2;
             internal_power () {
                 rise_power ("energy_async_5") {
                     index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
-                    values ("0.011046, 0.010926, 0.010804, 0.010623, 0.010759");
+                    values ("0.01103, 0.01091, 0.010789, 0.010607, 0.010743");
                 }
                 fall_power ("energy_async_5") {
                     index_1 ("0.01, 0.07, 0.15, 0.6, 1.2");
-                    values ("0.018378, 0.018124, 0.018011, 0.017956, 0.018232");
+                    values ("0.01856, 0.018306, 0.018193, 0.018138, 0.018413");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("-0.075586, -0.12663, -0.27296", \
-                            "-0.052253, -0.10257, -0.24229", \
-                            "0.040397, -0.0093688, -0.14062");
+                    values ("-0.076172, -0.12721, -0.27441", \
+                            "-0.052839, -0.10315, -0.24384", \
+                            "0.040677, -0.010046, -0.14212");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "removal_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("0.076172, 0.12721, 0.27355", \
-                            "0.052839, 0.10315, 0.24288", \
-                            "-0.039811, 0.010912, 0.14134");
+                    values ("0.076758, 0.1278, 0.27587", \
+                            "0.053424, 0.10374, 0.24538", \
+                            "-0.040091, 0.010632, 0.14352");
                 }
             }
             timing () {
@@ -362,7 +362,7 @@ library ("folsa_tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.31438, 0.40406, 1.1366");
+                    values ("0.31341, 0.40309, 1.1348");
                 }
             }
         }
@@ -377,40 +377,40 @@ library ("folsa_tt_025C_1v80") {
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
                 cell_rise ("delay_x1_7x7") {
-                    values ("0.33292, 0.34674, 0.37569, 0.43691, 0.58298, 0.9101, 1.7439", \
-                            "0.34039, 0.35424, 0.38324, 0.44441, 0.58983, 0.91695, 1.7507", \
-                            "0.35506, 0.36891, 0.39793, 0.45929, 0.60494, 0.93208, 1.7658", \
-                            "0.38256, 0.39642, 0.42546, 0.48686, 0.63277, 0.9599, 1.7937", \
-                            "0.42122, 0.43508, 0.46413, 0.52559, 0.67154, 0.99864, 1.8324", \
-                            "0.47008, 0.48394, 0.51299, 0.57442, 0.72038, 1.0475, 1.8813", \
-                            "0.52395, 0.53781, 0.56685, 0.62829, 0.77423, 1.1014, 1.9351");
+                    values ("0.33326, 0.34724, 0.37637, 0.43779, 0.58398, 0.91104, 1.7448", \
+                            "0.34074, 0.35475, 0.38392, 0.44529, 0.59083, 0.9179, 1.7516", \
+                            "0.35541, 0.36943, 0.39864, 0.46018, 0.60598, 0.93306, 1.7668", \
+                            "0.383, 0.39702, 0.42625, 0.48783, 0.63392, 0.96099, 1.7947", \
+                            "0.42189, 0.43591, 0.46515, 0.5268, 0.67292, 0.99995, 1.8337", \
+                            "0.4711, 0.48512, 0.51435, 0.57597, 0.72209, 1.0491, 1.8829", \
+                            "0.52546, 0.53949, 0.56872, 0.63033, 0.77646, 1.1035, 1.9373");
                 }
                 rise_transition ("delay_x1_7x7") {
-                    values ("0.037527, 0.050204, 0.081466, 0.15906, 0.35657, 0.81356, 1.9989", \
-                            "0.037522, 0.050237, 0.081451, 0.1591, 0.35657, 0.81355, 1.9989", \
-                            "0.037518, 0.050238, 0.08144, 0.15916, 0.35653, 0.81355, 1.9989", \
-                            "0.037519, 0.050209, 0.08144, 0.15915, 0.3565, 0.81356, 1.9989", \
-                            "0.037509, 0.050233, 0.081437, 0.15907, 0.35659, 0.81359, 1.9988", \
-                            "0.037522, 0.050197, 0.08142, 0.15914, 0.35661, 0.8136, 1.9988", \
-                            "0.037508, 0.050226, 0.081442, 0.15916, 0.35649, 0.81363, 1.9989");
+                    values ("0.037041, 0.049785, 0.081091, 0.15871, 0.35593, 0.81269, 1.998", \
+                            "0.037041, 0.049801, 0.08109, 0.15875, 0.35593, 0.81269, 1.998", \
+                            "0.037023, 0.049801, 0.081079, 0.15878, 0.35589, 0.81271, 1.998", \
+                            "0.037021, 0.049785, 0.081077, 0.15877, 0.35585, 0.81271, 1.998", \
+                            "0.037036, 0.04979, 0.0811, 0.15874, 0.35596, 0.81272, 1.9979", \
+                            "0.037012, 0.049805, 0.081095, 0.15878, 0.35598, 0.81274, 1.998", \
+                            "0.037026, 0.049812, 0.081094, 0.15877, 0.3559, 0.81278, 1.998");
                 }
                 cell_fall ("delay_x1_7x7") {
-                    values ("0.41121, 0.42359, 0.44708, 0.48897, 0.5717, 0.72883, 1.1028", \
-                            "0.41862, 0.43102, 0.45455, 0.49636, 0.57895, 0.73609, 1.1101", \
-                            "0.43336, 0.44578, 0.46934, 0.51145, 0.59432, 0.75147, 1.1255", \
-                            "0.46175, 0.47416, 0.49774, 0.53984, 0.62248, 0.77963, 1.1536", \
-                            "0.50143, 0.51385, 0.53743, 0.57956, 0.66262, 0.81975, 1.1937", \
-                            "0.55136, 0.56379, 0.58736, 0.62948, 0.71248, 0.86961, 1.2436", \
-                            "0.60627, 0.61869, 0.64227, 0.68436, 0.76724, 0.92438, 1.2984");
+                    values ("0.41313, 0.42573, 0.44948, 0.49172, 0.57491, 0.73232, 1.1063", \
+                            "0.42054, 0.43315, 0.45697, 0.49913, 0.58214, 0.73955, 1.1135", \
+                            "0.43529, 0.44791, 0.47177, 0.51421, 0.59749, 0.75491, 1.1289", \
+                            "0.46372, 0.47634, 0.5002, 0.54262, 0.6257, 0.78312, 1.1571", \
+                            "0.50359, 0.51622, 0.54008, 0.58257, 0.66603, 0.82344, 1.1974", \
+                            "0.55384, 0.56647, 0.59034, 0.63278, 0.71623, 0.87363, 1.2476", \
+                            "0.60924, 0.62187, 0.64573, 0.68816, 0.77156, 0.92894, 1.3029");
                 }
                 fall_transition ("delay_x1_7x7") {
-                    values ("0.035094, 0.04341, 0.060707, 0.097173, 0.17952, 0.35493, 0.8335", \
-                            "0.035089, 0.043396, 0.060731, 0.09722, 0.1795, 0.35495, 0.83351", \
-                            "0.035098, 0.043395, 0.060733, 0.097222, 0.17939, 0.355, 0.83355", \
-                            "0.035087, 0.0434, 0.060735, 0.097207, 0.17929, 0.35502, 0.83357", \
-                            "0.035085, 0.043398, 0.060715, 0.097235, 0.17953, 0.3549, 0.83351", \
-                            "0.035089, 0.043392, 0.060725, 0.097188, 0.1795, 0.35489, 0.83351", \
-                            "0.035085, 0.043393, 0.060731, 0.097176, 0.17946, 0.35488, 0.83357");
+                    values ("0.034777, 0.043224, 0.060724, 0.097438, 0.17965, 0.35495, 0.83319", \
+                            "0.034775, 0.043211, 0.060733, 0.097407, 0.17961, 0.35496, 0.8332", \
+                            "0.034777, 0.043208, 0.060725, 0.097403, 0.17944, 0.35497, 0.83322", \
+                            "0.034773, 0.043226, 0.060694, 0.097346, 0.17929, 0.35496, 0.83322", \
+                            "0.034771, 0.043222, 0.060728, 0.097395, 0.17969, 0.35495, 0.83319", \
+                            "0.034764, 0.04321, 0.060707, 0.097341, 0.17964, 0.35494, 0.83319", \
+                            "0.034768, 0.043203, 0.060712, 0.09743, 0.17984, 0.3548, 0.83316");
                 }
             }
             timing () {
@@ -418,18 +418,18 @@ library ("folsa_tt_025C_1v80") {
                 timing_sense : "negative_unate";
                 timing_type : "preset";
                 cell_rise ("delay_x1_5x5") {
-                    values ("0.46852, 0.50965, 0.56527, 1.0264, 1.8586", \
-                            "0.49536, 0.53679, 0.59325, 1.053, 1.8852", \
-                            "0.53253, 0.57397, 0.63049, 1.0906, 1.9228", \
-                            "0.74474, 0.78618, 0.84274, 1.3031, 2.1353", \
-                            "1.0029, 1.044, 1.0995, 1.5582, 2.3903");
+                    values ("0.46709, 0.50871, 0.56465, 1.026, 1.8583", \
+                            "0.49393, 0.53585, 0.59262, 1.0527, 1.885", \
+                            "0.53109, 0.57302, 0.62986, 1.0902, 1.9225", \
+                            "0.74329, 0.78522, 0.84209, 1.3027, 2.135", \
+                            "1.001, 1.0427, 1.0986, 1.5576, 2.3899");
                 }
                 rise_transition ("delay_x1_5x5") {
-                    values ("0.039611, 0.082017, 0.15632, 0.81055, 1.9985", \
-                            "0.039608, 0.082037, 0.15628, 0.81051, 1.9986", \
-                            "0.039625, 0.082031, 0.15631, 0.81058, 1.9986", \
-                            "0.039673, 0.082051, 0.15635, 0.81059, 1.9986", \
-                            "0.040714, 0.082831, 0.15683, 0.81059, 1.9986");
+                    values ("0.039073, 0.081553, 0.15574, 0.80979, 1.9977", \
+                            "0.039069, 0.081525, 0.15571, 0.80973, 1.9978", \
+                            "0.039087, 0.081529, 0.15573, 0.80981, 1.9978", \
+                            "0.039122, 0.081578, 0.15579, 0.80982, 1.9978", \
+                            "0.04018, 0.082276, 0.15629, 0.80981, 1.9978");
                 }
             }
             timing () {
@@ -437,59 +437,59 @@ library ("folsa_tt_025C_1v80") {
                 timing_sense : "positive_unate";
                 timing_type : "clear";
                 cell_fall ("delay_x1_5x5") {
-                    values ("0.16795, 0.20341, 0.24376, 0.48406, 0.85734", \
-                            "0.19446, 0.23021, 0.27139, 0.5104, 0.88369", \
-                            "0.23176, 0.26747, 0.30871, 0.54804, 0.92134", \
-                            "0.43437, 0.47374, 0.51695, 0.75732, 1.1306", \
-                            "0.63436, 0.68427, 0.73645, 0.98871, 1.3617");
+                    values ("0.16795, 0.20386, 0.24451, 0.48547, 0.85877", \
+                            "0.19446, 0.23067, 0.27215, 0.51182, 0.88512", \
+                            "0.23176, 0.26793, 0.30946, 0.54946, 0.92277", \
+                            "0.43449, 0.47437, 0.51786, 0.75887, 1.1322", \
+                            "0.6347, 0.68525, 0.73785, 0.99089, 1.3639");
                 }
                 fall_transition ("delay_x1_5x5") {
-                    values ("0.035232, 0.059948, 0.095627, 0.35474, 0.83186", \
-                            "0.035233, 0.059986, 0.095713, 0.3548, 0.83181", \
-                            "0.03523, 0.06001, 0.09567, 0.35477, 0.83188", \
-                            "0.042447, 0.066327, 0.10006, 0.35476, 0.83182", \
-                            "0.057644, 0.085676, 0.12035, 0.35909, 0.83188");
+                    values ("0.034892, 0.059883, 0.095775, 0.35465, 0.83151", \
+                            "0.034896, 0.059933, 0.095779, 0.35479, 0.8315", \
+                            "0.034889, 0.059958, 0.095785, 0.35471, 0.83154", \
+                            "0.042005, 0.066216, 0.10003, 0.35469, 0.83149", \
+                            "0.057028, 0.085511, 0.12039, 0.35913, 0.83151");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_x1_7x7") {
-                    values ("0.014301, 0.014361, 0.014542, 0.014775, 0.015095, 0.015216, 0.015276", \
-                            "0.014305, 0.014375, 0.01454, 0.014771, 0.015028, 0.015155, 0.015213", \
-                            "0.014313, 0.014383, 0.014553, 0.014793, 0.014919, 0.015046, 0.015106", \
-                            "0.014294, 0.014364, 0.014532, 0.014768, 0.015052, 0.015183, 0.015245", \
-                            "0.014254, 0.014324, 0.014493, 0.014739, 0.014946, 0.015073, 0.015133", \
-                            "0.014196, 0.014265, 0.014437, 0.014676, 0.014899, 0.015024, 0.015085", \
-                            "0.014124, 0.014193, 0.014365, 0.014606, 0.014841, 0.014969, 0.015031");
+                    values ("0.01411, 0.014167, 0.014336, 0.014555, 0.01486, 0.014978, 0.015037", \
+                            "0.014115, 0.014181, 0.014333, 0.01455, 0.014799, 0.014922, 0.01498", \
+                            "0.014123, 0.014189, 0.014346, 0.014572, 0.01469, 0.014812, 0.014872", \
+                            "0.014104, 0.01417, 0.014327, 0.014548, 0.014824, 0.014951, 0.015011", \
+                            "0.014063, 0.014129, 0.014287, 0.014518, 0.014719, 0.014842, 0.014901", \
+                            "0.014005, 0.014071, 0.01423, 0.014455, 0.014672, 0.014793, 0.014853", \
+                            "0.013933, 0.013998, 0.014157, 0.014384, 0.014613, 0.014736, 0.014797");
                 }
                 fall_power ("energy_x1_7x7") {
-                    values ("0.016893, 0.016945, 0.017105, 0.017338, 0.017643, 0.017798, 0.017869", \
-                            "0.016893, 0.016953, 0.017096, 0.017332, 0.017577, 0.017721, 0.017795", \
-                            "0.01689, 0.016952, 0.017098, 0.017331, 0.017503, 0.017649, 0.017719", \
-                            "0.016894, 0.016956, 0.017103, 0.017338, 0.017625, 0.01777, 0.017842", \
-                            "0.016915, 0.016976, 0.017124, 0.017367, 0.017597, 0.017742, 0.017812", \
-                            "0.016949, 0.017011, 0.017158, 0.017402, 0.017672, 0.017819, 0.01789", \
-                            "0.017005, 0.017067, 0.017214, 0.017455, 0.017707, 0.017854, 0.017925");
+                    values ("0.016857, 0.016908, 0.017058, 0.017274, 0.01757, 0.017718, 0.017786", \
+                            "0.016856, 0.016915, 0.01705, 0.017268, 0.017508, 0.017647, 0.017717", \
+                            "0.016855, 0.016914, 0.017051, 0.017267, 0.017423, 0.017563, 0.017631", \
+                            "0.016858, 0.016917, 0.017058, 0.017274, 0.017551, 0.017692, 0.017761", \
+                            "0.016878, 0.016938, 0.017078, 0.017303, 0.017517, 0.017658, 0.017725", \
+                            "0.016914, 0.016974, 0.017112, 0.017342, 0.017601, 0.017742, 0.01781", \
+                            "0.016969, 0.017029, 0.017169, 0.017394, 0.017636, 0.017777, 0.017845");
                 }
             }
             internal_power () {
                 related_pin : "SET_B";
                 rise_power ("energy_x1_5x5") {
-                    values ("0.0094349, 0.0095774, 0.0097588, 0.010174, 0.010224", \
-                            "0.0094664, 0.0096087, 0.0098019, 0.01019, 0.010227", \
-                            "0.0094695, 0.0096102, 0.0098017, 0.010201, 0.010245", \
-                            "0.0093993, 0.0095003, 0.0096643, 0.01007, 0.010137", \
-                            "0.0093601, 0.0093946, 0.0095136, 0.009899, 0.009997");
+                    values ("0.0092247, 0.0093631, 0.009534, 0.0099259, 0.0099779", \
+                            "0.009256, 0.0093946, 0.0095775, 0.0099419, 0.0099813", \
+                            "0.0092591, 0.0093962, 0.0095774, 0.0099521, 0.0099987", \
+                            "0.0091894, 0.0092869, 0.0094409, 0.0098229, 0.0098902", \
+                            "0.0091514, 0.0091826, 0.0092924, 0.009653, 0.00975");
                 }
             }
             internal_power () {
                 related_pin : "RESET_B";
                 fall_power ("energy_x1_5x5") {
-                    values ("0.01488, 0.015074, 0.015287, 0.015716, 0.015806", \
-                            "0.014915, 0.015108, 0.015335, 0.015727, 0.015808", \
-                            "0.014889, 0.015075, 0.015302, 0.015716, 0.015803", \
-                            "0.014654, 0.014781, 0.014983, 0.015409, 0.01552", \
-                            "0.014533, 0.014596, 0.014758, 0.015192, 0.015327");
+                    values ("0.014821, 0.015008, 0.015205, 0.01561, 0.015697", \
+                            "0.014855, 0.015042, 0.015253, 0.015624, 0.015702", \
+                            "0.01483, 0.015009, 0.01522, 0.015609, 0.015693", \
+                            "0.014595, 0.014716, 0.014901, 0.015303, 0.01541", \
+                            "0.014475, 0.014532, 0.014677, 0.015088, 0.015218");
                 }
             }
         }
@@ -504,40 +504,40 @@ library ("folsa_tt_025C_1v80") {
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
                 cell_rise ("delay_x1_7x7") {
-                    values ("0.56611, 0.57908, 0.60621, 0.66403, 0.80478, 1.1294, 1.9629", \
-                            "0.57352, 0.58651, 0.61369, 0.67142, 0.81203, 1.1367, 1.9701", \
-                            "0.58827, 0.60127, 0.62848, 0.68648, 0.8274, 1.1521, 1.9855", \
-                            "0.61665, 0.62965, 0.65688, 0.71488, 0.85556, 1.1803, 2.0137", \
-                            "0.65634, 0.66935, 0.69658, 0.75461, 0.89572, 1.2204, 2.0538", \
-                            "0.70628, 0.71928, 0.74651, 0.80454, 0.94557, 1.2702, 2.1037", \
-                            "0.7612, 0.77421, 0.80143, 0.85945, 1.0003, 1.325, 2.1585");
+                    values ("0.56755, 0.58071, 0.60796, 0.66573, 0.8064, 1.131, 1.9645", \
+                            "0.57496, 0.58814, 0.61545, 0.67312, 0.81363, 1.1382, 1.9717", \
+                            "0.58971, 0.60291, 0.63025, 0.6882, 0.82899, 1.1536, 1.9871", \
+                            "0.61814, 0.63134, 0.65869, 0.71665, 0.85723, 1.1819, 2.0153", \
+                            "0.65802, 0.67122, 0.69858, 0.75656, 0.89755, 1.2222, 2.0556", \
+                            "0.70827, 0.72147, 0.74883, 0.80681, 0.94773, 1.2724, 2.1058", \
+                            "0.76369, 0.77689, 0.80424, 0.86221, 1.003, 1.3277, 2.1611");
                 }
                 rise_transition ("delay_x1_7x7") {
-                    values ("0.038655, 0.051233, 0.081696, 0.15626, 0.35044, 0.8111, 1.9991", \
-                            "0.038661, 0.051237, 0.081681, 0.15629, 0.35043, 0.81109, 1.9991", \
-                            "0.038675, 0.051234, 0.081663, 0.15633, 0.35039, 0.8111, 1.9991", \
-                            "0.03866, 0.051248, 0.081686, 0.15634, 0.35035, 0.81112, 1.9991", \
-                            "0.03866, 0.051248, 0.081685, 0.1563, 0.35046, 0.81111, 1.9991", \
-                            "0.038673, 0.051247, 0.08167, 0.15633, 0.35046, 0.81111, 1.9991", \
-                            "0.038655, 0.051248, 0.081678, 0.1563, 0.35047, 0.81117, 1.9991");
+                    values ("0.037533, 0.050132, 0.080588, 0.15514, 0.34922, 0.80981, 1.9978", \
+                            "0.037524, 0.050131, 0.080566, 0.15518, 0.34921, 0.80981, 1.9978", \
+                            "0.037521, 0.050134, 0.080593, 0.15522, 0.34916, 0.80984, 1.9979", \
+                            "0.037526, 0.050113, 0.080599, 0.1552, 0.34911, 0.80986, 1.9979", \
+                            "0.037531, 0.050107, 0.08057, 0.15522, 0.34923, 0.80982, 1.9978", \
+                            "0.037506, 0.050115, 0.080597, 0.15515, 0.34923, 0.80982, 1.9978", \
+                            "0.037503, 0.05014, 0.080598, 0.1551, 0.34926, 0.80988, 1.9978");
                 }
                 cell_fall ("delay_x1_7x7") {
-                    values ("0.49546, 0.50695, 0.5285, 0.56707, 0.64284, 0.79345, 1.1673", \
-                            "0.50293, 0.51445, 0.53606, 0.57456, 0.64969, 0.8003, 1.1741", \
-                            "0.5176, 0.52912, 0.55075, 0.58944, 0.6648, 0.81541, 1.1892", \
-                            "0.54509, 0.55662, 0.57827, 0.61702, 0.69261, 0.8432, 1.217", \
-                            "0.58374, 0.59527, 0.61692, 0.65573, 0.7314, 0.88198, 1.2558", \
-                            "0.6326, 0.64412, 0.66578, 0.70457, 0.78022, 0.9308, 1.3046", \
-                            "0.68646, 0.69798, 0.71964, 0.75843, 0.83404, 0.98464, 1.3585");
+                    values ("0.4955, 0.50718, 0.52887, 0.56744, 0.64308, 0.79361, 1.1673", \
+                            "0.50298, 0.51469, 0.53642, 0.57493, 0.64994, 0.80046, 1.1742", \
+                            "0.51766, 0.52937, 0.55113, 0.58981, 0.66508, 0.8156, 1.1893", \
+                            "0.54524, 0.55695, 0.57873, 0.61748, 0.69301, 0.84351, 1.2173", \
+                            "0.58411, 0.59583, 0.61762, 0.65642, 0.73203, 0.88252, 1.2563", \
+                            "0.63332, 0.64504, 0.66682, 0.7056, 0.78118, 0.93168, 1.3055", \
+                            "0.68768, 0.69939, 0.72117, 0.75996, 0.83552, 0.98604, 1.3598");
                 }
                 fall_transition ("delay_x1_7x7") {
-                    values ("0.035338, 0.04307, 0.058874, 0.09071, 0.16588, 0.34651, 0.83369", \
-                            "0.03534, 0.043079, 0.05887, 0.090706, 0.16587, 0.34652, 0.83369", \
-                            "0.035325, 0.043079, 0.058839, 0.090617, 0.16572, 0.34654, 0.8337", \
-                            "0.035325, 0.043078, 0.058841, 0.090469, 0.16574, 0.34649, 0.8337", \
-                            "0.035339, 0.043076, 0.058804, 0.090712, 0.16605, 0.34643, 0.83362", \
-                            "0.035335, 0.043064, 0.058803, 0.090575, 0.16609, 0.34643, 0.83362", \
-                            "0.035338, 0.043083, 0.058835, 0.090569, 0.16599, 0.34646, 0.83369");
+                    values ("0.034315, 0.042175, 0.058132, 0.090017, 0.16514, 0.34573, 0.83292", \
+                            "0.034316, 0.042197, 0.058121, 0.090005, 0.16512, 0.34573, 0.83293", \
+                            "0.034322, 0.042197, 0.058078, 0.0899, 0.16496, 0.34576, 0.83294", \
+                            "0.034322, 0.042184, 0.058075, 0.089805, 0.16497, 0.34571, 0.83294", \
+                            "0.034315, 0.042198, 0.058098, 0.090013, 0.1653, 0.34563, 0.83286", \
+                            "0.034314, 0.04218, 0.058114, 0.089812, 0.16533, 0.34565, 0.83287", \
+                            "0.034323, 0.042171, 0.058052, 0.089807, 0.16532, 0.34564, 0.83292");
                 }
             }
             timing () {
@@ -545,18 +545,18 @@ library ("folsa_tt_025C_1v80") {
                 timing_sense : "positive_unate";
                 timing_type : "clear";
                 cell_fall ("delay_x1_5x5") {
-                    values ("0.22402, 0.26314, 0.30874, 0.57485, 0.94964", \
-                            "0.25081, 0.29023, 0.33664, 0.60147, 0.97627", \
-                            "0.28804, 0.32745, 0.37391, 0.63903, 1.0138", \
-                            "0.50125, 0.54079, 0.58722, 0.8524, 1.2273", \
-                            "0.73442, 0.78286, 0.83578, 1.1093, 1.4841");
+                    values ("0.22175, 0.26132, 0.307, 0.57364, 0.94851", \
+                            "0.24854, 0.2884, 0.33491, 0.60026, 0.97514", \
+                            "0.28577, 0.32562, 0.37218, 0.63782, 1.0127", \
+                            "0.49891, 0.53895, 0.58549, 0.85119, 1.2261", \
+                            "0.73133, 0.78052, 0.83366, 1.1079, 1.4828");
                 }
                 fall_transition ("delay_x1_5x5") {
-                    values ("0.042132, 0.068839, 0.11091, 0.37254, 0.83498", \
-                            "0.042138, 0.068898, 0.1108, 0.37246, 0.835", \
-                            "0.042112, 0.068895, 0.11091, 0.37256, 0.835", \
-                            "0.044088, 0.06983, 0.11149, 0.37234, 0.83495", \
-                            "0.059354, 0.086442, 0.12691, 0.37604, 0.83515");
+                    values ("0.040996, 0.067935, 0.10988, 0.37232, 0.83442", \
+                            "0.041003, 0.06789, 0.1099, 0.37227, 0.83446", \
+                            "0.040984, 0.067887, 0.1099, 0.37232, 0.83443", \
+                            "0.043037, 0.068893, 0.1105, 0.37208, 0.83437", \
+                            "0.057973, 0.085427, 0.12604, 0.37579, 0.83462");
                 }
             }
             timing () {
@@ -564,59 +564,59 @@ library ("folsa_tt_025C_1v80") {
                 timing_sense : "negative_unate";
                 timing_type : "preset";
                 cell_rise ("delay_x1_5x5") {
-                    values ("0.36393, 0.41558, 0.47812, 0.94541, 1.7788", \
-                            "0.39055, 0.4425, 0.50587, 0.97183, 1.8052", \
-                            "0.42766, 0.47963, 0.54309, 1.0093, 1.8427", \
-                            "0.6351, 0.68664, 0.74987, 1.2161, 2.0496", \
-                            "0.8636, 0.91445, 0.97644, 1.4412, 2.2745");
+                    values ("0.36296, 0.41536, 0.478, 0.94517, 1.7786", \
+                            "0.38958, 0.44228, 0.50575, 0.97159, 1.805", \
+                            "0.42669, 0.47942, 0.54296, 1.0091, 1.8425", \
+                            "0.63422, 0.68653, 0.74987, 1.216, 2.0494", \
+                            "0.86307, 0.91479, 0.97696, 1.4417, 2.2749");
                 }
                 rise_transition ("delay_x1_5x5") {
-                    values ("0.05257, 0.095455, 0.16552, 0.81141, 1.9991", \
-                            "0.052571, 0.095458, 0.16557, 0.81135, 1.9991", \
-                            "0.052568, 0.09546, 0.16551, 0.81144, 1.9991", \
-                            "0.052704, 0.09552, 0.16569, 0.8114, 1.9991", \
-                            "0.054411, 0.096572, 0.16633, 0.81146, 1.9991");
+                    values ("0.051185, 0.094458, 0.16445, 0.81017, 1.9978", \
+                            "0.051189, 0.094489, 0.16455, 0.81008, 1.9979", \
+                            "0.051178, 0.094488, 0.16449, 0.81019, 1.9978", \
+                            "0.051323, 0.094527, 0.16467, 0.81014, 1.9979", \
+                            "0.053083, 0.09562, 0.16532, 0.81021, 1.9979");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_x1_7x7") {
-                    values ("0.016893, 0.016945, 0.017105, 0.017338, 0.017643, 0.017798, 0.017869", \
-                            "0.016893, 0.016953, 0.017096, 0.017332, 0.017577, 0.017721, 0.017795", \
-                            "0.01689, 0.016952, 0.017098, 0.017331, 0.017503, 0.017649, 0.017719", \
-                            "0.016894, 0.016956, 0.017103, 0.017338, 0.017625, 0.01777, 0.017842", \
-                            "0.016915, 0.016976, 0.017124, 0.017367, 0.017597, 0.017742, 0.017812", \
-                            "0.016949, 0.017011, 0.017158, 0.017402, 0.017672, 0.017819, 0.01789", \
-                            "0.017005, 0.017067, 0.017214, 0.017455, 0.017707, 0.017854, 0.017925");
+                    values ("0.016857, 0.016908, 0.017058, 0.017274, 0.01757, 0.017718, 0.017786", \
+                            "0.016856, 0.016915, 0.01705, 0.017268, 0.017508, 0.017647, 0.017717", \
+                            "0.016855, 0.016914, 0.017051, 0.017267, 0.017423, 0.017563, 0.017631", \
+                            "0.016858, 0.016917, 0.017058, 0.017274, 0.017551, 0.017692, 0.017761", \
+                            "0.016878, 0.016938, 0.017078, 0.017303, 0.017517, 0.017658, 0.017725", \
+                            "0.016914, 0.016974, 0.017112, 0.017342, 0.017601, 0.017742, 0.01781", \
+                            "0.016969, 0.017029, 0.017169, 0.017394, 0.017636, 0.017777, 0.017845");
                 }
                 fall_power ("energy_x1_7x7") {
-                    values ("0.014301, 0.014361, 0.014542, 0.014775, 0.015095, 0.015216, 0.015276", \
-                            "0.014305, 0.014375, 0.01454, 0.014771, 0.015028, 0.015155, 0.015213", \
-                            "0.014313, 0.014383, 0.014553, 0.014793, 0.014919, 0.015046, 0.015106", \
-                            "0.014294, 0.014364, 0.014532, 0.014768, 0.015052, 0.015183, 0.015245", \
-                            "0.014254, 0.014324, 0.014493, 0.014739, 0.014946, 0.015073, 0.015133", \
-                            "0.014196, 0.014265, 0.014437, 0.014676, 0.014899, 0.015024, 0.015085", \
-                            "0.014124, 0.014193, 0.014365, 0.014606, 0.014841, 0.014969, 0.015031");
+                    values ("0.01411, 0.014167, 0.014336, 0.014555, 0.01486, 0.014978, 0.015037", \
+                            "0.014115, 0.014181, 0.014333, 0.01455, 0.014799, 0.014922, 0.01498", \
+                            "0.014123, 0.014189, 0.014346, 0.014572, 0.01469, 0.014812, 0.014872", \
+                            "0.014104, 0.01417, 0.014327, 0.014548, 0.014824, 0.014951, 0.015011", \
+                            "0.014063, 0.014129, 0.014287, 0.014518, 0.014719, 0.014842, 0.014901", \
+                            "0.014005, 0.014071, 0.01423, 0.014455, 0.014672, 0.014793, 0.014853", \
+                            "0.013933, 0.013998, 0.014157, 0.014384, 0.014613, 0.014736, 0.014797");
                 }
             }
             internal_power () {
                 related_pin : "SET_B";
                 fall_power ("energy_x1_5x5") {
-                    values ("0.0094349, 0.0095774, 0.0097588, 0.010174, 0.010224", \
-                            "0.0094664, 0.0096087, 0.0098019, 0.01019, 0.010227", \
-                            "0.0094695, 0.0096102, 0.0098017, 0.010201, 0.010245", \
-                            "0.0093993, 0.0095003, 0.0096643, 0.01007, 0.010137", \
-                            "0.0093601, 0.0093946, 0.0095136, 0.009899, 0.009997");
+                    values ("0.0092247, 0.0093631, 0.009534, 0.0099259, 0.0099779", \
+                            "0.009256, 0.0093946, 0.0095775, 0.0099419, 0.0099813", \
+                            "0.0092591, 0.0093962, 0.0095774, 0.0099521, 0.0099987", \
+                            "0.0091894, 0.0092869, 0.0094409, 0.0098229, 0.0098902", \
+                            "0.0091514, 0.0091826, 0.0092924, 0.009653, 0.00975");
                 }
             }
             internal_power () {
                 related_pin : "RESET_B";
                 rise_power ("energy_x1_5x5") {
-                    values ("0.01488, 0.015074, 0.015287, 0.015716, 0.015806", \
-                            "0.014915, 0.015108, 0.015335, 0.015727, 0.015808", \
-                            "0.014889, 0.015075, 0.015302, 0.015716, 0.015803", \
-                            "0.014654, 0.014781, 0.014983, 0.015409, 0.01552", \
-                            "0.014533, 0.014596, 0.014758, 0.015192, 0.015327");
+                    values ("0.014821, 0.015008, 0.015205, 0.01561, 0.015697", \
+                            "0.014855, 0.015042, 0.015253, 0.015624, 0.015702", \
+                            "0.01483, 0.015009, 0.01522, 0.015609, 0.015693", \
+                            "0.014595, 0.014716, 0.014901, 0.015303, 0.01541", \
+                            "0.014475, 0.014532, 0.014677, 0.015088, 0.015218");
                 }
             }
         }

@@ -90,14 +90,14 @@ library ("folsa_tt_025C_1v80") {
     }
     cell ("folsa_inv_1") {
         area : 3.2844;
-        cell_leakage_power : 0.0013784;
+        cell_leakage_power : 0.0013767;
         leakage_power () {
             when : "!A";
-            value : 0.0001216;
+            value : 0.00012164;
         }
         leakage_power () {
             when : "A";
-            value : 0.0026352;
+            value : 0.0026318;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -121,9 +121,9 @@ library ("folsa_tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0020383;
-            rise_capacitance : 0.0020413;
-            fall_capacitance : 0.0020353;
+            capacitance : 0.0020293;
+            rise_capacitance : 0.0020323;
+            fall_capacitance : 0.0020263;
             max_transition : 1.2;
         }
         pin ("Y") {
@@ -137,61 +137,61 @@ library ("folsa_tt_025C_1v80") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_x1_7x7") {
-                    values ("0.026631, 0.03667, 0.060648, 0.11677, 0.25594, 0.58008, 1.4133", \
-                            "0.034917, 0.04475, 0.068817, 0.12533, 0.26487, 0.58922, 1.4226", \
-                            "0.052485, 0.062894, 0.086603, 0.14306, 0.2829, 0.60755, 1.4411", \
-                            "0.078439, 0.094577, 0.12361, 0.17969, 0.31944, 0.64433, 1.4781", \
-                            "0.1143, 0.13834, 0.18121, 0.24977, 0.38901, 0.71377, 1.5477", \
-                            "0.16913, 0.20394, 0.26759, 0.36861, 0.52956, 0.85363, 1.6874", \
-                            "0.25587, 0.30502, 0.39723, 0.54693, 0.78216, 1.1351, 1.9677");
+                    values ("0.026833, 0.037001, 0.061283, 0.11811, 0.25905, 0.58732, 1.4311", \
+                            "0.035106, 0.045064, 0.06944, 0.12666, 0.26798, 0.59646, 1.4404", \
+                            "0.052709, 0.063203, 0.087211, 0.14439, 0.28601, 0.61478, 1.4589", \
+                            "0.078779, 0.095002, 0.12424, 0.18098, 0.32254, 0.65156, 1.4959", \
+                            "0.11478, 0.139, 0.18208, 0.25108, 0.39208, 0.72096, 1.5655", \
+                            "0.16985, 0.20486, 0.26892, 0.37052, 0.53264, 0.86084, 1.7053", \
+                            "0.25686, 0.30637, 0.39912, 0.54974, 0.78629, 1.1423, 1.9855");
                 }
                 rise_transition ("delay_x1_7x7") {
-                    values ("0.022175, 0.03538, 0.068394, 0.14761, 0.34565, 0.80773, 1.9959", \
-                            "0.022236, 0.035414, 0.068411, 0.14762, 0.34565, 0.80773, 1.9959", \
-                            "0.028553, 0.03873, 0.068589, 0.14766, 0.34567, 0.80774, 1.9959", \
-                            "0.045736, 0.055738, 0.078899, 0.14895, 0.34575, 0.80778, 1.9959", \
-                            "0.069158, 0.083702, 0.11087, 0.1672, 0.34654, 0.80785, 1.996", \
-                            "0.10204, 0.12485, 0.16452, 0.22867, 0.37528, 0.80777, 1.996", \
-                            "0.15163, 0.18576, 0.24663, 0.3403, 0.49166, 0.85083, 1.996");
+                    values ("0.022382, 0.035765, 0.069197, 0.14943, 0.34999, 0.81796, 2.0213", \
+                            "0.022439, 0.035789, 0.069199, 0.14943, 0.34999, 0.81796, 2.0213", \
+                            "0.028655, 0.039007, 0.069415, 0.14947, 0.35001, 0.81796, 2.0213", \
+                            "0.045866, 0.055999, 0.079512, 0.15062, 0.35004, 0.818, 2.0213", \
+                            "0.069391, 0.083924, 0.11142, 0.16854, 0.35079, 0.81802, 2.0213", \
+                            "0.10242, 0.12531, 0.16524, 0.23, 0.37881, 0.81807, 2.0213", \
+                            "0.15196, 0.18628, 0.24756, 0.34195, 0.49449, 0.85981, 2.0213");
                 }
                 cell_fall ("delay_x1_7x7") {
-                    values ("0.014733, 0.019135, 0.029725, 0.054733, 0.11699, 0.26211, 0.63524", \
-                            "0.021458, 0.026382, 0.037087, 0.062212, 0.12454, 0.2697, 0.64284", \
-                            "0.029118, 0.037106, 0.051583, 0.077335, 0.1397, 0.28489, 0.65805", \
-                            "0.036419, 0.048556, 0.070702, 0.10646, 0.17024, 0.31537, 0.68851", \
-                            "0.041119, 0.058854, 0.090923, 0.1432, 0.2269, 0.37289, 0.7458", \
-                            "0.036964, 0.062985, 0.11061, 0.18685, 0.30864, 0.48884, 0.86092", \
-                            "0.010791, 0.048491, 0.11758, 0.22959, 0.40773, 0.66884, 1.0928");
+                    values ("0.014692, 0.019091, 0.029678, 0.054684, 0.11693, 0.26206, 0.63519", \
+                            "0.021416, 0.026345, 0.037045, 0.062166, 0.12449, 0.26965, 0.64279", \
+                            "0.029058, 0.037055, 0.051543, 0.077294, 0.13965, 0.28484, 0.658", \
+                            "0.03633, 0.048485, 0.07065, 0.10641, 0.1702, 0.31532, 0.68846", \
+                            "0.040991, 0.058738, 0.090847, 0.14314, 0.22686, 0.37285, 0.74575", \
+                            "0.036752, 0.062814, 0.1105, 0.18677, 0.30859, 0.4888, 0.86088", \
+                            "0.010429, 0.048189, 0.11739, 0.22946, 0.40765, 0.66879, 1.0927");
                 }
                 fall_transition ("delay_x1_7x7") {
-                    values ("0.0091419, 0.014612, 0.028303, 0.061189, 0.14341, 0.33527, 0.82864", \
-                            "0.011756, 0.016016, 0.028459, 0.061213, 0.14342, 0.33528, 0.82864", \
-                            "0.019711, 0.024913, 0.034656, 0.062647, 0.14347, 0.33529, 0.82865", \
-                            "0.032554, 0.039809, 0.053114, 0.077, 0.14638, 0.33534, 0.82866", \
-                            "0.051969, 0.062119, 0.081015, 0.11226, 0.17115, 0.33844, 0.82877", \
-                            "0.078879, 0.093936, 0.12231, 0.16726, 0.24212, 0.37983, 0.82949", \
-                            "0.12596, 0.14861, 0.18908, 0.25448, 0.3597, 0.52171, 0.89063");
+                    values ("0.0091199, 0.014585, 0.028277, 0.061164, 0.14339, 0.33525, 0.82861", \
+                            "0.011742, 0.016, 0.028436, 0.061189, 0.14339, 0.33525, 0.82861", \
+                            "0.019677, 0.024908, 0.034639, 0.062629, 0.14345, 0.33527, 0.82862", \
+                            "0.032538, 0.039808, 0.053098, 0.076999, 0.14636, 0.33532, 0.82864", \
+                            "0.051915, 0.062085, 0.080997, 0.11226, 0.17114, 0.33842, 0.82875", \
+                            "0.078797, 0.093919, 0.12231, 0.16725, 0.24212, 0.37982, 0.82947", \
+                            "0.12596, 0.14863, 0.1891, 0.25449, 0.3597, 0.52171, 0.89062");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_x1_7x7") {
-                    values ("0.0056598, 0.005797, 0.0059341, 0.0060327, 0.0060856, 0.0061182, 0.0061272", \
-                            "0.0054228, 0.005534, 0.0057103, 0.0058822, 0.0060084, 0.0060804, 0.006111", \
-                            "0.0053222, 0.0053863, 0.0055125, 0.0056911, 0.0058819, 0.006012, 0.0060768", \
-                            "0.0053586, 0.0053732, 0.0053827, 0.0055174, 0.0057159, 0.0058896, 0.0060138", \
-                            "0.005446, 0.0054643, 0.0054634, 0.0054524, 0.0055741, 0.0057564, 0.005931", \
-                            "0.0058197, 0.0057438, 0.0056673, 0.0055917, 0.0055728, 0.0056664, 0.0058374", \
-                            "0.0066986, 0.0065375, 0.0063203, 0.0060741, 0.00585, 0.0057366, 0.0057852");
+                    values ("0.0056297, 0.0057669, 0.005904, 0.0060025, 0.0060552, 0.0060876, 0.0060966", \
+                            "0.0053931, 0.0055043, 0.0056804, 0.0058522, 0.0059782, 0.0060498, 0.0060804", \
+                            "0.0052929, 0.0053571, 0.005483, 0.0056614, 0.0058518, 0.0059814, 0.0060462", \
+                            "0.0053293, 0.0053419, 0.0053539, 0.005488, 0.0056862, 0.005859, 0.005985", \
+                            "0.0054163, 0.0054347, 0.0054322, 0.0054234, 0.0055444, 0.0057258, 0.0059004", \
+                            "0.0057868, 0.0057119, 0.0056358, 0.0055602, 0.0055422, 0.0056358, 0.0058086", \
+                            "0.0066602, 0.0065001, 0.0062842, 0.0060395, 0.0058167, 0.005706, 0.0057546");
                 }
                 fall_power ("energy_x1_7x7") {
-                    values ("-0.00046674, -0.00037985, -0.00030603, -0.00026533, -0.00024606, -0.00023734, -0.00023418", \
-                            "-0.00072092, -0.00058602, -0.00043541, -0.00033084, -0.00027511, -0.00025071, -0.00023905", \
-                            "-0.00090947, -0.00077417, -0.0006107, -0.00043897, -0.0003286, -0.000275, -0.00024981", \
-                            "-0.0010059, -0.00090326, -0.00077766, -0.00058825, -0.00041322, -0.00031666, -0.00026796", \
-                            "-0.00087783, -0.00091641, -0.00084998, -0.00071062, -0.0005237, -0.00037902, -0.00029702", \
-                            "-0.00058915, -0.00063966, -0.00070814, -0.00071208, -0.00060102, -0.00045079, -0.00033597", \
-                            "0.00034648, 0.00015524, -0.00010205, -0.00033938, -0.00046566, -0.00044032, -0.00035183");
+                    values ("-0.00046017, -0.00037435, -0.00030175, -0.00026182, -0.00024294, -0.0002344, -0.00023131", \
+                            "-0.00071134, -0.00057754, -0.00042882, -0.00032603, -0.00027139, -0.00024749, -0.00023607", \
+                            "-0.00089815, -0.00076362, -0.00060147, -0.00043214, -0.00032379, -0.00027131, -0.00024661", \
+                            "-0.00099477, -0.00089196, -0.00076679, -0.00057912, -0.00040676, -0.00031205, -0.00026436", \
+                            "-0.00086564, -0.00090544, -0.00083863, -0.00069993, -0.0005152, -0.00037303, -0.00029274", \
+                            "-0.00057932, -0.0006294, -0.0006977, -0.00070132, -0.00059093, -0.00044298, -0.00033055", \
+                            "0.0003526, 0.0001619, -9.4401e-05, -0.00033066, -0.00045598, -0.00043118, -0.00034496");
                 }
             }
         }
