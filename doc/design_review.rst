@@ -1,7 +1,7 @@
 Design review
 =============
 
-The requirements and the first plan were read three times, each time for one kind of failure: ordinary operation, limits and errors, and budgets. Findings 1 to 12 come from those readings, findings 13 and 14 from a second review, finding 15 from a probe of the first cells, findings 16 to 18 from the rule tests, which prove each rule table entry against Magic's DRC, findings 19 and 20 from the first characterisation, findings 21 and 22 from the first characterisation of ``folsa_dfbbp_tg_1``, findings 23 to 25 from the first routed block, and findings 26 to 29 from a reading of the flip-flop's energy tables as a power tool adds them. Finding 29 is finding 13 of the review of the plan changes after three landings. Each row gives the case that would have failed, the change made to the design and the test or run that must show the case is gone. Where that test is not built yet, the row says so.
+The requirements and the first plan were read three times, each time for one kind of failure: ordinary operation, limits and errors, and budgets. Findings 1 to 12 come from those readings, findings 13 and 14 from a second review, finding 15 from a probe of the first cells, findings 16 to 18 from the rule tests, which prove each rule table entry against Magic's DRC, findings 19 and 20 from the first characterisation, findings 21 and 22 from the first characterisation of ``folsa_dfbbp_tg_1``, findings 23 to 25 from the first routed block, findings 26 to 29 from a reading of the flip-flop's energy tables as a power tool adds them, and findings 30 to 32 from the widened-rule tests and a probe of the cell sources with 300 single-line edits. Finding 29 is finding 13 of the review of the plan changes after three landings. Each row gives the case that would have failed, the change made to the design and the test or run that must show the case is gone. Where that test is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,18 @@ The requirements and the first plan were read three times, each time for one kin
      - major
      - Two activities, D held and D toggling on every rising edge. The power with D held and the difference between the two activities are each compared with the matching transients within 15 %.
      - ctest ``energy_check``, which asserts that each planted copy fails and moves its own figure (``no_clock_energy`` the held power, ``whole_output_energy`` the difference) by at least twice the tolerance at both corners.
+   * - 30
+     - ``folsa_inv_1`` and ``folsa_buf_2`` broke licon.9 with licon.poly_diff_space 10 nm wider. Each put its input poly contact (and ``folsa_buf_2`` also n1's) between a 0.52 um nfet and a 0.79 um pfet, which left 600 nm against licon.14 + licon.w + licon.9 = 595 nm. The contacts sit over full-width gates, and poly.7 needs 250 nm of full-width diffusion beside each gate, so no contact could move aside.
+     - major
+     - The pull-ups of both cells are 0.78 um wide, which leaves 15 nm. The pull-up's lower edge is drawn from both its W and the contact, so a table that leaves less room makes ``folsa gen`` refuse the gate by name ("gate MP1 falls short ...") instead of drawing a DRC error. Both cells keep their widths.
+     - ctest ``widened_licon.poly_diff_space``, which passes for every cell, ``widened_poly.space``, which must find every cell clean in Magic's DRC, and ``compiler_short_pfet``, whose pull-up gives way and falls 5 nm short.
+   * - 31
+     - ``folsa_dfbbp_tg_1`` placed its blocks from XM on by sums of rule names, off the half-site grid, and reached its pins over stubs of li1. With li.space 10 nm wider the SET_B block moved past its pin and ``folsa gen`` stopped ("pin SET_B is not on li1"). Redrawn at 32 sites it regenerated, but its blocks moved by 20 to 120 nm, and 20 nm wider it stopped at Q. ``folsa_buf_2`` placed li1 by halves and sums of li.space and moved by 5, 15 and 120 nm.
+     - major
+     - B, R, XS, S and OUT stand on grid columns of their own and XM four half sites after A, each with 20 to 190 nm to spare, and a shift grows from zero only when a table needs more room. RESET_B, SET_B, Q and Q_N sit on their blocks' columns. Pads in the breaks are placed from one neighbour, and no contact moves along both axes. The flip-flop is 33 sites, because the rounding of six places to the grid needs 0.43 um more than 32 sites hold. ``folsa_buf_2`` runs li1 by grid columns and names li.space once in each coordinate.
+     - ctests ``widened_li.space`` and ``widened_met1.space``, which pass for every cell, and ``make block``, whose 16 flip-flops route with no violation left.
+   * - 32
+     - A second ``sites`` statement was taken silently and the later one won (``sites 3`` then ``sites 7`` built ``folsa_inv_1`` 7 sites wide). The same held for ``schematic`` and ``cell``.
+     - minor
+     - ``folsa gen`` refuses a second ``cell``, ``schematic`` or ``sites`` statement, naming the line.
+     - ctests ``compiler_second_sites``, ``compiler_second_schematic`` and ``compiler_second_cell``.

@@ -43,13 +43,13 @@ Every cell has the supply and body ports VPWR, VGND, VPB and VNB. A drawn cell i
 | folsa_conb_1 | | HI, LO | HI = 1, LO = 0 | 4 | drawn |
 | folsa_tap_1 | | | ties VPB to VPWR and VNB to VGND | 1 | drawn |
 | folsa_fill_1 | | | filler | 1 | drawn |
-| folsa_dfbbp_tg_1 | D, CLK, SET_B, RESET_B | Q, Q_N | rising-edge D flip-flop with active-low asynchronous set and reset, transmission-gate latches | 32 | drawn |
+| folsa_dfbbp_tg_1 | D, CLK, SET_B, RESET_B | Q, Q_N | rising-edge D flip-flop with active-low asynchronous set and reset, transmission-gate latches | 33 | drawn |
 | folsa_dfbbp_c2_1 | D, CLK, SET_B, RESET_B | Q, Q_N | as folsa_dfbbp_tg_1, clocked-inverter (C2MOS) feedback |  | pending |
 | folsa_dfbbp_ob_1 | D, CLK, SET_B, RESET_B | Q, Q_N | as folsa_dfbbp_tg_1, small internal devices behind a larger output inverter |  | pending |
 
 The cells are tapless. `folsa_tap_1` is placed in the rows to tie the wells, and its LEF class is CORE WELLTAP. `folsa_fill_1` has no device, and its class is CORE SPACER.
 
-`folsa_dfbbp_tg_1` inverts D and passes it into the master through a transmission gate while CLK is low. The master and the slave each hold their state in a loop of two NAND2 gates, closed by a second transmission gate, so no device fights another at a clock edge. SET_B and RESET_B each enter one NAND2 of each latch, so they act at either clock level. Q and Q_N are driven by inverters of `folsa_inv_1`'s size, and the 30 other devices are 0.42 um wide. The cell is 32 sites (14.72 um) wide, against 26 sites of 0.46 um for the kit's `sky130_fd_sc_hd__dfbbp_1` on its 2.72 um row. The slave's transmission gate sits between the two NAND2 pairs, so the clocks stop short of SET_B and the outputs, and every signal pin keeps a track of its own free of other nets' met1. There a router can drop a via from li1 on a met2 track (x = 0.23 + 0.46 k um) and stack a via to met2 on it.
+`folsa_dfbbp_tg_1` inverts D and passes it into the master through a transmission gate while CLK is low. The master and the slave each hold their state in a loop of two NAND2 gates, closed by a second transmission gate, so no device fights another at a clock edge. SET_B and RESET_B each enter one NAND2 of each latch, so they act at either clock level. Q and Q_N are driven by inverters of 0.52 um and 0.79 um, and the 30 other devices are 0.42 um wide. The cell is 33 sites (15.18 um) wide, against 26 sites of 0.46 um for the kit's `sky130_fd_sc_hd__dfbbp_1` on its 2.72 um row. Its blocks stand on grid columns of their own, and every break between them holds 20 to 190 nm more than its pads need, so that a spacing rule 10 nm wider moves no block. Packed as tightly as the rules allow, the blocks fit 32 sites, but they then sit at sums of rule names and a wider rule moves each of them by another amount. The pins RESET_B, SET_B, Q and Q_N sit on their blocks' own columns. The slave's transmission gate sits between the two NAND2 pairs, so the clocks stop short of SET_B and the outputs, and every signal pin keeps a track of its own free of other nets' met1. There a router can drop a via from li1 on a met2 track (x = 0.23 + 0.46 k um) and stack a via to met2 on it.
 
 | SET_B | RESET_B | Q | Q_N |
 |---|---|---|---|
@@ -60,7 +60,7 @@ The cells are tapless. `folsa_tap_1` is placed in the rows to tie the wells, and
 
 With both low, Q and Q_N are both low. Releasing one of them first leaves the state of the other (SET_B released first gives Q = 0), and releasing both together leaves the state undefined. The Liberty states this as `clear_preset_var1 : "L"` and `clear_preset_var2 : "L"`, the Verilog model does the same, and the later flip-flops of the library must match it.
 
-`folsa_buf_2` drives like two `folsa_inv_1` in parallel. Its first stage has `folsa_inv_1`'s widths too, because it shares their diffusion, so A loads its driver as an inverter input does. `folsa_conb_1` takes HI and LO from transistors, not resistors. A diode-tied nfet holds the gate of the pull-up that drives HI at VGND, and a diode-tied pfet holds the gate of the pull-down that drives LO at VPWR, so no gate is wired to a rail and the circuit has one DC solution.
+`folsa_inv_1` and `folsa_buf_2` are 0.52 um wide in the pull-down and 0.78 um in the pull-up. Their input contact sits between the two diffusions, and 0.78 um leaves 15 nm over licon.14, the cut and licon.9 (610 nm against 595 nm), so that either spacing can grow by 10 nm. The pull-up's lower edge is drawn from both its W and the contact, so a table that leaves less room makes `folsa gen` name the pull-up that falls short. `folsa_buf_2` drives like two `folsa_inv_1` in parallel. Its first stage has `folsa_inv_1`'s widths too, because it shares their diffusion, so A loads its driver as an inverter input does. `folsa_conb_1` takes HI and LO from transistors, not resistors. A diode-tied nfet holds the gate of the pull-up that drives HI at VGND, and a diode-tied pfet holds the gate of the pull-down that drives LO at VPWR, so no gate is wired to a rail and the circuit has one DC solution.
 
 ## Benches
 
@@ -130,7 +130,7 @@ make test
 | `build/platform/` | the merged LEF and the kit's and the flow's files that the block's flow reads |
 | `build/block/6_final.{odb,gds,def}` | the routed block, and `timing.log`, its slack at both corners |
 
-`make test` builds the same, runs `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and characterises the cells (`make char`). It then places and routes the block (`make block`, see Routed block) and runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size, antenna areas and cell facts, the NPC derivation, the tap's body ties and the bound of its tie resistance, the count of library cells in the routed block and its flip-flop delay against the Liberty, `folsa_inv_1` generated from `tech/row8t.template`, and every cell regenerated with `licon.gate_space` widened by 10 nm, which must move each changed edge by exactly 10 nm along x and stay clean in Magic's DRC. The characterisation tests are in ctest too: the stops of `folsa char` on damaged ngspice output and, for the flip-flop, on a wrong leakage seed, its refusals of garbled `.char` forms, the flip-flop's search and side-state choice (`sequential_units`), the Liberty reader, merge and models, each specify delay against its Liberty entry, `folsa_inv_1`'s delay against a hand calculation, the flip-flop's power in OpenSTA against ngspice transients, and the committed `lib/` and `verilog/` against the fresh build byte for byte. It then runs the rule tests, signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`.
+`make test` builds the same, runs `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and characterises the cells (`make char`). It then places and routes the block (`make block`, see Routed block) and runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size, antenna areas and cell facts, the NPC derivation, the tap's body ties and the bound of its tie resistance, the count of library cells in the routed block and its flip-flop delay against the Liberty, `folsa_inv_1` generated from `tech/row8t.template`, and every cell regenerated with one spacing rule at a time widened by 10 nm (`widened_RULE` for licon.gate_space, licon.poly_diff_space, li.space, met1.space and poly.space), which must move each changed edge by exactly 10 nm along x or along y and stay clean in Magic's DRC. met1.space and poly.space are, after li.space, the spacing rules that the flip-flop names most. `widened_poly.space` is a listed miss (`release1:rules:widened_poly.space`): every transistor keeps half a poly spacing to the row's edge, so the transistor cells move by 5 nm. It passes only while they move by 5 nm and nothing else, and stay clean. The characterisation tests are in ctest too: the stops of `folsa char` on damaged ngspice output and, for the flip-flop, on a wrong leakage seed, its refusals of garbled `.char` forms, the flip-flop's search and side-state choice (`sequential_units`), the Liberty reader, merge and models, each specify delay against its Liberty entry, `folsa_inv_1`'s delay against a hand calculation, the flip-flop's power in OpenSTA against ngspice transients, and the committed `lib/` and `verilog/` against the fresh build byte for byte. It then runs the rule tests, signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`.
 
 ## Characterisation
 
@@ -211,10 +211,10 @@ ctest `energy_check` (`tests/power/energy_check.py`) runs OpenSTA's `report_powe
 
 | corner | D held, OpenSTA | D held, ngspice | toggling D adds, OpenSTA | toggling D adds, ngspice |
 |---|---|---|---|---|
-| tt_025C_1v80 | 4.1024 uW | 3.7906 uW (+8.2 %) | 7.4412 uW | 7.7038 uW (-3.4 %) |
-| ss_100C_1v60 | 3.2617 uW | 3.0190 uW (+8.0 %) | 5.9361 uW | 6.1559 uW (-3.6 %) |
+| tt_025C_1v80 | 4.1550 uW | 3.8263 uW (+8.6 %) | 7.4397 uW | 7.7094 uW (-3.5 %) |
+| ss_100C_1v60 | 3.3042 uW | 3.0472 uW (+8.4 %) | 5.9343 uW | 6.1602 uW (-3.7 %) |
 
-The figures are from `energy_check` on the Liberty committed in 128e922. The planted whole output energy moves the toggling figure by +87 % at both corners, and the missing clock energy moves the held figure by -108 %. Before the split, OpenSTA read 31 pW with D held at tt_025C_1v80, the leakage alone.
+The figures are from `energy_check` on the Liberty of the 33-site flip-flop committed in 90c300b. The planted whole output energy moves the toggling figure by +87 % at both corners, and the missing clock energy moves the held figure by -108 %. The 32-site layout of 128e922 gave 4.1024 and 3.7906 uW with D held at tt_025C_1v80. Before the split, OpenSTA read 31 pW with D held at tt_025C_1v80, the leakage alone.
 
 ## Routed block
 

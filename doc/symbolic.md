@@ -53,6 +53,8 @@ One statement a line; `#` starts a comment.
 | `rect poly\|li1\|met1 (x, y) (x, y)` | a rectangle |
 | `pin PORT (x, y)` | the port's label on li1; the point must be a track crossing, with a square of li1 width under it |
 
+`cell`, `schematic` and `sites` may each be given once.
+
 A gate whose half-length is off the grid, such as L = 0.175 um, puts the odd 5 nm step on its right. A contact cut of an odd number of grid steps does the same on its right and top.
 
 A local name can't reuse a rule, template, anchor or function name, nor an earlier local name:
@@ -62,6 +64,17 @@ let base = poly.space/2 + poly.endcap
 let source = L(MN1)/2 + licon.gate_space + licon.w/2
 contact diff (3 - source, bot + base + W(MN1)/2)
 ```
+
+## Drawing for another rule table
+
+A cell regenerates under a changed table only if its source says where every object may give way. These habits keep a cell clean when one rule grows, and `widened_RULE` in ctest checks them (see Building and testing in the README):
+
+- Place an object from one grid point and name each rule once. A pad in a break is placed from one of the two blocks beside it, never by spacings chained across the break.
+- Stand each block of a wide cell on grid columns of its own, with more room in every break than its pads need. A shift such as `max(9*grid.x, xm_at + xb) - 9*grid.x` is zero with the table and grows only when a wider table needs it.
+- Keep an object near the cell's side a grid step and a width from the side (`1 - li.w/2`), not half a spacing from it, so that the neighbour's half spacing is not the only margin.
+- Where a diffusion must give way to a contact, draw its edge from both, for example `top - min(edge + W(MP1), height - row - licon.w/2 - licon.poly_pdiff_space)`. With the table the schematic's W is met. A table that leaves less room makes the compiler name the device that falls short, not a DRC error.
+
+Half a spacing to the row's edges (`poly.space/2` above and below every gate, `diff.space/2` and `npc.space/2` at the sides) moves by half the widening, which the widened-rule test counts as a wrong move.
 
 ## What the compiler adds
 
@@ -80,6 +93,8 @@ Each error names the file, the line and the reason, and `folsa gen` exits 1.
 | a line that can't be read | `a coordinate starts with a grid index or an anchor` |
 | a local name that is taken | `the name 'poly.space' is taken` |
 | a diffusion that is not W across its gate | `the n diffusion under gate MN1 is not exactly W(MN1) = 520 nm across it` |
+| a diffusion that gives way and leaves a gate short of its W | `gate MP1 falls short: the p diffusion under it is 795 nm across, not W(MP1) = 800 nm` |
+| a second `cell`, `schematic` or `sites` statement | `a second 'sites' statement` |
 | a size with no device model | `the narrow nfet model has no bin for this length (L must be 0.175 um or less)` |
 | a diffusion too near its implant edge or the cell side | `ndiff must stay sdm.enc_diff inside its implant band and the cell's sides` |
 | a pin off the tracks or off li1 | `pin A is not on a track crossing` |
