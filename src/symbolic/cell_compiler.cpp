@@ -368,11 +368,11 @@ void Compiler::check_and_mark_devices() {
         std::string kind = device->is_pfet() ? "p" : "n";
         std::string wanted_width = "W(" + gate.device + ") = " + std::to_string(device->width_nm) + " nm";
         long long covered = diffusion.intersected(Region({gate.channel})).area() / gate.channel.width();
-        if (!diffusion.contains(gate.channel) && covered < device->width_nm)
+        if (!diffusion.contains(gate.channel))
             throw SourceError(path_, gate.line,
                               "gate " + gate.device + " falls short: the " + kind + " diffusion under it is " +
                                   std::to_string(covered) + " nm across, not " + wanted_width);
-        if (!diffusion.contains(gate.channel) || under.area() != gate.channel.width() * gate.channel.height())
+        if (under.area() != gate.channel.width() * gate.channel.height())
             throw SourceError(path_, gate.line,
                               "the " + kind + " diffusion under gate " + gate.device + " is not exactly " +
                                   wanted_width + " across it");
