@@ -95,7 +95,7 @@ The requirements and the first plan were read three times, each time for one kin
    * - 17
      - Two entries were transcribed from the wrong statement. ``licon.gate_space`` held 55 nm from the periphery statement, while every transistor of a cell is a standard-cell device (scnfet, scpfethvt), which the 50 nm statement binds, so Magic passed the tighter structure. ``hvtp.enc_pfet`` carried hvtp.4, which is the spacing of a pfet gate to HVTP. The enclosure is hvtp.3 in the kit's ``sky130A.lydrc``.
      - minor
-     - ``licon.gate_space`` is 50 nm from the standard-cell statement, and ``folsa_inv_1`` was regenerated, its Y antenna diffusion area now 0.3406 um^2. ``hvtp.enc_pfet`` carries hvtp.3.
+     - ``licon.gate_space`` is 50 nm from the standard-cell statement, and ``folsa_inv_1`` was regenerated, its Y antenna diffusion area then 0.3406 um^2 (0.338 um^2 with the 0.78 um pull-up of finding 30). ``hvtp.enc_pfet`` carries hvtp.3.
      - The rule test of ``licon.gate_space`` (clean at 50 nm, flagged at 45 nm) and ctest ``antenna_areas``.
    * - 18
      - Ten entries can't be proved by Magic's DRC. NPC, the implants and HVTP are derived in Magic's cifoutput and never checked by its drc section (npc.enc_licon, npc.space, sdm.enc_diff, sdm.space, hvtp.enc_pfet). A finer grid never reaches the .mag view (mfg.grid). Under areaid.sc Magic's least transistor width is 360 nm, while 420 nm is the bound of the nfet_01v8 and pfet_01v8_hvt models (diff.fet_width). No cell source can draw a well or bring an n tap near the well edge (nwell.width, nwell.space, nwell.enc_ntap).
