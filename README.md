@@ -130,7 +130,7 @@ make test
 | `build/platform/` | the merged LEF and the kit's and the flow's files that the block's flow reads |
 | `build/block/6_final.{odb,gds,def}` | the routed block, and `timing.log`, its slack at both corners |
 
-`make test` builds the same, runs `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and characterises the cells (`make char`). It then places and routes the block (`make block`, see Routed block) and runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size, antenna areas and cell facts, the NPC derivation, the tap's body ties and the bound of its tie resistance, the count of library cells in the routed block and its flip-flop delay against the Liberty, `folsa_inv_1` generated from `tech/row8t.template`, and every cell regenerated with one spacing rule at a time widened by 10 nm (`widened_RULE` for licon.gate_space, licon.poly_diff_space, li.space, met1.space and poly.space), which must move each changed edge by exactly 10 nm along x or along y and stay clean in Magic's DRC. met1.space and poly.space are, after li.space, the spacing rules that the flip-flop names most. `widened_poly.space` is a listed miss (`release1:rules:widened_poly.space`): every transistor keeps half a poly spacing to the row's edge, so the transistor cells move by 5 nm. It passes only while they move by 5 nm and nothing else, and stay clean. The characterisation tests are in ctest too: the stops of `folsa char` on damaged ngspice output and, for the flip-flop, on a wrong leakage seed, its refusals of garbled `.char` forms, the flip-flop's search and side-state choice (`sequential_units`), the Liberty reader, merge and models, each specify delay against its Liberty entry, `folsa_inv_1`'s delay against a hand calculation, the flip-flop's power in OpenSTA against ngspice transients, and the committed `lib/` and `verilog/` against the fresh build byte for byte. It then runs the rule tests, signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`.
+`make test` builds the same, runs `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and characterises the cells (`make char`). It then places and routes the block (`make block`, see Routed block) and runs ctest: the compiler's error tests, byte-identical regeneration, the XOR of each GDS against Magic's stream-out of its .mag, the gdstk read-back, the LEF size, antenna areas and cell facts, the NPC derivation, the tap's body ties and the bound of its tie resistance, the count of library cells in the routed block and its flip-flop delay against the Liberty, `folsa_inv_1` generated from `tech/row8t.template`, and every cell regenerated with one spacing rule at a time widened by 10 nm (`widened_RULE` for licon.gate_space, licon.poly_diff_space, li.space, met1.space and poly.space), which must move each changed edge by exactly 10 nm along x or along y and stay clean in Magic's DRC. After li.space, the flip-flop's places depend most on poly.space (every gate's ends and the gaps between pads) and met1.space (its met1 steps and jogs). diff.space reaches as many of its lines, but only as the half spacing that sets block A from the cell's side. `widened_poly.space` is a listed miss (`release1:rules:widened_poly.space`): every transistor keeps half a poly spacing to the row's edge, so the transistor cells move by 5 nm. It passes only while they move by 5 nm and nothing else, and stay clean. The characterisation tests are in ctest too: the stops of `folsa char` on damaged ngspice output and, for the flip-flop, on a wrong leakage seed, its refusals of garbled `.char` forms, the flip-flop's search and side-state choice (`sequential_units`), the Liberty reader, merge and models, each specify delay against its Liberty entry, `folsa_inv_1`'s delay against a hand calculation, the flip-flop's power in OpenSTA against ngspice transients, and the committed `lib/` and `verilog/` against the fresh build byte for byte. It then runs the rule tests, signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`.
 
 ## Characterisation
 
