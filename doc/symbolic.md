@@ -70,6 +70,7 @@ contact diff (3 - source, bot + base + W(MN1)/2)
 A cell regenerates under a changed table only if its source says where every object may give way. These habits keep a cell clean when one rule grows, and `widened_RULE` in ctest checks them (see Building and testing in the README):
 
 - Place an object from one grid point and name each rule once. A pad in a break is placed from one of the two blocks beside it, never by spacings chained across the break.
+- Let one rule move an object along one axis only. A contact placed below a track by li.space must not also stand in a block that li.space moves sideways, because the test counts such a corner as a wrong move.
 - Stand each block of a wide cell on grid columns of its own, with more room in every break than its pads need. A shift such as `max(9*grid.x, xm_at + xb) - 9*grid.x` is zero with the table and grows only when a wider table needs it.
 - Keep an object near the cell's side a grid step and a width from the side (`1 - li.w/2`), not half a spacing from it, so that the neighbour's half spacing is not the only margin.
 - Where a diffusion must give way to a contact, draw its edge from both, for example `top - min(edge + W(MP1), height - row - licon.w/2 - licon.poly_pdiff_space)`. With the table the schematic's W is met. A table that leaves less room makes the compiler name the device that falls short, not a DRC error.
