@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
-# Cell size, site and transistor count
+# Cell size, site, class and transistor count
 
 import argparse
 import decimal
 import os
+import re
 import sys
 
 GRID_NM = 5
 BLOCKS = {"MACRO": 2, "PIN": 2, "PORT": 1, "OBS": 1, "SITE": 2, "UNITS": 1, "PROPERTYDEFINITIONS": 1}
 NAMED_BY_KEYWORD = {"UNITS", "PROPERTYDEFINITIONS"}
-CORE_SUBCLASSES = {"FEEDTHRU", "TIEHIGH", "TIELOW", "SPACER", "ANTENNACELL", "WELLTAP"}
+CLASSES = {"logic": ["CORE"], "tap": ["CORE", "WELLTAP"], "fill": ["CORE", "SPACER"]}
+TRANSISTOR_MODEL = re.compile(r"sky130_fd_pr__(special_)?[np]fet_\w+")
 
 
 class CheckError(Exception):
@@ -42,11 +44,13 @@ def read_template(path):
 
 def read_facts(path):
     facts = {}
-    for cell, (sites, transistors) in read_table(path, 3).items():
+    for cell, (sites, transistors, kind) in read_table(path, 4).items():
         try:
-            facts[cell] = (int(sites), int(transistors))
+            facts[cell] = (int(sites), int(transistors), kind)
         except ValueError:
             raise CheckError(f"{path}: {cell}: sites and transistors must be integers")
+        if kind not in CLASSES:
+            raise CheckError(f"{path}: {cell}: kind '{kind}' is not one of {', '.join(CLASSES)}")
     return facts
 
 
@@ -107,16 +111,18 @@ def microns_to_nm(text, what):
 
 
 def count_transistors(path, cell):
-    # Join continuation lines
+    """Transistors of the cell's own subcircuit in an extracted netlist."""
+
+    # join continuation lines
     lines = []
-    with open(path) as cdl_file:
-        for line in cdl_file:
+    with open(path) as netlist:
+        for line in netlist:
             if line.startswith("+") and lines:
                 lines[-1] += " " + line[1:]
             else:
                 lines.append(line)
 
-    # Count the M-lines of the cell's own subcircuit
+    # count M-lines and instances of the kit's transistors
     current = None
     count = None
     for line in lines:
@@ -134,10 +140,17 @@ def count_transistors(path, cell):
                 count = 0
         elif head == ".ends":
             current = None
-        elif current == cell and head.startswith("m"):
+        elif current != cell or head[0] in "cr":
+            continue
+        elif head.startswith("m"):
             count += 1
-        elif current == cell and head.startswith("x"):
-            raise CheckError(f"{path}: {words[0]} is a subcircuit instance, which this count does not open")
+        elif head.startswith("x"):
+            model = [word for word in words[1:] if "=" not in word][-1:]
+            if not model or not TRANSISTOR_MODEL.fullmatch(model[0]):
+                raise CheckError(f"{path}: {words[0]} is a subcircuit instance, which this count does not open")
+            count += 1
+        else:
+            raise CheckError(f"{path}: {words[0]} is no transistor, capacitor or resistor")
     if current is not None:
         raise CheckError(f"{path}: .subckt {current} has no .ends")
     if count is None:
@@ -149,14 +162,14 @@ def check_cell(cell, facts, template, arguments):
     height, site_width, site_name = template
     if cell not in facts:
         raise CheckError(f"{cell} is not in {arguments.facts}")
-    sites, transistors = facts[cell]
+    sites, transistors, kind = facts[cell]
     lef_path = os.path.join(arguments.lef_dir, f"{cell}.lef")
-    cdl_path = os.path.join(arguments.cells_dir, f"{cell}.cdl")
-    for path in (lef_path, cdl_path):
+    netlist_path = os.path.join(arguments.netlist_dir, f"{cell}.spice")
+    for path in (lef_path, netlist_path):
         if not os.path.isfile(path):
             raise CheckError(f"missing {path}")
     statements = read_macro(lef_path, cell)
-    counted = count_transistors(cdl_path, cell)
+    counted = count_transistors(netlist_path, cell)
 
     # Compare the macro with the template
     problems = []
@@ -174,24 +187,25 @@ def check_cell(cell, facts, template, arguments):
         problems.append(f"width {size[0]} um, {sites} sites make {sites * site_width / 1000:g} um")
     if statements["SITE"] != [site_name]:
         problems.append(f"SITE {' '.join(statements['SITE'])}, template {site_name}")
-    cell_class = statements["CLASS"]
-    if cell_class[:1] != ["CORE"] or len(cell_class) > 2 or not set(cell_class[1:]) <= CORE_SUBCLASSES:
-        problems.append(f"CLASS {' '.join(cell_class)}, expected CORE")
+    if statements["CLASS"] != CLASSES[kind]:
+        problems.append(f"CLASS {' '.join(statements['CLASS'])}, a {kind} cell is {' '.join(CLASSES[kind])}")
     if counted != transistors:
-        problems.append(f"{counted} transistors in {cdl_path}, table says {transistors}")
+        problems.append(f"{counted} transistors in {netlist_path}, table says {transistors}")
 
     area = decimal.Decimal(sites * site_width * height).scaleb(-6).normalize()
-    summary = f"{sites} sites, {size[0]} x {size[2]} um, area {area:f} um^2, {counted} transistors"
+    summary = (f"{kind}, {' '.join(CLASSES[kind])}, {sites} sites, {size[0]} x {size[2]} um, area {area:f} um^2, "
+               f"{counted} transistors in the layout")
     return problems, summary
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Check each cell's LEF size and site and its transistor count")
+    parser = argparse.ArgumentParser(description="Check each cell's LEF size, site and class and its layout's "
+                                     "transistor count")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--facts", default="tests/layout/cell_facts.txt")
     parser.add_argument("--template", default="tech/row7t.template")
     parser.add_argument("--lef-dir", default="build/lef")
-    parser.add_argument("--cells-dir", default="cells")
+    parser.add_argument("--netlist-dir", default="build/extracted", help="netlists extracted from the layout")
     arguments = parser.parse_args()
 
     try:
