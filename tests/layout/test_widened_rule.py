@@ -38,15 +38,15 @@ def reads(folder, lines):
         return False
 
 
-def script_with_missing_rule(folder):
+def script(folder, rule, sources, by=10):
     root = os.path.join(HERE, "..", "..")
     result = subprocess.run(
-        [sys.executable, os.path.join(HERE, "widened_rule.py"), "--folsa", "/bin/false",
+        [sys.executable, os.path.join(HERE, "widened_rule.py"), "--folsa", FOLSA,
          "--rules", os.path.join(root, "tech", "sky130A.rules"), "--template", os.path.join(root, "tech", "row7t.template"),
-         "--rule", "licon.gate_gap", "--by", "10", "--work", folder, "cells/folsa_inv_1.sym"],
+         "--rule", rule, "--by", str(by), "--work", folder, "--no-drc",
+         *[os.path.join(root, source) for source in sources]],
         capture_output=True, text=True)
-    print(result.stdout.strip())
-    return result.returncode == 0
+    return result.returncode == 0, result.stdout + result.stderr
 
 
 CASES = [
@@ -70,7 +70,16 @@ CASES = [
     ("nothing moved in a cell that does not name the rule", True, (moved, BASE, False)),
     ("a garbled dump line is refused", False, (reads, ["rect 66 44 390 410 560"])),
     ("a dump with no shapes is refused", False, (reads, [])),
-    ("a rule missing from the table fails", False, (script_with_missing_rule,)),
+    ("a rule missing from the table fails", False,
+     (script, "licon.gate_gap", ["tests/cases/layout/tap_ptap_only.sym"]), "licon.gate_gap is not in"),
+    ("a cell that stops folsa gen leaves the other to be judged", False,
+     (script, "licon.poly_pdiff_space", ["tests/cases/layout/tight_pfet.sym", "tests/cases/layout/tap_ptap_only.sym"]),
+     "judged 1 of 2 cells: tap_ptap_only; not judged: tight_pfet"),
+    ("the cell that stops folsa gen fails", False,
+     (script, "licon.poly_pdiff_space", ["tests/cases/layout/tight_pfet.sym", "tests/cases/layout/tap_ptap_only.sym"]),
+     "FAIL: tight_pfet: does not regenerate with widened: "),
+    ("a widening that is not positive fails", False,
+     (script, "licon.poly_pdiff_space", ["tests/cases/layout/tap_ptap_only.sym"], 0), "the widening must be positive"),
 ]
 
 
@@ -79,4 +88,7 @@ def run(folder, check, *arguments):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: test_widened_rule.py FOLSA")
+    FOLSA = os.path.abspath(sys.argv[1])
     run_cases("widened_rule", CASES, run)

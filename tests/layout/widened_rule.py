@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import shutil
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -123,35 +124,48 @@ def run(args):
     write_table(args.rules, args.rule, value, table)
     print(f"{args.rule}: {rules[args.rule]['value']} nm widened to {value} nm")
 
-    # every cell, at the table's value and widened
+    # every cell on its own, at the table's value and widened, so that a cell
+    # which stops folsa gen leaves the others to be judged
     base_folder = os.path.join(args.work, "base")
     wide_folder = os.path.join(args.work, "wide")
-    for folder, rule_table in ((base_folder, args.rules), (wide_folder, table)):
-        ok, text = generate(args.folsa, rule_table, args.template, folder, args.sources)
-        if not ok:
-            raise RuleTestError(f"the cells do not regenerate with {rule_table}: {text}")
-
-    problems = []
-    cells = []
+    problems, cells, judged = [], [], []
+    for folder in (base_folder, wide_folder):
+        shutil.rmtree(folder, ignore_errors=True)
     for source in args.sources:
         cell = os.path.splitext(os.path.basename(source))[0]
         cells.append(cell)
+        stopped = False
+        for folder, rule_table, which in ((base_folder, args.rules, "the table"), (wide_folder, table, "widened")):
+            ok, text = generate(args.folsa, rule_table, args.template, folder, [source])
+            if not ok:
+                print(f"{cell}: folsa gen stops with {which}")
+                problems.append(f"{cell}: does not regenerate with {which}: {text}")
+                stopped = True
+                break
+        if stopped:
+            continue
         base = read_dump(os.path.join(base_folder, "dump", cell + ".txt"))
         wide = read_dump(os.path.join(wide_folder, "dump", cell + ".txt"))
         found = compare(cell, base, wide, args.by, names(source, args.rule))
         print(f"{cell}: {'moved as expected' if not found else 'WRONG'}")
         problems += found
+        judged.append(cell)
 
     # the widened cells stay clean beside the tap
     if not args.no_drc:
         if "folsa_tap_1" not in cells:
             raise RuleTestError("the tap cell must be among the sources")
-        checked = [cell for cell in cells if cell != "folsa_tap_1"]
-        for cell, messages in magic_drc(wide_folder, checked).items():
+        if "folsa_tap_1" not in judged:
+            raise RuleTestError("the tap cell does not regenerate, so no cell can be checked beside it")
+        for cell, messages in magic_drc(wide_folder, [cell for cell in judged if cell != "folsa_tap_1"]).items():
             print(f"{cell}: Magic DRC {'clean' if not messages else 'NOT clean'} when widened")
             problems += [f"{cell} widened: {message}" for message in messages]
+    left = [cell for cell in cells if cell not in judged]
+    print(f"judged {len(judged)} of {len(cells)} cells: {', '.join(judged) or 'none'}"
+          + (f"; not judged: {', '.join(left)}" if left else ""))
+    if not judged:
+        problems.append("no cell was judged")
     return problems
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,0 +1,35 @@
+#!/usr/bin/env bash
+# planted: a deliberate test bug in a copy must make a test fail as named
+#   planted.sh PATCH "EXPECTED TEXT" COMMAND ARGS...
+# The command runs in a copy of tests/, tech/ and cells/ with the patch
+# applied; it must exit nonzero and print the expected text.
+set -uo pipefail
+patch_file=$(readlink -f "$1")
+expected=$2
+shift 2
+root=$(cd "$(dirname "$0")/.." && pwd)
+copy=$(mktemp -d)
+trap 'rm -rf "$copy"' EXIT
+
+# copy and plant
+[ -f "$patch_file" ] || { echo "FAIL: no patch at $1"; exit 1; }
+cp -r "$root/tests" "$root/tech" "$root/cells" "$copy/" || { echo "FAIL: cannot copy the tests"; exit 1; }
+if ! (cd "$copy" && patch -p1 --quiet --no-backup-if-mismatch <"$patch_file"); then
+    echo "FAIL: $(basename "$patch_file") does not apply"
+    exit 1
+fi
+echo "planted $(basename "$patch_file")"
+
+# run the test on the copy
+(cd "$copy" && "$@") >"$copy/output" 2>&1
+status=$?
+cat "$copy/output"
+if [ "$status" -eq 0 ]; then
+    echo "FAIL: the test passes with the planted bug"
+    exit 1
+fi
+if ! grep -qF -- "$expected" "$copy/output"; then
+    echo "FAIL: the test fails, but does not say '$expected'"
+    exit 1
+fi
+echo "PASS: the planted bug fails the test with '$expected'"
