@@ -172,3 +172,94 @@ def flip_flop(cell):
     if len(group.args) != 2:
         raise CheckError(f"cell {cell.name()}: ff on line {group.line} does not name two states")
     return {"states": tuple(group.args), **{name: group.simple(name) for name in group.attributes}}
+
+
+FUNCTION_TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<constant>[01](?![A-Za-z0-9_]))"
+                            r"|(?P<operator>[!'^&*|+()]))")
+
+
+class Function:
+    """A Liberty function, bound as folsa reads it: ! and ' first, then ^, then & (or * or a space), then | (or +)."""
+
+    def __init__(self, text):
+        self.text = text
+        self.variables = []
+        self.tokens, at = [], 0
+        while text[at:].strip():
+            match = FUNCTION_TOKEN.match(text, at)
+            if not match:
+                raise CheckError(f"function '{text}': cannot read '{text[at:].strip()[0]}'")
+            self.tokens.append((match.lastgroup, match.group(match.lastgroup)))
+            at = match.end()
+        self.position = 0
+        self.root = self.parse_or()
+        if self.position != len(self.tokens):
+            raise CheckError(f"function '{text}': unexpected '{self.tokens[self.position][1]}'")
+
+    def peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else ("end", "")
+
+    def take(self, *operators):
+        kind, value = self.peek()
+        if kind == "operator" and value in operators:
+            self.position += 1
+            return True
+        return False
+
+    def parse_or(self):
+        node = self.parse_and()
+        while self.take("|", "+"):
+            node = ("|", node, self.parse_and())
+        return node
+
+    def parse_and(self):
+        # An operand that follows another without an operator is ANDed to it,
+        # because Liberty reads a space between two operands as an AND.
+        node = self.parse_xor()
+        while True:
+            kind, value = self.peek()
+            if not self.take("&", "*") and not (kind in ("name", "constant") or value in ("!", "(")):
+                return node
+            node = ("&", node, self.parse_xor())
+
+    def parse_xor(self):
+        node = self.parse_not()
+        while self.take("^"):
+            node = ("^", node, self.parse_not())
+        return node
+
+    def parse_not(self):
+        if self.take("!"):
+            return ("!", self.parse_not())
+        node = self.parse_atom()
+        while self.take("'"):
+            node = ("!", node)
+        return node
+
+    def parse_atom(self):
+        kind, value = self.peek()
+        if self.take("("):
+            node = self.parse_or()
+            if not self.take(")"):
+                raise CheckError(f"function '{self.text}': missing ')'")
+            return node
+        if kind not in ("name", "constant"):
+            raise CheckError(f"function '{self.text}': missing operand before '{value or 'the end'}'")
+        self.position += 1
+        if kind == "constant":
+            return ("c", value == "1")
+        if value not in self.variables:
+            self.variables.append(value)
+        return ("v", value)
+
+    def evaluate(self, levels, node=None):
+        """The output level for a dictionary of input levels."""
+        node = node or self.root
+        if node[0] == "c":
+            return node[1]
+        if node[0] == "v":
+            return levels[node[1]]
+        if node[0] == "!":
+            return not self.evaluate(levels, node[1])
+        left, right = self.evaluate(levels, node[1]), self.evaluate(levels, node[2])
+        return {"&": left and right, "|": left or right, "^": left != right}[node[0]]

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# model_check: models written by folsa verilog compile and delay as the Liberty says
+# model_check: models written by folsa verilog compile, switch and delay as the Liberty says
 #   model_check.sh FOLSA CELL.lib...
 set -uo pipefail
 folsa=$1
@@ -7,7 +7,7 @@ shift
 root=$(cd "$(dirname "$0")/../.." && pwd)
 out=$(mktemp -d)
 trap 'rm -rf "$out"' EXIT
-for tool in iverilog vvp yosys; do
+for tool in iverilog vvp yosys python3; do
     command -v "$tool" >/dev/null || { echo "FAIL: $tool is not on PATH"; exit 1; }
 done
 
@@ -235,47 +235,9 @@ for model in "$out"/verilog/*.v; do
         continue
     fi
 
-    # time each path of a one-input cell in Icarus
-    inputs=$(grep -c '^    input ' "$model")
-    { grep -E '^ *\(\w+ => \w+\) = ' "$model" || true; } | while read -r path; do
-        read -r related output rise fall < <(echo "$path" | sed -E 's/^\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);$/\1 \2 \3 \4/')
-        if [ "$inputs" -ne 1 ]; then
-            echo "skip: $cell $related -> $output is timed only in cells of one input"
-            continue
-        fi
-        cat >"$out/bench.v" <<BENCH
-\`timescale 1ns / 1fs
-module bench;
-    reg in = 1'b0;
-    wire out;
-    realtime start;
-    $cell dut (.$related(in), .$output(out));
-    initial begin
-        repeat (2) begin
-            #10 start = \$realtime;
-            in = ~in;
-            @(out) \$display("%s %0.6f", out ? "rise" : "fall", \$realtime - start);
-        end
-        \$finish;
-    end
-endmodule
-BENCH
-        if ! iverilog -g2012 -gspecify -o "$out/bench" "$out/bench.v" "$model" || ! vvp -n "$out/bench" >"$out/bench.log"; then
-            echo "FAIL: $cell $related -> $output: the bench does not run"
-            exit 1
-        fi
-        for side in rise fall; do
-            want=$([ "$side" = rise ] && echo "$rise" || echo "$fall")
-            got=$(awk -v side="$side" '$1 == side { print $2 }' "$out/bench.log")
-            if [ -n "$got" ] && awk -v got="$got" -v want="$want" 'BEGIN { exit !(got == want + 0) }'; then
-                echo "ok: $cell $related -> $output $side after $got ns in Icarus, as specified ($want)"
-            else
-                echo "FAIL: $cell $related -> $output $side after ${got:-no change} ns in Icarus, specified $want"
-                exit 1
-            fi
-        done
-    done || status=1
+    # time every path in every side state that lets it through
+    python3 "$root/tests/liberty/path_check.py" "$model" "$@" || status=1
 done
 
-[ "$status" -eq 0 ] && echo "PASS: every model compiles, matches cells/ and delays as specified"
+[ "$status" -eq 0 ] && echo "PASS: every model compiles, follows its Liberty function and delays as specified"
 exit $status
