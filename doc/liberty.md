@@ -148,9 +148,29 @@ The release of SET_B or RESET_B has no arc in the Liberty, so the output change 
 
 Icarus reads the timing checks and warns that it does not perform them. Yosys reads no `$width`, so the widths stand between `` `ifndef YOSYS `` and `` `endif ``.
 
-### Testing the model
+## Testing the models
 
-`tests/liberty/model_check.sh` lets the Icarus warning through on the lines of timing checks only. It runs every flip-flop model through a sequence of 44 steps, in zero delay and with the path delays, and compares Q and Q_N with the table after each step. The sequence clocks in a 1 and a 0, sets and resets, clocks under set, under reset and with both low, releases SET_B first and RESET_B first, clocks in an x on D and drives RESET_B to x. With the path delays it also checks that every clock, set and reset path is taken and that each output change comes exactly its specified delay after the input edge.
+`tests/liberty/model_check.sh` runs `folsa verilog` on the Liberty files you give it, compiles every model in Icarus with and without power pins and with the path delays, and reads it in Yosys with and without `-specify`. The Icarus warning that a timing check is skipped is let through on the lines of timing checks only.
+
+```
+tests/liberty/model_check.sh build/cmake/folsa build/lib/tt_025C_1v80/*.lib
+```
+
+A cell without an `ff` group goes through one bench in Icarus with the path delays. The bench starts with every input low and toggles one input at a time, so that every input rises and falls once from every level of the other inputs, which is n 2^n edges for n inputs. After each edge every output is compared with its Liberty `function`. The check evaluates the function on its own from the Liberty file, with `!` and `'` bound first, then `^`, then `&`, `*` or a space, then `|` or `+`, as `folsa verilog` binds them, and a function it cannot read fails the check. An edge fails in these cases:
+
+| output after the edge | example of a fault |
+|---|---|
+| at a level other than the one the function gives | `assign Y = A;` in an inverter |
+| changed although the function holds it | a nor written as an xnor |
+| not changed although the function switches it | an output that ignores one input |
+| changed more than once | a glitch from a path left out of the model |
+| changed after a time other than the arc's delay | rise and fall delays swapped |
+
+The delay of a rise is the middle entry of the arc's `cell_rise` table, and that of a fall the middle entry of its `cell_fall` table. The check reads both from the Liberty, not from the model, so a `specify` line with swapped figures fails. Because `folsa verilog` refuses conditional arcs, each arc has one rise and one fall delay, and the bench expects it in every state of the other inputs.
+
+Every timing arc must be timed on both edges in every state of the other inputs that lets its input through. The check fails for an arc that no state lets through, an arc that is never timed, an arc without a path in the model, a path without an arc in the Liberty, and a bench that does not run to its end. An input that the function names but that has no arc to the output is checked for level alone, and a note says so. A cell with outputs and no inputs, such as `folsa_conb_1`, is checked for its constant levels.
+
+A flip-flop model runs through a sequence of 44 steps, in zero delay and with the path delays, and Q and Q_N are compared with the table after each step. The sequence clocks in a 1 and a 0, sets and resets, clocks under set, under reset and with both low, releases SET_B first and RESET_B first, clocks in an x on D and drives RESET_B to x. With the path delays the check also makes sure that every clock, set and reset path is taken and that each output change comes exactly its specified delay after the input edge.
 
 ## Checking the delays
 
@@ -164,7 +184,7 @@ With no argument it checks `build/verilog`. A relative Liberty path in a model i
 
 ## Tests
 
-The ctest cases use the hand-made files in `tests/cases/liberty/`, so they run without `folsa char`.
+The ctest cases use the hand-made files in `tests/cases/liberty/`, so they run without `folsa char`. The cells of `logic_timed.lib` (`folsa_case_nand2`, `folsa_case_nor2`, `folsa_case_mux2` and `folsa_case_xor2`) are test cases only, with a timing arc from every input, and are not cells of the library.
 
 | test | checks |
 |---|---|
@@ -175,8 +195,8 @@ The ctest cases use the hand-made files in `tests/cases/liberty/`, so they run w
 | `liberty_ff_toggle_var`, `liberty_ff_clock_not_marked`, `liberty_ff_preset_swapped`, `liberty_ff_setup_unpaired`, `liberty_ff_width_even`, `liberty_ff_width_row`, `liberty_ff_negative_width` | the models refuse a flip-flop they cannot state |
 | `liberty_merge_samples`, `liberty_merge_tools` | the samples merge, and OpenSTA and Yosys read the result without a warning |
 | `liberty_functions` | mixed operators get the expected parentheses |
-| `liberty_models` | each model compiles in Icarus with and without power pins, reads in Yosys, and switches after exactly the specified delay in Icarus; the flip-flop goes through the behaviour table |
-| `model_check_self` | the model check, against planted faults in the flip-flop model |
+| `liberty_models` | each model compiles in Icarus with and without power pins and reads in Yosys, every combinational model follows its function after every input edge and switches after exactly the delay of its arc, and the flip-flop goes through the behaviour table |
+| `model_check_self` | the model check, against planted faults in the models of the flip-flop, the inverter, the cells of `logic_timed.lib` and `folsa_logic_1` |
 | `liberty_regen_models` | the sample models are written twice byte for byte alike |
 | `specify_check_self`, `specify_check` | the figure check, against planted faults and on the sample models |
 
