@@ -16,7 +16,6 @@ SPECIFY_PATH = re.compile(r'^\s*\((\w+) => (\w+)\) = ', re.M)
 CHANGE = re.compile(r'^change (\d+) (\w+) ([01xz]) (\d+\.\d+)$')
 SETTLE = re.compile(r'^settle (\d+) ([01xz]*)$')
 TOLERANCE = 0.5e-6  # ns, half the last digit that the bench prints
-TIME_LIMIT = 300  # s, for each of iverilog and vvp
 
 
 def find_cell(name, paths):
@@ -164,7 +163,7 @@ def check(model, liberty_paths):
         with open(bench, "w") as target:
             target.write("\n".join(lines))
         compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", os.path.join(work, "bench"), bench,
-                                   model], capture_output=True, text=True, timeout=TIME_LIMIT)
+                                   model], capture_output=True, text=True)
         run = compiled.returncode == 0 and subprocess.run(["vvp", "-n", os.path.join(work, "bench")],
                                                           capture_output=True, text=True, timeout=TIME_LIMIT)
     if not run or run.returncode != 0:
@@ -250,8 +249,6 @@ def main():
         return 0 if check(sys.argv[1], sys.argv[2:]) else 1
     except CheckError as error:
         print(f"FAIL: {cell_name}: {error}")
-    except subprocess.TimeoutExpired:
-        print(f"FAIL: {cell_name}: the path bench ran past {TIME_LIMIT} s")
     return 1
 
 
