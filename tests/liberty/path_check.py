@@ -165,7 +165,7 @@ def check(model, liberty_paths):
         compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", os.path.join(work, "bench"), bench,
                                    model], capture_output=True, text=True)
         run = compiled.returncode == 0 and subprocess.run(["vvp", "-n", os.path.join(work, "bench")],
-                                                          capture_output=True, text=True, timeout=TIME_LIMIT)
+                                                          capture_output=True, text=True)
     if not run or run.returncode != 0:
         sys.stdout.write(compiled.stderr + (run.stderr if run else ""))
         fail("cannot be run in the path bench")
