@@ -1,7 +1,7 @@
 Design review
 =============
 
-The requirements and the first plan were read three times, each time for one kind of failure: ordinary operation, limits and errors, and budgets. Findings 1 to 12 come from those readings, findings 13 and 14 from a second review, finding 15 from a probe of the first cells, findings 16 to 18 from the rule tests, which prove each rule table entry against Magic's DRC, findings 19 and 20 from the first characterisation, findings 21 and 22 from the first characterisation of ``folsa_dfbbp_tg_1``, findings 23 to 25 from the first routed block, findings 26 to 29 from a reading of the flip-flop's energy tables as a power tool adds them, and findings 30 to 32 from the widened-rule tests and a probe of the cell sources with 300 single-line edits. Finding 29 is finding 13 of the review of the plan changes after three landings. Each row gives the case that would have failed, the change made to the design and the test or run that must show the case is gone. Where that test is not built yet, the row says so.
+The requirements and the first plan were read three times, each time for one kind of failure: ordinary operation, limits and errors, and budgets. Findings 1 to 12 come from those readings, findings 13 and 14 from a second review, finding 15 from a probe of the first cells, findings 16 to 18 from the rule tests, which prove each rule table entry against Magic's DRC, findings 19 and 20 from the first characterisation, findings 21 and 22 from the first characterisation of ``folsa_dfbbp_tg_1``, findings 23 to 25 from the first routed block, findings 26 to 29 from a reading of the flip-flop's energy tables as a power tool adds them, findings 30 to 32 from the widened-rule tests and a probe of the cell sources with 300 single-line edits, and finding 33 from a read of ``tests/`` for places where a broken product still passes. Finding 29 is finding 13 of the review of the plan changes after three landings. Each row gives the case that would have failed, the change made to the design and the test or run that must show the case is gone. Where that test is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,8 @@ The requirements and the first plan were read three times, each time for one kin
      - minor
      - ``folsa gen`` refuses a second ``cell``, ``schematic`` or ``sites`` statement, naming the line.
      - ctests ``compiler_second_sites``, ``compiler_second_schematic`` and ``compiler_second_cell``.
+   * - 33
+     - Six tests passed a broken product. The model check's one-input bench waited for any output change, so ``assign Y = A;`` in the inverter's model still delayed "as specified", and it skipped every path of a cell with more than one input. A listed miss passed on its regular expression whatever the exit code and whatever else failed. One ``folsa gen`` run over all cells stopped ``widened_li.space`` before any cell was judged. The self-test's missing-rule case passed on a crash. ``row_shift`` compared nothing when a dump held no diffusion, and only diffusion and contacts otherwise. ``cell_facts`` counted transistors in the schematic it was meant to check against, and took any CORE subclass for any cell.
+     - major
+     - ``model_check`` times every path of every cell under each side state that lets it through and checks the output level after each edge. A listed miss runs through ``tests/listed_miss.py``, which passes only on exactly the listed failures. ``widened_rule.py`` generates each cell on its own and reports the cells it judged. The missing-rule case must print the rule's name. ``row_shift`` compares diffusion, poly, licon, li1, mcon, met1 and the well, and fails on an empty layer. ``cell_facts`` counts transistors in the extracted layout and holds the LEF class to the cell's kind.
+     - ctests ``model_check_self``, ``listed_miss_self``, ``widened_rule_self`` and its planted copy ``planted_widened_rule_no_rule_check``, ``row_shift_self`` and ``cell_facts_self``, each with the case of this row, and ``widened_poly.space``, ``row8t_CELL`` and ``cell_facts`` on the drawn cells.
