@@ -175,5 +175,5 @@ The requirements and the first plan were read three times, each time for one kin
    * - 33
      - Six tests passed a broken product. The model check's one-input bench waited for any output change, so ``assign Y = A;`` in the inverter's model still delayed "as specified", and it skipped every path of a cell with more than one input. A listed miss passed on its regular expression whatever the exit code and whatever else failed. One ``folsa gen`` run over all cells stopped ``widened_li.space`` before any cell was judged. The self-test's missing-rule case passed on a crash. ``row_shift`` compared nothing when a dump held no diffusion, and only diffusion and contacts otherwise. ``cell_facts`` counted transistors in the schematic it was meant to check against, and took any CORE subclass for any cell.
      - major
-     - ``model_check`` times every path of every cell under each side state that lets it through and checks the output level after each edge. A listed miss runs through ``tests/listed_miss.py``, which passes only on exactly the listed failures. ``widened_rule.py`` generates each cell on its own and reports the cells it judged. The missing-rule case must print the rule's name. ``row_shift`` compares diffusion, poly, licon, li1, mcon, met1 and the well, and fails on an empty layer. ``cell_facts`` counts transistors in the extracted layout and holds the LEF class to the cell's kind.
-     - ctests ``model_check_self``, ``listed_miss_self``, ``widened_rule_self`` and its planted copy ``planted_widened_rule_no_rule_check``, ``row_shift_self`` and ``cell_facts_self``, each with the case of this row, and ``widened_poly.space``, ``row8t_CELL`` and ``cell_facts`` on the drawn cells.
+     - ``model_check`` times every path of every cell under each side state that lets it through and checks the output level after each edge. A listed miss runs through ``tests/listed_miss.py``, which passes only on exactly the listed failures. The five refusals that matched a regular expression in the same way run through ``tests/refuses.sh``, which also needs a failing exit. ``widened_rule.py`` generates each cell on its own and reports the cells it judged. The missing-rule case must print the rule's name. ``row_shift`` compares diffusion, poly, licon, li1, mcon, met1 and the well, and fails on an empty layer. ``cell_facts`` counts transistors in the extracted layout and holds the LEF class to the cell's kind.
+     - ctests ``model_check_self``, ``listed_miss_self``, ``refuses_self``, ``widened_rule_self`` and its planted copy ``planted_widened_rule_no_rule_check``, ``row_shift_self`` and ``cell_facts_self``, each with the case of this row, and ``widened_poly.space``, ``row8t_CELL`` and ``cell_facts`` on the drawn cells.
