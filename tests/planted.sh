@@ -2,7 +2,7 @@
 # planted: a deliberate test bug in a copy must make a test fail as named
 #   planted.sh PATCH "EXPECTED TEXT" COMMAND ARGS...
 # The command runs in a copy of tests/, tech/ and cells/ with the patch
-# applied; it must exit nonzero and print the expected text.
+# applied, and must fail as refuses.sh judges.
 set -uo pipefail
 patch_file=$(readlink -f "$1")
 expected=$2
@@ -21,15 +21,4 @@ fi
 echo "planted $(basename "$patch_file")"
 
 # run the test on the copy
-(cd "$copy" && "$@") >"$copy/output" 2>&1
-status=$?
-cat "$copy/output"
-if [ "$status" -eq 0 ]; then
-    echo "FAIL: the test passes with the planted bug"
-    exit 1
-fi
-if ! grep -qF -- "$expected" "$copy/output"; then
-    echo "FAIL: the test fails, but does not say '$expected'"
-    exit 1
-fi
-echo "PASS: the planted bug fails the test with '$expected'"
+cd "$copy" && "$root/tests/refuses.sh" "$expected" "$@"

@@ -29,7 +29,7 @@ case_of() {
 case_of "the copy holds the planted bug" pass "" \
     "$patch_file" "check deleted" \
     sh -c 'grep -q "is not in {args.rules}" tests/layout/widened_rule.py || { echo "check deleted"; exit 1; }'
-case_of "a test that still passes" fail "the test passes with the planted bug" \
+case_of "a test that still passes" fail "passes its planted case" \
     "$patch_file" "" true
 case_of "a failure without the expected text" fail "does not say 'no such text'" \
     "$patch_file" "no such text" false
