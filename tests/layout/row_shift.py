@@ -2,8 +2,10 @@
 # Pull-ups follow the top rail
 
 import argparse
-import os
 import sys
+
+from cell_facts import CheckError, read_table
+from widened_rule import RuleTestError, read_dump
 
 NAMES = {(64, 20): "nwell", (65, 20): "diff", (66, 20): "poly", (66, 44): "licon", (67, 20): "li1",
          (67, 44): "mcon", (68, 20): "met1"}
@@ -19,17 +21,7 @@ def name(layer):
 
 
 def read_template(path):
-    values = {}
-    if not os.path.isfile(path):
-        raise ShiftError(f"no row template at {path}")
-    with open(path) as template:
-        for number, line in enumerate(template, 1):
-            words = line.split("#", 1)[0].split()
-            if not words:
-                continue
-            if len(words) != 2:
-                raise ShiftError(f"{path}:{number}: cannot read '{line.strip()}'")
-            values[words[0]] = words[1]
+    values = {key: value for key, (value,) in read_table(path, 2).items()}
     try:
         return int(values["height"]), int(values["well.edge"])
     except KeyError as error:
@@ -38,28 +30,13 @@ def read_template(path):
         raise ShiftError(f"{path}: {error}")
 
 
-def read_dump(path):
+def read_shapes(path):
     """Rectangles by layer, and labels as (layer, text, x, y)."""
-    layers, labels = {}, []
-    if not os.path.isfile(path):
-        raise ShiftError(f"no dump at {path}")
-    with open(path) as dump:
-        for number, line in enumerate(dump, 1):
-            words = line.split()
-            if not words or words[0].startswith("#") or words[0] == "units":
-                continue
-            try:
-                if words[0] == "rect" and len(words) == 7:
-                    numbers = [int(word) for word in words[1:]]
-                    layers.setdefault(tuple(numbers[:2]), []).append(tuple(numbers[2:]))
-                    continue
-                if words[0] == "label" and len(words) == 6:
-                    labels.append(((int(words[1]), int(words[2])), words[5], int(words[3]), int(words[4])))
-                    continue
-            except ValueError:
-                pass
-            raise ShiftError(f"{path}:{number}: cannot read '{line.strip()}'")
-    return layers, labels
+    layers, labels = read_dump(path)
+    try:
+        return layers, [((int(layer), int(purpose)), text, int(x), int(y)) for layer, purpose, x, y, text in labels]
+    except ValueError as error:
+        raise ShiftError(f"{path}: a label cannot be read: {error}")
 
 
 def match(short, tall, images):
@@ -161,10 +138,10 @@ def main():
         short_row, tall_row = read_template(args.short_row), read_template(args.tall_row)
         if tall_row[0] <= short_row[0]:
             raise ShiftError(f"the tall row is {tall_row[0]} nm high, the short one {short_row[0]} nm")
-        short, tall = read_dump(args.short_dump), read_dump(args.tall_dump)
+        short, tall = read_shapes(args.short_dump), read_shapes(args.tall_dump)
         print(f"compare {args.short_dump} against {args.tall_dump}")
         problems, report = compare(short, tall, short_row, tall_row)
-    except (ShiftError, OSError, UnicodeDecodeError) as error:
+    except (ShiftError, CheckError, RuleTestError, OSError, UnicodeDecodeError) as error:
         problems, report = [str(error)], []
     for line in report:
         print(f"  {line}")

@@ -117,8 +117,10 @@ CASES = [
     ("a pin label moves", False,
      (SHORT, tall_with("label 67 5 230 1190 A", "label 67 5 230 1195 A")), "label A at (230, 1195)"),
     ("a garbled line", False, (SHORT, TALL + "rect 65 20 x\n"), "cannot read 'rect 65 20 x'"),
+    ("a garbled label", False, (SHORT, TALL + "label 67 5 x 1190 B\n"), "a label cannot be read"),
     ("the tall dump is missing", False, (SHORT, None), "no dump at"),
     ("a row without a well edge", False, (SHORT, TALL, "height 2380\n"), "no well.edge entry"),
+    ("a row that gives its height twice", False, (SHORT, TALL, SHORT_ROW + "height 2720\n"), "bad or repeated line"),
 ]
 
 

@@ -167,5 +167,6 @@ def run(args):
         problems.append("no cell was judged")
     return problems
 
+
 if __name__ == "__main__":
     sys.exit(main())
