@@ -79,11 +79,13 @@ contact diff (2 + a0, top - 5 + under_pin)
 rect li1 (2 + a0 - licon.w/2, top - 5 + under_pin) (2 + a0 + licon.w/2, top)
 
 # inputs D and CLK on their own columns, the CLK pad turned to clear D's
+# and kept poly.space from it, which the columns give only at the table's value
+let clk_pad = max(a0 + licon.poly_enc, a0 - 2*grid.x + licon.w/2 + licon.poly_enc + poly.space + licon.w/2 + licon.poly_enc_end)
 contact poly (1 + a0, 7)
 rect li1 (1 - li.w/2, 7 - li.w/2) (1 + a0, 7 + li.w/2)
 pin D (1, 7)
-contact poly (3 + a0 + licon.poly_enc, 7) h
-rect li1 (3 + a0 + licon.poly_enc, 7 - li.w/2) (5 + li.w/2, 7 + li.w/2)
+contact poly (3 + clk_pad, 7) h
+rect li1 (3 + clk_pad, 7 - li.w/2) (5 + li.w/2, 7 + li.w/2)
 pin CLK (5, 7)
 
 # clkn: drains under and over the CLK pad, joined at C1's pad in the break.

@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "rules"))
 
 from selftest import run_cases  # noqa: E402
 from widened_rule import compare, read_dump  # noqa: E402
-from rule_drc import RuleTestError  # noqa: E402
+from rule_drc import RuleTestError, merge_boxes, write_rcfile, write_tech  # noqa: E402
 
 # a contact and a diffusion, then the same moved in several ways
 BASE = ["rect 66 44 390 410 560 580", "rect 65 20 350 235 1030 755"]
@@ -28,6 +28,68 @@ def moved(folder, wide_lines, names_rule=True, widening=10):
     base = read_dump(dump(folder, "base.txt", BASE))
     wide = read_dump(dump(folder, "wide.txt", wide_lines))
     return not compare("probe", base, wide, widening, names_rule)
+
+
+def named(folder, wide_lines, expected):
+    """The wrong moves of a probe, as compare names them."""
+    base = read_dump(dump(folder, "base.txt", BASE))
+    wide = read_dump(dump(folder, "wide.txt", wide_lines))
+    found = compare("probe", base, wide, 10, True)
+    print("\n".join(f"  {line}" for line in found))
+    return found == expected
+
+
+# a drc section in the kit's form, with a statement split over two lines
+DECK = """tech
+ format 35
+ sky130A
+end
+
+drc
+ width *li 170 "Local interconnect width < %d (li.1)"
+ spacing *locali,rli *locali,rli,*obsli 170 touching_ok \\
+\t"Local interconnect spacing < %d (li.3)"
+ spacing alldifflv,var,varhvt \\
+\t alldifflv,var,fomfill 270 touching_ok \\
+\t"Diffusion spacing < %d (diff/tap.3)"
+end
+"""
+
+
+def widens(folder, name, statement, tag, value, deck, expected):
+    """write_tech on a small deck: the lines that change, or the refusal."""
+    kit = os.path.join(folder, "kit.tech")
+    with open(kit, "w") as out:
+        out.write(deck)
+    rule = {"statement": statement, "tag": tag, "value": value}
+    try:
+        write_tech(rule, value + 10, os.path.join(folder, "widened.tech"), kit)
+    except RuleTestError as error:
+        print(f"  {error}")
+        return False, str(error)
+    with open(os.path.join(folder, "widened.tech")) as out:
+        changed = [line for old, line in zip(deck.splitlines(), out.read().splitlines()) if old != line]
+    print("\n".join(f"  {line}" for line in changed))
+    return changed == expected
+
+
+def loads(folder, text):
+    kit = os.path.join(folder, "kit.magicrc")
+    with open(kit, "w") as out:
+        out.write(text)
+    try:
+        write_rcfile(os.path.join(folder, "sky130A.tech"), os.path.join(folder, "widened.magicrc"), kit)
+    except RuleTestError as error:
+        print(f"  {error}")
+        return False, str(error)
+    with open(os.path.join(folder, "widened.magicrc")) as out:
+        return f"tech load {{{os.path.join(folder, 'sky130A.tech')}}}" in out.read()
+
+
+def merges(folder, boxes, expected):
+    found = merge_boxes(boxes)
+    print(f"  {found}")
+    return found == expected
 
 
 def reads(folder, lines):
@@ -68,6 +130,48 @@ CASES = [
     ("moved in a cell that does not name the rule", False,
      (moved, ["rect 66 44 380 410 550 580", "rect 65 20 350 235 1030 755"], False)),
     ("nothing moved in a cell that does not name the rule", True, (moved, BASE, False)),
+    ("a wrong move is named by its layer and piece", True,
+     (named, ["rect 66 44 395 410 565 580", "rect 65 20 350 235 1030 755"],
+      ["probe: layer 66/44 moved by 5 nm at x 390 to 395, y 410 to 580",
+       "probe: layer 66/44 moved by 5 nm at x 560 to 565, y 410 to 580"])),
+    ("a wrong move along y is named by its piece", True,
+     (named, ["rect 66 44 390 410 560 580", "rect 65 20 350 240 1030 760"],
+      ["probe: layer 65/20 moved by 5 nm at x 350 to 1030, y 235 to 240",
+       "probe: layer 65/20 moved by 5 nm at x 350 to 1030, y 755 to 760"])),
+    ("the deck's statement is widened on its own line", True,
+     (widens, "li.space", "spacing *locali,rli *locali,rli,*obsli 170 touching_ok", "li.3", 170, DECK,
+      [" spacing *locali,rli *locali,rli,*obsli 180 touching_ok \\"])),
+    ("a value on a continuation line is widened there", True,
+     (widens, "diff.space", "spacing alldifflv,... alldifflv,... 270 touching_ok", "diff/tap.3", 270, DECK,
+      ["\t alldifflv,var,fomfill 280 touching_ok \\"])),
+    ("a width of the same value is left alone", True,
+     (widens, "li.w", "width *li 170", "li.1", 170, DECK,
+      [' width *li 180 "Local interconnect width < %d (li.1)"'])),
+    ("a statement missing from the deck fails", False,
+     (widens, "li.space", "spacing *locali *locali 170 touching_ok", "li.3", 170, DECK, []),
+     "is found 0 times"),
+    ("a statement with another tag is not taken", False,
+     (widens, "li.space", "spacing *locali,rli *locali,rli,*obsli 170 touching_ok", "li.2", 170, DECK, []),
+     "is found 0 times"),
+    ("a statement found twice fails", False,
+     (widens, "li.w", "width *li 170", "li.1", 170, DECK.replace(" width *li 170", " width *li 170 \"Other width < %d (li.1)\"\n width *li 170", 1),
+      []),
+     "is found 2 times"),
+    ("a value written twice in its statement fails", False,
+     (widens, "diff.space", "spacing alldifflv,... alldifflv,... 270 touching_ok", "diff/tap.3", 270,
+      DECK.replace("alldifflv,var,varhvt", "alldifflv,270"), []), "2 times, not once"),
+    ("a deck without a drc section fails", False,
+     (widens, "li.w", "width *li 170", "li.1", 170, DECK.replace("\ndrc\n", "\nextract\n"), []),
+     "0 drc sections"),
+    ("a drc section that is not closed fails", False,
+     (widens, "li.w", "width *li 170", "li.1", 170, DECK[:DECK.rindex("end")], []), "is not closed"),
+    ("the start-up file loads the widened deck", True,
+     (loads, "set a 1\ntech load $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech\nsnap lambda\n")),
+    ("a start-up file without a tech load fails", False, (loads, "set a 1\n"), "0 'tech load' lines"),
+    ("touching error boxes are joined", True, (merges, [(0, 0, 2, 2), (2, 0, 4, 2), (9, 9, 10, 10)],
+                                               [(0, 0, 4, 2), (9, 9, 10, 10)])),
+    ("boxes joined through a third are one", True, (merges, [(0, 0, 1, 1), (5, 0, 6, 1), (1, 0, 5, 1)],
+                                                    [(0, 0, 6, 1)])),
     ("a garbled dump line is refused", False, (reads, ["rect 66 44 390 410 560"])),
     ("a dump with no shapes is refused", False, (reads, [])),
     ("a rule missing from the table fails", False,

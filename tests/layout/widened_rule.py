@@ -10,7 +10,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "rules"))
 
-from rule_drc import RuleTestError, generate, magic_drc, read_rules, write_table  # noqa: E402
+from rule_drc import RuleTestError, generate, magic_drc, read_rules, write_table, write_tech  # noqa: E402
 
 
 def read_dump(path):
@@ -36,10 +36,10 @@ def read_dump(path):
 
 
 def xor_moves(first, second):
-    """The widths of the XOR of two sets of rectangles: for each piece of
-    the XOR, the length of its run along x or, where that is not the
-    widening, along y. A shape moved by d along either axis leaves slivers
-    d wide."""
+    """The pieces of the XOR of two sets of rectangles, each as its extent
+    (x0, y0, x1, y1) and, for every point of it, the length of its run along
+    x and along y. A shape moved by d along either axis leaves slivers d
+    wide."""
     xs = sorted({r[0] for r in first + second} | {r[2] for r in first + second})
     ys = sorted({r[1] for r in first + second} | {r[3] for r in first + second})
 
@@ -58,14 +58,31 @@ def xor_moves(first, second):
             high += 1
         return step[high + 1] - step[low]
 
-    return [(run(i, j, True), run(i, j, False))
-            for i in range(len(ys) - 1) for j in range(len(xs) - 1) if differs[i][j]]
+    # join touching grid cells into pieces
+    pieces, seen = [], set()
+    for i in range(len(ys) - 1):
+        for j in range(len(xs) - 1):
+            if not differs[i][j] or (i, j) in seen:
+                continue
+            seen.add((i, j))
+            stack, members = [(i, j)], []
+            while stack:
+                a, b = stack.pop()
+                members.append((a, b))
+                for c, d in ((a - 1, b), (a + 1, b), (a, b - 1), (a, b + 1)):
+                    if 0 <= c < len(ys) - 1 and 0 <= d < len(xs) - 1 and differs[c][d] and (c, d) not in seen:
+                        seen.add((c, d))
+                        stack.append((c, d))
+            extent = (min(xs[b] for _, b in members), min(ys[a] for a, _ in members),
+                      max(xs[b + 1] for _, b in members), max(ys[a + 1] for a, _ in members))
+            pieces.append((extent, [(run(a, b, True), run(a, b, False)) for a, b in members]))
+    return sorted(pieces)
 
 
 def compare(cell, base, wide, widening, names_rule):
     """Problems with the move of one cell; none when every changed edge
     moved by exactly the widening, and only in a cell that names the
-    rule."""
+    rule. A wrong move is named by its layer and the extent of its piece."""
     base_layers, base_labels = base
     wide_layers, wide_labels = wide
     problems = []
@@ -73,11 +90,13 @@ def compare(cell, base, wide, widening, names_rule):
         problems.append("labels moved")
     moved = False
     for layer in sorted(set(base_layers) | set(wide_layers)):
-        moves = xor_moves(base_layers.get(layer, []), wide_layers.get(layer, []))
-        wrong = sorted({min(along_x, along_y) for along_x, along_y in moves if widening not in (along_x, along_y)})
-        if wrong:
-            problems.append(f"layer {layer[0]}/{layer[1]} moved by {', '.join(map(str, wrong))} nm")
-        moved = moved or bool(moves)
+        pieces = xor_moves(base_layers.get(layer, []), wide_layers.get(layer, []))
+        for extent, runs in pieces:
+            wrong = sorted({min(along_x, along_y) for along_x, along_y in runs if widening not in (along_x, along_y)})
+            if wrong:
+                problems.append(f"layer {layer[0]}/{layer[1]} moved by {', '.join(map(str, wrong))} nm "
+                                f"at x {extent[0]} to {extent[2]}, y {extent[1]} to {extent[3]}")
+        moved = moved or bool(pieces)
     if names_rule and not moved:
         problems.append("names the rule but nothing moved")
     if not names_rule and moved:
@@ -122,7 +141,12 @@ def run(args):
     os.makedirs(args.work, exist_ok=True)
     table = os.path.join(args.work, "widened.rules")
     write_table(args.rules, args.rule, value, table)
-    print(f"{args.rule}: {rules[args.rule]['value']} nm widened to {value} nm")
+    tech = None
+    if not args.no_drc:
+        tech = os.path.join(args.work, "sky130A.tech")
+        write_tech(rules[args.rule], value, tech)
+    print(f"{args.rule}: {rules[args.rule]['value']} nm widened to {value} nm"
+          + ("" if args.no_drc else ", in the rule table and in a copy of the kit's Magic deck"))
 
     # every cell on its own, at the table's value and widened, so that a cell
     # which stops folsa gen leaves the others to be judged
@@ -151,15 +175,16 @@ def run(args):
         problems += found
         judged.append(cell)
 
-    # the widened cells stay clean beside the tap
+    # the widened cells stay clean beside the tap, under the widened deck
     if not args.no_drc:
         if "folsa_tap_1" not in cells:
             raise RuleTestError("the tap cell must be among the sources")
         if "folsa_tap_1" not in judged:
             raise RuleTestError("the tap cell does not regenerate, so no cell can be checked beside it")
-        for cell, messages in magic_drc(wide_folder, [cell for cell in judged if cell != "folsa_tap_1"]).items():
-            print(f"{cell}: Magic DRC {'clean' if not messages else 'NOT clean'} when widened")
-            problems += [f"{cell} widened: {message}" for message in messages]
+        for cell, messages in magic_drc(wide_folder, [cell for cell in judged if cell != "folsa_tap_1"], tech).items():
+            print(f"{cell}: Magic DRC with {args.rule} at {value} nm {'clean' if not messages else 'NOT clean'}")
+            problems += [f"{cell} widened: {message} at x {box[0]} to {box[2]}, y {box[1]} to {box[3]}"
+                         for message, boxes in sorted(messages.items()) for box in boxes]
     left = [cell for cell in cells if cell not in judged]
     print(f"judged {len(judged)} of {len(cells)} cells: {', '.join(judged) or 'none'}"
           + (f"; not judged: {', '.join(left)}" if left else ""))

@@ -26,7 +26,8 @@ def read_rules(path):
                 raise RuleTestError(f"{path}:{number}: cannot read the rule line '{line.rstrip()}'")
             if words[0] in rules:
                 raise RuleTestError(f"{path}:{number}: rule {words[0]} is given twice")
-            rules[words[0]] = {"value": int(words[1]), "tag": words[2], "line": number}
+            rules[words[0]] = {"value": int(words[1]), "tag": words[2], "line": number,
+                               "statement": " ".join(words[3:])}
     if not rules:
         raise RuleTestError(f"{path}: no rules")
     return rules
@@ -91,6 +92,87 @@ def write_table(source, rule, value, path):
         raise RuleTestError(f"{rule} was not found in {source}")
 
 
+def kit_file(*parts):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuleTestError("PDK_ROOT is not set")
+    path = os.path.join(root, "sky130A", "libs.tech", "magic", *parts)
+    if not os.path.isfile(path):
+        raise RuleTestError(f"no {parts[-1]} in the kit at {path}")
+    return path
+
+
+def drc_statements(lines):
+    """The statements of the tech file's drc section, continuation lines
+    joined, each with the indices of its first and last lines."""
+    starts = [index for index, line in enumerate(lines) if line.rstrip() == "drc"]
+    if len(starts) != 1:
+        raise RuleTestError(f"the kit's tech file has {len(starts)} drc sections, not one")
+    statements, start, text = [], None, ""
+    for index in range(starts[0] + 1, len(lines)):
+        line = lines[index]
+        if line.rstrip() == "end":
+            return statements
+        if start is None:
+            start, text = index, ""
+        text += line.rstrip("\n")
+        if text.endswith("\\"):
+            text = text[:-1] + " "
+            continue
+        statements.append((start, index, text))
+        start = None
+    raise RuleTestError("the drc section of the kit's tech file is not closed")
+
+
+def statement_pattern(statement):
+    """A table statement as a pattern of the tech file's words: '...' in a
+    type list stands for the types that the table leaves out."""
+    words = statement.split()
+    if not words:
+        raise RuleTestError("the rule has no Magic statement in the table")
+    return [re.compile(".*".join(re.escape(part) for part in word.split("...")) + "$") for word in words]
+
+
+def write_tech(rule, widened, path, kit=None):
+    """A copy of the kit's Magic tech file with the rule's drc statement at
+    the widened value. The statement is found by the table's words and tag
+    and must be found exactly once."""
+    with open(kit or kit_file("sky130A.tech")) as source:
+        lines = source.readlines()
+    pattern = statement_pattern(rule["statement"])
+    found = []
+    for start, end, text in drc_statements(lines):
+        message = re.search(r'"([^"]*)"', text)
+        words = text.split('"', 1)[0].split()
+        if (message and rule["tag"] in tags_of(message.group(1)) and len(words) == len(pattern)
+                and all(p.match(w) for p, w in zip(pattern, words))):
+            found.append((start, end))
+    if len(found) != 1:
+        raise RuleTestError(f"the statement '{rule['statement']}' ({rule['tag']}) is found {len(found)} times "
+                            "in the drc section of the kit's tech file, not once")
+    # the value as a word before the message, once in the statement
+    value = re.compile(rf"(?<![\w.]){rule['value']}(?![\w.])")
+    start, end = found[0]
+    places = [index for index in range(start, end + 1) for _ in value.finditer(lines[index].split('"', 1)[0])]
+    if len(places) != 1:
+        raise RuleTestError(f"the value {rule['value']} is in '{rule['statement']}' {len(places)} times, not once")
+    head, quote, message = lines[places[0]].partition('"')
+    lines[places[0]] = value.sub(str(widened), head) + quote + message
+    with open(path, "w") as out:
+        out.writelines(lines)
+
+
+def write_rcfile(tech, path, kit=None):
+    """The kit's Magic start-up file, loading tech in place of the kit's."""
+    with open(kit or kit_file("sky130A.magicrc")) as source:
+        text = source.read()
+    changed, count = re.subn(r"(?m)^tech load .*$", lambda m: f"tech load {{{os.path.abspath(tech)}}}", text)
+    if count != 1:
+        raise RuleTestError(f"the kit's Magic start-up file has {count} 'tech load' lines, not one")
+    with open(path, "w") as out:
+        out.write(changed)
+
+
 def generate(folsa, table, template, out, sources):
     result = subprocess.run([folsa, "gen", "--rules", table, "--template", template, "--out", out] + sources,
                             capture_output=True, text=True)
@@ -120,6 +202,7 @@ MAGIC_SCRIPT = """\
 if {[catch {
     drc style drc(full)
     drc off
+    puts "SCALE [cif scale out]"
     foreach cell {%s} {
         load top_$cell
         flatten flat_$cell
@@ -128,7 +211,9 @@ if {[catch {
         drc check
         drc catchup
         foreach {message boxes} [drc listall why] {
-            puts "ERROR $cell [llength $boxes] $message"
+            foreach box $boxes {
+                puts "ERROR $cell [join $box { }] $message"
+            }
         }
         puts "DONE $cell"
     }
@@ -139,9 +224,25 @@ quit -noprompt
 """
 
 
-def magic_drc(folder, cells):
-    """Magic's full DRC of each cell placed beside the tap; returns the
-    messages of each cell."""
+def merge_boxes(boxes):
+    """Touching or overlapping boxes joined, each group as its extent."""
+    groups = []
+    for box in sorted(set(boxes)):
+        while True:
+            joined = [g for g in groups if box[0] <= g[2] and g[0] <= box[2] and box[1] <= g[3] and g[1] <= box[3]]
+            if not joined:
+                break
+            for g in joined:
+                groups.remove(g)
+                box = (min(box[0], g[0]), min(box[1], g[1]), max(box[2], g[2]), max(box[3], g[3]))
+        groups.append(box)
+    return sorted(groups)
+
+
+def magic_drc(folder, cells, tech=None):
+    """Magic's full DRC of each cell placed beside the tap, with the kit's
+    tech file or the given copy of it; returns each cell's messages, each
+    with the extents (nm) of its error regions."""
     mag = os.path.join(folder, "mag")
     tap_width, height = mag_box(os.path.join(mag, "folsa_tap_1.mag"))
     for cell in cells:
@@ -151,9 +252,10 @@ def magic_drc(folder, cells):
     with open(os.path.join(mag, "drc.tcl"), "w") as out:
         out.write(MAGIC_SCRIPT % " ".join(cells))
 
-    rcfile = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
-    if not os.path.exists(rcfile):
-        raise RuleTestError(f"no Magic start-up file at {rcfile} (is PDK_ROOT set?)")
+    rcfile = kit_file("sky130A.magicrc")
+    if tech:
+        rcfile = os.path.join(mag, "widened.magicrc")
+        write_rcfile(tech, rcfile)
     if not shutil.which("magic"):
         raise RuleTestError("magic is not on PATH")
     try:
@@ -164,21 +266,28 @@ def magic_drc(folder, cells):
     with open(os.path.join(mag, "drc.log"), "w") as log:
         log.write(result.stdout + result.stderr)
 
-    found = {cell: [] for cell in cells}
-    done = set()
+    found = {cell: {} for cell in cells}
+    done, scale = set(), None
     for line in result.stdout.splitlines():
         if line.startswith("MAGIC FAILED"):
             raise RuleTestError(f"{line} (log: {mag}/drc.log)")
-        match = re.match(r"ERROR (\S+) (\d+) (.*)$", line)
+        match = re.match(r"SCALE (\S+)$", line)
+        if match:
+            scale = float(match.group(1)) * 1000
+        match = re.match(r"ERROR (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (.*)$", line)
         if match and match.group(1) in found:
-            found[match.group(1)].append(match.group(3).strip())
+            if scale is None:
+                raise RuleTestError(f"Magic gave no scale before its errors (log: {mag}/drc.log)")
+            box = tuple(round(int(match.group(i)) * scale) for i in range(2, 6))
+            found[match.group(1)].setdefault(match.group(6).strip(), []).append(box)
         match = re.match(r"DONE (\S+)$", line)
         if match:
             done.add(match.group(1))
     missing = [cell for cell in cells if cell not in done]
     if missing:
         raise RuleTestError(f"Magic gave no result for {', '.join(missing)} (log: {mag}/drc.log)")
-    return found
+    return {cell: {message: merge_boxes(boxes) for message, boxes in messages.items()}
+            for cell, messages in found.items()}
 
 
 def tags_of(message):
