@@ -12,6 +12,10 @@ from selftest import run_cases  # noqa: E402
 
 CELLS = ["folsa_inv_1", "folsa_buf_2", "folsa_conb_1", "folsa_tap_1", "folsa_fill_1", "folsa_dfbbp_tg_1"]
 
+# The antenna cell stands for one of class CORE ANTENNACELL, which the flow
+# places only where antenna repair needs a diode.
+ANTENNA = "folsa_antenna_1"
+
 
 def config(cells=CELLS):
     # the included file is never written, because only [library] is read
@@ -52,47 +56,67 @@ def block(entries=BLOCK, count=None, components=True, end=True):
     return "\n".join(lines) + "\n"
 
 
-def without(master, keep=0):
+def drawn(cells=CELLS):
+    """Files of a cells/ folder, one .sym for each cell."""
+    return {f"cells/{cell}.sym": f"# {cell}\ncell {cell}\nsites 1\n" for cell in cells}
+
+
+def marked(name, placement, entries=BLOCK):
+    """The block with the placement of one instance replaced."""
+    return [(instance, master, placement if instance == name else text) for instance, master, text in entries]
+
+
+def repaired(count, entries=BLOCK):
+    """The block after antenna repair added count diodes."""
+    return entries + [(f"ANTENNA_{index}", ANTENNA, f" + SOURCE TIMING + PLACED ( {20000 + 460 * index} 4000 ) N")
+                      for index in range(count)]
+
+
+def without(master, keep=0, entries=BLOCK):
     """The block with all but keep instances of master removed."""
-    entries = []
-    for entry in BLOCK:
+    kept = []
+    for entry in entries:
         if entry[1] == master:
             if not keep:
                 continue
             keep -= 1
-        entries.append(entry)
-    return entries
+        kept.append(entry)
+    return kept
 
 
 def run(folder, phrase, changes):
     """Run the check on the probe files with some of them changed (None
-    removes a file). A failure counts only with its phrase."""
-    files = {"folsa.toml": config(), "6_final.def": block(), **changes}
+    removes a file). A pass or a failure counts only with its phrase."""
+    files = {"folsa.toml": config(), "6_final.def": block(), **drawn(), **changes}
     for name, text in files.items():
         if text is not None:
+            os.makedirs(os.path.dirname(os.path.join(folder, name)), exist_ok=True)
             with open(os.path.join(folder, name), "w") as out:
                 out.write(text)
 
-    result = subprocess.run([sys.executable, os.path.join(HERE, "cell_count.py"), "--config",
-                             os.path.join(folder, "folsa.toml"), "--def", os.path.join(folder, "6_final.def")],
+    result = subprocess.run([sys.executable, os.path.join(HERE, "cell_count.py"),
+                             "--cells", os.path.join(folder, "cells"), "--config", os.path.join(folder, "folsa.toml"),
+                             "--def", os.path.join(folder, "6_final.def")],
                             capture_output=True, text=True)
     print(result.stdout.rstrip())
     if result.stderr:
         print(result.stderr.rstrip())
 
-    # A crash or a failure for another reason matches neither outcome, so
-    # it returns None rather than True or False.
-    if result.returncode and not any(line.startswith("FAIL:") and phrase in line
-                                     for line in result.stdout.splitlines()):
-        print(f"the failure does not say '{phrase}'")
+    # A crash, or an outcome that does not say the phrase, matches neither
+    # outcome, so it returns None rather than True or False.
+    verdict = "FAIL:" if result.returncode else "PASS:"
+    if not any(line.startswith(verdict) and phrase in line for line in result.stdout.splitlines()):
+        print(f"no {verdict} line says '{phrase}'")
         return None
     return result.returncode == 0
 
 
 CASES = [
-    ("the complete block", True, ("", {})),
-    ("folsa_conb_1 with exactly one instance", True, ("", {"6_final.def": block(without("folsa_conb_1", keep=1))})),
-    ("semicolons touching the orientation", True, ("", {"6_final.def": block().replace(" N ;\n", " N;\n").replace(" FS ;\n", " FS;\n")})),
+    ("the complete block", True, ("all 6 drawn cells are placed, 12 instances", {})),
+    ("folsa_conb_1 with exactly one instance", True,
+     ("11 instances", {"6_final.def": block(without("folsa_conb_1", keep=1))})),
+    ("semicolons touching the orientation", True,
+     ("12 instances", {"6_final.def": block().replace(" N ;\n", " N;\n").replace(" FS ;\n", " FS;\n")})),
     ("no folsa_inv_1, first in the list", False,
      ("folsa_inv_1 has no instance", {"6_final.def": block(without("folsa_inv_1"))})),
     ("no folsa_dfbbp_tg_1, last in the list", False,
@@ -100,8 +124,66 @@ CASES = [
     ("no folsa_inv_1, with the list reversed", False,
      ("folsa_inv_1 has no instance", {"folsa.toml": config(CELLS[::-1]), "6_final.def": block(without("folsa_inv_1"))})),
     ("a foreign master", False,
-     ("master nokit_inv_1 is not a library cell",
+     ("master nokit_inv_1 is not a drawn cell",
       {"6_final.def": block(BLOCK + [("u_extra", "nokit_inv_1", " + PLACED ( 20000 4000 ) N")])})),
+
+    # drawn cells against the sign-off list
+    ("folsa_inv_1 dropped from the list and the block", False,
+     ("folsa_inv_1 has no instance", {"folsa.toml": config(CELLS[1:]), "6_final.def": block(without("folsa_inv_1"))})),
+    ("folsa_dfbbp_tg_1 dropped from the list and the block", False,
+     ("folsa_dfbbp_tg_1 has no instance",
+      {"folsa.toml": config(CELLS[:-1]), "6_final.def": block(without("folsa_dfbbp_tg_1"))})),
+    ("folsa_inv_1 dropped from the list alone", False,
+     ("folsa_inv_1 is drawn in", {"folsa.toml": config(CELLS[1:])})),
+    ("a listed cell that is not drawn", False,
+     ("nokit_nand2_1 is in [library] cells", {"folsa.toml": config(CELLS + ["nokit_nand2_1"])})),
+    ("the fill cell not drawn", False,
+     ("folsa_fill_1 is in [library] cells", {"cells/folsa_fill_1.sym": None})),
+
+    # antenna repair
+    ("antenna repair adds diodes of a drawn cell", True,
+     ("all 7 drawn cells are placed, 16 instances",
+      {**drawn(CELLS + [ANTENNA]), "folsa.toml": config(CELLS + [ANTENNA]), "6_final.def": block(repaired(4))})),
+    ("antenna repair adds diodes, folsa_buf_2 dropped", False,
+     ("folsa_buf_2 has no instance", {**drawn(CELLS + [ANTENNA]), "folsa.toml": config(CELLS + [ANTENNA]),
+                                      "6_final.def": block(without("folsa_buf_2", entries=repaired(4)))})),
+    ("an antenna cell that repair never placed", False,
+     (f"{ANTENNA} has no instance", {**drawn(CELLS + [ANTENNA]), "folsa.toml": config(CELLS + [ANTENNA])})),
+
+    # placement status
+    ("u_tie UNPLACED, another folsa_conb_1 placed", False,
+     ("instance u_tie (folsa_conb_1) is UNPLACED", {"6_final.def": block(marked("u_tie", " + UNPLACED"))})),
+    ("u_tie_lo UNPLACED, the first folsa_conb_1 placed", False,
+     ("instance u_tie_lo (folsa_conb_1) is UNPLACED", {"6_final.def": block(marked("u_tie_lo", " + UNPLACED"))})),
+    ("the only folsa_conb_1 UNPLACED", False,
+     ("folsa_conb_1 has no PLACED or FIXED instance",
+      {"6_final.def": block(marked("u_tie", " + UNPLACED", without("folsa_conb_1", keep=1)))})),
+    ("u_tie with no placement status", False,
+     ("instance u_tie (folsa_conb_1) has no placement status", {"6_final.def": block(marked("u_tie", ""))})),
+    ("u_tie with a source and no placement status", False,
+     ("instance u_tie (folsa_conb_1) has no placement status",
+      {"6_final.def": block(marked("u_tie", " + SOURCE NETLIST"))})),
+    ("u_tie COVER", False,
+     ("instance u_tie (folsa_conb_1) is COVER", {"6_final.def": block(marked("u_tie", " + COVER ( 11360 4000 ) N"))})),
+    ("every instance FIXED", True,
+     ("all 6 drawn cells are placed, 12 instances", {"6_final.def": block().replace("+ PLACED", "+ FIXED")})),
+    ("PLACED without its orientation", False,
+     ("cannot read the placement '+ PLACED ( 11360 4000 )' of u_tie",
+      {"6_final.def": block(marked("u_tie", " + PLACED ( 11360 4000 )"))})),
+    ("PLACED with a garbled point", False,
+     ("cannot read the placement '+ PLACED ( 11360 4OOO ) N' of u_tie",
+      {"6_final.def": block(marked("u_tie", " + PLACED ( 11360 4OOO ) N"))})),
+    ("UNPLACED with a point", False,
+     ("cannot read the placement '+ UNPLACED ( 11360 4000 ) N' of u_tie",
+      {"6_final.def": block(marked("u_tie", " + UNPLACED ( 11360 4000 ) N"))})),
+    ("both PLACED and UNPLACED", False,
+     ("instance u_tie has 2 placement statuses",
+      {"6_final.def": block(marked("u_tie", " + PLACED ( 11360 4000 ) N + UNPLACED"))})),
+
+    # inputs
+    ("missing cells folder", False, ("cannot read", {name: None for name in drawn()})),
+    ("cells folder without a .sym file", False,
+     ("holds no .sym file", {**{name: None for name in drawn()}, "cells/folsa_inv_1.cdl": ""})),
     ("missing DEF", False, ("cannot read", {"6_final.def": None})),
     ("missing configuration", False, ("cannot read", {"folsa.toml": None})),
     ("configuration that does not parse", False, ("cannot read", {"folsa.toml": config() + "cells = \n"})),
