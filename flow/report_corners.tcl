@@ -40,3 +40,22 @@ foreach corner {tt ss} {
   report_checks -corner $corner -path_delay max -format full_clock_expanded -fields {slew cap} -digits 4
   report_checks -corner $corner -path_delay min -format full_clock_expanded -fields {slew cap} -digits 4
 }
+
+# every clock-to-output arc of one register
+# Q_N drives no load, so its paths are unconstrained and end at the pin.
+set register {bits[7].u_reg}
+foreach pin {CLK Q Q_N} {
+  if { [llength [get_pins -quiet $register/$pin]] != 1 } {
+    puts "report_corners: $register/$pin is not in the block"
+    exit 1
+  }
+}
+foreach corner {tt ss} {
+  foreach pin {Q Q_N} {
+    foreach edge {rise fall} {
+      puts "report_corners: $corner $register/CLK to $pin $edge"
+      report_checks -corner $corner -path_delay max -unconstrained -from [get_pins $register/CLK] \
+        -${edge}_through [get_pins $register/$pin] -format full_clock_expanded -fields {slew cap} -digits 4
+    }
+  }
+}

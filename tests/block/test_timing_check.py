@@ -28,24 +28,28 @@ def values(rows, scale):
     return "values (" + ", \\\n                            ".join(lines) + ");"
 
 
-def arc(related, timing_type, rise, fall, scale):
+def arc(related, timing_type, rise, fall, scale, rise_factor=1.0, fall_factor=1.0):
+    kind = f'                timing_type : "{timing_type}";\n' if timing_type else ""
     return f"""            timing () {{
                 related_pin : "{related}";
-                timing_type : "{timing_type}";
-                cell_rise ("delay_3x3") {{
-                    {values(rise, scale)}
+{kind}                cell_rise ("delay_3x3") {{
+                    {values(rise, scale * rise_factor)}
                 }}
                 cell_fall ("delay_3x3") {{
-                    {values(fall, scale)}
+                    {values(fall, scale * fall_factor)}
                 }}
             }}
 """
 
 
 def liberty(scale=1.0, time_unit="1ns", load_unit='(1, "pf")', time_factor=1.0, load_factor=1.0,
-            transpose=False):
-    """A Liberty of the flip-flop alone. The factors write the indices and
-    values in other units, and transpose swaps variable_1 and variable_2."""
+            transpose=False, factors=None, timing_types=None):
+    """A Liberty of the flip-flop alone. The unit factors write the indices
+    and values in other units, and transpose swaps variable_1 and
+    variable_2. factors scales one table of a CLK arc, as {(pin, "cell_rise"):
+    2.0}, and timing_types replaces rising_edge on a pin's CLK arc."""
+    factors = factors or {}
+    timing_types = timing_types or {}
     slews = [slew * time_factor for slew in SLEWS]
     loads = [load * load_factor for load in LOADS]
     tables = {"Q": (RISE, FALL), "Q_N": (FALL, RISE)}
@@ -59,7 +63,8 @@ def liberty(scale=1.0, time_unit="1ns", load_unit='(1, "pf")', time_factor=1.0, 
     # a preset arc and a power group from CLK beside each clock arc
     pins = ""
     for pin, (rise, fall) in tables.items():
-        arcs = arc("CLK", "rising_edge", rise, fall, scale * time_factor)
+        arcs = arc("CLK", timing_types.get(pin, "rising_edge"), rise, fall, scale * time_factor,
+                   factors.get((pin, "cell_rise"), 1.0), factors.get((pin, "cell_fall"), 1.0))
         arcs += arc("SET_B", "preset", fall, fall, 2 * scale * time_factor)
         pins += f"""        pin ("{pin}") {{
             direction : "output";
@@ -107,21 +112,28 @@ HEADER = row("Cap", "Slew", "Delay", "Time", " ", "Description")
 
 
 def path(corner, pin="Q", edge="v", slew="0.1000", load="0.0100", delay="0.5000", kind="max", group="clk",
-         start="bits[3].u_reg", port=False, cell=CELL, output=None):
-    """One report_checks path, launched at start, an instance of cell or a port."""
+         start="bits[3].u_reg", port=False, cell=CELL, output=None, clock_edge="^"):
+    """One report_checks path, launched at start, an instance of cell or a
+    port. Group unconstrained ends the path at the output pin."""
+    unconstrained = group == "unconstrained"
+    endpoint = f"{start}/{pin} (internal pin)" if unconstrained else "q[3] (output port clocked by clk)"
     lines = [f"Startpoint: {start} (" + ("input port clocked by clk)" if port else
                                          "rising edge-triggered flip-flop clocked by clk)"),
-             "Endpoint: q[3] (output port clocked by clk)", f"Path Group: {group}", f"Path Type: {kind}",
-             f"Corner: {corner}", "", HEADER, "-" * 79,
-             row(delay="0.0000", time="0.0000", description="clock clk (rise edge)"),
-             row(delay="0.0000", time="0.0000", description="clock source latency"),
-             row("0.0042", "0.0000", "0.0000", "0.0000", "^", "clk (in)"),
-             row("0.0123", slew, "0.1319", "0.1319", "^", "clkbuf_0_clk/X (folsa_buf_2)")]
+             f"Endpoint: {endpoint}", f"Path Group: {group}", f"Path Type: {kind}",
+             f"Corner: {corner}", "", HEADER, "-" * 79]
+    if not unconstrained:
+        lines += [row(delay="0.0000", time="0.0000", description="clock clk (rise edge)"),
+                  row(delay="0.0000", time="0.0000", description="clock source latency")]
+    lines += [row("0.0042", "0.0000", "0.0000", "0.0000", "^", "clk (in)"),
+              row("0.0123", slew, "0.1319", "0.1319", "^", "clkbuf_0_clk/X (folsa_buf_2)")]
     if port:
         lines.append(row("0.0028", "0.0308", "2.0152", "2.1471", "^", f"{start} (in)"))
     else:
-        lines.append(row("", slew, "0.0002", "0.1321", "^", f"{start}/CLK ({cell})"))
+        lines.append(row("", slew, "0.0002", "0.1321", clock_edge, f"{start}/CLK ({cell})"))
         lines.append(output or row(load, "0.1158", delay, "0.6321", edge, f"{start}/{pin} ({cell})"))
+    if unconstrained:
+        lines += [row(time="0.6321", description="data arrival time"), "-" * 79, "(Path is unconstrained)", "", ""]
+        return "\n".join(lines) + "\n"
     lines += [row("0.0059", "0.0323", "0.1494", "0.7815", edge, "output11/X (folsa_buf_2)"),
               row("", "0.0323", "0.0001", "0.7816", edge, "q[3] (out)"),
               row(time="0.7816", description="data arrival time"), "",
@@ -134,22 +146,47 @@ def path(corner, pin="Q", edge="v", slew="0.1000", load="0.0100", delay="0.5000"
     return "\n".join(lines) + "\n"
 
 
+# The clock-to-output arcs of bits[3].u_reg, each on a grid point of its
+# table. Q_N's paths end at the pin, as they do in the block.
+GRID = {
+    ("tt", "Q", "rise"): ("0.0500", "0.0050", "0.3000"),
+    ("tt", "Q_N", "rise"): ("0.2000", "0.0200", "0.7400"),
+    ("tt", "Q_N", "fall"): ("0.1000", "0.0050", "0.3500"),
+    ("ss", "Q", "rise"): ("0.1000", "0.0100", "0.6000"),
+    ("ss", "Q", "fall"): ("0.2000", "0.0100", "0.9300"),
+    ("ss", "Q_N", "fall"): ("0.0500", "0.0200", "0.6300"),
+}
+EDGE_MARKS = {"rise": "^", "fall": "v"}
+
+
+def arc_path(corner, pin, edge, delay=None):
+    slew, load, value = GRID[(corner, pin, edge)]
+    return path(corner, pin=pin, edge=EDGE_MARKS[edge], slew=slew, load=load, delay=delay or value,
+                group="unconstrained" if pin == "Q_N" else "clk")
+
+
 # The min paths and the asynchronous paths carry delays far from the tables,
-# so a check that takes the wrong path fails.
-def log(tt=None, ss=None):
+# so a check that takes the wrong path fails. tt and ss replace the first
+# arc of their corner, arcs replaces the others (None drops one).
+def log(tt=None, ss=None, arcs=None):
+    arcs = {key: arc_path(*key) for key in GRID} | (arcs or {})
     paths = [path("tt", start="set_n", port=True, group="asynchronous", delay="0.0500"),
              tt or path("tt"),
              path("tt", kind="min", delay="0.9000"),
+             *[arcs[key] or "" for key in GRID if key[0] == "tt"],
              path("ss", start="set_n", port=True, group="asynchronous", delay="0.0500"),
              ss or path("ss", pin="Q_N", edge="^", slew="0.2000", load="0.0050", delay="0.8250"),
-             path("ss", kind="min", delay="0.1000")]
+             path("ss", kind="min", delay="0.1000"),
+             *[arcs[key] or "" for key in GRID if key[0] == "ss"]]
     return "clock clk: period 10.000 ns\n" + "".join(paths)
 
 
-def run(folder, phrase, changes, arguments=None):
+def run(folder, phrase, changes, arguments=None, register="bits[3].u_reg"):
     """Run the check on the probe files with some of them changed (None
     removes a file). A failure counts only when every FAIL line holds the
-    phrase, so it must name the right corner and no other."""
+    phrase, or one of a list of phrases each of which is said, so it must
+    name the right corner and no other. A pass counts only when the PASS
+    line holds the phrase."""
     files = {"timing.log": log(), "tt.lib": TT, "ss.lib": SS, **changes}
     for name, text in files.items():
         if text is not None:
@@ -157,7 +194,8 @@ def run(folder, phrase, changes, arguments=None):
                 out.write(text)
 
     # place the Liberty files of the --lib arguments in the folder
-    command = [sys.executable, os.path.join(HERE, "timing_check.py"), "--timing", os.path.join(folder, "timing.log")]
+    command = [sys.executable, os.path.join(HERE, "timing_check.py"), "--timing", os.path.join(folder, "timing.log"),
+               "--register", register]
     for corner in arguments or ["tt=tt.lib", "ss=ss.lib"]:
         name, equals, liberty = corner.rpartition("=")
         command += ["--lib", f"{name}{equals}{os.path.join(folder, liberty) if liberty else ''}"]
@@ -168,9 +206,18 @@ def run(folder, phrase, changes, arguments=None):
 
     # A crash or a failure for another reason matches neither outcome, so
     # it returns None rather than True or False.
+    # A list of phrases must match the FAIL lines one to one.
+    phrases = [phrase] if isinstance(phrase, str) else phrase
     failures = [line for line in result.stdout.splitlines() if line.startswith("FAIL:")]
-    if result.returncode and (not failures or not all(phrase in line for line in failures)):
-        print(f"the failure does not say '{phrase}' on every FAIL line")
+    unexpected = [line for line in failures if not any(each in line for each in phrases)]
+    unsaid = [each for each in phrases if not any(each in line for line in failures)]
+    if result.returncode and (unexpected or unsaid):
+        print(f"the failure does not say {' and '.join(repr(each) for each in unsaid) or 'only the expected'}"
+              + (f", and also says {unexpected}" if unexpected else ""))
+        return None
+    if not result.returncode and not any(line.startswith("PASS:") and phrase in line
+                                         for line in result.stdout.splitlines()):
+        print(f"no PASS line says '{phrase}'")
         return None
     return result.returncode == 0
 
@@ -195,30 +242,37 @@ FOREIGN = row("0.0100", "0.1158", "0.5000", "0.6321", "v", "u_buf/X (folsa_buf_2
 CLOCK_ARC = 'related_pin : "CLK";\n                timing_type'
 
 CASES = [
-    ("delays equal to the tables", True, ("", {})),
-    ("tt delay 1.9 % above the table", True, ("", {"timing.log": log(tt=path("tt", delay="0.5095"))})),
+    ("delays equal to the tables", True, ("PASS: 8 clock-to-output delays within 2% of the Liberty at tt, ss", {})),
+    ("tt delay 1.9 % above the table", True, ("PASS: 8", {"timing.log": log(tt=path("tt", delay="0.5095"))})),
     ("tt delay 2.1 % above the table", False,
      ("corner tt: bits[3].u_reg/Q fall is 0.5105 ns", {"timing.log": log(tt=path("tt", delay="0.5105"))})),
-    ("tt delay 1.9 % below the table", True, ("", {"timing.log": log(tt=path("tt", delay="0.4905"))})),
+    ("tt delay 1.9 % below the table", True, ("PASS: 8", {"timing.log": log(tt=path("tt", delay="0.4905"))})),
     ("tt delay 2.1 % below the table", False,
      ("corner tt: bits[3].u_reg/Q fall is 0.4895 ns", {"timing.log": log(tt=path("tt", delay="0.4895"))})),
     ("falling Q against cell_rise and cell_fall swapped", False,
-     ("corner tt: bits[3].u_reg/Q fall is 0.5000 ns in the log but 0.4000 ns",
+     (["corner tt: bits[3].u_reg/Q fall is 0.5000 ns in the log but 0.4000 ns",
+       "corner tt: bits[3].u_reg/Q rise is 0.3000 ns in the log but 0.3600 ns",
+       "corner tt: bits[3].u_reg/Q_N rise is 0.7400 ns in the log but 0.6000 ns",
+       "corner tt: bits[3].u_reg/Q_N fall is 0.3500 ns in the log but 0.4400 ns"],
       {"tt.lib": SWAPPED})),
-    ("tt tables doubled", False, ("corner tt: bits[3].u_reg/Q fall is 0.5000 ns in the log but 1.0000 ns",
-                                  {"tt.lib": liberty(2.0)})),
-    ("between grid points", True, ("", {"timing.log": log(tt=path("tt", delay="0.4813", **BETWEEN))})),
+    ("tt tables doubled", False,
+     (["corner tt: bits[3].u_reg/Q fall is 0.5000 ns in the log but 1.0000 ns",
+       "corner tt: bits[3].u_reg/Q rise is 0.3000 ns in the log but 0.6000 ns",
+       "corner tt: bits[3].u_reg/Q_N rise is 0.7400 ns in the log but 1.4800 ns",
+       "corner tt: bits[3].u_reg/Q_N fall is 0.3500 ns in the log but 0.7000 ns"],
+      {"tt.lib": liberty(2.0)})),
+    ("between grid points", True, ("PASS: 8", {"timing.log": log(tt=path("tt", delay="0.4813", **BETWEEN))})),
     ("between grid points, with the nearest grid value", False,
      ("corner tt: bits[3].u_reg/Q fall is 0.5000 ns in the log but 0.481",
       {"timing.log": log(tt=path("tt", delay="0.5000", **BETWEEN))})),
     ("beyond the largest load, extrapolated", True,
-     ("", {"timing.log": log(tt=path("tt", delay="0.7200", **BEYOND))})),
+     ("PASS: 8", {"timing.log": log(tt=path("tt", delay="0.7200", **BEYOND))})),
     ("beyond the largest load, held at the edge", False,
      ("corner tt: bits[3].u_reg/Q fall is 0.6100 ns in the log but 0.7200 ns",
       {"timing.log": log(tt=path("tt", delay="0.6100", **BEYOND))})),
     ("Liberty in ps and fF", True,
-     ("", {"tt.lib": liberty(time_unit="1ps", load_unit='(1, "ff")', time_factor=1000, load_factor=1000)})),
-    ("Liberty with the load as variable_1", True, ("", {"tt.lib": liberty(transpose=True)})),
+     ("PASS: 8", {"tt.lib": liberty(time_unit="1ps", load_unit='(1, "ff")', time_factor=1000, load_factor=1000)})),
+    ("Liberty with the load as variable_1", True, ("PASS: 8", {"tt.lib": liberty(transpose=True)})),
     ("only the second corner wrong", False,
      ("corner ss: bits[3].u_reg/Q_N rise is 0.6600 ns", {"timing.log": SS_WRONG})),
     ("only the first corner wrong", False,
@@ -228,24 +282,87 @@ CASES = [
     ("only the second corner wrong, corners given in reverse", False,
      ("corner ss: bits[3].u_reg/Q_N rise is 0.6600 ns", {"timing.log": SS_WRONG}, ["ss=ss.lib", "tt=tt.lib"])),
     ("ss path read from Q instead of Q_N", False,
-     ("corner ss: bits[3].u_reg/Q rise is 0.8250 ns",
+     (["corner ss: bits[3].u_reg/Q rise is 0.8250 ns",
+       "corner ss: no max path from bits[3].u_reg/CLK to bits[3].u_reg/Q_N rise"],
       {"timing.log": log(ss=path("ss", pin="Q", edge="^", slew="0.2000", load="0.0050", delay="0.8250"))})),
     ("a flip-flop of another cell ahead", True,
-     ("", {"timing.log": log(tt=path("tt", start="bits[9].u_other", cell="nokit_dff_1", delay="0.9000")
+     ("PASS: 8", {"timing.log": log(tt=path("tt", start="bits[9].u_other", cell="nokit_dff_1", delay="0.9000")
                                 + path("tt"))})),
     ("a min path ahead of the max path", True,
-     ("", {"timing.log": log(tt=path("tt", kind="min", delay="0.9000") + path("tt"))})),
+     ("PASS: 8", {"timing.log": log(tt=path("tt", kind="min", delay="0.9000") + path("tt"))})),
     ("a path of another group ahead", True,
-     ("", {"timing.log": log(tt=path("tt", group="clk_b", delay="0.9000") + path("tt"))})),
-    ("tt alone", True, ("", {"ss.lib": None}, ["tt=tt.lib"])),
+     ("PASS: 8", {"timing.log": log(tt=path("tt", group="clk_b", delay="0.9000") + path("tt"))})),
+    ("tt alone", True,
+     ("PASS: 4 clock-to-output delays within 2% of the Liberty at tt, with", {"ss.lib": None}, ["tt=tt.lib"])),
+
+    # every arc of the register
+    ("Q_N cell_rise doubled at tt", False,
+     ("corner tt: bits[3].u_reg/Q_N rise is 0.7400 ns in the log but 1.4800 ns",
+      {"tt.lib": liberty(factors={("Q_N", "cell_rise"): 2.0})})),
+    ("Q_N cell_rise doubled at ss", False,
+     ("corner ss: bits[3].u_reg/Q_N rise is 0.8250 ns in the log but 1.6500 ns",
+      {"ss.lib": liberty(SS_SCALE, factors={("Q_N", "cell_rise"): 2.0})})),
+    ("Q cell_rise doubled at tt", False,
+     ("corner tt: bits[3].u_reg/Q rise is 0.3000 ns in the log but 0.6000 ns",
+      {"tt.lib": liberty(factors={("Q", "cell_rise"): 2.0})})),
+    ("Q cell_rise doubled at ss", False,
+     ("corner ss: bits[3].u_reg/Q rise is 0.6000 ns in the log but 1.2000 ns",
+      {"ss.lib": liberty(SS_SCALE, factors={("Q", "cell_rise"): 2.0})})),
+    ("Q_N cell_fall 1.9 % above the log at ss", True,
+     ("PASS: 8", {"ss.lib": liberty(SS_SCALE, factors={("Q_N", "cell_fall"): 1.019})})),
+    ("Q_N cell_fall 2.1 % above the log at ss", False,
+     ("corner ss: bits[3].u_reg/Q_N fall is 0.6300 ns in the log but 0.6432 ns",
+      {"ss.lib": liberty(SS_SCALE, factors={("Q_N", "cell_fall"): 1.021})})),
+    ("Q timing_type falling_edge at tt", False,
+     ("tt.lib: folsa_dfbbp_tg_1 CLK to Q has timing_type falling_edge, not rising_edge",
+      {"tt.lib": liberty(timing_types={"Q": "falling_edge"})})),
+    ("Q_N timing_type falling_edge at ss", False,
+     ("ss.lib: folsa_dfbbp_tg_1 CLK to Q_N has timing_type falling_edge, not rising_edge",
+      {"ss.lib": liberty(SS_SCALE, timing_types={"Q_N": "falling_edge"})})),
+    ("Q without timing_type at tt", False,
+     ("tt.lib: folsa_dfbbp_tg_1 CLK to Q has timing_type missing",
+      {"tt.lib": liberty(timing_types={"Q": ""})})),
+    ("a second timing group from CLK on Q", False,
+     ("tt.lib: folsa_dfbbp_tg_1 pin Q has 2 timing groups from CLK",
+      {"tt.lib": TT.replace('related_pin : "SET_B"', 'related_pin : "CLK"', 1)})),
+    ("no tt Q_N fall", False,
+     ("corner tt: no max path from bits[3].u_reg/CLK to bits[3].u_reg/Q_N fall",
+      {"timing.log": log(arcs={("tt", "Q_N", "fall"): None})})),
+    ("no tt Q rise", False,
+     ("corner tt: no max path from bits[3].u_reg/CLK to bits[3].u_reg/Q rise",
+      {"timing.log": log(arcs={("tt", "Q", "rise"): None})})),
+    ("no ss Q rise", False,
+     ("corner ss: no max path from bits[3].u_reg/CLK to bits[3].u_reg/Q rise",
+      {"timing.log": log(arcs={("ss", "Q", "rise"): None})})),
+    ("another register in place of bits[3].u_reg", False,
+     ("no max path from bits[12].u_reg/CLK to bits[12].u_reg/", {}, None, "bits[12].u_reg")),
+    ("the tt Q rise twice, equal", True,
+     ("PASS: 9", {"timing.log": log(arcs={("tt", "Q", "rise"): arc_path("tt", "Q", "rise") * 2})})),
+    ("the tt Q rise twice, the second 10 % high", False,
+     ("corner tt: bits[3].u_reg/Q rise is 0.3300 ns",
+      {"timing.log": log(arcs={("tt", "Q", "rise"): arc_path("tt", "Q", "rise")
+                                                     + arc_path("tt", "Q", "rise", "0.3300")})})),
+    ("the tt Q rise twice, the first 10 % high", False,
+     ("corner tt: bits[3].u_reg/Q rise is 0.3300 ns",
+      {"timing.log": log(arcs={("tt", "Q", "rise"): arc_path("tt", "Q", "rise", "0.3300")
+                                                     + arc_path("tt", "Q", "rise")})})),
+    ("another flip-flop's line on its table", True,
+     ("PASS: 9", {"timing.log": log(tt=path("tt") + path("tt", start="bits[9].u_reg"))})),
+    ("another flip-flop's line 10 % high", False,
+     ("corner tt: bits[9].u_reg/Q fall is 0.5500 ns",
+      {"timing.log": log(tt=path("tt") + path("tt", start="bits[9].u_reg", delay="0.5500"))})),
+    ("CLK reached on a falling edge", False,
+     ("bits[3].u_reg/CLK is reached on a fall edge, not a rising one",
+      {"timing.log": log(tt=path("tt", clock_edge="v"))})),
+
     ("missing log", False, ("cannot read", {"timing.log": None})),
     ("missing Liberty", False, ("ss.lib is missing", {"ss.lib": None})),
     ("Liberty that does not parse", False, ("tt.lib:", {"tt.lib": TT.replace("cell (", "cell ((", 1)})),
     ("no max path of group clk at tt", False,
-     ("has no max path of group clk from a folsa_dfbbp_tg_1 at corner tt",
+     ("corner tt: no max path from bits[3].u_reg/CLK to bits[3].u_reg/Q fall",
       {"timing.log": log(tt=path("tt", start="d_in", port=True))})),
     ("no path at corner ff", False,
-     ("has no max path of group clk from a folsa_dfbbp_tg_1 at corner ff", {}, ["tt=tt.lib", "ff=ss.lib"])),
+     ("corner ff: no max path from bits[3].u_reg/CLK to bits[3].u_reg/Q", {}, ["tt=tt.lib", "ff=ss.lib"])),
     ("garbled delay on the Q line", False,
      ("cannot read the path line", {"timing.log": log(tt=path("tt", delay="0.5O00"))})),
     ("Q line shifted by a column", False,

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Flip-flop clock-to-output delay against its Liberty
+# Flip-flop clock-to-output delays against their Liberty
 
 import argparse
 import os
@@ -13,7 +13,11 @@ from liberty_read import CheckError, Table, read_liberty, units  # noqa: E402
 CELL = "folsa_dfbbp_tg_1"
 CLOCK_PIN = "CLK"
 OUTPUT_PINS = ("Q", "Q_N")
-GROUP = "clk"
+TIMING_TYPE = "rising_edge"
+
+# Q_N drives no load in the block, so its paths end at the pin and fall in
+# OpenSTA's unconstrained group.
+GROUPS = ("clk", "unconstrained")
 LIMIT = 0.02
 COLUMNS = ("Cap", "Slew", "Delay")
 EDGES = {"^": "rise", "v": "fall"}
@@ -48,9 +52,12 @@ def split_paths(lines):
         if match and not path["lines"]:
             path["fields"].setdefault(match.group(1), match.group(2).strip())
         elif "done" not in path:
+            # end a path at its slack or at the note that it has none,
+            # because what follows is another report
+            if line.strip() == "(Path is unconstrained)":
+                path["done"] = True
+                continue
             path["lines"].append((number, line))
-
-            # end a path at its slack, because what follows is another report
             if line.rstrip().endswith(("(MET)", "(VIOLATED)")):
                 path["done"] = True
     return paths
@@ -89,11 +96,13 @@ def read_rows(log, path):
     return rows
 
 
-def find_arc(log, paths, corner):
-    """Slew, load, delay and edge of the first max path launched by the flip-flop at the corner."""
+def find_arcs(log, paths, corner):
+    """Every clock-to-output line of a flip-flop in the max paths at the corner."""
+    arcs = []
     for path in paths:
         fields = path["fields"]
-        if (fields.get("Path Group"), fields.get("Path Type"), fields.get("Corner")) != (GROUP, "max", corner):
+        if (fields.get("Path Type"), fields.get("Corner")) != ("max", corner) \
+                or fields.get("Path Group") not in GROUPS:
             continue
         start = fields.get("Startpoint", "").split(" ")[0]
         rows = read_rows(log, path)
@@ -108,6 +117,9 @@ def find_arc(log, paths, corner):
         if match.group(2) != CLOCK_PIN:
             raise CheckError(f"{log}:{clock_row['line']}: the path leaves {start} at {match.group(2)}, "
                              f"not {CLOCK_PIN}")
+        if clock_row["edge"] != "rise":
+            raise CheckError(f"{log}:{clock_row['line']}: {start}/{CLOCK_PIN} is reached on a "
+                             f"{clock_row['edge'] or 'missing'} edge, not a rising one")
 
         # take the output line after the clock pin
         following = PIN.match(rows[index + 1]["description"]) if index + 1 < len(rows) else None
@@ -123,10 +135,10 @@ def find_arc(log, paths, corner):
                 raise CheckError(f"{log}:{output_row['line']}: {output_row['description']} gives no {name}")
         if not output_row["edge"]:
             raise CheckError(f"{log}:{output_row['line']}: {output_row['description']} gives no edge")
-        return {"instance": start, "pin": following.group(2), "edge": output_row["edge"],
-                "slew": clock_row["Slew"], "load": output_row["Cap"], "delay": output_row["Delay"],
-                "line": output_row["line"]}
-    raise CheckError(f"{log} has no max path of group {GROUP} from a {CELL} at corner {corner}")
+        arcs.append({"instance": start, "pin": following.group(2), "edge": output_row["edge"],
+                     "slew": clock_row["Slew"], "load": output_row["Cap"], "delay": output_row["Delay"],
+                     "line": output_row["line"]})
+    return arcs
 
 
 # Liberty
@@ -138,16 +150,21 @@ def numbers(entries, path, what):
         raise CheckError(f"{path}: {what} holds something other than numbers")
 
 
-def delay_table(path, pin, edge):
-    """The CLK to pin table for the edge, converted to ns and pF, as slew axis, load axis and rows."""
+def load_liberty(path):
     try:
         library = read_liberty(path)
     except (OSError, UnicodeDecodeError) as error:
         raise CheckError(f"cannot read {path}: {error}")
     try:
-        time_scale, load_scale = units(library)
+        units(library)
     except CheckError as error:
         raise CheckError(f"{path}: {error}")
+    return library
+
+
+def delay_table(library, path, pin, edge):
+    """The CLK to pin table for the edge, converted to ns and pF, as slew axis, load axis and rows."""
+    time_scale, load_scale = units(library)
 
     # find the arc and its table
     cells = [cell for cell in library.children("cell") if cell.name() == CELL]
@@ -160,8 +177,14 @@ def delay_table(path, pin, edge):
             if CLOCK_PIN in timing.simple("related_pin").split()]
     if not arcs:
         raise CheckError(f"{path}: {CELL} pin {pin} has no timing group from {CLOCK_PIN}")
+    if len(arcs) > 1:
+        raise CheckError(f"{path}: {CELL} pin {pin} has {len(arcs)} timing groups from {CLOCK_PIN}")
+    timing_type = arcs[0].simple("timing_type")
+    if timing_type != TIMING_TYPE:
+        raise CheckError(f"{path}: {CELL} {CLOCK_PIN} to {pin} has timing_type {timing_type or 'missing'}, "
+                         f"not {TIMING_TYPE}")
     kind = f"cell_{edge}"
-    tables = [table for arc in arcs for table in arc.children(kind)]
+    tables = arcs[0].children(kind)
     if not tables:
         raise CheckError(f"{path}: {CELL} {CLOCK_PIN} to {pin} has no {kind} table")
     if len(tables) > 1:
@@ -231,23 +254,49 @@ def parse_libraries(arguments):
     return libraries
 
 
-def check_corner(log, paths, corner, liberty):
-    arc = find_arc(log, paths, corner)
-    print(f"timing_check: {corner}: {arc['instance']}/{arc['pin']} from line {arc['line']}, table from {liberty}")
-    table = delay_table(liberty, arc["pin"], arc["edge"])
+def check_arc(library, liberty, arc):
+    table = delay_table(library, liberty, arc["pin"], arc["edge"])
     value = interpolate(table, arc["slew"], arc["load"])
     if value <= 0:
         raise CheckError(f"{liberty}: {table['kind']} of {arc['pin']} gives {value:.4f} ns at this point")
     for name, axis in (("slew", table["slews"]), ("load", table["loads"])):
         if outside(axis, arc[name]):
-            print(f"timing_check: {corner}: the {name} {arc[name]} is beyond the table, so it is extrapolated")
-    return {**arc, "corner": corner, "table": value, "ratio": arc["delay"] / value}
+            print(f"timing_check: {arc['instance']}/{arc['pin']} {arc['edge']} at line {arc['line']}: "
+                  f"the {name} {arc[name]} is beyond the table, so it is extrapolated")
+    return {**arc, "table": value, "ratio": arc["delay"] / value}
+
+
+def check_corner(log, paths, corner, liberty, register):
+    """Results and failures of every clock-to-output line at the corner."""
+    print(f"timing_check: {corner}: Liberty {liberty}")
+    library = load_liberty(liberty)
+    arcs = find_arcs(log, paths, corner)
+    print(f"timing_check: {corner}: {len(arcs)} clock-to-output lines in max paths")
+
+    # require every arc of the named register
+    failures = []
+    found = {(arc["pin"], arc["edge"]) for arc in arcs if arc["instance"] == register}
+    for pin in OUTPUT_PINS:
+        for edge in EDGES.values():
+            if (pin, edge) not in found:
+                failures.append(f"no max path from {register}/{CLOCK_PIN} to {register}/{pin} {edge} in {log}")
+
+    # compare each line with its table
+    results = []
+    for arc in arcs:
+        try:
+            results.append({**check_arc(library, liberty, arc), "corner": corner})
+        except CheckError as error:
+            failures.append(f"{arc['instance']}/{arc['pin']} {arc['edge']} at line {arc['line']}: {error}")
+    return results, failures
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Compare the flip-flop's clock-to-output delay in an "
-                                                 "OpenROAD timing log with its Liberty table.")
+    parser = argparse.ArgumentParser(description="Compare the flip-flop's clock-to-output delays in an "
+                                                 "OpenROAD timing log with its Liberty tables.")
     parser.add_argument("--timing", required=True, help="report_checks output with -fields {slew cap}")
+    parser.add_argument("--register", required=True,
+                        help=f"{CELL} instance whose four clock-to-output arcs the log must hold")
     parser.add_argument("--lib", action="append", required=True, metavar="CORNER=LIBERTY",
                         help="the flip-flop's Liberty for one corner of the log")
     args = parser.parse_args()
@@ -264,29 +313,33 @@ def main():
     results, failures = [], []
     for corner, liberty in libraries.items():
         try:
-            results.append(check_corner(args.timing, paths, corner, liberty))
+            found, wrong = check_corner(args.timing, paths, corner, liberty, args.register)
         except CheckError as error:
             failures.append(f"corner {corner}: {error}")
+            continue
+        results += found
+        failures += [f"corner {corner}: {failure}" for failure in wrong]
 
     # print the comparison
     width = max([len("instance")] + [len(result["instance"]) for result in results])
     if results:
         print(f"{'corner':<8}{'instance':<{width}}  {'pin':<4}{'edge':<5}{'slew ns':>9}{'load pF':>9}"
-              f"{'log ns':>9}{'table ns':>10}{'ratio':>8}")
+              f"{'log ns':>9}{'table ns':>10}{'ratio':>8}{'line':>7}")
     for result in results:
         print(f"{result['corner']:<8}{result['instance']:<{width}}  {result['pin']:<4}{result['edge']:<5}"
               f"{result['slew']:>9.4f}{result['load']:>9.4f}{result['delay']:>9.4f}{result['table']:>10.4f}"
-              f"{result['ratio']:>8.4f}")
+              f"{result['ratio']:>8.4f}{result['line']:>7}")
         if abs(result["ratio"] - 1) > LIMIT:
             failures.append(f"corner {result['corner']}: {result['instance']}/{result['pin']} {result['edge']} "
                             f"is {result['delay']:.4f} ns in the log but {result['table']:.4f} ns in the table, "
-                            f"a ratio of {result['ratio']:.4f}, outside 1 +/- {LIMIT:g}")
+                            f"a ratio of {result['ratio']:.4f}, outside 1 +/- {LIMIT:g}, at line {result['line']}")
 
     for failure in failures:
         print(f"FAIL: {failure}")
     if failures:
         return 1
-    print(f"PASS: clock-to-output delay within {LIMIT:.0%} of the Liberty at {', '.join(libraries)}")
+    print(f"PASS: {len(results)} clock-to-output delays within {LIMIT:.0%} of the Liberty at {', '.join(libraries)}, "
+          f"with all four arcs of {args.register}")
     return 0
 
 
