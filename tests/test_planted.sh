@@ -29,6 +29,9 @@ case_of() {
 case_of "the copy holds the planted bug" pass "" \
     "$patch_file" "check deleted" \
     sh -c 'grep -q "is not in {args.rules}" tests/layout/widened_rule.py || { echo "check deleted"; exit 1; }'
+case_of "the copy of lib/ holds the planted bug" pass "" \
+    "$here/planted/block_falling_edge.patch" "falling_edge planted" \
+    sh -c 'grep -q "falling_edge" lib/tt_025C_1v80/folsa_dfbbp_tg_1.lib && { echo "falling_edge planted"; exit 1; }'
 case_of "a test that still passes" fail "passes its planted case" \
     "$patch_file" "" true
 case_of "a failure without the expected text" fail "does not say 'no such text'" \
