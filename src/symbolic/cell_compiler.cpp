@@ -64,12 +64,14 @@ private:
     void draw_objects();
     void draw_row();
     void check_and_mark_devices();
+    void check_contacts();
     void draw_implants();
     void draw_npc();
     void place_labels();
 
     TokenStream stream_for(const Statement& statement);
     void define_local(const Statement& statement);
+    void keep_inside(const std::string& what, const Rect& rect, int line);
     void add(Layer layer, const Rect& rect, int line);
     long long rule(const std::string& name) const { return rules_.value(name); }
 
@@ -92,6 +94,12 @@ private:
         int line;
     };
     std::vector<Pin> pins_;
+    struct Contact {
+        std::string kind;
+        size_t cut;  // index of the licon in cell_.shapes
+        int line;
+    };
+    std::vector<Contact> contacts_;
     std::vector<int> shape_lines_;
     CellLayout cell_;
 };
@@ -215,8 +223,31 @@ void Compiler::define_local(const Statement& s) {
     context_.lets[name] = value;
 }
 
+std::string span_text(const char* axis, long long low, long long high) {
+    return std::string(axis) + " = " + std::to_string(low) + " to " + std::to_string(high) + " nm";
+}
+
+std::string box_text(const Rect& rect) {
+    return span_text("x", rect.x0, rect.x1) + ", " + span_text("y", rect.y0, rect.y1);
+}
+
+void Compiler::keep_inside(const std::string& what, const Rect& rect, int line) {
+    std::string past = what + " at " + box_text(rect) + " reaches past the ";
+    std::string cell = " of cell " + cell_.name;
+    if (rect.x0 < 0) throw SourceError(path_, line, past + "left edge" + cell + " at x = 0");
+    if (rect.x1 > cell_.width)
+        throw SourceError(path_, line, past + "right edge" + cell + " at x = " + std::to_string(cell_.width) + " nm");
+    if (rect.y0 < 0) throw SourceError(path_, line, past + "bottom edge" + cell + " at y = 0");
+    if (rect.y1 > cell_.height)
+        throw SourceError(path_, line, past + "top edge" + cell + " at y = " + std::to_string(cell_.height) + " nm");
+}
+
 void Compiler::add(Layer layer, const Rect& rect, int line) {
     if (rect.empty()) throw SourceError(path_, line, std::string("empty ") + layer_name(layer) + " shape");
+
+    // Only the row's rails, well and implants may reach past the cell, so
+    // every drawn shape is checked here.
+    keep_inside(layer_name(layer), rect, line);
     cell_.shapes.push_back({layer, rect});
     shape_lines_.push_back(line);
 }
@@ -278,11 +309,13 @@ void Compiler::draw_objects() {
             if (kind == "diff" || kind == "tap") {
                 auto li = along(0, rule("li.enc_licon_end"));
                 add(Layer::licon, cut, s.line);
+                contacts_.push_back({kind, cell_.shapes.size() - 1, s.line});
                 add(Layer::li1, cut.grown(li.first, li.second), s.line);
             } else if (kind == "poly") {
                 auto pad = along(rule("licon.poly_enc"), rule("licon.poly_enc_end"));
                 auto li = along(0, rule("li.enc_licon_end"));
                 add(Layer::licon, cut, s.line);
+                contacts_.push_back({kind, cell_.shapes.size() - 1, s.line});
                 add(Layer::poly, cut.grown(pad.first, pad.second), s.line);
                 add(Layer::li1, cut.grown(li.first, li.second), s.line);
             } else if (kind == "mcon") {
@@ -381,6 +414,27 @@ void Compiler::check_and_mark_devices() {
     for (const auto& device : schematic_.devices)
         if (!drawn.count(device.name))
             throw Error(path_ + ": device " + device.name + " of the schematic has no gate");
+}
+
+void Compiler::check_contacts() {
+    // Diffusion and tap contacts draw the same cut, so either may sit on
+    // any diffusion. The whole cut must be over it, and DRC judges the
+    // enclosure. A poly contact draws its own pad, so it is never over
+    // nothing, but the NPC derived from it must stay in the cell.
+    Region diffusion;
+    for (Layer layer : {Layer::ndiff, Layer::pdiff, Layer::ntap, Layer::ptap})
+        diffusion = diffusion.united(Region(cell_.rects(layer)));
+    long long npc = rule("npc.enc_licon");
+    for (const auto& contact : contacts_) {
+        const Rect& cut = cell_.shapes[contact.cut].rect;
+        if (contact.kind == "poly") {
+            keep_inside("npc of this poly contact", cut.grown(npc, npc), contact.line);
+        } else if (!diffusion.contains(cut)) {
+            throw SourceError(path_, contact.line,
+                              "contact " + contact.kind + " of cell " + cell_.name + ": its licon at " + box_text(cut) +
+                                  " is not wholly over diffusion");
+        }
+    }
 }
 
 void Compiler::draw_implants() {
@@ -493,6 +547,7 @@ CellLayout Compiler::run() {
     read_header();
     draw_objects();
     check_and_mark_devices();
+    check_contacts();
     draw_implants();
     draw_npc();
     draw_row();

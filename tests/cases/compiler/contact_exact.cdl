@@ -1,0 +1,3 @@
+* contact_exact: compiler test case
+.subckt contact_exact VGND VNB VPB VPWR
+.ends

@@ -1,0 +1,11 @@
+# contact_exact
+cell contact_exact
+sites 1
+
+# each cut covers its tap exactly; a diffusion contact may sit on a tap
+let low = overhang + sdm.enc_diff
+let high = overhang + sdm.enc_diff + licon.w
+tap p (1 - licon.w/2, bot + low) (1 + licon.w/2, bot + high)
+contact diff (1, bot + low + licon.w/2)
+tap n (1 - licon.w/2, top - high) (1 + licon.w/2, top - low)
+contact tap (1, top - low - licon.w/2)

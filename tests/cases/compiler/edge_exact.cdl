@@ -1,0 +1,3 @@
+* edge_exact: compiler test case
+.subckt edge_exact VGND VNB VPB VPWR
+.ends

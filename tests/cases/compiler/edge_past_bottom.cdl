@@ -1,0 +1,3 @@
+* edge_past_bottom: compiler test case
+.subckt edge_past_bottom VGND VNB VPB VPWR
+.ends

@@ -1,0 +1,8 @@
+# edge_past_top
+cell edge_past_top
+sites 1
+
+# li1 one grid step past the top edge
+rect li1 (left, 3 - li.w/2) (right, 3 + li.w/2)
+rect li1 (1 - li.w/2, bot) (1 + li.w/2, 3)
+rect li1 (1 - li.w/2, top - 3) (1 + li.w/2, top + mfg.grid)
