@@ -41,7 +41,7 @@ The requirements and the first plan were read three times, each time for one kin
      - ``dfflibmap`` maps every register to one cell, and ABC picked no inv_4, so the full block would hold one kind of flip-flop and no inv_4, and fail ``routed`` with "has no instance of it".
      - major
      - Three ``dfflibmap`` passes on three register groups, each with the other two flip-flops marked dont_use. Cells that synthesis would not pick are instantiated with keep.
-     - ctest ``block_cell_count``, which counts the instances of the block's final DEF and fails on a library cell with none or a foreign cell, with its self-test ``block_cell_count_self``, and signoff's ``routed`` check. Both pass on ``shift16_noload``, which instantiates every drawn cell. The three ``dfflibmap`` passes wait for the full ``shift16`` block and its three flip-flops.
+     - ctest ``block_cell_count``, which reads the drawn cells from ``cells/``, compares them with ``[library] cells``, counts only the PLACED and FIXED instances of the block's final DEF and fails on a drawn cell with none, an unplaced instance or a foreign cell, with its self-test ``block_cell_count_self``, and signoff's ``routed`` check. Both pass on ``shift16_noload``, which instantiates every drawn cell. The three ``dfflibmap`` passes wait for the full ``shift16`` block and its three flip-flops.
    * - 7
      - Magic's stream-out of the .mag could not match the GDS. The sky130A ``gdsii`` style drops a hinted NWELL, writes areaid.sc only in cells with transistors (so tap_1 and fill_1 lose it), writes FIXED_BBOX as prBoundary (235/4) and derives NPC itself, merging gaps under 0.27 um.
      - major
@@ -161,12 +161,12 @@ The requirements and the first plan were read three times, each time for one kin
      - ``folsa_inv_1`` and ``folsa_buf_2`` broke licon.9 with licon.poly_diff_space 10 nm wider. Each put its input poly contact (and ``folsa_buf_2`` also n1's) between a 0.52 um nfet and a 0.79 um pfet, which left 600 nm against licon.14 + licon.w + licon.9 = 595 nm. The contacts sit over full-width gates, and poly.7 needs 250 nm of full-width diffusion beside each gate, so no contact could move aside.
      - major
      - The pull-ups of both cells are 0.78 um wide, which leaves 15 nm. The pull-up's lower edge is drawn from both its W and the contact, so a table that leaves less room makes ``folsa gen`` refuse the gate by name ("gate MP1 falls short ...") instead of drawing a DRC error. Both cells keep their widths.
-     - ctest ``widened_licon.poly_diff_space``, which passes for every cell, ``widened_poly.space``, which must find every cell clean in Magic's DRC, and ``compiler_short_pfet``, whose pull-up gives way and falls 5 nm short.
+     - ctest ``widened_licon.poly_diff_space``, which passes for every cell, ``widened_poly.space``, which must find every cell clean in Magic's DRC under the widened deck of finding 34, and ``compiler_short_pfet``, whose pull-up gives way and falls 5 nm short.
    * - 31
      - ``folsa_dfbbp_tg_1`` placed its blocks from XM on by sums of rule names, off the half-site grid, and reached its pins over stubs of li1. With li.space 10 nm wider the SET_B block moved past its pin and ``folsa gen`` stopped ("pin SET_B is not on li1"). Redrawn at 32 sites it regenerated, but its blocks moved by 20 to 120 nm, and 20 nm wider it stopped at Q. ``folsa_buf_2`` placed li1 by halves and sums of li.space and moved by 5, 15 and 120 nm.
      - major
      - B, R, XS, S and OUT stand on grid columns of their own and XM four half sites after A, each with 20 to 190 nm to spare, and a shift grows from zero only when a table needs more room. RESET_B, SET_B, Q and Q_N sit on their blocks' columns. Pads in the breaks are placed from one neighbour, and no contact moves along both axes. The flip-flop is 33 sites, because the rounding of six places to the grid needs 0.43 um more than 32 sites hold. ``folsa_buf_2`` runs li1 by grid columns and names li.space once in each coordinate.
-     - ctests ``widened_li.space`` and ``widened_met1.space``, which pass for every cell, and ``make block``, whose 16 flip-flops route with no violation left.
+     - ctest ``widened_met1.space``, which passes for every cell, ``widened_li.space``, in which every cell moves by exactly the widening (its DRC under the widened deck is a listed miss since finding 34), and ``make block``, whose 16 flip-flops route with no violation left.
    * - 32
      - A second ``sites`` statement was taken silently and the later one won (``sites 3`` then ``sites 7`` built ``folsa_inv_1`` 7 sites wide). The same held for ``schematic`` and ``cell``.
      - minor

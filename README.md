@@ -128,26 +128,26 @@ make test
 | `build/lib/folsa_CORNER.lib` | the cells of one corner merged, for Yosys and OpenROAD |
 | `build/verilog/CELL.v` | Verilog model with a `specify` block from the typical Liberty |
 | `build/platform/` | the merged LEF and the kit's and the flow's files that the block's flow reads |
-| `build/block/6_final.{odb,gds,def}` | the routed block, and `timing.log`, its slack at both corners |
+| `build/block/6_final.{odb,gds,def}` | the routed block, and `timing.log`, its slack at both corners and the four clock-to-output paths of `bits[7].u_reg` |
 
 `make test` builds the same, runs `signoff extract signoff/folsa.toml`, which writes `build/extracted/CELL.spice`, and characterises the cells (`make char`). It then places and routes the block (`make block`, see Routed block) and runs ctest, then the rule tests, signoff's drc, lvs, abutment and lef checks alone on the views of the 2.72 um row, and `signoff run signoff/folsa.toml`, which writes `build/signoff/folsa/report.json`.
 
 | ctest group | what must hold |
 |---|---|
-| `compiler_*` | each refusal of `folsa gen` prints its own message |
+| `compiler_*` | each refusal of `folsa gen` prints its own message, among them a shape or a poly contact's NPC one grid step past any edge of the cell and a diffusion contact whose cut is not wholly over diffusion, and the sources that end exactly on each limit still compile |
 | `regen_*`, `xor_CELL`, `gds_readback` | regeneration is byte-identical, each GDS matches Magic's stream-out of its .mag, and gdstk reads back the dump |
 | `cell_facts` | each LEF's size and site match the template, its class matches the cell's kind (CORE for logic, CORE WELLTAP for the tap, CORE SPACER for the fill), and the extracted layout holds the transistor count of `tests/layout/cell_facts.txt` |
 | `antenna_*`, `npc_*`, `tap_*` | antenna areas, the NPC derivation, the tap's body ties and the bound of its tie resistance |
 | `row8t_CELL` | on the 2.72 um row every drawn layer (diffusion, poly, licon, li1, mcon, met1 and the well) keeps its edges below the well, the well's edge follows the well line, and the pull-ups, their contacts and the top rail rise by 340 nm; an empty layer fails |
-| `widened_RULE` | every cell is generated on its own with one spacing rule widened by 10 nm (licon.gate_space, licon.poly_diff_space, li.space, met1.space and poly.space), must move each changed edge by exactly 10 nm along x or along y and stay clean in Magic's DRC; a cell that stops `folsa gen` fails, and the cells that did generate are still judged and named |
+| `widened_RULE` | every cell is generated on its own with one spacing rule widened by 10 nm (licon.gate_space, licon.poly_diff_space, li.space, met1.space and poly.space), must move each changed edge by exactly 10 nm along x or along y, and must be clean in Magic's DRC with a copy of the kit's tech file in which the same rule is widened by 10 nm. A wrong move is named by its layer and the extent of its piece, and a DRC error by its region. A cell that stops `folsa gen` fails, and the cells that did generate are still judged and named |
 | `liberty_*`, `library_*`, `specify_check`, `committed_*` | the Liberty reader and merge, every path of every model timed in Icarus under each side state that lets it through with the output level checked after each edge, each specify delay against its Liberty entry, and the committed `lib/` and `verilog/` against the fresh build byte for byte |
 | `char_*`, `sequential_units`, `hand_delay_*`, `energy_check` | the stops of `folsa char` on damaged ngspice output and garbled `.char` forms, the flip-flop's search and side-state choice, `folsa_inv_1`'s delay against a hand calculation, and the flip-flop's power in OpenSTA against ngspice transients |
-| `block_*` | the count of library cells in the routed block and its flip-flop delay against the Liberty |
-| `*_self`, `planted_*` | each check's own cases, every failing case with the reason it must print, and deliberate test bugs in `tests/planted/` applied to a copy of `tests/`, each of which must fail its self-test |
+| `block_*` | every drawn cell (each `cells/*.sym`, whatever its LEF class) has a PLACED or FIXED instance in the routed block, the drawn cells match `[library] cells` of `signoff/folsa.toml`, and no instance is unplaced or of another master. The timing log holds Q and Q_N, rising and falling, of `bits[7].u_reg` at both corners, and every clock-to-output delay of the flip-flop is within 2 % of its Liberty table at the path's slew and load, on the one `rising_edge` arc from CLK |
+| `*_self`, `planted_*` | each check's own cases, every failing case with the reason it must print, and deliberate test bugs in `tests/planted/` applied to a copy of `tests/`, `tech/`, `cells/` and `lib/`, each of which must make its named test fail with its own message |
 
 After li.space, the flip-flop's places depend most on poly.space (every gate's ends and the gaps between pads) and met1.space (its met1 steps and jogs). diff.space reaches as many of its lines, but only as the half spacing that sets block A from the cell's side.
 
-A listed miss is a test that fails today for a reason written in `signoff/pending`. It runs through `tests/listed_miss.py`, which passes only while the test exits 1 with exactly the FAIL lines of its list and writes nothing else to stderr, so any other failure fails ctest. `widened_poly.space` is one (`release1:rules:widened_poly.space`, list `tests/cases/layout/widened_poly.space.miss`): every transistor keeps half a poly spacing to the row's edge, so the transistor cells move by 5 nm. A planted case that a check must refuse runs through `tests/refuses.sh`, which needs a failing exit and the check's own message.
+A listed miss is a test that fails today for a reason written in `signoff/pending`. It runs through `tests/listed_miss.py`, which passes only while the test exits 1 with exactly the FAIL lines of its list and writes nothing else to stderr, so any other failure fails ctest. Two widened-rule tests are listed misses, each with its list in `tests/cases/layout/`. With poly.space widened, every transistor keeps half a poly spacing to the row's edge, so the transistor cells move by 5 nm, and the list names each moved piece (`release1:rules:widened_poly.space`). With li.space widened, some li1 edges that meet li.space only at the table's value keep 170 nm, and the list names each region that Magic flags (`release1:rules:widened_li.space`). A planted case that a check must refuse runs through `tests/refuses.sh`, which needs a failing exit and the check's own message.
 
 ## Characterisation
 

@@ -99,5 +99,7 @@ Each error names the file, the line and the reason, and `folsa gen` exits 1.
 | a size with no device model | `the narrow nfet model has no bin for this length (L must be 0.175 um or less)` |
 | a diffusion too near its implant edge or the cell side | `ndiff must stay sdm.enc_diff inside its implant band and the cell's sides` |
 | a pin off the tracks or off li1 | `pin A is not on a track crossing` |
+| a drawn shape, or a poly contact's NPC, past an edge of the cell (only the row's rails, well and implants reach past it) | `licon at x = 3115 to 3285 nm, y = 1915 to 2085 nm reaches past the right edge of cell folsa_inv_1 at x = 1380 nm` |
+| a diffusion or tap contact whose cut is not wholly over diffusion | `contact diff of cell folsa_dfbbp_tg_1: its licon at x = 9805 to 9975 nm, y = 1865 to 2035 nm is not wholly over diffusion` |
 
 The device models bound the schematic's sizes. A pull-up is `sky130_fd_pr__pfet_01v8_hvt`, at least 0.42 um wide. A pull-down is `sky130_fd_pr__nfet_01v8`, at least 0.42 um wide, or `sky130_fd_pr__special_nfet_01v8` from 0.36 um up to under 0.42 um wide with L of 0.175 um or less, because that model has no bin at 0.18 um or longer.
