@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
 # Planted energy faults as patches of the committed flip-flop Liberty
-#
-# Writes tests/faults/whole_output_energy.patch and
-# tests/faults/no_clock_energy.patch from lib/CORNER/folsa_dfbbp_tg_1.lib of
-# every corner. Run it from the project's root after each characterisation
-# that changes those files; ctest energy_check fails while a patch does not
-# apply.
 
 import difflib
 import os
@@ -15,11 +9,31 @@ import sys
 CELL = "folsa_dfbbp_tg_1"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 OUTPUTS = ("Q", "Q_N")
+PLANTS = "tests/faults/energy_plants.txt"
 
 PIN = re.compile(r'^\s*pin \("([^"]+)"\) \{')
 RELATED = re.compile(r'^\s*related_pin : "([^"]+)";')
 TABLE = re.compile(r'^\s*(rise_power|fall_power) \("[^"]+"\) \{')
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+# each group's tables as (pin, related pin, edges) and its text
+GROUPS = {
+    "clock_pin": ((("CLK", None, ("rise_power", "fall_power")),), "CLK pin energy (rise and fall)"),
+    "data_rise": ((("D", None, ("rise_power",)),), "D rise pin energy"),
+    "data_fall": ((("D", None, ("fall_power",)),), "D fall pin energy"),
+    "set_pin": ((("SET_B", None, ("rise_power", "fall_power")),), "SET_B pin energy (rise and fall)"),
+    "reset_pin": ((("RESET_B", None, ("rise_power", "fall_power")),), "RESET_B pin energy (rise and fall)"),
+    "capture_outputs": (tuple((out, "CLK", ("rise_power", "fall_power")) for out in ("Q", "Q_N")),
+                        "clock capture output energy of Q and Q_N"),
+    "set_outputs": (tuple((out, "SET_B", ("rise_power", "fall_power")) for out in ("Q", "Q_N")),
+                    "set output energy of Q and Q_N"),
+    "reset_outputs": (tuple((out, "RESET_B", ("rise_power", "fall_power")) for out in ("Q", "Q_N")),
+                      "reset output energy of Q and Q_N"),
+}
+
+# factor, name and expected outcome of the energy check
+CHANGES = ((0.5, "half", "halved", "fail"), (2.0, "double", "doubled", "fail"),
+           (1.05, "plus5", "raised by 5 %", "pass"))
 
 HEADERS = {
     "whole_output_energy": [
@@ -125,11 +139,69 @@ def no_clock_energy(lines, path):
     fail(f"{path}: pin CLK has no internal_power")
 
 
+def scaled(group, factor):
+    """An edit that multiplies every value of the group's tables by factor."""
+    tables = GROUPS[group][0]
+
+    def edit(lines, path):
+        changed, pin, related, table, inside = list(lines), None, None, None, False
+        touched = set()
+        for index, line in enumerate(lines):
+            match = PIN.match(line)
+            if match:
+                pin, related, table = match.group(1), None, None
+                continue
+            match = RELATED.match(line)
+            if match:
+                related = match.group(1)
+                continue
+            if line.strip() in ("internal_power () {", "timing () {"):
+                related, table = None, None
+                continue
+            match = TABLE.match(line)
+            if match:
+                table = match.group(1)
+                continue
+            chosen = any(pin == p and related == r and table in edges for p, r, edges in tables)
+            if chosen and (inside or "values (" in line):
+                inside = not line.rstrip().endswith(");")
+                text = line.split("values (", 1)[1] if "values (" in line else line
+                start = len(line) - len(text)
+                changed[index] = line[:start] + NUMBER.sub(
+                    lambda number: format_number(float(number.group()) * factor), text)
+                touched.add((pin, related, table))
+        # an input needs each edge named, and an output group one of them
+        for p, r, edges in tables:
+            found = [edge for edge in edges if (p, r, edge) in touched]
+            if not found or (r is None and len(found) < len(edges)):
+                fail(f"{path}: pin {p} has no {' or '.join(edges)}" + (f" from {r}" if r else ""))
+        return changed
+    return edit
+
+
+def plants():
+    """Every planted copy as (name, edit, header lines, expected outcome)."""
+    found = []
+    for name in ("whole_output_energy", "no_clock_energy"):
+        found.append((name, globals()[name], HEADERS[name], "fail"))
+    for group, (_, text) in GROUPS.items():
+        for factor, suffix, verb, expect in CHANGES:
+            outcome = ("The energy check must fail on this copy." if expect == "fail" else
+                       "The energy check must pass on this copy, because 5 % is inside its tolerance.")
+            header = [f"deliberate test bug: {text} {verb}", "",
+                      f"Every value of these tables is multiplied by {factor:g} at both corners.",
+                      outcome, "Written by tests/power/plant_energy.py."]
+            found.append((f"energy_{group}_{suffix}", scaled(group, factor), header, expect))
+    return found
+
+
 def main():
     if not os.path.isdir("lib") or not os.path.isdir("tests/faults"):
         fail("run from the project's root")
-    for name, edit in (("whole_output_energy", whole_output_energy), ("no_clock_energy", no_clock_energy)):
-        text = "".join(line + "\n" for line in HEADERS[name]) + "\n"
+    listing = ["# Planted copies of the flip-flop Liberty for energy_check.py, NAME PATCH fail|pass,",
+               "# written by tests/power/plant_energy.py"]
+    for name, edit, header, expect in plants():
+        text = "".join(line + "\n" for line in header) + "\n"
         for corner in CORNERS:
             path = f"lib/{corner}/{CELL}.lib"
             if not os.path.isfile(path):
@@ -140,7 +212,11 @@ def main():
         out = f"tests/faults/{name}.patch"
         with open(out, "w") as sink:
             sink.write(text)
+        listing.append(f"{name} {out} {expect}")
         print(f"wrote {out}")
+    with open(PLANTS, "w") as sink:
+        sink.write("\n".join(listing) + "\n")
+    print(f"wrote {PLANTS}")
     return 0
 
 
