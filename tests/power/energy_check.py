@@ -180,7 +180,6 @@ def parse_liberty(text, where):
                 if index < len(tokens) and tokens[index] == ";":
                     index += 1
                 stack[-1]["attrs"].setdefault(name, args)
-                stack[-1]["attrs"][name + "#all"] = stack[-1]["attrs"].get(name + "#all", []) + [args]
         else:
             fail(f"{where}: cannot read the Liberty near '{token}'")
     if len(stack) != 1:

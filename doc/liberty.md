@@ -45,6 +45,44 @@ The clock is tried only with D at the level of Q. A D that differs from Q at a r
 
 Each trial lasts as long as a delay trial with the smallest load. Both outputs must stay within 10 % of their rails for the whole window. The leakage of the end state over the window is taken off.
 
+### Testing the energy
+
+ctest `energy_check` (`tests/power/energy_check.py`) runs one `folsa_dfbbp_tg_1` through six activities, in OpenSTA's `report_power` on the committed Liberty and in an ngspice transient of the extracted netlist. Every activity has a 10 ns period, 0.1 ns input transitions and 5 fF on Q and Q_N, and ngspice measures four periods after two that settle the state. Each activity is one transient at each corner, and the transients run two at a time with one thread each. The test compares six figures, each built to isolate a few energy groups, and each must agree with ngspice within 15 % at both corners.
+
+| figure | activity | groups it isolates |
+|---|---|---|
+| clock | CLK running, D and Q low, SET_B and RESET_B high | CLK pin |
+| capture | D toggling a quarter period after each rising edge, less the clock figure | D pin, clock capture on Q and Q_N |
+| data | CLK stopped low, D toggling, Q low | D rise, D fall |
+| set | CLK and D low, SET_B pulsing low, Q high | SET_B pin |
+| reset | CLK low, D high, RESET_B pulsing low, Q low | RESET_B pin |
+| set_reset | CLK and D low, a set and a reset in every period, less the set and reset figures | set and reset on Q and Q_N |
+
+Each figure is the cell's own energy. OpenSTA's is its internal plus leakage power, and ngspice's is the supply energy less C V^2 for every rising edge of Q or Q_N, so the load that both tools are given does not dilute the groups.
+
+OpenSTA takes a flip-flop output's activity from D, at most one transition a clock period, and never from SET_B or RESET_B. The clock-stopped activities therefore state the density of Q and Q_N with `set_power_activity -pins`. OpenSTA weighs an output's `internal_power` groups by the densities of their related pins and takes the mean of each group's rise and fall table. A set or reset group has one of the two, so at the outputs' true density OpenSTA reads half of every set and reset. The set_reset activity states twice the true density of Q and Q_N for this reason.
+
+The clock figure reads high because the test runs CLK in a state that takes less energy than the state its tables come from. `folsa char` takes CLK's `rise_power` with SET_B and RESET_B both low and `fall_power` with SET_B low and D and Q high, which are the states with the most energy. In the test both are high and D and Q are low. In the characterisation's trials at the middle slew, a rising clock edge draws 10.6 % (tt_025C_1v80) and 12.0 % (ss_100C_1v60) more charge in the table's state, and a falling edge 3.5 % more. The data, set and reset activities run each pin in the state of its tables, apart from D's rise, whose table is taken with Q high. The set and reset arcs carry the energy of the slowest side state, which is CLK low with D high for a set and CLK low with D low for a reset, while the set_reset activity holds D low, and a set from D low takes more energy.
+
+| figure | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| clock | +6.6 % | +7.1 % |
+| capture | -4.4 % | -4.6 % |
+| data | +1.5 % | +1.6 % |
+| set | +0.0 % | +0.2 % |
+| reset | -0.0 % | -0.2 % |
+| set_reset | -14.1 % | -14.6 % |
+
+The set_reset figure is close to the tolerance, so a cut of 5 % in the reset or set output energy would fail it, although a rise of 5 % passes.
+
+`tests/power/plant_energy.py` writes the planted copies of the committed Liberty as patches under `tests/faults/`, and their list, `tests/faults/energy_plants.txt`, with the outcome each must give. Every group (CLK pin, D rise, D fall, SET_B pin, RESET_B pin, and the capture, set and reset energy of Q and Q_N together) is halved, doubled and raised by 5 %, and `whole_output_energy` and `no_clock_energy` are kept. For each copy the test prints the move that the Liberty predicts, from the group's share of each figure, beside that figure's bias. It fails when a copy that must fail is predicted inside 15 %, when a 5 % copy is predicted outside it, when OpenSTA moves a figure more than 0.5 % of the figure away from the prediction, and when the copy's outcome differs from its list. Run the planter from the project's root after every characterisation that changes the flip-flop's Liberty, because a patch that no longer applies fails the test.
+
+```
+python3 tests/power/plant_energy.py
+```
+
+The test took 77 s under ctest on this machine, against 42 s for the earlier two-activity test.
+
 ## Merging one corner
 
 ```
