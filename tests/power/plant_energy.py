@@ -31,6 +31,16 @@ GROUPS = {
                       "reset output energy of Q and Q_N"),
 }
 
+# single damages that an earlier energy test let through: name, tables,
+# factor and text
+DAMAGES = (
+    ("energy_q_capture_half", (("Q", "CLK", ("rise_power", "fall_power")),), 0.5,
+     "Q's clock capture output energy halved, Q_N's left as it is"),
+    ("energy_async_times_ten", (("SET_B", None, ("rise_power", "fall_power")),
+                                ("Q", "RESET_B", ("rise_power", "fall_power"))), 10.0,
+     "SET_B's pin energy and Q's reset output energy multiplied by 10"),
+)
+
 # factor, name and expected outcome of the energy check
 CHANGES = ((0.5, "half", "halved", "fail"), (2.0, "double", "doubled", "fail"),
            (1.05, "plus5", "raised by 5 %", "pass"))
@@ -139,9 +149,8 @@ def no_clock_energy(lines, path):
     fail(f"{path}: pin CLK has no internal_power")
 
 
-def scaled(group, factor):
-    """An edit that multiplies every value of the group's tables by factor."""
-    tables = GROUPS[group][0]
+def scaled(tables, factor):
+    """An edit that multiplies every value of the tables by factor."""
 
     def edit(lines, path):
         changed, pin, related, table, inside = list(lines), None, None, None, False
@@ -191,7 +200,12 @@ def plants():
             header = [f"deliberate test bug: {text} {verb}", "",
                       f"Every value of these tables is multiplied by {factor:g} at both corners.",
                       outcome, "Written by tests/power/plant_energy.py."]
-            found.append((f"energy_{group}_{suffix}", scaled(group, factor), header, expect))
+            found.append((f"energy_{group}_{suffix}", scaled(GROUPS[group][0], factor), header, expect))
+    for name, tables, factor, text in DAMAGES:
+        header = [f"deliberate test bug: {text}", "",
+                  f"Every value of these tables is multiplied by {factor:g} at both corners.",
+                  "The energy check must fail on this copy.", "Written by tests/power/plant_energy.py."]
+        found.append((name, scaled(tables, factor), header, "fail"))
     return found
 
 

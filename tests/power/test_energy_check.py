@@ -402,7 +402,7 @@ def planted(edit, want, absent=()):
 def planter_refuses(group):
     def run(folder):
         cut = SAMPLE.replace('pin ("D")', 'pin ("E")').splitlines(keepends=True)
-        return captured(lambda: plant_energy.scaled(group, 0.5)(cut, "sample.lib") and True)
+        return captured(lambda: plant_energy.scaled(plant_energy.GROUPS[group][0], 0.5)(cut, "sample.lib") and True)
     return run
 
 
@@ -532,14 +532,14 @@ CASES = [
     ("CLK energy removed", True,
      (planted(plant_energy.no_clock_energy, ['        pin ("CLK") {\n            direction : "input";\n        }\n']),)),
     ("D rise halved alone", True,
-     (planted(plant_energy.scaled("data_rise", 0.5), ['values ("0.02, 0.025");\n', 'values ("0.08, 0.08");\n'],
+     (planted(plant_energy.scaled(plant_energy.GROUPS["data_rise"][0], 0.5), ['values ("0.02, 0.025");\n', 'values ("0.08, 0.08");\n'],
               ['values ("0.04, 0.05");\n']),)),
     ("set outputs doubled", True,
-     (planted(plant_energy.scaled("set_outputs", 2.0),
+     (planted(plant_energy.scaled(plant_energy.GROUPS["set_outputs"][0], 2.0),
               ['values ("1, 1", \\\n', 'values ("0.5, 0.5", \\\n', 'values ("0.1, 0.2", \\\n'],
               ['values ("0.25, 0.25", \\\n']),)),
     ("CLK pin raised by 5 %", True,
-     (planted(plant_energy.scaled("clock_pin", 1.05), ['values ("0.021, 0.0315");\n', 'values ("0.0105, 0.0105");\n',
+     (planted(plant_energy.scaled(plant_energy.GROUPS["clock_pin"][0], 1.05), ['values ("0.021, 0.0315");\n', 'values ("0.0105, 0.0105");\n',
                                                         'values ("0.1, 0.2", \\\n']),)),
     ("a group the Liberty lacks", False, (planter_refuses("data_fall"),), "pin D has no fall_power"),
 ]
