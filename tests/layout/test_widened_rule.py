@@ -2,6 +2,7 @@
 # Self-test of widened_rule.py
 
 import os
+import stat
 import subprocess
 import sys
 
@@ -11,7 +12,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "rules"))
 
 from selftest import run_cases  # noqa: E402
 from widened_rule import compare, read_dump  # noqa: E402
-from rule_drc import RuleTestError, merge_boxes, write_rcfile, write_tech  # noqa: E402
+from rule_drc import RuleTestError, magic_drc, merge_boxes, write_rcfile, write_tech  # noqa: E402
 
 # a contact and a diffusion, then the same moved in several ways
 BASE = ["rect 66 44 390 410 560 580", "rect 65 20 350 235 1030 755"]
@@ -90,6 +91,41 @@ def merges(folder, boxes, expected):
     found = merge_boxes(boxes)
     print(f"  {found}")
     return found == expected
+
+
+def fake_magic(folder, lines):
+    """Magic's DRC of one probe cell, with magic replaced by a script that
+    prints lines; TECH stands for the widened tech file."""
+    mag = os.path.join(folder, "mag")
+    os.makedirs(mag)
+    for cell in ("folsa_tap_1", "probe"):
+        with open(os.path.join(mag, cell + ".mag"), "w") as out:
+            out.write("magic\ntech sky130A\nstring FIXED_BBOX 0 0 100 476\n<< end >>\n")
+    tech = os.path.join(folder, "sky130A.tech")
+    with open(tech, "w") as out:
+        out.write("tech\nend\n")
+    tool = os.path.join(folder, "bin", "magic")
+    os.makedirs(os.path.dirname(tool))
+    text = "\n".join(line.replace("TECH_FILE", tech) for line in lines)
+    with open(tool, "w") as out:
+        out.write("#!/bin/sh\ncat <<'END'\n" + text + "\nEND\n")
+    os.chmod(tool, stat.S_IRWXU)
+    path = os.environ["PATH"]
+    os.environ["PATH"] = os.path.dirname(tool) + os.pathsep + path
+    try:
+        found = magic_drc(folder, ["probe"], tech)
+    except RuleTestError as error:
+        print(f"  {error}")
+        return False, str(error)
+    finally:
+        os.environ["PATH"] = path
+    print(f"  {found}")
+    return found == {"probe": {"Local interconnect spacing < 0.18um (li.3)": [(50, 100, 150, 200)]}}
+
+
+GOOD_MAGIC = ["TECH TECH_FILE", "STYLE drc(full)", "SCALE 0.005",
+              "ERROR probe 10 20 30 40 Local interconnect spacing < 0.18um (li.3)",
+              "ERROR probe 10 20 30 40 Local interconnect spacing < 0.18um (li.3)", "DONE probe", "TECH TECH_FILE"]
 
 
 def reads(folder, lines):
@@ -172,6 +208,18 @@ CASES = [
                                                [(0, 0, 4, 2), (9, 9, 10, 10)])),
     ("boxes joined through a third are one", True, (merges, [(0, 0, 1, 1), (5, 0, 6, 1), (1, 0, 5, 1)],
                                                     [(0, 0, 6, 1)])),
+    ("Magic's errors are read in nm, once each", True, (fake_magic, GOOD_MAGIC)),
+    ("Magic that ran with another tech file fails", False,
+     (fake_magic, [line.replace("TECH TECH_FILE", "TECH /magic/sys/minimum.tech") for line in GOOD_MAGIC]),
+     "Magic ran with the tech file /magic/sys/minimum.tech"),
+    ("Magic in another DRC style fails", False,
+     (fake_magic, [line.replace("drc(full)", "default") for line in GOOD_MAGIC]), "not drc(full)"),
+    ("Magic that does not name its tech file after the cells fails", False,
+     (fake_magic, GOOD_MAGIC[:-1]), "did not report its tech file"),
+    ("Magic errors before a scale fail", False,
+     (fake_magic, [line for line in GOOD_MAGIC if not line.startswith("SCALE")]), "no scale"),
+    ("Magic with no result for a cell fails", False,
+     (fake_magic, [line for line in GOOD_MAGIC if not line.startswith("DONE")]), "no result for probe"),
     ("a garbled dump line is refused", False, (reads, ["rect 66 44 390 410 560"])),
     ("a dump with no shapes is refused", False, (reads, [])),
     ("a rule missing from the table fails", False,

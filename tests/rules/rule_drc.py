@@ -202,6 +202,8 @@ MAGIC_SCRIPT = """\
 if {[catch {
     drc style drc(full)
     drc off
+    puts "TECH [tech filename]"
+    puts "STYLE [drc list style]"
     puts "SCALE [cif scale out]"
     foreach cell {%s} {
         load top_$cell
@@ -217,6 +219,7 @@ if {[catch {
         }
         puts "DONE $cell"
     }
+    puts "TECH [tech filename]"
 } message]} {
     puts "MAGIC FAILED: $message"
 }
@@ -252,9 +255,13 @@ def magic_drc(folder, cells, tech=None):
     with open(os.path.join(mag, "drc.tcl"), "w") as out:
         out.write(MAGIC_SCRIPT % " ".join(cells))
 
+    # Magic starts without a word on a start-up file that it cannot find, so
+    # the file is named by its whole path and the tech file it loaded is
+    # checked below
     rcfile = kit_file("sky130A.magicrc")
+    expected = os.path.realpath(tech or kit_file("sky130A.tech"))
     if tech:
-        rcfile = os.path.join(mag, "widened.magicrc")
+        rcfile = os.path.abspath(os.path.join(mag, "widened.magicrc"))
         write_rcfile(tech, rcfile)
     if not shutil.which("magic"):
         raise RuleTestError("magic is not on PATH")
@@ -267,10 +274,18 @@ def magic_drc(folder, cells, tech=None):
         log.write(result.stdout + result.stderr)
 
     found = {cell: {} for cell in cells}
-    done, scale = set(), None
+    done, scale, loaded = set(), None, 0
     for line in result.stdout.splitlines():
         if line.startswith("MAGIC FAILED"):
             raise RuleTestError(f"{line} (log: {mag}/drc.log)")
+        match = re.match(r"TECH (.*)$", line)
+        if match and os.path.realpath(match.group(1).strip()) != expected:
+            raise RuleTestError(f"Magic ran with the tech file {match.group(1).strip()}, not {expected} "
+                                f"(log: {mag}/drc.log)")
+        loaded = loaded + 1 if match else loaded
+        match = re.match(r"STYLE (.*)$", line)
+        if match and match.group(1).strip() != "drc(full)":
+            raise RuleTestError(f"Magic's DRC style is {match.group(1).strip()}, not drc(full) (log: {mag}/drc.log)")
         match = re.match(r"SCALE (\S+)$", line)
         if match:
             scale = float(match.group(1)) * 1000
@@ -283,6 +298,8 @@ def magic_drc(folder, cells, tech=None):
         match = re.match(r"DONE (\S+)$", line)
         if match:
             done.add(match.group(1))
+    if loaded != 2:
+        raise RuleTestError(f"Magic did not report its tech file before and after the cells (log: {mag}/drc.log)")
     missing = [cell for cell in cells if cell not in done]
     if missing:
         raise RuleTestError(f"Magic gave no result for {', '.join(missing)} (log: {mag}/drc.log)")
