@@ -1,7 +1,7 @@
 Design review
 =============
 
-The requirements and the first plan were read three times, each time for one kind of failure: ordinary operation, limits and errors, and budgets. Findings 1 to 12 come from those readings, findings 13 and 14 from a second review, finding 15 from a probe of the first cells, findings 16 to 18 from the rule tests, which prove each rule table entry against Magic's DRC, findings 19 and 20 from the first characterisation, findings 21 and 22 from the first characterisation of ``folsa_dfbbp_tg_1``, findings 23 to 25 from the first routed block, findings 26 to 29 from a reading of the flip-flop's energy tables as a power tool adds them, findings 30 to 32 from the widened-rule tests and a probe of the cell sources with 300 single-line edits, and finding 33 from a read of ``tests/`` for places where a broken product still passes. Finding 29 is finding 13 of the review of the plan changes after three landings. Each row gives the case that would have failed, the change made to the design and the test or run that must show the case is gone. Where that test is not built yet, the row says so.
+The requirements and the first plan were read three times, each time for one kind of failure: ordinary operation, limits and errors, and budgets. Findings 1 to 12 come from those readings, findings 13 and 14 from a second review, finding 15 from a probe of the first cells, findings 16 to 18 from the rule tests, which prove each rule table entry against Magic's DRC, findings 19 and 20 from the first characterisation, findings 21 and 22 from the first characterisation of ``folsa_dfbbp_tg_1``, findings 23 to 25 from the first routed block, findings 26 to 29 from a reading of the flip-flop's energy tables as a power tool adds them, findings 30 to 32 from the widened-rule tests and a probe of the cell sources with 300 single-line edits, finding 33 from a read of ``tests/`` for places where a broken product still passes, and finding 34 from a copy of the project damaged one edit at a time, with each named test run on it. Finding 29 is finding 13 of the review of the plan changes after three landings, and findings 35 and 36 are findings 20 and 21 of the design review of the architecture. Each row gives the case that would have failed, the change made to the design and the test or run that must show the case is gone. Where that test is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,18 @@ The requirements and the first plan were read three times, each time for one kin
      - major
      - ``model_check`` times every path of every cell under each side state that lets it through and checks the output level after each edge. A listed miss runs through ``tests/listed_miss.py``, which passes only on exactly the listed failures. The five refusals that matched a regular expression in the same way run through ``tests/refuses.sh``, which also needs a failing exit. ``widened_rule.py`` generates each cell on its own and reports the cells it judged. The missing-rule case must print the rule's name. ``row_shift`` compares diffusion, poly, licon, li1, mcon, met1 and the well, and fails on an empty layer. ``cell_facts`` counts transistors in the extracted layout and holds the LEF class to the cell's kind.
      - ctests ``model_check_self``, ``listed_miss_self``, ``refuses_self``, ``widened_rule_self`` and its planted copy ``planted_widened_rule_no_rule_check``, ``row_shift_self`` and ``cell_facts_self``, each with the case of this row, and ``widened_poly.space``, ``row8t_CELL`` and ``cell_facts`` on the drawn cells.
+   * - 34
+     - Seven tests stayed green on a damaged copy. ``widened_li.space`` judged only the edges that moved, and Magic ran the kit's deck at the real value, so two li1 strips of ``folsa_buf_2`` placed by li.w kept 170 nm unseen. The listed miss of ``widened_poly.space`` took any 5 nm move of a listed layer. ``energy_check`` passed Q's capture energy halved (-13.7 %) and D's rise energy doubled (+12.1 %), and never used SET_B's or RESET_B's energy. A self-test case failed for another reason than its name. ``block_cell_count`` counted an unplaced instance and read the drawn cells from signoff's list alone. ``block_timing_check`` read only the worst path and never the arc's ``timing_type``. ``folsa gen`` accepted a contact past the cell's right edge, one across its left edge and one over the well alone.
+     - major
+     - A widened-rule run writes a copy of the kit's Magic tech file with the rule's drc statement widened, found by the rule table's statement and tag, and checks the tech file and DRC style that Magic reports. A wrong move is named by its layer and piece, and a DRC error by its region, so ``widened_poly.space`` accepts exactly the 242 pieces that the half spacing moves and ``widened_li.space`` becomes a listed miss of 93 regions (``release1:rules:widened_li.space``): the flip-flop's contacts under the pin tracks have no room for a wider li.space to both the pin and the rail. The widened deck also showed that ``folsa_dfbbp_tg_1``'s CLK pad kept poly.space from D's pad only at the table's value, and the pad now follows poly.space. ``energy_check`` runs six activities and judges each energy group. ``block_cell_count`` reads ``cells/`` and counts only PLACED and FIXED instances. ``block_timing_check`` times Q and Q_N, rising and falling, of ``bits[7].u_reg`` at both corners. ``folsa gen`` refuses a drawn shape or a poly contact's NPC past the cell's box and a diffusion contact whose cut is not wholly over diffusion. A poly contact draws its own pad, so it is never over nothing, and no check yet asks that its pad reach a gate.
+     - ctests ``widened_rule_self``, ``planted_li_strips_by_width``, ``planted_met1_half_poly_space``, ``energy_check`` and ``energy_check_self``, ``block_cell_count_self``, ``block_timing_check_self``, ``planted_block_*`` and ``compiler_contact_*``, ``compiler_edge_*`` and ``compiler_npc_*``. Each damage of the read is a ``[[fault]]`` of ``signoff/folsa.toml``.
+   * - 35
+     - Halving one output's share can never move an energy figure by 30 %. Every event flips both outputs, so Q's share is at most half of a figure, and the test's bar of twice the 15 % tolerance for a planted copy would have failed a correct test.
+     - major
+     - Each output-energy plant halves, doubles and raises by 5 % the tables of Q and Q_N together, for one event kind at a time (clock capture, set and reset), and the split between Q and Q_N is left to signoff's per-pin energy items. Each plant's move is predicted from its share of each figure and printed beside the figure's bias. Q's capture energy halved alone is kept as a plant, and it fails by 2.4 %.
+     - ctest ``energy_check``, with the plants ``energy_capture_outputs_*``, ``energy_set_outputs_*``, ``energy_reset_outputs_*`` and ``energy_q_capture_half`` at both corners, and the ``[[fault]]`` ``energy_q_capture_half``.
+   * - 36
+     - A cell count by LEF class misses the antenna cell. An antenna cell is of class CORE ANTENNACELL, so a count of the classes CORE, CORE WELLTAP and CORE SPACER passes a block without it, and a foreign-master check on the same list fails the diodes that antenna repair inserts.
+     - major
+     - ``block_cell_count`` reads every drawn cell in ``cells/``, whatever its class, compares them with ``[library] cells`` and counts only PLACED and FIXED instances. Instances that antenna repair adds to a library cell pass.
+     - ctest ``block_cell_count`` and its self-test ``block_cell_count_self``, with a block to which antenna repair added four diodes (passes), the same block with ``folsa_buf_2`` dropped (fails) and an antenna cell that repair never placed (fails). The antenna cell is not drawn yet.

@@ -141,7 +141,7 @@ make test
 | `row8t_CELL` | on the 2.72 um row every drawn layer (diffusion, poly, licon, li1, mcon, met1 and the well) keeps its edges below the well, the well's edge follows the well line, and the pull-ups, their contacts and the top rail rise by 340 nm; an empty layer fails |
 | `widened_RULE` | every cell is generated on its own with one spacing rule widened by 10 nm (licon.gate_space, licon.poly_diff_space, li.space, met1.space and poly.space), must move each changed edge by exactly 10 nm along x or along y, and must be clean in Magic's DRC with a copy of the kit's tech file in which the same rule is widened by 10 nm. A wrong move is named by its layer and the extent of its piece, and a DRC error by its region. A cell that stops `folsa gen` fails, and the cells that did generate are still judged and named |
 | `liberty_*`, `library_*`, `specify_check`, `committed_*` | the Liberty reader and merge, every path of every model timed in Icarus under each side state that lets it through with the output level checked after each edge, each specify delay against its Liberty entry, and the committed `lib/` and `verilog/` against the fresh build byte for byte |
-| `char_*`, `sequential_units`, `hand_delay_*`, `energy_check` | the stops of `folsa char` on damaged ngspice output and garbled `.char` forms, the flip-flop's search and side-state choice, `folsa_inv_1`'s delay against a hand calculation, and the flip-flop's power in OpenSTA against ngspice transients |
+| `char_*`, `sequential_units`, `hand_delay_*`, `energy_check` | the stops of `folsa char` on damaged ngspice output and garbled `.char` forms, the flip-flop's search and side-state choice, `folsa_inv_1`'s delay against a hand calculation, and the flip-flop's energy in OpenSTA against ngspice transients in six activities, with 28 planted Liberty copies that must fail or pass as their share of each figure predicts |
 | `block_*` | every drawn cell (each `cells/*.sym`, whatever its LEF class) has a PLACED or FIXED instance in the routed block, the drawn cells match `[library] cells` of `signoff/folsa.toml`, and no instance is unplaced or of another master. The timing log holds Q and Q_N, rising and falling, of `bits[7].u_reg` at both corners, and every clock-to-output delay of the flip-flop is within 2 % of its Liberty table at the path's slew and load, on the one `rising_edge` arc from CLK |
 | `*_self`, `planted_*` | each check's own cases, every failing case with the reason it must print, and deliberate test bugs in `tests/planted/` applied to a copy of `tests/`, `tech/`, `cells/` and `lib/`, each of which must make its named test fail with its own message |
 
@@ -224,14 +224,20 @@ An ngspice error or warning line, a measurement line that does not parse, a miss
 
 A power tool adds the `internal_power` of every pin that switches, so the flip-flop's Liberty carries each edge's energy once. CLK, D, SET_B and RESET_B carry the energy of their own edges that leave Q and Q_N alone, and the arcs of Q and Q_N carry the rest of an edge that switches them, half on each. doc/liberty.md gives the rule and the states that each pin's edges are taken from.
 
-ctest `energy_check` (`tests/power/energy_check.py`) runs OpenSTA's `report_power` on a netlist of one `folsa_dfbbp_tg_1` with a 100 MHz clock, 0.1 ns input transitions, SET_B and RESET_B high and 5 fF on Q and Q_N, at two activities: D held low, and D toggling on every rising edge. It compares the flip-flop's power with D held, and what a toggling D adds, with ngspice transients of the same sequence on the extracted netlist, in which D moves a quarter period after each rising edge. Each must agree within 15 % at both corners. The test also applies two planted patches to copies of the committed Liberty, `tests/faults/whole_output_energy.patch` (each output event's energy whole on both Q and Q_N) and `tests/faults/no_clock_energy.patch` (CLK's energy removed), and each must fail the comparison and move its own figure by at least 30 %. `tests/power/plant_energy.py` writes both patches from the committed Liberty, and must be run again after a characterisation that changes it, because a patch that no longer applies fails the test.
+ctest `energy_check` (`tests/power/energy_check.py`) runs one `folsa_dfbbp_tg_1` through six activities in OpenSTA's `report_power` on the committed Liberty and in ngspice transients of the extracted netlist, at a 10 ns period with 0.1 ns input transitions and 5 fF on Q and Q_N. Each activity isolates a few energy groups, and its figure is the cell's own energy, which must agree with ngspice within 15 % at both corners. doc/liberty.md gives the activities, the states that they run in and the states that the tables come from.
 
-| corner | D held, OpenSTA | D held, ngspice | toggling D adds, OpenSTA | toggling D adds, ngspice |
+| figure | tt_025C_1v80, OpenSTA | ngspice | ss_100C_1v60, OpenSTA | ngspice |
 |---|---|---|---|---|
-| tt_025C_1v80 | 4.1550 uW | 3.8263 uW (+8.6 %) | 7.4397 uW | 7.7094 uW (-3.5 %) |
-| ss_100C_1v60 | 3.3042 uW | 3.0472 uW (+8.4 %) | 5.9343 uW | 6.1602 uW (-3.7 %) |
+| clock (CLK running, D held) | 4.0783 uW | 3.8263 uW (+6.6 %) | 3.2646 uW | 3.0472 uW (+7.1 %) |
+| capture (what a toggling D adds) | 5.8191 uW | 6.0894 uW (-4.4 %) | 4.6535 uW | 4.8802 uW (-4.6 %) |
+| data (D moving while CLK is low) | 2.6725 uW | 2.6329 uW (+1.5 %) | 2.1587 uW | 2.1239 uW (+1.6 %) |
+| set (SET_B pulsing, Q high) | 2.9129 uW | 2.9125 uW (+0.0 %) | 2.3724 uW | 2.3668 uW (+0.2 %) |
+| reset (RESET_B pulsing, Q low) | 1.1505 uW | 1.1510 uW (-0.0 %) | 0.9485 uW | 0.9502 uW (-0.2 %) |
+| set_reset (sets and resets in turn) | 4.8980 uW | 5.7010 uW (-14.1 %) | 3.8360 uW | 4.4918 uW (-14.6 %) |
 
-The figures are from `energy_check` on the Liberty of the 33-site flip-flop committed in 90c300b. The planted whole output energy moves the toggling figure by +87 % at both corners, and the missing clock energy moves the held figure by -108 %. The 32-site layout of 128e922 gave 4.1024 and 3.7906 uW with D held at tt_025C_1v80. Before the split, OpenSTA read 31 pW with D held at tt_025C_1v80, the leakage alone.
+`tests/power/plant_energy.py` writes planted copies of the committed Liberty as patches under `tests/faults/`, with the outcome that each must give in `tests/faults/energy_plants.txt`. Each energy group (CLK pin, D rise, D fall, SET_B pin, RESET_B pin, and the clock capture, set and reset energy of Q and Q_N together) is halved, doubled and raised by 5 %. Two earlier damages are kept (each output event's energy whole on both Q and Q_N, and CLK's energy removed), and two more come from a read of the earlier test (Q's capture energy halved alone, and SET_B's pin energy with Q's reset energy multiplied by 10). For each copy the test prints the move that the Liberty predicts beside the figure's bias, and it fails when a copy's outcome differs from its list or from the prediction. Run the planter from the project's root after every characterisation that changes the flip-flop's Liberty, because a patch that no longer applies fails the test.
+
+The figures are from `energy_check` at commit 0800d29. The set_reset figure lies 0.9 % inside the tolerance at tt_025C_1v80, so a cut of 5 % in the set or reset output energy would fail it, though a rise of 5 % passes. Halving Q's capture energy alone moves the capture figure by -12.9 %, to -17.4 %, which fails by 2.4 %.
 
 ## Routed block
 
@@ -296,7 +302,7 @@ The review findings and the tests that cover them are listed in `doc/design_revi
 
 ## Faults
 
-Each `[[fault]]` of `signoff/folsa.toml` is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, runs its build, which regenerates only the patched cell, and expects the named check to fail. A fault whose layout still matches its schematic is extracted again by its build, so that the logic check simulates the patched cell. The two energy faults patch the committed Liberty and need no build, and their own test, `tests/power/energy_check.py`, must pass on a clean copy and fail on the patched one.
+Each `[[fault]]` of `signoff/folsa.toml` is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, runs its build, which regenerates only the patched cell, and expects the named check to fail. A fault whose layout still matches its schematic is extracted again by its build, so that the logic check simulates the patched cell. A fault that patches the committed Liberty, a test list or a cell source that the compiler must refuse needs no build, and its own test must pass on a clean copy and fail on the patched one with the text that the entry names. The two block faults with a build damage `build/block/6_final.def` in the copy, one with `sed` and one with `tests/faults/drop_master.py`.
 
 | fault | patch | must fail |
 |---|---|---|
@@ -306,6 +312,16 @@ Each `[[fault]]` of `signoff/folsa.toml` is a patch under `tests/faults/` whose 
 | cut_master_slave_both | the same cut in the symbolic source and the schematic | logic |
 | whole_output_energy | each output event's energy of `folsa_dfbbp_tg_1` written whole on both Q and Q_N, at both corners | `energy_check.py` |
 | no_clock_energy | the `internal_power` of `folsa_dfbbp_tg_1`'s CLK removed, at both corners | `energy_check.py` |
+| energy_q_capture_half | Q's clock capture energy halved, Q_N's kept | `energy_check.py`, typical corner |
+| energy_data_rise_double | D's rise energy doubled | `energy_check.py`, typical corner |
+| energy_async_times_ten | SET_B's pin energy and Q's reset energy multiplied by 10 | `energy_check.py`, typical corner |
+| li_strips_by_width | two li1 strips of `folsa_buf_2` placed by li.w instead of li.space (`tests/planted/`) | `widened_rule.py` for li.space through its listed miss |
+| met1_half_poly_space | a met1 run of `folsa_dfbbp_tg_1` offset by poly.space/2 - licon.poly_enc - poly.space_tap (`tests/planted/`) | `widened_rule.py` for poly.space through its listed miss |
+| block_q_n_rise_doubled, block_q_rise_doubled | Q_N's or Q's `cell_rise` from CLK doubled (`tests/planted/`) | `timing_check.py` on the block's timing log |
+| block_falling_edge | the CLK arc's `timing_type` made `falling_edge` (`tests/planted/`) | `timing_check.py` on the block's timing log |
+| unplaced_tie | `u_tie` made `+ UNPLACED` in the routed DEF (build only) | `cell_count.py` |
+| drop_inv_from_library | `folsa_inv_1` left out of `[library] cells`, and its instances taken out of the DEF | `cell_count.py` |
+| contact_past_width, contact_across_edge, contact_over_well | a diffusion contact of `folsa_inv_1` at column 13, one of `folsa_conb_1` across the left edge, and one of `folsa_dfbbp_tg_1` over the well alone | `folsa gen` |
 
 ## Symbolic cell language
 

@@ -75,13 +75,13 @@ The clock figure reads high because the test runs CLK in a state that takes less
 
 The set_reset figure is close to the tolerance, so a cut of 5 % in the reset or set output energy would fail it, although a rise of 5 % passes.
 
-`tests/power/plant_energy.py` writes the planted copies of the committed Liberty as patches under `tests/faults/`, and their list, `tests/faults/energy_plants.txt`, with the outcome each must give. Every group (CLK pin, D rise, D fall, SET_B pin, RESET_B pin, and the capture, set and reset energy of Q and Q_N together) is halved, doubled and raised by 5 %, and `whole_output_energy` and `no_clock_energy` are kept. For each copy the test prints the move that the Liberty predicts, from the group's share of each figure, beside that figure's bias. It fails when a copy that must fail is predicted inside 15 %, when a 5 % copy is predicted outside it, when OpenSTA moves a figure more than 0.5 % of the figure away from the prediction, and when the copy's outcome differs from its list. Run the planter from the project's root after every characterisation that changes the flip-flop's Liberty, because a patch that no longer applies fails the test.
+`tests/power/plant_energy.py` writes the planted copies of the committed Liberty as patches under `tests/faults/`, and their list, `tests/faults/energy_plants.txt`, with the outcome each must give. Every group (CLK pin, D rise, D fall, SET_B pin, RESET_B pin, and the capture, set and reset energy of Q and Q_N together) is halved, doubled and raised by 5 %, and `whole_output_energy` and `no_clock_energy` are kept. Two single damages that the earlier test let through must fail as well: Q's capture energy halved alone (`energy_q_capture_half`), and SET_B's pin energy with Q's reset energy multiplied by 10 (`energy_async_times_ten`). For each copy the test prints the move that the Liberty predicts, from the group's share of each figure, beside that figure's bias. It fails when a copy that must fail is predicted inside 15 %, when a 5 % copy is predicted outside it, when OpenSTA moves a figure more than 0.5 % of the figure away from the prediction, and when the copy's outcome differs from its list. Run the planter from the project's root after every characterisation that changes the flip-flop's Liberty, because a patch that no longer applies fails the test.
 
 ```
 python3 tests/power/plant_energy.py
 ```
 
-The test took 77 s under ctest on this machine, against 42 s for the earlier two-activity test.
+The test took 77 s under ctest on eight cores at commit 363ded2, against 42 s for the earlier two-activity test on the same cores.
 
 ## Merging one corner
 
