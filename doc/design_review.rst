@@ -180,7 +180,7 @@ The requirements and the first plan were read three times, each time for one kin
    * - 34
      - Seven tests stayed green on a damaged copy. ``widened_li.space`` judged only the edges that moved, and Magic ran the kit's deck at the real value, so two li1 strips of ``folsa_buf_2`` placed by li.w kept 170 nm unseen. The listed miss of ``widened_poly.space`` took any 5 nm move of a listed layer. ``energy_check`` passed Q's capture energy halved (-13.7 %) and D's rise energy doubled (+12.1 %), and never used SET_B's or RESET_B's energy. A self-test case failed for another reason than its name. ``block_cell_count`` counted an unplaced instance and read the drawn cells from signoff's list alone. ``block_timing_check`` read only the worst path and never the arc's ``timing_type``. ``folsa gen`` accepted a contact past the cell's right edge, one across its left edge and one over the well alone.
      - major
-     - A widened-rule run writes a copy of the kit's Magic tech file with the rule's drc statement widened, found by the rule table's statement and tag, and checks the tech file and DRC style that Magic reports. A wrong move is named by its layer and piece, and a DRC error by its region, so ``widened_poly.space`` accepts exactly the 242 pieces that the half spacing moves and ``widened_li.space`` becomes a listed miss of 93 regions (``release1:rules:widened_li.space``): the flip-flop's contacts under the pin tracks have no room for a wider li.space to both the pin and the rail. The widened deck also showed that ``folsa_dfbbp_tg_1``'s CLK pad kept poly.space from D's pad only at the table's value, and the pad now follows poly.space. ``energy_check`` runs six activities and judges each energy group. ``block_cell_count`` reads ``cells/`` and counts only PLACED and FIXED instances. ``block_timing_check`` times Q and Q_N, rising and falling, of ``bits[7].u_reg`` at both corners. ``folsa gen`` refuses a drawn shape or a poly contact's NPC past the cell's box and a diffusion contact whose cut is not wholly over diffusion. A poly contact draws its own pad, so it is never over nothing, and no check yet asks that its pad reach a gate.
+     - A widened-rule run writes a copy of the kit's Magic tech file with the rule's drc statement widened, found by the rule table's statement and tag, and checks the tech file and DRC style that Magic reports. A wrong move is named by its layer and piece, and a DRC error by its region, so ``widened_poly.space`` accepts exactly the 242 pieces that the half spacing moves and ``widened_li.space`` becomes a listed miss of 93 regions (``release1:rules:widened_li.space``). Most of them are the flip-flop's contacts under the pin tracks, which have no room for a wider li.space to both the pin and the rail. The widened deck also showed that ``folsa_dfbbp_tg_1``'s CLK pad kept poly.space from D's pad only at the table's value, and the pad now follows poly.space. ``energy_check`` runs six activities and judges each energy group. ``block_cell_count`` reads ``cells/`` and counts only PLACED and FIXED instances. ``block_timing_check`` times Q and Q_N, rising and falling, of ``bits[7].u_reg`` at both corners. ``folsa gen`` refuses a drawn shape or a poly contact's NPC past the cell's box and a diffusion contact whose cut is not wholly over diffusion. A poly contact draws its own pad, so it is never over nothing, and no check yet asks that its pad reach a gate.
      - ctests ``widened_rule_self``, ``planted_li_strips_by_width``, ``planted_met1_half_poly_space``, ``energy_check`` and ``energy_check_self``, ``block_cell_count_self``, ``block_timing_check_self``, ``planted_block_*`` and ``compiler_contact_*``, ``compiler_edge_*`` and ``compiler_npc_*``. Each damage of the read to the product is a ``[[fault]]`` of ``signoff/folsa.toml``, and the self-test case that failed for another reason now checks its own message.
    * - 35
      - Halving one output's share can never move an energy figure by 30 %. Every event flips both outputs, so Q's share is at most half of a figure, and the test's bar of twice the 15 % tolerance for a planted copy would have failed a correct test.
