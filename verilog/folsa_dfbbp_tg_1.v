@@ -1,6 +1,6 @@
 // folsa_dfbbp_tg_1
 // Written by folsa verilog from build/lib/tt_025C_1v80/folsa_dfbbp_tg_1.lib (library folsa_tt_025C_1v80); do not edit.
-`timescale 1ns / 10fs
+`timescale 1ns / 1fs
 `default_nettype none
 
 module folsa_dfbbp_tg_1 (
@@ -56,25 +56,25 @@ module folsa_dfbbp_tg_1 (
         (negedge RESET_B => (Q_N : RESET_B)) = 0.54296;
         // rise_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> D (setup_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
         // rise_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> D (hold_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $setuphold(posedge CLK, posedge D, 0.10897, -0.09526);
+        $setuphold(posedge CLK, posedge D, 0.204, -0.081966);
         // fall_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> D (setup_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
         // fall_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> D (hold_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $setuphold(posedge CLK, negedge D, 0.23404, -0.20077);
+        $setuphold(posedge CLK, negedge D, 0.27264, -0.10947);
         // rise_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> RESET_B (recovery_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
         // rise_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> RESET_B (removal_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $recrem(posedge RESET_B, posedge CLK, -0.34405, 0.34464);
+        $recrem(posedge RESET_B, posedge CLK, -0.21499, 0.34658);
         // rise_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> SET_B (recovery_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
         // rise_constraint[1][1] of folsa_dfbbp_tg_1 CLK -> SET_B (removal_rising) at constrained_pin_transition 0.15 ns, related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $recrem(posedge SET_B, posedge CLK, -0.10315, 0.10374);
+        $recrem(posedge SET_B, posedge CLK, -0.047539, 0.1018);
 `ifndef YOSYS
         // rise_constraint[1] of folsa_dfbbp_tg_1 CLK -> CLK (min_pulse_width) at related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $width(posedge CLK, 0.19719);
+        $width(posedge CLK, 0.2079);
         // fall_constraint[1] of folsa_dfbbp_tg_1 CLK -> CLK (min_pulse_width) at related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $width(negedge CLK, 0.38043);
+        $width(negedge CLK, 0.41035);
         // fall_constraint[1] of folsa_dfbbp_tg_1 RESET_B -> RESET_B (min_pulse_width) at related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $width(negedge RESET_B, 0.36492);
+        $width(negedge RESET_B, 0.3824);
         // fall_constraint[1] of folsa_dfbbp_tg_1 SET_B -> SET_B (min_pulse_width) at related_pin_transition 0.15 ns in library folsa_tt_025C_1v80
-        $width(negedge SET_B, 0.40309);
+        $width(negedge SET_B, 0.42673);
 `endif
     endspecify
 endmodule

@@ -221,11 +221,11 @@ library ("folsa_ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.34338, 0.34338, 0.68609");
+                    values ("0.39559, 0.38738, 0.76853");
                 }
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.64212, 0.65032, 1.3981");
+                    values ("0.7272, 0.73157, 1.4094");
                 }
             }
         }
@@ -251,28 +251,28 @@ library ("folsa_ss_100C_1v60") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("0.16992, 0.12909, 0.014793", \
-                            "0.22899, 0.18742, 0.074493", \
-                            "0.52771, 0.47891, 0.35422");
+                    values ("0.3709, 0.29361, 0.057223", \
+                            "0.42996, 0.35285, 0.11647", \
+                            "0.73648, 0.65992, 0.40317");
                 }
                 fall_constraint ("constraint_3x3") {
-                    values ("0.4207, 0.35508, 0.053753", \
-                            "0.48997, 0.42435, 0.12384", \
-                            "1.0164, 0.95231, 0.64961");
+                    values ("0.50566, 0.4415, 0.12892", \
+                            "0.57493, 0.5104, 0.19841", \
+                            "1.1014, 1.0373, 0.72638");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("-0.1377, -0.099779, 0.0058582", \
-                            "-0.19676, -0.15902, -0.052795", \
-                            "-0.4877, -0.44272, -0.32623");
+                    values ("-0.10898, -0.070339, 0.032701", \
+                            "-0.16805, -0.12977, -0.025451", \
+                            "-0.4434, -0.40129, -0.29383");
                 }
                 fall_constraint ("constraint_3x3") {
-                    values ("-0.3416, -0.27379, 0.0058902", \
-                            "-0.41087, -0.34361, -0.06511", \
-                            "-0.93906, -0.87398, -0.58769");
+                    values ("-0.11953, -0.066303, 0.17874", \
+                            "-0.1888, -0.13466, 0.10364", \
+                            "-0.68236, -0.63355, -0.4014");
                 }
             }
         }
@@ -298,18 +298,18 @@ library ("folsa_ss_100C_1v60") {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("-0.49043, -0.54803, -0.84157", \
-                            "-0.50283, -0.56025, -0.8531", \
-                            "-0.83619, -0.89266, -1.1691");
+                    values ("-0.27422, -0.34714, -0.69002", \
+                            "-0.25891, -0.32945, -0.66729", \
+                            "0.10996, 0.022869, -0.37416");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "removal_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("0.49277, 0.55038, 0.84391", \
-                            "0.50444, 0.56186, 0.85567", \
-                            "0.83694, 0.8934, 1.1707");
+                    values ("0.52383, 0.58143, 0.87584", \
+                            "0.5231, 0.58052, 0.87433", \
+                            "0.83828, 0.89474, 1.172");
                 }
             }
             timing () {
@@ -317,7 +317,7 @@ library ("folsa_ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.50484, 0.57593, 1.4496");
+                    values ("0.55414, 0.61758, 1.5381");
                 }
             }
         }
@@ -343,18 +343,18 @@ library ("folsa_ss_100C_1v60") {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("-0.11836, -0.17961, -0.49479", \
-                            "-0.086277, -0.14753, -0.45378", \
-                            "0.12673, 0.065481, -0.23639");
+                    values ("-0.012305, -0.0772, -0.40277", \
+                            "0.037279, -0.028893, -0.35811", \
+                            "0.29878, 0.23274, -0.10113");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "removal_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("0.12188, 0.18313, 0.49657", \
-                            "0.089792, 0.1505, 0.45579", \
-                            "-0.12495, -0.063698, 0.23818");
+                    values ("0.11836, 0.17961, 0.49393", \
+                            "0.084818, 0.14552, 0.45177", \
+                            "-0.13165, -0.070403, 0.23229");
                 }
             }
             timing () {
@@ -362,7 +362,7 @@ library ("folsa_ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.54447, 0.62104, 1.566");
+                    values ("0.58508, 0.6693, 1.7513");
                 }
             }
         }

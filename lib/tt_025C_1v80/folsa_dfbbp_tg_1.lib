@@ -221,11 +221,11 @@ library ("folsa_tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.19062, 0.19719, 0.31247");
+                    values ("0.209, 0.2079, 0.38674");
                 }
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.35691, 0.38043, 1.0193");
+                    values ("0.40912, 0.41035, 1.0254");
                 }
             }
         }
@@ -251,28 +251,28 @@ library ("folsa_tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("0.089648, 0.06194, 0.053281", \
-                            "0.13632, 0.10897, 0.098446", \
-                            "0.28785, 0.24861, 0.2199");
+                    values ("0.22441, 0.1566, 0.076941", \
+                            "0.27181, 0.204, 0.12265", \
+                            "0.4268, 0.36268, 0.25194");
                 }
                 fall_constraint ("constraint_3x3") {
-                    values ("0.22383, 0.16914, 0.042724", \
-                            "0.28872, 0.23404, 0.10962", \
-                            "0.72946, 0.67874, 0.55323");
+                    values ("0.26426, 0.20811, 0.080828", \
+                            "0.32842, 0.27264, 0.14727", \
+                            "0.76829, 0.71566, 0.58851");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("-0.072656, -0.047865, -0.042669", \
-                            "-0.11932, -0.09526, -0.087605", \
-                            "-0.257, -0.2235, -0.20382");
+                    values ("-0.05918, -0.035117, -0.033385", \
+                            "-0.10658, -0.081966, -0.078138", \
+                            "-0.22867, -0.20091, -0.19107");
                 }
                 fall_constraint ("constraint_3x3") {
-                    values ("-0.18691, -0.13587, -0.0094561", \
-                            "-0.25108, -0.20077, -0.07731", \
-                            "-0.69008, -0.64032, -0.51563");
+                    values ("-0.086133, -0.0453, 0.074192", \
+                            "-0.15103, -0.10947, 0.0044197", \
+                            "-0.54501, -0.51438, -0.4102");
                 }
             }
         }
@@ -298,18 +298,18 @@ library ("folsa_tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("-0.27715, -0.32381, -0.46755", \
-                            "-0.29756, -0.34405, -0.48569", \
-                            "-0.56166, -0.60377, -0.72517");
+                    values ("-0.17871, -0.23559, -0.39491", \
+                            "-0.15757, -0.21499, -0.37385", \
+                            "0.16021, 0.081737, -0.13483");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "removal_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("0.27773, 0.3244, 0.46814", \
-                            "0.29815, 0.34464, 0.48628", \
-                            "0.56311, 0.60426, 0.72567");
+                    values ("0.2877, 0.33436, 0.4781", \
+                            "0.30009, 0.34658, 0.48822", \
+                            "0.55986, 0.60101, 0.72242");
                 }
             }
             timing () {
@@ -317,7 +317,7 @@ library ("folsa_tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.28344, 0.36492, 1.0523");
+                    values ("0.30857, 0.3824, 1.1311");
                 }
             }
         }
@@ -343,18 +343,18 @@ library ("folsa_tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("-0.076172, -0.12721, -0.27441", \
-                            "-0.052839, -0.10315, -0.24384", \
-                            "0.040677, -0.010046, -0.14212");
+                    values ("-0.024023, -0.078711, -0.23284", \
+                            "0.0087891, -0.047539, -0.19971", \
+                            "0.14387, 0.086446, -0.067773");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "removal_rising";
                 rise_constraint ("constraint_3x3") {
-                    values ("0.076758, 0.1278, 0.27587", \
-                            "0.053424, 0.10374, 0.24538", \
-                            "-0.040091, 0.010632, 0.14352");
+                    values ("0.075, 0.12604, 0.27411", \
+                            "0.050937, 0.1018, 0.24344", \
+                            "-0.042578, 0.0081448, 0.14022");
                 }
             }
             timing () {
@@ -362,7 +362,7 @@ library ("folsa_tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 fall_constraint ("width_3") {
                     index_1 ("0.01, 0.15, 1.2");
-                    values ("0.31341, 0.40309, 1.1348");
+                    values ("0.32501, 0.42673, 1.2971");
                 }
             }
         }

@@ -307,12 +307,28 @@ struct SearchKind {
     bool pin_first = true;   // setup and recovery: the pin's edge leads by the value
     size_t state = 0;        // start state
     bool expect_q = false;   // level of the state output when the cell works
+    Criterion criterion = Criterion::push_out;
+    std::string timed;       // the edge that the output delays run from
+    bool timed_rise = true;
 };
 
-// the trial of one candidate, held in the variable cand; sets pass
+// the constraint or width far from the limit, where the outputs keep their
+// usual delay: the edges or the pulse's edges kFar apart between their ramps
+const double kFar = 2.0e-9;
+
+double far_value(const SearchKind& kind, double pin_ramp, double related_ramp) {
+    return kind.pulse ? kFar + pin_ramp : kFar + (pin_ramp + related_ramp) / 2;
+}
+
+// The trial of one candidate, held in the variable cand; sets pass. The far
+// trial of a push-out search sets far_q and far_qn, the delays that the
+// candidates are judged against. Delays are taken to each output's last
+// crossing, and only where its level is right, because a failed measure
+// stops the run. Each decision is made on the echoed values, so that
+// read_flop_tables can judge the same numbers again.
 void write_search_trial(std::ostream& deck, const CellSpec& cell, const SearchKind& kind, const FlopState& state,
                         const Roles& roles, const std::string& key, double pin_ramp, double related_ramp,
-                        double load_pf, double window, double vdd) {
+                        double load_pf, double window, double vdd, bool far) {
     auto waves = held(cell, state.inputs, vdd);
     double step = kSearchStep;
     double settle = kConstraintSettle + window * load_pf * 1e-9;
@@ -341,28 +357,83 @@ void write_search_trial(std::ostream& deck, const CellSpec& cell, const SearchKi
     deck << "set stop = $&stop\n";
     deck << "set check = $&check\n";
     deck << "tran " << number(step) << " $stop 0 " << number(step) << "\n";
+
+    // levels at the window's end
     double expect_q = kind.expect_q ? vdd : 0;
     double expect_q_n = kind.expect_q ? 0 : vdd;
+    double band = kWorkingShare * vdd;
+    std::string tag = far ? ":far" : ":$count";
     deck << "meas tran qend find v(" << roles.q << ") at=$check\n";
     deck << "meas tran qnend find v(" << roles.q_n << ") at=$check\n";
-    deck << "let ok = (abs(qend - " << number(expect_q) << ") lt " << number(kWorkingShare * vdd) << ") * (abs(qnend - "
-         << number(expect_q_n) << ") lt " << number(kWorkingShare * vdd) << ")\n";
-    deck << "set pass = $&ok\n";
-    deck << "echo folsa value " << key << ":at:$count $cand\n";
-    deck << "echo folsa value " << key << ":q:$count $&qend\n";
-    deck << "echo folsa value " << key << ":qn:$count $&qnend\n";
-    deck << "echo folsa value " << key << ":pass:$count $pass\n";
-    deck << "let count = $count + 1\n";
-    deck << "set count = $&count\n";
+    deck << "set qend = $&qend\n";
+    deck << "set qnend = $&qnend\n";
+    deck << "let level = (abs($qend - " << number(expect_q) << ") lt " << number(band) << ") * (abs($qnend - "
+         << number(expect_q_n) << ") lt " << number(band) << ")\n";
+    deck << "set level = $&level\n";
+    if (!far) deck << "echo folsa value " << key << ":at" << tag << " $cand\n";
+    deck << "echo folsa value " << key << ":q" << tag << " $qend\n";
+    deck << "echo folsa value " << key << ":qn" << tag << " $qnend\n";
+
+    if (kind.criterion == Criterion::push_out) {
+        // each output's delay from the timed edge
+        std::string half = number(vdd / 2);
+        std::string after = " td=" + number(kFirstEdge);
+        std::string timed_edge = kind.timed_rise ? " rise=1" : " fall=1";
+        deck << "set dq = 0\n";
+        deck << "set dqn = 0\n";
+        deck << "if $level = 1\n";
+        deck << "meas tran dqm trig v(" << kind.timed << ") val=" << half << after << timed_edge << " targ v("
+             << roles.q << ") val=" << half << after << (kind.expect_q ? " rise=last" : " fall=last") << "\n";
+        deck << "meas tran dqnm trig v(" << kind.timed << ") val=" << half << after << timed_edge << " targ v("
+             << roles.q_n << ") val=" << half << after << (kind.expect_q ? " fall=last" : " rise=last") << "\n";
+        deck << "set dq = $&dqm\n";
+        deck << "set dqn = $&dqnm\n";
+        deck << "end\n";
+        deck << "echo folsa value " << key << ":dq" << tag << " $dq\n";
+        deck << "echo folsa value " << key << ":dqn" << tag << " $dqn\n";
+        if (far) {
+            deck << "set far_q = $dq\n";
+            deck << "set far_qn = $dqn\n";
+        } else {
+            deck << "let ok = $level * ($dq le " << number(kPushOut) << " * $far_q) * ($dqn le " << number(kPushOut)
+                 << " * $far_qn)\n";
+        }
+    } else {
+        // each output's greatest departure from its rail
+        std::string span = " from=" + number(kFirstEdge) + " to=$check";
+        deck << "meas tran qtop max v(" << roles.q << ")" << span << "\n";
+        deck << "meas tran qbottom min v(" << roles.q << ")" << span << "\n";
+        deck << "meas tran qntop max v(" << roles.q_n << ")" << span << "\n";
+        deck << "meas tran qnbottom min v(" << roles.q_n << ")" << span << "\n";
+        deck << "let qaway = " << (kind.expect_q ? number(vdd) + " - qbottom" : std::string("qtop")) << "\n";
+        deck << "let qnaway = " << (kind.expect_q ? std::string("qntop") : number(vdd) + " - qnbottom") << "\n";
+        deck << "set qaway = $&qaway\n";
+        deck << "set qnaway = $&qnaway\n";
+        deck << "echo folsa value " << key << ":qaway" << tag << " $qaway\n";
+        deck << "echo folsa value " << key << ":qnaway" << tag << " $qnaway\n";
+        deck << "let ok = $level * ($qaway lt " << number(band) << ") * ($qnaway lt " << number(band) << ")\n";
+    }
+    if (!far) {
+        deck << "set pass = $&ok\n";
+        deck << "echo folsa value " << key << ":pass" << tag << " $pass\n";
+        deck << "let count = $count + 1\n";
+        deck << "set count = $&count\n";
+    }
     deck << "destroy all\n";
 }
 
-// A search over one point: both ends of the bracket, up to kWidenings
-// moves of the bracket toward the edge, then bisection down to
-// kResolution or kBisections steps. The result is left in r_RESULT.
+// A search over one point: the far trial, where there is one, both ends of
+// the bracket, up to kWidenings moves of the bracket toward the edge, then
+// bisection down to kResolution or kBisections steps. The result is left
+// in r_RESULT.
 void write_search(std::ostream& deck, const std::string& key, const std::string& low, const std::string& high,
-                  bool floor_at_least, const std::string& result, const std::function<void()>& trial) {
+                  bool floor_at_least, const std::string& result, double far,
+                  const std::function<void()>& far_trial, const std::function<void()>& trial) {
     deck << "echo folsa point " << key << "\n";
+    if (far_trial) {
+        deck << "set cand = " << number(far) << "\n";
+        far_trial();
+    }
     deck << "set count = 0\n";
     deck << "let lo = " << low << "\n";
     if (floor_at_least) deck << "let lo = lo * (lo gt " << number(kLeastWidth) << ") + " << number(kLeastWidth)
@@ -443,6 +514,8 @@ std::string side_text(const Roles& roles, size_t side) {
 // the kinds of search, in deck order
 std::vector<SearchKind> search_kinds(const Roles& roles, const std::vector<FlopState>& states) {
     std::vector<SearchKind> kinds;
+    // Outputs are timed from the rising clock, or from the falling edge of
+    // clear or preset for their own pulses, as the arcs of the Liberty are.
     auto add = [&](const std::string& name, const std::string& pin, const std::string& related, bool pin_rise,
                    bool pulse, bool pin_first, size_t state, bool expect_q) {
         SearchKind kind;
@@ -455,6 +528,10 @@ std::vector<SearchKind> search_kinds(const Roles& roles, const std::vector<FlopS
         kind.pin_first = pin_first;
         kind.state = state;
         kind.expect_q = expect_q;
+        bool asynchronous = pulse && pin != roles.clock;
+        kind.timed = asynchronous ? pin : roles.clock;
+        kind.timed_rise = !asynchronous;
+        kind.criterion = name.rfind("removal:", 0) == 0 ? Criterion::rails : Criterion::push_out;
         kinds.push_back(kind);
     };
     auto forced = [&](const std::string& asserted, bool data) {
@@ -501,6 +578,12 @@ std::vector<SearchKind> search_kinds(const Roles& roles, const std::vector<FlopS
 std::vector<std::string> state_values(const FlopFirstResult& first, size_t state) {
     std::vector<std::string> values;
     for (double voltage : first.voltages.at(state)) values.push_back(number(voltage));
+    return values;
+}
+
+std::vector<std::string> settled_values(const FlopFirstResult& first, size_t state) {
+    std::vector<std::string> values;
+    for (double voltage : first.settled.at(state)) values.push_back(number(voltage));
     return values;
 }
 
@@ -612,6 +695,30 @@ double search_result(const std::vector<SearchTrial>& trials, const std::string& 
         throw Error(what + ": the cell fails at " + number(greatest_fail) + " s but works at " + number(least_pass) +
                     " s, below it");
     return least_pass;
+}
+
+bool trial_works(Criterion criterion, bool expect_q, const TrialOutcome& trial, const TrialOutcome& far, double vdd,
+                 const std::string& what) {
+    double band = kWorkingShare * vdd;
+    auto right = [&](const TrialOutcome& outcome) {
+        return std::fabs(outcome.q - (expect_q ? vdd : 0)) < band && std::fabs(outcome.q_n - (expect_q ? 0 : vdd)) < band;
+    };
+    for (double value : {trial.q, trial.q_n, trial.q_delay, trial.q_n_delay, trial.q_away, trial.q_n_away})
+        if (!std::isfinite(value)) throw Error(what + ": a level, delay or departure is not a number");
+
+    if (criterion == Criterion::rails) return right(trial) && trial.q_away < band && trial.q_n_away < band;
+
+    if (!right(far))
+        throw Error(what + ": far from the limit the outputs end at " + number(far.q) + " V and " + number(far.q_n) +
+                    " V, not at their expected rails");
+    if (!(far.q_delay > 0) || !(far.q_n_delay > 0) || !std::isfinite(far.q_delay) || !std::isfinite(far.q_n_delay))
+        throw Error(what + ": far from the limit the delays " + number(far.q_delay) + " s and " +
+                    number(far.q_n_delay) + " s are not positive");
+    if (!right(trial)) return false;
+    if (!(trial.q_delay > 0) || !(trial.q_n_delay > 0))
+        throw Error(what + ": the delays " + number(trial.q_delay) + " s and " + number(trial.q_n_delay) +
+                    " s are not positive");
+    return trial.q_delay <= kPushOut * far.q_delay && trial.q_n_delay <= kPushOut * far.q_n_delay;
 }
 
 std::vector<size_t> pin_energy_starts(const CellSpec& cell, const std::vector<FlopState>& states,
@@ -782,6 +889,8 @@ std::string flop_first_deck(const CellSpec& cell, const Corner& corner, const In
         deck << "echo folsa value " << key << ":power $&power\n";
         for (const auto& output : cell.outputs)
             deck << "echo folsa value " << key << ":" << output.pin << " $&v(" << output.pin << ")\n";
+        for (size_t i = 0; i < nets.size(); ++i)
+            deck << "echo folsa value " << key << ":net:" << i << " $&v(" << probe_of(cell, nets[i]) << ")\n";
         deck << "option gmin=1e-12 abstol=1e-12\n";
 
         // side states of clear and preset at the middle point
@@ -872,6 +981,10 @@ FlopFirstResult read_flop_first(const CellSpec& cell, const Corner& corner, cons
                 throw Error(key + " (" + state.when + "): " + output.pin + " is at " + number(level) +
                             " V in the operating point, the state gives " + number(expected) + " V");
         }
+        std::vector<double> settled;
+        for (size_t i = 0; i < first.nets.size(); ++i)
+            settled.push_back(values.at(key + ":net:" + std::to_string(i)));
+        first.settled.push_back(settled);
         LeakageState leakage;
         leakage.inputs = state.inputs;
         leakage.outputs = state.outputs;
@@ -990,11 +1103,14 @@ std::string flop_table_deck(const CellSpec& cell, const Corner& corner, const In
                                 states[k].inputs, pin, rise, pin_slew[s], loads.front(), window, vdd);
         }
 
-    // constraints and pulse widths, each point bracketed from its neighbour
+    // Constraints and pulse widths, each point bracketed from its neighbour.
+    // Their trials start from the state's operating point, because the
+    // writing transient leaves stack nodes settling, and near the limit the
+    // delay follows them (a few ps of recovery at ss_100C_1v60).
     const auto& slews = tables.constraint_slews_ns;
     double load = loads.front();
     for (const auto& kind : search_kinds(roles, states)) {
-        write_state(deck, state_values(first, kind.state));
+        write_state(deck, settled_values(first, kind.state));
         write_loads(deck, cell, load);
         size_t rows = slews.size(), columns = kind.pulse ? 1 : slews.size();
         for (size_t i = 0; i < rows; ++i) {
@@ -1012,10 +1128,16 @@ std::string flop_table_deck(const CellSpec& cell, const Corner& corner, const In
                     low = "$" + neighbour + " - " + number(half);
                     high = "$" + neighbour + " + " + number(half);
                 }
-                write_search(deck, key, low, high, kind.pulse, result_name(kind.name, i, j), [&]() {
-                    write_search_trial(deck, cell, kind, states[kind.state], roles, key, pin_ramp, related_ramp, load,
-                                       window, vdd);
-                });
+                auto trial = [&](bool far) {
+                    return [&, far]() {
+                        write_search_trial(deck, cell, kind, states[kind.state], roles, key, pin_ramp, related_ramp,
+                                           load, window, vdd, far);
+                    };
+                };
+                std::function<void()> far_trial;
+                if (kind.criterion == Criterion::push_out) far_trial = trial(true);
+                write_search(deck, key, low, high, kind.pulse, result_name(kind.name, i, j),
+                             far_value(kind, pin_ramp, related_ramp), far_trial, trial(false));
             }
         }
     }
@@ -1165,25 +1287,37 @@ CellModel read_flop_tables(const CellSpec& cell, const Corner& corner, const Ind
         for (size_t i = 0; i < slews.size(); ++i)
             for (size_t j = 0; j < columns; ++j) {
                 std::string key = point_key(kind.name, i, j);
-                double expect_q = kind.expect_q ? vdd : 0;
-                double expect_q_n = kind.expect_q ? 0 : vdd;
                 double count = values.at(key + ":trials");
                 if (count != std::floor(count) || count < 2 || count > 2 + kWidenings + kBisections)
                     throw Error(key + ": " + number(count) + " trials is not a count the search can make");
+                auto outcome = [&](const std::string& tag) {
+                    TrialOutcome result;
+                    result.q = values.at(key + ":q" + tag);
+                    result.q_n = values.at(key + ":qn" + tag);
+                    if (kind.criterion == Criterion::push_out) {
+                        result.q_delay = values.at(key + ":dq" + tag);
+                        result.q_n_delay = values.at(key + ":dqn" + tag);
+                    } else {
+                        result.q_away = values.at(key + ":qaway" + tag);
+                        result.q_n_away = values.at(key + ":qnaway" + tag);
+                    }
+                    return result;
+                };
+                TrialOutcome far;
+                if (kind.criterion == Criterion::push_out) far = outcome(":far");
                 std::vector<SearchTrial> trials;
                 for (int n = 0; n < static_cast<int>(count); ++n) {
                     std::string tag = ":" + std::to_string(n);
                     SearchTrial trial;
                     trial.at = values.at(key + ":at" + tag);
-                    double q = values.at(key + ":q" + tag);
-                    double q_n = values.at(key + ":qn" + tag);
-                    trial.pass = std::fabs(q - expect_q) < kWorkingShare * vdd &&
-                                 std::fabs(q_n - expect_q_n) < kWorkingShare * vdd;
+                    TrialOutcome read = outcome(tag);
+                    trial.pass = trial_works(kind.criterion, kind.expect_q, read, far, vdd,
+                                             key + ": trial " + std::to_string(n) + " at " + number(trial.at) + " s");
                     double judged = values.at(key + ":pass" + tag);
                     if (judged != (trial.pass ? 1 : 0))
                         throw Error(key + ": trial " + std::to_string(n) + " at " + number(trial.at) +
                                     " s was judged " + number(judged) + " in ngspice, against the levels " +
-                                    number(q) + " V and " + number(q_n) + " V");
+                                    number(read.q) + " V and " + number(read.q_n) + " V");
                     trials.push_back(trial);
                 }
                 table.values[i][j] = search_result(trials, key) * 1e9;

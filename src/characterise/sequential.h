@@ -30,6 +30,30 @@ struct SearchTrial {
 // bracket never held the edge is an error, never an end of the bracket.
 double search_result(const std::vector<SearchTrial>& trials, const std::string& what);
 
+// How a search trial is judged. A push-out trial works when both outputs end
+// near their expected rails and each output's delay from the timed edge is at
+// most kPushOut over its delay in the same trial far from the constraint. A
+// rails trial works when neither output leaves the band of its rail at all.
+enum class Criterion { push_out, rails };
+
+const double kPushOut = 1.1;
+
+// what one trial gives: the outputs' levels at the window's end, each
+// output's delay from the timed edge (push-out trials whose levels are
+// right) and each output's greatest departure from its expected rail over
+// the window (rails trials)
+struct TrialOutcome {
+    double q = 0, q_n = 0;
+    double q_delay = 0, q_n_delay = 0;
+    double q_away = 0, q_n_away = 0;
+};
+
+// Whether a trial works. The far trial of a push-out search must itself end
+// at the expected levels with positive delays, and a trial whose levels are
+// right must have positive delays, or the search is in error.
+bool trial_works(Criterion criterion, bool expect_q, const TrialOutcome& trial, const TrialOutcome& far, double vdd,
+                 const std::string& what);
+
 // the index of the largest delay, or an error for a delay that is not positive
 size_t slowest_side_state(const std::vector<double>& delays, const std::string& what);
 
@@ -54,6 +78,7 @@ struct FlopFirstResult {
     std::vector<std::string> nets;  // state nets, outputs first
     std::vector<FlopState> states;
     std::vector<std::vector<double>> voltages;  // per state, per net
+    std::vector<std::vector<double>> settled;   // the same at each state's operating point
     std::vector<LeakageState> leakage;
     double cell_leakage_nw = 0;
     std::map<std::string, PinCapacitance> capacitance;

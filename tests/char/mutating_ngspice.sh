@@ -18,10 +18,11 @@ case "${FOLSA_MUTATION:-none}" in
     # the run stops early
     cut)     sed '/^folsa point leakage:1$/,$d' real.out ;;
     seed)    cat real.out ;;
-    # a flip-flop's state voltage garbled, its leakage and side state lost, its run cut
+    # a flip-flop's state voltage garbled, its leakage, settled net and side state lost, its run cut
     ff_garble)  sed 's/^\(folsa value state:7:3 \).*/\10.9.1/' real.out ;;
     ff_missing) sed '/^folsa value leakage:9:power /d' real.out ;;
     ff_side)    sed '/^folsa value side:SET_B:2:delay:Q /d' real.out ;;
+    ff_settled) sed '/^folsa value leakage:5:net:7 /d' real.out ;;
     ff_cut)     sed '/^folsa point leakage:12$/,$d' real.out ;;
     ff_error)   sed '/^folsa point side:SET_B:1$/a Error: measure  d_q  trig(TARG) : out of interval' real.out ;;
     *)       echo "unknown mutation ${FOLSA_MUTATION}" >&2; exit 2 ;;

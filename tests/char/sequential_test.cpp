@@ -90,6 +90,74 @@ int main() {
         search_result(trials({{0, false}, {std::numeric_limits<double>::quiet_NaN(), true}}), "width");
     });
 
+    // push-out trials: each output's delay against its far value, levels first
+    std::cout << "trial judgement\n";
+    using folsa::Criterion;
+    using folsa::TrialOutcome;
+    using folsa::trial_works;
+    const double vdd = 1.8;
+    auto rising = [](double q_delay, double q_n_delay) {
+        TrialOutcome outcome;
+        outcome.q = 1.79;
+        outcome.q_n = 0.01;
+        outcome.q_delay = q_delay;
+        outcome.q_n_delay = q_n_delay;
+        return outcome;
+    };
+    TrialOutcome far = rising(4e-10, 3e-10);
+    double over_q = std::nextafter(folsa::kPushOut * 4e-10, 1.0);
+    double over_q_n = std::nextafter(folsa::kPushOut * 3e-10, 1.0);
+    check(trial_works(Criterion::push_out, true, rising(folsa::kPushOut * 4e-10, folsa::kPushOut * 3e-10), far, vdd, "t"),
+          "both delays at the limit work");
+    check(!trial_works(Criterion::push_out, true, rising(over_q, 3e-10), far, vdd, "t"), "Q just past the limit fails");
+    check(!trial_works(Criterion::push_out, true, rising(4e-10, over_q_n), far, vdd, "t"), "Q_N just past the limit fails");
+    check(trial_works(Criterion::push_out, true, rising(4.3e-10, 3.2e-10), far, vdd, "t"), "both under their own limits");
+    check(!trial_works(Criterion::push_out, true, rising(4e-10, 3.5e-10), far, vdd, "t"),
+          "Q_N over its own limit but under Q's fails");
+    check(!trial_works(Criterion::push_out, true, rising(4.5e-10, 3e-10), far, vdd, "t"), "Q over, Q_N under: fails");
+    TrialOutcome lost = rising(0, 0);
+    lost.q = 0.19;
+    check(!trial_works(Criterion::push_out, true, lost, far, vdd, "t"), "Q 10 % short of its rail fails, with no delay");
+    lost.q = 1.79;
+    lost.q_n = 0.181;
+    check(!trial_works(Criterion::push_out, true, lost, far, vdd, "t"), "Q_N just past its band fails, with no delay");
+    TrialOutcome falling = rising(4e-10, 3e-10);
+    falling.q = 0.01;
+    falling.q_n = 1.79;
+    check(trial_works(Criterion::push_out, false, falling, falling, vdd, "t"), "an expected low Q at its far delay works");
+    check(!trial_works(Criterion::push_out, true, falling, far, vdd, "t"), "a low Q where a high one is expected fails");
+    refuses("far trial at the wrong level", "far from the limit the outputs end at 0.01 V", [&] {
+        trial_works(Criterion::push_out, true, rising(4e-10, 3e-10), falling, vdd, "setup:rise:1:1: trial 2");
+    });
+    refuses("far delay of zero", "far from the limit the delays 4e-10 s and 0 s are not positive", [&] {
+        trial_works(Criterion::push_out, true, rising(4e-10, 3e-10), rising(4e-10, 0), vdd, "hold:fall:0:0");
+    });
+    refuses("negative delay at the right level", "the delays -1e-11 s and 3e-10 s are not positive", [&] {
+        trial_works(Criterion::push_out, true, rising(-1e-11, 3e-10), far, vdd, "width:CLK:low:0:0:0");
+    });
+    refuses("delay that is no number", "is not a number", [&] {
+        trial_works(Criterion::push_out, true, rising(std::numeric_limits<double>::quiet_NaN(), 3e-10), far, vdd, "t");
+    });
+
+    // rails trials: no output may leave the band of its rail
+    auto staying = [](double q_away, double q_n_away) {
+        TrialOutcome outcome;
+        outcome.q = 0.002;
+        outcome.q_n = 1.799;
+        outcome.q_away = q_away;
+        outcome.q_n_away = q_n_away;
+        return outcome;
+    };
+    double band = 0.1 * vdd;
+    TrialOutcome none;
+    check(trial_works(Criterion::rails, false, staying(std::nextafter(band, 0.0), 0.01), none, vdd, "t"),
+          "Q just inside its band works");
+    check(!trial_works(Criterion::rails, false, staying(band, 0.01), none, vdd, "t"), "Q at 10 % of its swing fails");
+    check(!trial_works(Criterion::rails, false, staying(0.01, band), none, vdd, "t"), "Q_N at 10 % of its swing fails");
+    check(!trial_works(Criterion::rails, false, staying(0.5, 0.01), none, vdd, "t"), "Q away, Q_N home: fails");
+    check(!trial_works(Criterion::rails, false, staying(0.01, 0.5), none, vdd, "t"), "Q home, Q_N away: fails");
+    check(!trial_works(Criterion::rails, true, staying(0.01, 0.01), none, vdd, "t"), "ending at the other rails fails");
+
     // side states: the largest delay, placed first, last and between
     std::cout << "side states\n";
     check(slowest_side_state({1e-10, 2e-10, 3e-10, 4e-10}, "rising") == 3, "slowest last");
