@@ -192,3 +192,8 @@ The requirements and the first plan were read three times, each time for one kin
      - major
      - ``block_cell_count`` reads every drawn cell in ``cells/``, whatever its class, compares them with ``[library] cells`` and counts only PLACED and FIXED instances. Instances that antenna repair adds to a library cell pass.
      - ctest ``block_cell_count`` and its self-test ``block_cell_count_self``, with a block to which antenna repair added four diodes (passes), the same block with ``folsa_buf_2`` dropped (fails) and an antenna cell that repair never placed (fails). The antenna cell is not drawn yet.
+   * - 37
+     - Constraints sat where the cell just stores, with clock-to-Q up to 2.4 times its table.
+     - major
+     - Trials need each output's delay within 10 % of its far value, and removal keeps both outputs near their rails.
+     - Bench ``constraint_pushout``, ctest ``sequential_units``.

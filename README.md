@@ -64,14 +64,15 @@ With both low, Q and Q_N are both low. Releasing one of them first leaves the st
 
 ## Benches
 
-The tap and the fill have no logic, so signoff judges each of them by an ngspice bench in `benches/` and the `[[spec]]` rows of `signoff/folsa.toml`. signoff runs every bench on the extracted netlist at each corner. You can run one alone with `signoff sim signoff/folsa.toml tap_tie --corner tt_025C_1v80`.
+The tap and the fill have no logic, so signoff judges each of them by an ngspice bench in `benches/` and the `[[spec]]` rows of `signoff/folsa.toml`. A third bench holds the flip-flop's written constraints to the definition of their searches (see Flip-flops). signoff runs every bench on the extracted netlist at each corner. You can run one alone with `signoff sim signoff/folsa.toml tap_tie --corner tt_025C_1v80`.
 
 | bench | measures | limit |
 |---|---|---|
 | `tap_tie` | resistance from VPB to VPWR and from VNB to VGND through `folsa_tap_1`, with each well held 10 mV off its rail | 1.3 kohm each |
 | `fill_current` | current from VPWR to VGND through `folsa_fill_1`, as a share of the off current of the library's least transistor (nfet_01v8 or pfet_01v8_hvt, 0.42/0.15 um) in the same run | 1% |
+| `constraint_pushout` | for each setup, hold, recovery and pulse width of `folsa_dfbbp_tg_1` at 0.15 ns edges, with 0.5 fF on Q and Q_N and the written value raised by 5 % or 2 ps, each output's delay over its delay far from the constraint; for each removal, the greatest departure of Q or Q_N from its rail; and the far delays against the Liberty's CLK, SET_B and RESET_B arcs | 1.10, 0.10 of VDD and 5 % |
 
-The tie limit is a tenth of the n well's own resistance over the 15 um from a tap that the kit's latch-up rule LU.3 allows. The fill limit makes a fill that grew a device or a short fail. Both limits are worked out beside their rows in `signoff/folsa.toml`.
+The tie limit is a tenth of the n well's own resistance over the 15 um from a tap that the kit's latch-up rule LU.3 allows. The fill limit makes a fill that grew a device or a short fail. Both limits are worked out beside their rows in `signoff/folsa.toml`. The constraint bench adds the 5 % or 2 ps to the written value because the Liberty must re-simulate within that, and the cell sits right at the limit of its definition at the written value itself.
 
 The netlist that `signoff extract` writes for `folsa_tap_1` has no element between a well and its rail, because Magic takes the tap diffusion as a wire. `tap_tie` therefore reads an open, and its rows stand in `signoff/pending`. Until that is mended, ctest `tap_resistance` stands in for them. It checks in Magic's extraction of the GDS that each well and its rail are one net, and it bounds each tie by its licon, li1 strip and mcon at the kit's highest resistances (`libs.tech/combined/rescap`) and at the hottest corner.
 
@@ -141,7 +142,7 @@ make test
 | `row8t_CELL` | on the 2.72 um row every drawn layer (diffusion, poly, licon, li1, mcon, met1 and the well) keeps its edges below the well, the well's edge follows the well line, and the pull-ups, their contacts and the top rail rise by 340 nm; an empty layer fails |
 | `widened_RULE` | every cell is generated on its own with one spacing rule widened by 10 nm (licon.gate_space, licon.poly_diff_space, li.space, met1.space and poly.space), must move each changed edge by exactly 10 nm along x or along y, and must be clean in Magic's DRC with a copy of the kit's tech file in which the same rule is widened by 10 nm. A wrong move is named by its layer and the extent of its piece, and a DRC error by its region. A cell that stops `folsa gen` fails, and the cells that did generate are still judged and named |
 | `liberty_*`, `library_*`, `specify_check`, `committed_*` | the Liberty reader and merge, every path of every model timed in Icarus under each side state that lets it through with the output level checked after each edge, each specify delay against its Liberty entry, and the committed `lib/` and `verilog/` against the fresh build byte for byte |
-| `char_*`, `sequential_units`, `hand_delay_*`, `energy_check` | the stops of `folsa char` on damaged ngspice output and garbled `.char` forms, the flip-flop's search and side-state choice, `folsa_inv_1`'s delay against a hand calculation, and the flip-flop's energy in OpenSTA against ngspice transients in six activities, with 28 planted Liberty copies that must fail or pass as their share of each figure predicts |
+| `char_*`, `sequential_units`, `hand_delay_*`, `constraint_pushout_self`, `energy_check` | the stops of `folsa char` on damaged ngspice output and garbled `.char` forms, the flip-flop's search, its judgement of a trial and its side-state choice, the constraint bench's reading of the Liberty and of ngspice, `folsa_inv_1`'s delay against a hand calculation, and the flip-flop's energy in OpenSTA against ngspice transients in six activities, with 28 planted Liberty copies that must fail or pass as their share of each figure predicts |
 | `block_*` | every drawn cell (each `cells/*.sym`, whatever its LEF class) has a PLACED or FIXED instance in the routed block, the drawn cells match `[library] cells` of `signoff/folsa.toml`, and no instance is unplaced or of another master. The timing log holds Q and Q_N, rising and falling, of `bits[7].u_reg` at both corners, and every clock-to-output delay of the flip-flop is within 2 % of its Liberty table at the path's slew and load, on the one `rising_edge` arc from CLK |
 | `*_self`, `planted_*` | each check's own cases, every failing case with the reason it must print, and deliberate test bugs in `tests/planted/` applied to a copy of `tests/`, `tech/`, `cells/` and `lib/`, each of which must make its named test fail with its own message |
 
@@ -194,7 +195,7 @@ drive x1
 
 The clock must be one input pin, taken on its rising edge, and clear and preset must each be one active-low pin. `folsa char` refuses any other form, a statement outside an `ff` group, a missing statement, a pin with two roles and an output that is not exactly one state variable.
 
-A flip-flop takes two ngspice processes at each corner. The first writes every state that the cell can hold, each by a transient from all nets at 0 in which clear or preset is held low and then released. It then takes the leakage, the input capacitance and the side states of the asynchronous arcs from these states. The second process holds the delay tables and the searches. Every trial of either process is a short transient that starts from one of the stored states, set with `.ic` on every net of the extracted netlist, and its window is sized to its slews and load.
+A flip-flop takes two ngspice processes at each corner. The first writes every state that the cell can hold, each by a transient from all nets at 0 in which clear or preset is held low and then released. It then takes the leakage, the input capacitance and the side states of the asynchronous arcs from these states. The second process holds the delay tables and the searches. Every trial of either process is a short transient that starts from one of the stored states, set with `.ic` on every net of the extracted netlist, and its window is sized to its slews and load. The searches start from the state's operating point instead, the one that its leakage is taken at, because the writing transient leaves stack nodes of the master still settling (0.84 V against 1.20 V at ss_100C_1v60 with SET_B low), and near a limit the output delay follows them.
 
 | figure | method |
 |---|---|
@@ -208,13 +209,17 @@ A flip-flop takes two ngspice processes at each corner. The first writes every s
 | output energy | each output change's energy as for the combinational cells, less its input pin's energy for that edge, half on Q and half on Q_N |
 | leakage | a DC operating point at gmin 1e-15 S for each state, with Q and Q_N in its `when` |
 
-Each search looks for the least constraint or width at which the cell stores the expected level, with Q and Q_N within 10 % of their rails at the end of a window that lasts 2 ns after the later edge. Its bracket is centred on the result of the neighbouring table point (the first point starts from -0.3 to 0.3 ns, or 5 ps to 0.5 ns for a width), both ends are simulated, and the bracket is moved at most 4 times while one end lies on the wrong side. It then halves the bracket until it is 1 ps wide or 12 steps are made. The value written is the least one at which the cell worked. The search fails, and no Liberty is written, when no trial worked or none failed, or when a trial failed above one that worked. A pulse narrower than its ramp is a triangle with the same 50 % width.
+Each search looks for the least constraint or width at which the flip-flop still behaves as its delay tables say, with 0.5 fF on Q and on Q_N, the smallest load of the x1 table. A setup, hold, recovery or width trial works when Q and Q_N end within 10 % of their expected rails and the delay of each output is no more than 10 % over its delay far from the constraint. The delay runs from the 50 % point of the rising CLK edge, or of the falling SET_B or RESET_B edge for their own widths, to the output's last 50 % crossing. The far delay comes from one more trial at each table point, with the same slews and load, in which the two edges lie 2 ns apart between their ramps, or the top of the pulse lasts 2 ns. A removal trial works when neither output leaves the band of 10 % of its rail between the first edge and the end of the window. Every window ends 2 ns after the later ramp ends, plus the load's settling time (0.06 ns at 0.5 fF), and the levels are read 10 ps before that.
+
+At tt_025C_1v80 with 0.15 ns edges, for example, the setup of D rising is written as 0.204 ns. There clock-to-Q is 0.421 ns against 0.383 ns far from the clock, 1.10 times, while at 0.167 ns the cell stores the 1 at 0.447 ns, 1.17 times, and at 0.097 ns it loses it. The removal of RESET_B is written as 0.347 ns, where Q rises to 0.12 V, against 0.19 V half a picosecond earlier. These trials are from `make char` at commit 3e3ec74.
+
+The bracket is centred on the result of the neighbouring table point (the first point starts from -0.3 to 0.3 ns, or 5 ps to 0.5 ns for a width), both ends are simulated, and the bracket is moved at most 4 times while one end lies on the wrong side. It then halves the bracket until it is 1 ps wide or 12 steps are made. The value written is the least one at which the cell worked. The search fails, and no Liberty is written, when no trial worked or none failed, when a trial failed above one that worked, when the far trial does not store the expected level, or when a delay is not positive. A pulse narrower than its ramp is a triangle with the same 50 % width.
 
 A pulse width is searched from every start state that the pulse can meet, with Q at the level that the pulse changes. These are both levels of D for CLK high and low, and all four levels of CLK and D for SET_B and RESET_B low. The table takes the greatest width of these searches at each slew, because the slowest start state differs by pin, slew and corner, and a start state without a result stops the run.
 
 The leakage state's stored voltages are set as `.nodeset` for its operating point. Q and Q_N are checked against the state before the figure is taken, so a wrong level stops the run. The same check applies to every stored state after its writing transient.
 
-A flip-flop may take 200 s of CPU at each corner, so that the whole library characterises in 15 minutes on two cores. `folsa_dfbbp_tg_1` took about 150 s at tt_025C_1v80 and 170 s at ss_100C_1v60, each corner on a core of its own, on the machine of its first characterisation. In the two-core CI runs of the 32-site layout (commits 9de0b09 and a73c868) it took 191 to 218 s at tt_025C_1v80 and 230 to 246 s at ss_100C_1v60, 19 to 22 times `folsa_inv_1`'s CPU in the same run, on a slower machine, where the 31-site layout had taken 185 s and 229 s. The ss figure is over the 200 s in both runs, and the ratio is far from the five times that the second release needs (`release2:char:budget_80s` in `signoff/pending`). The input-edge energy trials added 46 trials to the first run and 48 to the second. In the two-core CI run of commit 26e61fe, with another characterisation on two other cores of the same machine, the flip-flop took 267 s at tt_025C_1v80 and 293 s at ss_100C_1v60, 24 times `folsa_inv_1`'s CPU at both corners. A table shrunk to meet the budget is named in the first line of the Liberty file.
+A flip-flop may take 200 s of CPU at each corner, so that the whole library characterises in 15 minutes on two cores. `folsa_dfbbp_tg_1` took about 150 s at tt_025C_1v80 and 170 s at ss_100C_1v60, each corner on a core of its own, on the machine of its first characterisation. In the two-core CI runs of the 32-site layout (commits 9de0b09 and a73c868) it took 191 to 218 s at tt_025C_1v80 and 230 to 246 s at ss_100C_1v60, 19 to 22 times `folsa_inv_1`'s CPU in the same run, on a slower machine, where the 31-site layout had taken 185 s and 229 s. The ss figure is over the 200 s in both runs, and the ratio is far from the five times that the second release needs (`release2:char:budget_80s` in `signoff/pending`). The input-edge energy trials added 46 trials to the first run and 48 to the second. In the two-core CI run of commit 26e61fe, with another characterisation on two other cores of the same machine, the flip-flop took 267 s at tt_025C_1v80 and 293 s at ss_100C_1v60, 24 times `folsa_inv_1`'s CPU at both corners. The searches' far trials and finer start states came with commit 3e3ec74, whose `make char` on eight cores took 346 s at tt_025C_1v80 and 386 s at ss_100C_1v60 for the flip-flop, 20 and 26 times `folsa_inv_1`'s CPU in the same run. A table shrunk to meet the budget is named in the first line of the Liberty file.
 
 An ngspice error or warning line, a measurement line that does not parse, a missing measurement and a run that ends early each stop `folsa char`. The message names the cell, the corner and the arc and table point, and no Liberty is written for that cell and corner. The one warning that is let through is BSIM4's "Eta0 is negative", which the kit's ss models print for some bins.
 
@@ -267,20 +272,20 @@ The block is `tests/cases/shift16_noload/`, a 16-bit shift register written as s
 
 Every bit is a `folsa_dfbbp_tg_1` with SET_B from set_n and RESET_B from clear_n, so the flip-flop's own behaviour decides when both are low. Two `folsa_buf_2` drive the clock of eight registers each, three `folsa_inv_1` and two `folsa_buf_2` build the fan-out of set_n and clear_n, and a `folsa_conb_1` drives hi and lo. These cells are marked dont_touch before floorplanning, so that no step of the flow removes or resizes them. OpenROAD's `global_connect` skips a dont_touch instance, so their supplies are connected first, and the clock buffers are released before clock tree synthesis, which builds the tree in front of and behind them. The flow adds port buffers, the clock tree, taps and fill.
 
-The clock period is 10 ns, with 2 ns of input and output delay on every port. The figures below are from `make block` (OpenROAD 26Q2), whose `build/block/timing.log` and final DEF give them. The flow is deterministic, and the two-core CI run prints the same slack.
+The clock period is 10 ns, with 2 ns of input and output delay on every port. The figures below are from `make block` (OpenROAD 26Q2) on the Liberty of commit 3e3ec74, whose `build/block/timing.log` and final DEF give them. The flow is deterministic, and the two-core CI run prints the same slack.
 
 | figure | value |
 |---|---|
-| instances | 1103: 16 `folsa_dfbbp_tg_1`, 30 `folsa_buf_2` (4 written, 9 in the clock tree, 17 added at ports), 3 `folsa_inv_1`, 1 `folsa_conb_1`, 30 `folsa_tap_1`, 1023 `folsa_fill_1` |
-| core | 44.16 x 42.84 um (1892 um2), die 52.60 x 52.60 um |
-| utilisation | 41 % (772 um2 of cells and taps) |
+| instances | 1123: 16 `folsa_dfbbp_tg_1`, 30 `folsa_buf_2` (4 written, 9 in the clock tree, 17 added at ports), 3 `folsa_inv_1`, 1 `folsa_conb_1`, 30 `folsa_tap_1`, 1043 `folsa_fill_1` |
+| core | 45.08 x 42.84 um (1931 um2), die 53.25 x 53.25 um |
+| utilisation | 41 % (789 um2 of cells and taps) |
 | detailed routing | 0 violations |
-| slack at tt_025C_1v80 | setup 6.822 ns, hold 0.506 ns |
-| slack at ss_100C_1v60 | setup 6.097 ns, hold 0.876 ns |
+| slack at tt_025C_1v80 | setup 6.865 ns, hold 0.498 ns |
+| slack at ss_100C_1v60 | setup 6.163 ns, hold 0.856 ns |
 
 signoff's `routed` check finds every drawn cell in the block as now drawn, and passes Magic's and KLayout's DRC and LVS, with 734 devices matched.
 
-`make block` prints the slack of the routed block at both corners. The block's timing is reported, not signed off. ctest `block_cell_count` counts the instances of the final DEF and fails if a cell of `[library].cells` is missing from the block or a cell of another library is in it. ctest `block_timing_check` takes the flip-flop's clock-to-output delay on the first setup path of each corner in `timing.log` and compares it with a bilinear lookup in the flip-flop's Liberty at the same input slew and load, within 2 % (0.5392 against 0.5395 ns at tt_025C_1v80, 0.9234 against 0.9235 ns at ss_100C_1v60, both on Q falling). The lookup uses the total load that the log prints, not the effective capacitance that OpenSTA may use with parasitics.
+`make block` prints the slack of the routed block at both corners. The block's timing is reported, not signed off. ctest `block_cell_count` counts the instances of the final DEF and fails if a cell of `[library].cells` is missing from the block or a cell of another library is in it. ctest `block_timing_check` takes the flip-flop's clock-to-output delay on the first setup path of each corner in `timing.log` and compares it with a bilinear lookup in the flip-flop's Liberty at the same input slew and load, within 2 % (0.5142 against 0.5143 ns at tt_025C_1v80, 0.8845 against 0.8845 ns at ss_100C_1v60, both on Q falling). The lookup uses the total load that the log prints, not the effective capacitance that OpenSTA may use with parasitics.
 
 ## Rule tests
 
