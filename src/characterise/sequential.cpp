@@ -575,16 +575,14 @@ std::vector<SearchKind> search_kinds(const Roles& roles, const std::vector<FlopS
     return kinds;
 }
 
-std::vector<std::string> state_values(const FlopFirstResult& first, size_t state) {
+std::vector<std::string> voltage_values(const std::vector<double>& voltages) {
     std::vector<std::string> values;
-    for (double voltage : first.voltages.at(state)) values.push_back(number(voltage));
+    for (double voltage : voltages) values.push_back(number(voltage));
     return values;
 }
 
-std::vector<std::string> settled_values(const FlopFirstResult& first, size_t state) {
-    std::vector<std::string> values;
-    for (double voltage : first.settled.at(state)) values.push_back(number(voltage));
-    return values;
+std::vector<std::string> state_values(const FlopFirstResult& first, size_t state) {
+    return voltage_values(first.voltages.at(state));
 }
 
 std::vector<std::string> stored_values(size_t nets, size_t state) {
@@ -1110,7 +1108,7 @@ std::string flop_table_deck(const CellSpec& cell, const Corner& corner, const In
     const auto& slews = tables.constraint_slews_ns;
     double load = loads.front();
     for (const auto& kind : search_kinds(roles, states)) {
-        write_state(deck, settled_values(first, kind.state));
+        write_state(deck, voltage_values(first.settled.at(kind.state)));
         write_loads(deck, cell, load);
         size_t rows = slews.size(), columns = kind.pulse ? 1 : slews.size();
         for (size_t i = 0; i < rows; ++i) {
@@ -1129,15 +1127,13 @@ std::string flop_table_deck(const CellSpec& cell, const Corner& corner, const In
                     high = "$" + neighbour + " + " + number(half);
                 }
                 auto trial = [&](bool far) {
-                    return [&, far]() {
-                        write_search_trial(deck, cell, kind, states[kind.state], roles, key, pin_ramp, related_ramp,
-                                           load, window, vdd, far);
-                    };
+                    write_search_trial(deck, cell, kind, states[kind.state], roles, key, pin_ramp, related_ramp, load,
+                                       window, vdd, far);
                 };
                 std::function<void()> far_trial;
-                if (kind.criterion == Criterion::push_out) far_trial = trial(true);
+                if (kind.criterion == Criterion::push_out) far_trial = [&]() { trial(true); };
                 write_search(deck, key, low, high, kind.pulse, result_name(kind.name, i, j),
-                             far_value(kind, pin_ramp, related_ramp), far_trial, trial(false));
+                             far_value(kind, pin_ramp, related_ramp), far_trial, [&]() { trial(false); });
             }
         }
     }
