@@ -64,13 +64,14 @@ With both low, Q and Q_N are both low. Releasing one of them first leaves the st
 
 ## Benches
 
-The tap and the fill have no logic, so signoff judges each of them by an ngspice bench in `benches/` and the `[[spec]]` rows of `signoff/folsa.toml`. A third bench holds the flip-flop's written constraints to the definition of their searches (see Flip-flops). signoff runs every bench on the extracted netlist at each corner. You can run one alone with `signoff sim signoff/folsa.toml tap_tie --corner tt_025C_1v80`.
+The tap and the fill have no logic, so signoff judges each of them by an ngspice bench in `benches/` and the `[[spec]]` rows of `signoff/folsa.toml`. A third bench holds the flip-flop's written constraints to the definition of their searches (see Flip-flops), and a fourth holds one output transition of `folsa_buf_2` to a finer time step (see Characterisation). signoff runs every bench on the extracted netlist at each corner. You can run one alone with `signoff sim signoff/folsa.toml tap_tie --corner tt_025C_1v80`.
 
 | bench | measures | limit |
 |---|---|---|
 | `tap_tie` | resistance from VPB to VPWR and from VNB to VGND through `folsa_tap_1`, with each well held 10 mV off its rail | 1.3 kohm each |
 | `fill_current` | current from VPWR to VGND through `folsa_fill_1`, as a share of the off current of the library's least transistor (nfet_01v8 or pfet_01v8_hvt, 0.42/0.15 um) in the same run | 1% |
 | `constraint_pushout` | for each setup, hold, recovery and pulse width of `folsa_dfbbp_tg_1` at 0.15 ns edges, with 0.5 fF on Q and Q_N and the written value raised by 5 % or 2 ps, each output's delay over its delay far from the constraint; for each removal, the greatest departure of Q or Q_N from its rail; and the far delays against the Liberty's CLK, SET_B and RESET_B arcs | 1.10, 0.10 of VDD and 5 % |
+| `transition_step` | `folsa_buf_2`'s rise_transition at 0.3 ns and 1 fF in the Liberty, against the trial of that point from `folsa char`'s deck (`build/char/CORNER/folsa_buf_2/deck.sp`) run again at a tenth of its time step, over 5 % of the finer value or 2 ps | 1 |
 
 The tie limit is a tenth of the n well's own resistance over the 15 um from a tap that the kit's latch-up rule LU.3 allows. The fill limit makes a fill that grew a device or a short fail. Both limits are worked out beside their rows in `signoff/folsa.toml`. The constraint bench adds the 5 % or 2 ps to the written value because the Liberty must re-simulate within that, and the cell sits right at the limit of its definition at the written value itself.
 
@@ -142,7 +143,7 @@ make test
 | `row8t_CELL` | on the 2.72 um row every drawn layer (diffusion, poly, licon, li1, mcon, met1 and the well) keeps its edges below the well, the well's edge follows the well line, and the pull-ups, their contacts and the top rail rise by 340 nm; an empty layer fails |
 | `widened_RULE` | every cell is generated on its own with one spacing rule widened by 10 nm (licon.gate_space, licon.poly_diff_space, li.space, met1.space and poly.space), must move each changed edge by exactly 10 nm along x or along y, and must be clean in Magic's DRC with a copy of the kit's tech file in which the same rule is widened by 10 nm. A wrong move is named by its layer and the extent of its piece, and a DRC error by its region. A cell that stops `folsa gen` fails, and the cells that did generate are still judged and named |
 | `liberty_*`, `library_*`, `specify_check`, `committed_*` | the Liberty reader and merge, every path of every model timed in Icarus under each side state that lets it through with the output level checked after each edge, each specify delay against its Liberty entry, and the committed `lib/` and `verilog/` against the fresh build byte for byte |
-| `char_*`, `sequential_units`, `hand_delay_*`, `constraint_pushout_self`, `energy_check` | the stops of `folsa char` on damaged ngspice output and garbled `.char` forms, the flip-flop's search, its judgement of a trial and its side-state choice, the constraint bench's reading of the Liberty and of ngspice, `folsa_inv_1`'s delay against a hand calculation, and the flip-flop's energy in OpenSTA against ngspice transients in six activities, with 28 planted Liberty copies that must fail or pass as their share of each figure predicts |
+| `char_*`, `sequential_units`, `hand_delay_*`, `constraint_pushout_self`, `transition_step_self`, `energy_check` | the stops of `folsa char` on damaged ngspice output and garbled `.char` forms, the flip-flop's search, its judgement of a trial and its side-state choice, the constraint and transition-step benches' reading of the Liberty, of `folsa char`'s deck and of ngspice, `folsa_inv_1`'s delay against a hand calculation, and the flip-flop's energy in OpenSTA against ngspice transients in six activities, with 28 planted Liberty copies that must fail or pass as their share of each figure predicts |
 | `block_*` | every drawn cell (each `cells/*.sym`, whatever its LEF class) has a PLACED or FIXED instance in the routed block, the drawn cells match `[library] cells` of `signoff/folsa.toml`, and no instance is unplaced or of another master. The timing log holds Q and Q_N, rising and falling, of `bits[7].u_reg` at both corners, and every clock-to-output delay of the flip-flop is within 2 % of its Liberty table at the path's slew and load, on the one `rising_edge` arc from CLK |
 | `*_self`, `planted_*` | each check's own cases, every failing case with the reason it must print, and deliberate test bugs in `tests/planted/` applied to a copy of `tests/`, `tech/`, `cells/` and `lib/`, each of which must make its named test fail with its own message |
 
