@@ -197,3 +197,8 @@ The requirements and the first plan were read three times, each time for one kin
      - major
      - Trials need each output's delay within 10 % of its far value, and removal keeps both outputs near their rails.
      - Bench ``constraint_pushout``, ctest ``sequential_units``.
+   * - 38
+     - Output transitions of ``folsa_buf_2`` and ``folsa_inv_1`` behind slow inputs were up to 24 % high, from a 20 ps time step.
+     - major
+     - Combinational trials also step by the output edge.
+     - Bench ``transition_step``, ctest ``sequential_units``.

@@ -18,7 +18,7 @@ module folsa_buf_2 (
     specify
         // cell_rise[3][3] of folsa_buf_2 A -> X (positive_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.02 pf in library folsa_tt_025C_1v80
         // cell_fall[3][3] of folsa_buf_2 A -> X (positive_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.02 pf in library folsa_tt_025C_1v80
-        (A => X) = (0.19809, 0.20111);
+        (A => X) = (0.198, 0.20109);
     endspecify
 endmodule
 

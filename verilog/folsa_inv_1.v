@@ -18,7 +18,7 @@ module folsa_inv_1 (
     specify
         // cell_rise[3][3] of folsa_inv_1 A -> Y (negative_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.01 pf in library folsa_tt_025C_1v80
         // cell_fall[3][3] of folsa_inv_1 A -> Y (negative_unate) at input_net_transition 0.15 ns, total_output_net_capacitance 0.01 pf in library folsa_tt_025C_1v80
-        (A => Y) = (0.18098, 0.10641);
+        (A => Y) = (0.18101, 0.1064);
     endspecify
 endmodule
 

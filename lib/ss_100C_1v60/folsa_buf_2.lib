@@ -121,9 +121,9 @@ library ("folsa_ss_100C_1v60") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0020658;
-            rise_capacitance : 0.0020688;
-            fall_capacitance : 0.0020629;
+            capacitance : 0.0020675;
+            rise_capacitance : 0.0020698;
+            fall_capacitance : 0.0020651;
             max_transition : 1.2;
         }
         pin ("X") {
@@ -138,60 +138,60 @@ library ("folsa_ss_100C_1v60") {
                 timing_type : "combinational";
                 cell_rise ("delay_x2_7x7") {
                     values ("0.091053, 0.10695, 0.14252, 0.22338, 0.42241, 0.88536, 2.0752", \
-                            "0.099276, 0.11515, 0.15071, 0.23163, 0.43068, 0.89362, 2.0834", \
-                            "0.11609, 0.1318, 0.1672, 0.24818, 0.44741, 0.91042, 2.1002", \
-                            "0.14943, 0.16501, 0.20021, 0.28114, 0.48066, 0.9439, 2.1338", \
-                            "0.19825, 0.21484, 0.2505, 0.33157, 0.53112, 0.99456, 2.1846", \
-                            "0.26464, 0.28303, 0.32022, 0.40156, 0.60151, 1.065, 2.2552", \
-                            "0.35063, 0.37248, 0.41285, 0.49502, 0.69477, 1.1589, 2.349");
+                            "0.099278, 0.11515, 0.15071, 0.23163, 0.43068, 0.89362, 2.0834", \
+                            "0.11604, 0.13179, 0.1672, 0.24818, 0.44741, 0.91042, 2.1002", \
+                            "0.14921, 0.16486, 0.20014, 0.28119, 0.48066, 0.9439, 2.1338", \
+                            "0.19783, 0.21427, 0.25016, 0.33131, 0.53112, 0.99456, 2.1846", \
+                            "0.26474, 0.28277, 0.31979, 0.40135, 0.60151, 1.065, 2.2552", \
+                            "0.35067, 0.37243, 0.41259, 0.49485, 0.69477, 1.1589, 2.349");
                 }
                 rise_transition ("delay_x2_7x7") {
                     values ("0.031076, 0.048725, 0.093955, 0.205, 0.48419, 1.1358, 2.8113", \
-                            "0.031113, 0.048758, 0.093965, 0.205, 0.48419, 1.1358, 2.8113", \
-                            "0.031411, 0.04895, 0.094022, 0.20502, 0.4842, 1.1358, 2.8113", \
-                            "0.032684, 0.049695, 0.094405, 0.20512, 0.48425, 1.1358, 2.8113", \
-                            "0.0377, 0.054088, 0.096633, 0.20581, 0.4843, 1.1359, 2.8113", \
-                            "0.045815, 0.0602, 0.10047, 0.20765, 0.48516, 1.1359, 2.8113", \
-                            "0.05931, 0.072143, 0.1087, 0.21089, 0.48679, 1.1371, 2.8114");
+                            "0.031105, 0.048758, 0.093965, 0.205, 0.48419, 1.1358, 2.8113", \
+                            "0.031131, 0.048784, 0.094034, 0.20502, 0.4842, 1.1358, 2.8113", \
+                            "0.031588, 0.049095, 0.094136, 0.20504, 0.48425, 1.1358, 2.8113", \
+                            "0.035094, 0.051951, 0.095785, 0.20552, 0.4843, 1.1359, 2.8113", \
+                            "0.041906, 0.057593, 0.099299, 0.20751, 0.48516, 1.1359, 2.8113", \
+                            "0.055455, 0.069819, 0.10737, 0.21059, 0.48679, 1.1371, 2.8114");
                 }
                 cell_fall ("delay_x2_7x7") {
                     values ("0.12693, 0.13956, 0.16333, 0.20816, 0.30753, 0.5338, 1.1146", \
-                            "0.13539, 0.14802, 0.17181, 0.21666, 0.31603, 0.54229, 1.123", \
-                            "0.15377, 0.16638, 0.19013, 0.235, 0.33438, 0.56065, 1.1414", \
-                            "0.19246, 0.20502, 0.22873, 0.27367, 0.3731, 0.5994, 1.1802", \
-                            "0.26526, 0.27783, 0.30194, 0.34707, 0.44662, 0.67297, 1.2538", \
-                            "0.38469, 0.39986, 0.42699, 0.47503, 0.57602, 0.80232, 1.3831", \
-                            "0.56195, 0.58132, 0.6143, 0.66796, 0.77283, 1.0008, 1.5812");
+                            "0.1354, 0.14802, 0.17181, 0.21666, 0.31603, 0.54229, 1.123", \
+                            "0.15383, 0.16641, 0.19014, 0.235, 0.33438, 0.56065, 1.1414", \
+                            "0.19253, 0.20505, 0.22875, 0.27367, 0.3731, 0.5994, 1.1802", \
+                            "0.26551, 0.27811, 0.30195, 0.34708, 0.44662, 0.67297, 1.2538", \
+                            "0.38518, 0.40024, 0.42702, 0.4749, 0.57602, 0.80232, 1.3831", \
+                            "0.56239, 0.58177, 0.61451, 0.66792, 0.77283, 1.0008, 1.5812");
                 }
                 fall_transition ("delay_x2_7x7") {
                     values ("0.027177, 0.036396, 0.05724, 0.10535, 0.22936, 0.52802, 1.3012", \
-                            "0.027223, 0.036447, 0.057276, 0.10536, 0.22936, 0.52802, 1.3012", \
-                            "0.027545, 0.036639, 0.057381, 0.10541, 0.22939, 0.52803, 1.3012", \
-                            "0.028358, 0.038183, 0.058206, 0.10585, 0.22949, 0.52808, 1.3012", \
-                            "0.02979, 0.039779, 0.060642, 0.10665, 0.22985, 0.52812, 1.3012", \
-                            "0.04167, 0.049811, 0.068357, 0.11244, 0.23221, 0.52831, 1.3012", \
-                            "0.054968, 0.064658, 0.08349, 0.12559, 0.2403, 0.53175, 1.3016");
+                            "0.027205, 0.036447, 0.057276, 0.10536, 0.22936, 0.52802, 1.3012", \
+                            "0.027225, 0.036483, 0.057419, 0.10541, 0.22939, 0.52803, 1.3012", \
+                            "0.027288, 0.036581, 0.057532, 0.10569, 0.22949, 0.52808, 1.3012", \
+                            "0.028603, 0.037589, 0.058086, 0.10598, 0.22985, 0.52812, 1.3012", \
+                            "0.037916, 0.046632, 0.066078, 0.1119, 0.23221, 0.52831, 1.3012", \
+                            "0.053747, 0.063308, 0.082149, 0.12477, 0.2403, 0.53175, 1.3016");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_x2_7x7") {
                     values ("0.0075369, 0.0077772, 0.0081005, 0.0083469, 0.0084664, 0.0085119, 0.0085295", \
-                            "0.0074323, 0.0076679, 0.0079904, 0.0082489, 0.0083749, 0.0084159, 0.0084303", \
-                            "0.0072713, 0.0074781, 0.007767, 0.0080425, 0.0082065, 0.0082671, 0.0082863", \
-                            "0.0069655, 0.0071158, 0.0073754, 0.0076621, 0.0078893, 0.0079983, 0.0080398", \
-                            "0.0068861, 0.0070647, 0.0071787, 0.0074827, 0.0077499, 0.0079135, 0.0079902", \
-                            "0.0067612, 0.0068198, 0.0070088, 0.0072446, 0.0075232, 0.0077375, 0.0078622", \
-                            "0.0068569, 0.0069292, 0.0070523, 0.0072421, 0.0075081, 0.0077567, 0.0079358");
+                            "0.0074344, 0.0076679, 0.0079904, 0.0082489, 0.0083749, 0.0084159, 0.0084303", \
+                            "0.0072686, 0.0074756, 0.0077653, 0.0080425, 0.0082065, 0.0082671, 0.0082863", \
+                            "0.0070096, 0.0071775, 0.0074294, 0.0077024, 0.0078893, 0.0079983, 0.0080398", \
+                            "0.0068082, 0.0069436, 0.0071614, 0.0074384, 0.0077499, 0.0079135, 0.0079902", \
+                            "0.0067229, 0.0068234, 0.007, 0.007247, 0.0075232, 0.0077375, 0.0078622", \
+                            "0.0068434, 0.0069078, 0.0070368, 0.0072416, 0.0075081, 0.0077567, 0.0079358");
                 }
                 fall_power ("energy_x2_7x7") {
                     values ("0.012688, 0.012954, 0.01329, 0.013536, 0.013659, 0.013716, 0.013737", \
-                            "0.012525, 0.012787, 0.013138, 0.013379, 0.013502, 0.013558, 0.013577", \
-                            "0.012358, 0.012608, 0.012936, 0.013189, 0.01332, 0.013379, 0.013401", \
-                            "0.012228, 0.012406, 0.012698, 0.012975, 0.013141, 0.013212, 0.01325", \
-                            "0.011871, 0.012146, 0.012442, 0.012764, 0.012984, 0.0131, 0.013156", \
-                            "0.012034, 0.012087, 0.012344, 0.012615, 0.012901, 0.013067, 0.013153", \
-                            "0.012097, 0.012166, 0.012347, 0.012617, 0.012915, 0.013137, 0.013268");
+                            "0.012522, 0.012787, 0.013138, 0.013379, 0.013502, 0.013558, 0.013577", \
+                            "0.012352, 0.012607, 0.01294, 0.013189, 0.01332, 0.013379, 0.013401", \
+                            "0.01218, 0.012401, 0.012706, 0.01298, 0.013141, 0.013212, 0.01325", \
+                            "0.012011, 0.012191, 0.01247, 0.012775, 0.012984, 0.0131, 0.013156", \
+                            "0.011945, 0.012076, 0.012317, 0.012624, 0.012901, 0.013067, 0.013153", \
+                            "0.012087, 0.012164, 0.012341, 0.012609, 0.012915, 0.013137, 0.013268");
                 }
             }
         }

@@ -121,9 +121,9 @@ library ("folsa_tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0021121;
-            rise_capacitance : 0.002116;
-            fall_capacitance : 0.0021082;
+            capacitance : 0.002116;
+            rise_capacitance : 0.0021206;
+            fall_capacitance : 0.0021115;
             max_transition : 1.2;
         }
         pin ("X") {
@@ -138,60 +138,60 @@ library ("folsa_tt_025C_1v80") {
                 timing_type : "combinational";
                 cell_rise ("delay_x2_7x7") {
                     values ("0.059027, 0.070072, 0.095185, 0.15263, 0.29389, 0.62227, 1.4661", \
-                            "0.066299, 0.077302, 0.10233, 0.15981, 0.30114, 0.62954, 1.4734", \
-                            "0.081151, 0.091961, 0.11679, 0.17427, 0.3158, 0.64435, 1.4883", \
-                            "0.10461, 0.11587, 0.14074, 0.19809, 0.33971, 0.66844, 1.5125", \
-                            "0.13106, 0.14373, 0.16895, 0.22616, 0.36778, 0.69657, 1.5407", \
-                            "0.15902, 0.17351, 0.20044, 0.25773, 0.39935, 0.72834, 1.5726", \
-                            "0.17816, 0.19611, 0.22715, 0.28574, 0.42674, 0.75575, 1.6002");
+                            "0.066297, 0.077302, 0.10233, 0.15981, 0.30114, 0.62954, 1.4734", \
+                            "0.081057, 0.091922, 0.11679, 0.17427, 0.3158, 0.64435, 1.4883", \
+                            "0.10428, 0.11545, 0.1405, 0.198, 0.33971, 0.66844, 1.5125", \
+                            "0.1309, 0.14283, 0.16821, 0.22585, 0.36778, 0.69657, 1.5407", \
+                            "0.15924, 0.17316, 0.19986, 0.25739, 0.39935, 0.72834, 1.5726", \
+                            "0.17847, 0.19628, 0.22701, 0.28549, 0.42674, 0.75575, 1.6002");
                 }
                 rise_transition ("delay_x2_7x7") {
                     values ("0.020887, 0.033527, 0.06615, 0.14606, 0.34661, 0.81459, 2.0179", \
-                            "0.020973, 0.03356, 0.066172, 0.14607, 0.34661, 0.81459, 2.0179", \
-                            "0.021564, 0.033918, 0.066221, 0.14611, 0.34662, 0.81459, 2.0179", \
-                            "0.024553, 0.036095, 0.06732, 0.14621, 0.34669, 0.81462, 2.0179", \
-                            "0.033259, 0.041965, 0.070454, 0.14753, 0.34706, 0.81466, 2.0179", \
-                            "0.039928, 0.047889, 0.074806, 0.14888, 0.34791, 0.81507, 2.0179", \
-                            "0.049809, 0.060209, 0.083354, 0.15243, 0.34865, 0.81598, 2.0184");
+                            "0.020913, 0.03356, 0.066172, 0.14607, 0.34661, 0.81459, 2.0179", \
+                            "0.02103, 0.033653, 0.066218, 0.14611, 0.34662, 0.81459, 2.0179", \
+                            "0.022927, 0.035103, 0.066912, 0.14626, 0.34669, 0.81462, 2.0179", \
+                            "0.026744, 0.037978, 0.068553, 0.14714, 0.34706, 0.81466, 2.0179", \
+                            "0.034218, 0.044469, 0.072298, 0.14835, 0.34791, 0.81507, 2.0179", \
+                            "0.04625, 0.057044, 0.081654, 0.15201, 0.34865, 0.81598, 2.0184");
                 }
                 cell_fall ("delay_x2_7x7") {
                     values ("0.084658, 0.093272, 0.10922, 0.13877, 0.20309, 0.34853, 0.72174", \
-                            "0.092553, 0.10115, 0.11709, 0.14665, 0.21097, 0.35642, 0.72962", \
-                            "0.11016, 0.11873, 0.13464, 0.16423, 0.22857, 0.37402, 0.74723", \
-                            "0.14696, 0.1555, 0.17145, 0.20111, 0.2655, 0.41099, 0.78421", \
-                            "0.20682, 0.21637, 0.23396, 0.26514, 0.32998, 0.47538, 0.84857", \
-                            "0.29589, 0.30821, 0.32914, 0.36328, 0.43053, 0.57667, 0.94956", \
-                            "0.42817, 0.44331, 0.46984, 0.51041, 0.5819, 0.72873, 1.1024");
+                            "0.092564, 0.10115, 0.11709, 0.14665, 0.21097, 0.35642, 0.72962", \
+                            "0.11021, 0.11876, 0.13465, 0.16423, 0.22857, 0.37402, 0.74723", \
+                            "0.14698, 0.1555, 0.17141, 0.20109, 0.2655, 0.41099, 0.78421", \
+                            "0.20709, 0.21684, 0.23413, 0.26501, 0.32998, 0.47538, 0.84857", \
+                            "0.29628, 0.30848, 0.32922, 0.36328, 0.43053, 0.57667, 0.94956", \
+                            "0.42826, 0.4437, 0.46989, 0.51037, 0.5819, 0.72873, 1.1024");
                 }
                 fall_transition ("delay_x2_7x7") {
                     values ("0.018639, 0.024596, 0.037922, 0.068431, 0.14686, 0.33685, 0.83001", \
-                            "0.018701, 0.02468, 0.037984, 0.068448, 0.14686, 0.33685, 0.83001", \
-                            "0.019021, 0.02501, 0.03826, 0.068616, 0.14688, 0.33687, 0.83002", \
-                            "0.019894, 0.026035, 0.039644, 0.069327, 0.147, 0.33693, 0.83005", \
-                            "0.027423, 0.033478, 0.044201, 0.072664, 0.14842, 0.33713, 0.83013", \
-                            "0.036048, 0.041694, 0.05453, 0.081001, 0.15283, 0.33872, 0.83013", \
-                            "0.047352, 0.054771, 0.069459, 0.095073, 0.16194, 0.34207, 0.83181");
+                            "0.018675, 0.02468, 0.037984, 0.068448, 0.14686, 0.33685, 0.83001", \
+                            "0.018694, 0.024743, 0.038116, 0.068616, 0.14688, 0.33687, 0.83002", \
+                            "0.01897, 0.024993, 0.038337, 0.069135, 0.147, 0.33693, 0.83005", \
+                            "0.023991, 0.029739, 0.042176, 0.071599, 0.14842, 0.33713, 0.83013", \
+                            "0.032825, 0.039292, 0.05157, 0.078994, 0.15283, 0.33872, 0.83013", \
+                            "0.0457, 0.053636, 0.06757, 0.09366, 0.16194, 0.34207, 0.83181");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_x2_7x7") {
                     values ("0.0091757, 0.0094858, 0.0099376, 0.010315, 0.010514, 0.010591, 0.010622", \
-                            "0.0089991, 0.0092905, 0.0097133, 0.010105, 0.010332, 0.010418, 0.010451", \
-                            "0.0086595, 0.0089008, 0.0092678, 0.0096791, 0.0099891, 0.010134, 0.010193", \
-                            "0.0085034, 0.0085716, 0.0088911, 0.0092846, 0.0096609, 0.0098856, 0.0099899", \
-                            "0.0083397, 0.008277, 0.0087062, 0.0089834, 0.009399, 0.0096912, 0.0098567", \
-                            "0.0086415, 0.0085145, 0.0087959, 0.009045, 0.0094158, 0.0097632, 0.0099971", \
-                            "0.0092815, 0.0092842, 0.0093542, 0.0095481, 0.0098726, 0.010231, 0.01053");
+                            "0.0089998, 0.0092905, 0.0097133, 0.010105, 0.010332, 0.010418, 0.010451", \
+                            "0.0086984, 0.00893, 0.0092889, 0.0096791, 0.0099891, 0.010134, 0.010193", \
+                            "0.0084165, 0.0085952, 0.0088947, 0.0093103, 0.0096609, 0.0098856, 0.0099899", \
+                            "0.0083046, 0.0084317, 0.0086715, 0.0090243, 0.009399, 0.0096912, 0.0098567", \
+                            "0.0084792, 0.0085525, 0.0087196, 0.0090049, 0.0094158, 0.0097632, 0.0099971", \
+                            "0.0092241, 0.0092417, 0.0093278, 0.0095294, 0.0098726, 0.010231, 0.01053");
                 }
                 fall_power ("energy_x2_7x7") {
                     values ("0.015971, 0.016289, 0.016714, 0.017038, 0.017208, 0.017287, 0.017317", \
-                            "0.015676, 0.015997, 0.016427, 0.016748, 0.016921, 0.017001, 0.017031", \
-                            "0.015445, 0.015748, 0.01614, 0.016471, 0.016671, 0.016764, 0.0168", \
-                            "0.015212, 0.015496, 0.015815, 0.016194, 0.016456, 0.01658, 0.016649", \
-                            "0.015447, 0.015441, 0.015616, 0.016047, 0.016377, 0.01658, 0.016689", \
-                            "0.015342, 0.015522, 0.015754, 0.01612, 0.016483, 0.016725, 0.016856", \
-                            "0.016206, 0.016265, 0.01636, 0.016629, 0.016988, 0.017288, 0.017478");
+                            "0.015689, 0.015997, 0.016427, 0.016748, 0.016921, 0.017001, 0.017031", \
+                            "0.015454, 0.015728, 0.016124, 0.016471, 0.016671, 0.016764, 0.0168", \
+                            "0.015237, 0.015463, 0.015828, 0.016198, 0.016456, 0.01658, 0.016649", \
+                            "0.015184, 0.015348, 0.015658, 0.016069, 0.016377, 0.01658, 0.016689", \
+                            "0.015427, 0.015511, 0.015737, 0.016093, 0.016483, 0.016725, 0.016856", \
+                            "0.01626, 0.016236, 0.016342, 0.016613, 0.016988, 0.017288, 0.017478");
                 }
             }
         }

@@ -121,9 +121,9 @@ library ("folsa_tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0020293;
-            rise_capacitance : 0.0020323;
-            fall_capacitance : 0.0020263;
+            capacitance : 0.0020311;
+            rise_capacitance : 0.0020329;
+            fall_capacitance : 0.0020293;
             max_transition : 1.2;
         }
         pin ("Y") {
@@ -138,60 +138,60 @@ library ("folsa_tt_025C_1v80") {
                 timing_type : "combinational";
                 cell_rise ("delay_x1_7x7") {
                     values ("0.026833, 0.037001, 0.061283, 0.11811, 0.25905, 0.58732, 1.4311", \
-                            "0.035106, 0.045064, 0.06944, 0.12666, 0.26798, 0.59646, 1.4404", \
-                            "0.052709, 0.063203, 0.087211, 0.14439, 0.28601, 0.61478, 1.4589", \
-                            "0.078779, 0.095002, 0.12424, 0.18098, 0.32254, 0.65156, 1.4959", \
-                            "0.11478, 0.139, 0.18208, 0.25108, 0.39208, 0.72096, 1.5655", \
-                            "0.16985, 0.20486, 0.26892, 0.37052, 0.53264, 0.86084, 1.7053", \
-                            "0.25686, 0.30637, 0.39912, 0.54974, 0.78629, 1.1423, 1.9855");
+                            "0.035103, 0.045064, 0.06944, 0.12666, 0.26798, 0.59646, 1.4404", \
+                            "0.052752, 0.063212, 0.087214, 0.14439, 0.28601, 0.61478, 1.4589", \
+                            "0.078961, 0.095068, 0.12427, 0.18101, 0.32254, 0.65156, 1.4959", \
+                            "0.11514, 0.13914, 0.18219, 0.25111, 0.39208, 0.72096, 1.5655", \
+                            "0.16987, 0.20505, 0.26899, 0.37053, 0.53264, 0.86084, 1.7053", \
+                            "0.257, 0.30645, 0.39923, 0.54975, 0.78629, 1.1423, 1.9855");
                 }
                 rise_transition ("delay_x1_7x7") {
                     values ("0.022382, 0.035765, 0.069197, 0.14943, 0.34999, 0.81796, 2.0213", \
-                            "0.022439, 0.035789, 0.069199, 0.14943, 0.34999, 0.81796, 2.0213", \
-                            "0.028655, 0.039007, 0.069415, 0.14947, 0.35001, 0.81796, 2.0213", \
-                            "0.045866, 0.055999, 0.079512, 0.15062, 0.35004, 0.818, 2.0213", \
-                            "0.069391, 0.083924, 0.11142, 0.16854, 0.35079, 0.81802, 2.0213", \
-                            "0.10242, 0.12531, 0.16524, 0.23, 0.37881, 0.81807, 2.0213", \
-                            "0.15196, 0.18628, 0.24756, 0.34195, 0.49449, 0.85981, 2.0213");
+                            "0.022418, 0.035789, 0.069199, 0.14943, 0.34999, 0.81796, 2.0213", \
+                            "0.028517, 0.038814, 0.069405, 0.14947, 0.35001, 0.81796, 2.0213", \
+                            "0.04419, 0.055061, 0.078835, 0.1504, 0.35004, 0.818, 2.0213", \
+                            "0.066879, 0.082002, 0.10994, 0.16784, 0.35079, 0.81802, 2.0213", \
+                            "0.101, 0.12393, 0.16409, 0.22938, 0.37881, 0.81807, 2.0213", \
+                            "0.15138, 0.18572, 0.24706, 0.34147, 0.49449, 0.85981, 2.0213");
                 }
                 cell_fall ("delay_x1_7x7") {
                     values ("0.014692, 0.019091, 0.029678, 0.054684, 0.11693, 0.26206, 0.63519", \
-                            "0.021416, 0.026345, 0.037045, 0.062166, 0.12449, 0.26965, 0.64279", \
-                            "0.029058, 0.037055, 0.051543, 0.077294, 0.13965, 0.28484, 0.658", \
-                            "0.03633, 0.048485, 0.07065, 0.10641, 0.1702, 0.31532, 0.68846", \
-                            "0.040991, 0.058738, 0.090847, 0.14314, 0.22686, 0.37285, 0.74575", \
-                            "0.036752, 0.062814, 0.1105, 0.18677, 0.30859, 0.4888, 0.86088", \
-                            "0.010429, 0.048189, 0.11739, 0.22946, 0.40765, 0.66879, 1.0927");
+                            "0.021413, 0.026345, 0.037045, 0.062166, 0.12449, 0.26965, 0.64279", \
+                            "0.029167, 0.037105, 0.051596, 0.077294, 0.13965, 0.28484, 0.658", \
+                            "0.036667, 0.048768, 0.070773, 0.1064, 0.1702, 0.31532, 0.68846", \
+                            "0.041169, 0.058956, 0.091271, 0.14333, 0.22686, 0.37285, 0.74575", \
+                            "0.037057, 0.063118, 0.11056, 0.18687, 0.30859, 0.4888, 0.86088", \
+                            "0.01045, 0.048266, 0.11754, 0.22948, 0.40765, 0.66879, 1.0927");
                 }
                 fall_transition ("delay_x1_7x7") {
                     values ("0.0091199, 0.014585, 0.028277, 0.061164, 0.14339, 0.33525, 0.82861", \
-                            "0.011742, 0.016, 0.028436, 0.061189, 0.14339, 0.33525, 0.82861", \
-                            "0.019677, 0.024908, 0.034639, 0.062629, 0.14345, 0.33527, 0.82862", \
-                            "0.032538, 0.039808, 0.053098, 0.076999, 0.14636, 0.33532, 0.82864", \
-                            "0.051915, 0.062085, 0.080997, 0.11226, 0.17114, 0.33842, 0.82875", \
-                            "0.078797, 0.093919, 0.12231, 0.16725, 0.24212, 0.37982, 0.82947", \
-                            "0.12596, 0.14863, 0.1891, 0.25449, 0.3597, 0.52171, 0.89062");
+                            "0.011709, 0.016, 0.028436, 0.061189, 0.14339, 0.33525, 0.82861", \
+                            "0.019321, 0.02451, 0.034697, 0.062629, 0.14345, 0.33527, 0.82862", \
+                            "0.031233, 0.03861, 0.052473, 0.076619, 0.14636, 0.33532, 0.82864", \
+                            "0.049049, 0.059711, 0.079076, 0.11136, 0.17114, 0.33842, 0.82875", \
+                            "0.077836, 0.093427, 0.1214, 0.1667, 0.24212, 0.37982, 0.82947", \
+                            "0.12518, 0.14798, 0.18885, 0.25417, 0.3597, 0.52171, 0.89062");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_x1_7x7") {
                     values ("0.0056297, 0.0057669, 0.005904, 0.0060025, 0.0060552, 0.0060876, 0.0060966", \
-                            "0.0053931, 0.0055043, 0.0056804, 0.0058522, 0.0059782, 0.0060498, 0.0060804", \
-                            "0.0052929, 0.0053571, 0.005483, 0.0056614, 0.0058518, 0.0059814, 0.0060462", \
-                            "0.0053293, 0.0053419, 0.0053539, 0.005488, 0.0056862, 0.005859, 0.005985", \
-                            "0.0054163, 0.0054347, 0.0054322, 0.0054234, 0.0055444, 0.0057258, 0.0059004", \
-                            "0.0057868, 0.0057119, 0.0056358, 0.0055602, 0.0055422, 0.0056358, 0.0058086", \
-                            "0.0066602, 0.0065001, 0.0062842, 0.0060395, 0.0058167, 0.005706, 0.0057546");
+                            "0.0053941, 0.0055043, 0.0056804, 0.0058522, 0.0059782, 0.0060498, 0.0060804", \
+                            "0.0053009, 0.0053644, 0.0054859, 0.0056614, 0.0058518, 0.0059814, 0.0060462", \
+                            "0.0053042, 0.0053277, 0.0053843, 0.0054967, 0.0056862, 0.005859, 0.005985", \
+                            "0.0054249, 0.0054094, 0.0054072, 0.0054463, 0.0055444, 0.0057258, 0.0059004", \
+                            "0.0057804, 0.0057141, 0.0056295, 0.005558, 0.0055422, 0.0056358, 0.0058086", \
+                            "0.0066587, 0.0065008, 0.0062833, 0.0060385, 0.0058167, 0.005706, 0.0057546");
                 }
                 fall_power ("energy_x1_7x7") {
                     values ("-0.00046017, -0.00037435, -0.00030175, -0.00026182, -0.00024294, -0.0002344, -0.00023131", \
-                            "-0.00071134, -0.00057754, -0.00042882, -0.00032603, -0.00027139, -0.00024749, -0.00023607", \
-                            "-0.00089815, -0.00076362, -0.00060147, -0.00043214, -0.00032379, -0.00027131, -0.00024661", \
-                            "-0.00099477, -0.00089196, -0.00076679, -0.00057912, -0.00040676, -0.00031205, -0.00026436", \
-                            "-0.00086564, -0.00090544, -0.00083863, -0.00069993, -0.0005152, -0.00037303, -0.00029274", \
-                            "-0.00057932, -0.0006294, -0.0006977, -0.00070132, -0.00059093, -0.00044298, -0.00033055", \
-                            "0.0003526, 0.0001619, -9.4401e-05, -0.00033066, -0.00045598, -0.00043118, -0.00034496");
+                            "-0.00070957, -0.00057754, -0.00042882, -0.00032603, -0.00027139, -0.00024749, -0.00023607", \
+                            "-0.00089639, -0.00078004, -0.0006016, -0.00043214, -0.00032379, -0.00027131, -0.00024661", \
+                            "-0.00097666, -0.00091079, -0.00076913, -0.00058051, -0.00040676, -0.00031205, -0.00026436", \
+                            "-0.00090735, -0.00089954, -0.00084386, -0.00070319, -0.0005152, -0.00037303, -0.00029274", \
+                            "-0.00057064, -0.00063949, -0.00070432, -0.00070219, -0.00059093, -0.00044298, -0.00033055", \
+                            "0.00034242, 0.00015723, -9.6207e-05, -0.00033183, -0.00045598, -0.00043118, -0.00034496");
                 }
             }
         }

@@ -57,7 +57,7 @@ PointTimes point_times(double slew_ns, double load_pf, double window_ns_per_pf) 
     times.first = kFirstEdge;
     times.second = times.first + edge;
     times.stop = times.second + edge;
-    times.step = std::min(std::max(times.ramp / 20, 1e-12), 20e-12);
+    times.step = trial_step(times.ramp, load_pf, window_ns_per_pf);
     return times;
 }
 
@@ -73,6 +73,15 @@ std::string crossing(const std::string& node_name, double level, bool rise, doub
 }
 
 }  // namespace
+
+double output_step(double load_pf, double window_ns_per_pf) {
+    double edge = 20e-12 + load_pf * window_ns_per_pf * 1e-9 / 9;
+    return std::min(std::max(edge / 15, 1e-12), 20e-12);
+}
+
+double trial_step(double ramp_s, double load_pf, double window_ns_per_pf) {
+    return std::min(std::max(ramp_s / 20, 1e-12), output_step(load_pf, window_ns_per_pf));
+}
 
 std::vector<Arc> find_arcs(const CellSpec& cell) {
     std::vector<Arc> arcs;

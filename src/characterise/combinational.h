@@ -81,6 +81,13 @@ struct CellModel {
 // first side state that lets it through
 std::vector<Arc> find_arcs(const CellSpec& cell);
 
+// The longest time step of a transient follows the output's edge, estimated
+// from the load and the settling window, because an output can switch much
+// faster than a slow input. A trial with an input ramp also takes a twentieth
+// of the ramp where that is shorter. Both lie within 1 to 20 ps.
+double output_step(double load_pf, double window_ns_per_pf);
+double trial_step(double ramp_s, double load_pf, double window_ns_per_pf);
+
 // the ngspice deck for one cell at one corner
 std::string combinational_deck(const CellSpec& cell, const Corner& corner, const IndexTables& tables,
                                const std::string& models_path);

@@ -62,13 +62,6 @@ std::string node(const std::string& port) {
 
 double ramp_of(double slew_ns) { return slew_ns * 1e-9 / 0.6; }
 
-// The longest step follows the output's edge, estimated from the load and
-// the settling window, because the outputs switch faster than a slow input.
-double step_of(double load_pf, double window_ns_per_pf) {
-    double edge = 20e-12 + load_pf * window_ns_per_pf * 1e-9 / 9;
-    return std::min(std::max(edge / 15, 1e-12), 20e-12);
-}
-
 const double kSearchStep = 10e-12;
 
 // the roles of a flip-flop's pins
@@ -255,7 +248,7 @@ DelayTrial write_delay_trial(std::ostream& deck, const CellSpec& cell, const std
     DelayTrial trial;
     double ramp = ramp_of(slew_ns);
     trial.stop = kFirstEdge + trial_length(slew_ns, load_pf, window);
-    trial.step = step_of(load_pf, window);
+    trial.step = output_step(load_pf, window);
     auto waves = held(cell, inputs, vdd);
     waves[related] = edge_wave(related_rise ? 0 : vdd, related_rise ? vdd : 0, number(kFirstEdge), ramp);
     deck << "echo folsa point " << key << "\n";
@@ -276,7 +269,7 @@ void write_pin_trial(std::ostream& deck, const CellSpec& cell, const std::string
                        const std::map<std::string, bool>& inputs, const std::string& pin, bool rise, double slew_ns,
                        double load_pf, double window, double vdd) {
     double stop = kFirstEdge + trial_length(slew_ns, load_pf, window);
-    double step = step_of(load_pf, window);
+    double step = output_step(load_pf, window);
     auto waves = held(cell, inputs, vdd);
     waves[pin] = edge_wave(rise ? 0 : vdd, rise ? vdd : 0, number(kFirstEdge), ramp_of(slew_ns));
     deck << "echo folsa point " << key << "\n";
@@ -925,7 +918,7 @@ std::string flop_first_deck(const CellSpec& cell, const Corner& corner, const In
             write_waves(deck, cell, waves);
             double second = kFirstEdge + width;
             double stop = second + cap_ramp + kDelaySettle;
-            double step = step_of(loads.front(), window);
+            double step = output_step(loads.front(), window);
             deck << "tran " << number(step) << " " << number(stop) << " 0 " << number(step) << "\n";
             deck << "meas tran charge1 integ i(V" << pin << ") from=" << number(kFirstEdge) << " to=" << number(second)
                  << "\n";

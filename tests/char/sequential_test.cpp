@@ -230,6 +230,17 @@ int main() {
         values.at("setup:rise:0:0:pass:2");
     });
 
+    // time steps: the input ramp's or the output edge's, whichever is shorter
+    std::cout << "time steps\n";
+    auto near = [](double step, double expected) { return std::fabs(step - expected) < 1e-16; };
+    double edge_1ff = (20e-12 + 1e-3 * 60 * 1e-9 / 9) / 15;
+    check(near(folsa::output_step(1e-3, 60), edge_1ff), "output edge at 1 fF and 60 ns/pF");
+    check(near(folsa::output_step(5e-4, 120), edge_1ff), "the same edge at 0.5 fF and 120 ns/pF");
+    check(near(folsa::trial_step(0.3e-9 / 0.6, 1e-3, 60), edge_1ff), "a slow ramp into 1 fF takes the edge's step");
+    check(near(folsa::trial_step(0.03e-9 / 0.6, 0.3, 60), 2.5e-12), "a fast ramp into 300 fF takes the ramp's step");
+    check(near(folsa::trial_step(0.01e-9 / 0.6, 1e-3, 60), 1e-12), "1 ps at the least");
+    check(near(folsa::trial_step(1.2e-9 / 0.6, 0.3, 60), 20e-12), "20 ps at the most");
+
     std::cout << (failures ? "FAIL: " + std::to_string(failures) + " checks failed\n" : "all checks passed\n");
     return failures ? 1 : 0;
 }

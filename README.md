@@ -169,6 +169,7 @@ Each cell has a file `cells/CELL.char` that gives the function of each output in
 | delay | 50 % of the input to 50 % of the output |
 | slew | 20 to 80 %, written without derating |
 | input driver | a straight ramp whose 20 to 80 % time is the index value |
+| time step | the shorter of a twentieth of the input ramp and a fifteenth of the output edge, within 1 to 20 ps, where the output edge is 20 ps plus a ninth of the load's settling time from `tech/char.tables` (a 1.78 ps step at 0.5 fF on x1 or 1 fF on x2) |
 | tables | 7 x 7, input slew 0.01 to 1.2 ns by load (0.5 to 150 fF for drive x1, 1 to 300 fF for x2) |
 | pin capacitance | charge from the input source over the swing, rising and falling, at the middle table point |
 | internal energy | energy from VPWR over each edge's window, less leakage and, where VPWR charges it, the load's C V^2 |
@@ -196,7 +197,7 @@ drive x1
 
 The clock must be one input pin, taken on its rising edge, and clear and preset must each be one active-low pin. `folsa char` refuses any other form, a statement outside an `ff` group, a missing statement, a pin with two roles and an output that is not exactly one state variable.
 
-A flip-flop takes two ngspice processes at each corner. The first writes every state that the cell can hold, each by a transient from all nets at 0 in which clear or preset is held low and then released. It then takes the leakage, the input capacitance and the side states of the asynchronous arcs from these states. The second process holds the delay tables and the searches. Every trial of either process is a short transient that starts from one of the stored states, set with `.ic` on every net of the extracted netlist, and its window is sized to its slews and load. The searches start from the state's operating point instead, the one that its leakage is taken at, because the writing transient leaves stack nodes of the master still settling (0.84 V against 1.20 V at ss_100C_1v60 with SET_B low), and near a limit the output delay follows them.
+A flip-flop takes two ngspice processes at each corner. The first writes every state that the cell can hold, each by a transient from all nets at 0 in which clear or preset is held low and then released. It then takes the leakage, the input capacitance and the side states of the asynchronous arcs from these states. The second process holds the delay tables and the searches. Every trial of either process is a short transient that starts from one of the stored states, set with `.ic` on every net of the extracted netlist, and its window is sized to its slews and load. Its time step is the output edge's alone, as in the table above. The searches start from the state's operating point instead, the one that its leakage is taken at, because the writing transient leaves stack nodes of the master still settling (0.84 V against 1.20 V at ss_100C_1v60 with SET_B low), and near a limit the output delay follows them.
 
 | figure | method |
 |---|---|
