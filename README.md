@@ -274,7 +274,7 @@ The block is `tests/cases/shift16_noload/`, a 16-bit shift register written as s
 
 Every bit is a `folsa_dfbbp_tg_1` with SET_B from set_n and RESET_B from clear_n, so the flip-flop's own behaviour decides when both are low. Two `folsa_buf_2` drive the clock of eight registers each, three `folsa_inv_1` and two `folsa_buf_2` build the fan-out of set_n and clear_n, and a `folsa_conb_1` drives hi and lo. These cells are marked dont_touch before floorplanning, so that no step of the flow removes or resizes them. OpenROAD's `global_connect` skips a dont_touch instance, so their supplies are connected first, and the clock buffers are released before clock tree synthesis, which builds the tree in front of and behind them. The flow adds port buffers, the clock tree, taps and fill.
 
-The clock period is 10 ns, with 2 ns of input and output delay on every port. The figures below are from `make block` (OpenROAD 26Q2) on the Liberty of commit 3e3ec74, whose `build/block/timing.log` and final DEF give them. The flow is deterministic, and the two-core CI run prints the same slack.
+The clock period is 10 ns, with 2 ns of input and output delay on every port. The figures below are from `make block` (OpenROAD 26Q2) on the Liberty of commit 138693e, whose `build/block/timing.log` and final DEF give them. The flow is deterministic, and the two-core CI run prints the same slack.
 
 | figure | value |
 |---|---|
@@ -282,12 +282,12 @@ The clock period is 10 ns, with 2 ns of input and output delay on every port. Th
 | core | 45.08 x 42.84 um (1931 um2), die 53.25 x 53.25 um |
 | utilisation | 41 % (789 um2 of cells and taps) |
 | detailed routing | 0 violations |
-| slack at tt_025C_1v80 | setup 6.865 ns, hold 0.498 ns |
-| slack at ss_100C_1v60 | setup 6.163 ns, hold 0.856 ns |
+| slack at tt_025C_1v80 | setup 6.863 ns, hold 0.498 ns |
+| slack at ss_100C_1v60 | setup 6.161 ns, hold 0.856 ns |
 
 signoff's `routed` check finds every drawn cell in the block as now drawn, and passes Magic's and KLayout's DRC and LVS, with 734 devices matched.
 
-`make block` prints the slack of the routed block at both corners. The block's timing is reported, not signed off. ctest `block_cell_count` counts the instances of the final DEF and fails if a cell of `[library].cells` is missing from the block or a cell of another library is in it. ctest `block_timing_check` takes the flip-flop's clock-to-output delay on the first setup path of each corner in `timing.log` and compares it with a bilinear lookup in the flip-flop's Liberty at the same input slew and load, within 2 % (0.5142 against 0.5143 ns at tt_025C_1v80, 0.8845 against 0.8845 ns at ss_100C_1v60, both on Q falling). The lookup uses the total load that the log prints, not the effective capacitance that OpenSTA may use with parasitics.
+`make block` prints the slack of the routed block at both corners. The block's timing is reported, not signed off. ctest `block_cell_count` counts the instances of the final DEF and fails if a cell of `[library].cells` is missing from the block or a cell of another library is in it. ctest `block_timing_check` takes the flip-flop's clock-to-output delay on the first setup path of each corner in `timing.log` and compares it with a bilinear lookup in the flip-flop's Liberty at the same input slew and load, within 2 % (0.5143 against 0.5144 ns at tt_025C_1v80, 0.8846 against 0.8846 ns at ss_100C_1v60, both on Q falling). The lookup uses the total load that the log prints, not the effective capacitance that OpenSTA may use with parasitics.
 
 ## Rule tests
 
