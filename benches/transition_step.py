@@ -11,7 +11,8 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tests", "liberty"))
 
-from constraint_pushout import entry_at, find_cell, timing_table  # noqa: E402
+from constraint_pushout import (NUMBER, TOLERANCE_FLOOR_NS, TOLERANCE_SHARE, BenchFailure, entry_at,  # noqa: E402
+                                environment, fail, find_cell, timing_table)
 from liberty_read import CheckError, read_liberty, units  # noqa: E402
 
 CELL = "folsa_buf_2"
@@ -20,21 +21,7 @@ SLEW_NS = 0.3
 LOAD_PF = 0.001
 STEP_SHARE = 0.1
 
-# re-simulation tolerance
-TOLERANCE_FLOOR_NS = 0.002
-TOLERANCE_SHARE = 0.05
-
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 ERROR_LINE = re.compile(r"Error|error:|ERROR|failed|Timestep too small")
-
-
-class BenchFailure(Exception):
-    pass
-
-
-def fail(message):
-    print(f"FAIL: {message}")
-    sys.exit(1)
 
 
 def number(text, what):
@@ -161,13 +148,6 @@ def error_share(written_ns, reference_ns):
     """The written value's distance from the reference, over 5 % of the reference or 2 ps."""
     tolerance = max(TOLERANCE_FLOOR_NS, TOLERANCE_SHARE * abs(reference_ns))
     return abs(written_ns - reference_ns) / tolerance
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set; run this bench through signoff sim")
-    return value
 
 
 def main():
