@@ -46,8 +46,9 @@ def circuit_lines(lines, vdd, temp):
             if not math.isclose(number(line.split()[1], ".temp"), temp, abs_tol=1e-9):
                 raise BenchFailure(f"the deck runs at {line.split()[1]} C, the corner at {temp:g} C")
             continue
-        if line.startswith(".param ") and "vdd" in deck_parameters(line):
-            written = number(deck_parameters(line)["vdd"], ".param vdd")
+        parameters = deck_parameters(line) if line.startswith(".param ") else {}
+        if "vdd" in parameters:
+            written = number(parameters["vdd"], ".param vdd")
             if not math.isclose(written, vdd, abs_tol=1e-9):
                 raise BenchFailure(f"the deck runs at vdd {written:g} V, the corner at {vdd:g} V")
             line = " ".join(word for word in line.split() if not word.startswith("vdd="))
@@ -114,6 +115,7 @@ def read_transition(text, key):
     errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
     if errors:
         raise BenchFailure("ngspice reported: " + "; ".join(errors[:3]))
+    # A rises first and folsa_buf_2 follows it, so the first edge's slew is X's rise
     wanted = f"folsa value {key}:slew1"
     values = [line.split()[3:] for line in text.splitlines() if line.startswith(wanted + " ")]
     if len(values) != 1 or len(values[0]) != 1:
